@@ -2,21 +2,21 @@
 * Two P-sum-like inputs of period 128 positions in quadrature (A crosses at -16 + 64m, B at 16 + 64m,
 * as P_-2 and P_2 feeding G_0) are swept over x = -48..48. The cell's output must cross zero where
 * |A| = |B|: midway between a crossing of A and the next crossing of B, at x = 0 + 32m. Inputs are
-* ideal behavioural sources standing in for the core (+-0.2 V differential, common mode VDDA-0.16 V here,
+* ideal behavioural sources standing in for the core (+-0.09 V differential, common mode VDDA-0.15 V,
 * tanh edges of 17 positions as weak-inversion preamps give); the load is a second quad's gates
 * (about 60 fF a node) plus 30 fF of wire. VB comes from a bias unit diode fed by 2 uA.
 .include $ROOT/cells/evenfold.sp
-.param amp=0.2 s=17
+.param amp=0.09 s=17
 .func fold(u) {tanh((u+128)/s) - tanh((u+64)/s) + tanh(u/s) - tanh((u-64)/s) + tanh((u-128)/s)}
 vdda vdda 0 {vdd}
 vpdb pdb 0 {vdd}
 vx x 0 0
 ib vdda vb 2u
 xmb vb vb 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-bap ap 0 v={vdd-0.16+amp/2*fold(v(x)+16)}
-ban an 0 v={vdd-0.16-amp/2*fold(v(x)+16)}
-bbp bp 0 v={vdd-0.16+amp/2*fold(v(x)-16)}
-bbn bn 0 v={vdd-0.16-amp/2*fold(v(x)-16)}
+bap ap 0 v={vdd-0.15+amp/2*fold(v(x)+16)}
+ban an 0 v={vdd-0.15-amp/2*fold(v(x)+16)}
+bbp bp 0 v={vdd-0.15+amp/2*fold(v(x)-16)}
+bbn bn 0 v={vdd-0.15-amp/2*fold(v(x)-16)}
 xdut ap an bp bn outp outn vb pdb vdda 0 evenfold
 xcp outp 0 cparasitic c=90f
 xcn outn 0 cparasitic c=90f

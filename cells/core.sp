@@ -1,0 +1,151 @@
+* core: reference ladder, 23 tap preamps and 4 end cells summed with alternating sign into 8 resistor-loaded P folds (fold rate 1, period 128)
+* Port index i = q + 3, q = -3..4. P_q sums the preamps whose crossings are at x = 8q + 64m, m integer, in [-40, 168],
+* with sign (-1)^m: sign + puts the preamp's OUTP on PiP and OUTN on PiN, sign - swaps them. P_q then crosses zero at
+* 8q + 64m with V(PiP) - V(PiN) rising through the crossings of even m, and P_q, P_q+4 are in quadrature.
+* Tap preamp k (k = 0..22, p = -24 + 8k) compares Vid with T(p) - T(128 - p): RP = Tk, RN = T(22-k); it feeds P(k mod 8), m = k div 8.
+* End cells (DR-2) cross at -40 (P6), -32 (P7), 160 (P7) and 168 (P0): in each pair the device on the input side and the
+* device on the tap side differ in width by K, which offsets the crossing beyond the end taps (n Ut ln K per pair, plus
+* the starved tail of the pair whose gates sit below T0 there), so the ladder stays within REFB..REFT. K set by simulation so the
+* crossings stay within +-4 positions at MODE=1 (all corners) and MODE=0 (ss_cold, where the low tail starves least).
+* Even sums (P0, P6, P7): four cells would give levels 0 and 2 units, not +-1. The cells at -40, -32 and 168 are therefore
+* single-ended at double current: only the output that is starved inside the range goes to its P node, the other to VDDA.
+* Inside the range they add no current (their share is the fixed saturated offset of one unit), and near the ends they add
+* the same tail as a full cell and the saturated cells beyond it. Every P node then carries 58 uA or 116 uA when saturated,
+* the same two levels and common mode in all eight sums. The cell at 160 is an ordinary two-sided cell.
+* Loads: two rppd 8 um x 26 um in series per node, 1.71 kohm: 58 uA gives VDDA - 0.10 V, 116 uA gives VDDA - 0.20 V.
+* The lower level stays about 0.18 V above the sources of the pairs gated by the 1.144 V tap at ff_hot (weak-inversion saturation).
+* R outputs (coarse references): RiP = tap 2 + 2i, RiN = tap 20 - 2i, each through its own short rppd, since RiN and R(9-i)P are the same tap.
+.include ladder.sp
+.include preamp.sp
+.subckt core INP INN REFT REFB PD PDB VB P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N VDDA VSS
+XLAD REFT REFB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 PD PDB VDDA VSS ladder $ the reference string: 23 taps, open at both ends in power-down
+XPA0 INP INN T0 T22 P0P P0N VB PDB VSS preamp $ tap preamp k=0: crossing at x=-24, into P0 (q=-3) with sign +
+XPA1 INP INN T1 T21 P1P P1N VB PDB VSS preamp $ tap preamp k=1: crossing at x=-16, into P1 (q=-2) with sign +
+XPA2 INP INN T2 T20 P2P P2N VB PDB VSS preamp $ tap preamp k=2: crossing at x=-8, into P2 (q=-1) with sign +
+XPA3 INP INN T3 T19 P3P P3N VB PDB VSS preamp $ tap preamp k=3: crossing at x=0, into P3 (q=0) with sign +
+XPA4 INP INN T4 T18 P4P P4N VB PDB VSS preamp $ tap preamp k=4: crossing at x=8, into P4 (q=1) with sign +
+XPA5 INP INN T5 T17 P5P P5N VB PDB VSS preamp $ tap preamp k=5: crossing at x=16, into P5 (q=2) with sign +
+XPA6 INP INN T6 T16 P6P P6N VB PDB VSS preamp $ tap preamp k=6: crossing at x=24, into P6 (q=3) with sign +
+XPA7 INP INN T7 T15 P7P P7N VB PDB VSS preamp $ tap preamp k=7: crossing at x=32, into P7 (q=4) with sign +
+XPA8 INP INN T8 T14 P0N P0P VB PDB VSS preamp $ tap preamp k=8: crossing at x=40, into P0 (q=-3) with sign -
+XPA9 INP INN T9 T13 P1N P1P VB PDB VSS preamp $ tap preamp k=9: crossing at x=48, into P1 (q=-2) with sign -
+XPA10 INP INN T10 T12 P2N P2P VB PDB VSS preamp $ tap preamp k=10: crossing at x=56, into P2 (q=-1) with sign -
+XPA11 INP INN T11 T11 P3N P3P VB PDB VSS preamp $ tap preamp k=11: crossing at x=64, into P3 (q=0) with sign -
+XPA12 INP INN T12 T10 P4N P4P VB PDB VSS preamp $ tap preamp k=12: crossing at x=72, into P4 (q=1) with sign -
+XPA13 INP INN T13 T9 P5N P5P VB PDB VSS preamp $ tap preamp k=13: crossing at x=80, into P5 (q=2) with sign -
+XPA14 INP INN T14 T8 P6N P6P VB PDB VSS preamp $ tap preamp k=14: crossing at x=88, into P6 (q=3) with sign -
+XPA15 INP INN T15 T7 P7N P7P VB PDB VSS preamp $ tap preamp k=15: crossing at x=96, into P7 (q=4) with sign -
+XPA16 INP INN T16 T6 P0P P0N VB PDB VSS preamp $ tap preamp k=16: crossing at x=104, into P0 (q=-3) with sign +
+XPA17 INP INN T17 T5 P1P P1N VB PDB VSS preamp $ tap preamp k=17: crossing at x=112, into P1 (q=-2) with sign +
+XPA18 INP INN T18 T4 P2P P2N VB PDB VSS preamp $ tap preamp k=18: crossing at x=120, into P2 (q=-1) with sign +
+XPA19 INP INN T19 T3 P3P P3N VB PDB VSS preamp $ tap preamp k=19: crossing at x=128, into P3 (q=0) with sign +
+XPA20 INP INN T20 T2 P4P P4N VB PDB VSS preamp $ tap preamp k=20: crossing at x=136, into P4 (q=1) with sign +
+XPA21 INP INN T21 T1 P5P P5N VB PDB VSS preamp $ tap preamp k=21: crossing at x=144, into P5 (q=2) with sign +
+XPA22 INP INN T22 T0 P6P P6N VB PDB VSS preamp $ tap preamp k=22: crossing at x=152, into P6 (q=3) with sign +
+* end cell at x=-40: P6 (q=3), sign -, single-ended at double current (P6 is an even sum)
+XEM401 VDDA INP SM401 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INP device, the stronger of pair 1: balance sits 16 positions below T0
+XEM402 P6N T0 SM401 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ RP device on T0, 1/5.1 of the INP device: K = 5.1 puts the crossing 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
+XEM403 VDDA T22 SM402 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RN device on T22, the stronger of pair 2, full size for headroom under the 1.144 V gate
+XEM404 P6N INN SM402 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ INN device, 1/5.1 of the RN device, same offset as pair 1
+XEM405 SM401 PDB UM401 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
+XEM406 UM401 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
+XEM407 SM402 PDB UM402 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEM405
+XEM408 UM402 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ second tail, equal to XEM406
+* end cell at x=-32: P7 (q=4), sign -, single-ended at double current (P7 is an even sum)
+XEM321 VDDA INP SM321 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INP device, the stronger of pair 1: balance sits 8 positions below T0
+XEM322 P7N T0 SM321 VSS sg13_lv_nmos w=37u l=0.7u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u $ RP device on T0, 1/3.2 of the INP device: K = 3.2 puts the crossing 8 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
+XEM323 VDDA T22 SM322 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RN device on T22, the stronger of pair 2, full size for headroom under the 1.144 V gate
+XEM324 P7N INN SM322 VSS sg13_lv_nmos w=37u l=0.7u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u $ INN device, 1/3.2 of the RN device, same offset as pair 1
+XEM325 SM321 PDB UM321 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
+XEM326 UM321 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
+XEM327 SM322 PDB UM322 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEM325
+XEM328 UM322 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ second tail, equal to XEM326
+* end cell at x=160: P7 (q=4), sign +, two-sided like a tap preamp
+XEP1601 P7N INP SP1601 VSS sg13_lv_nmos w=20u l=0.7u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ INP device, 1/3 of the RP device: K = 3 puts the crossing 8 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
+XEP1602 P7P T22 SP1601 VSS sg13_lv_nmos w=60u l=0.7u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
+XEP1603 P7N T0 SP1602 VSS sg13_lv_nmos w=20u l=0.7u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ RN device on T0, 1/3 of the INN device, same offset as pair 1
+XEP1604 P7P INN SP1602 VSS sg13_lv_nmos w=60u l=0.7u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u $ INN device, the stronger of pair 2: balance sits 8 positions above T22
+XEP1605 SP1601 PDB UP1601 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ PD switch, minimum length (DR-6), width scaled with the tail
+XEP1606 UP1601 VB VSS VSS sg13_lv_nmos w=14.5u l=2u ng=15 as=2.9p ad=2.9p ps=21.47u pd=21.47u $ tail 29 uA, equal to a tap preamp tail
+XEP1607 SP1602 PDB UP1602 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ PD switch of the second tail, as XEP1605
+XEP1608 UP1602 VB VSS VSS sg13_lv_nmos w=14.5u l=2u ng=15 as=2.9p ad=2.9p ps=21.47u pd=21.47u $ second tail, equal to XEP1606
+* end cell at x=168: P0 (q=-3), sign -, single-ended at double current (P0 is an even sum)
+XEP1681 P0P INP SP1681 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ INP device, 1/5.1 of the RP device: K = 5.1 puts the crossing 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
+XEP1682 VDDA T22 SP1681 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
+XEP1683 P0P T0 SP1682 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ RN device on T0, 1/5.1 of the INN device, same offset as pair 1
+XEP1684 VDDA INN SP1682 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INN device, the stronger of pair 2: balance sits 16 positions above T22
+XEP1685 SP1681 PDB UP1681 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
+XEP1686 UP1681 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
+XEP1687 SP1682 PDB UP1682 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEP1685
+XEP1688 UP1682 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ second tail, equal to XEP1686
+XRL0P1 VDDA L0P VSS rppd w=8u l=26u $ load of P0P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL0P2 L0P P0P VSS rppd w=8u l=26u $ load of P0P, lower half, equal to the upper
+XRL0N1 VDDA L0N VSS rppd w=8u l=26u $ load of P0N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL0N2 L0N P0N VSS rppd w=8u l=26u $ load of P0N, lower half, equal to the upper
+XRL1P1 VDDA L1P VSS rppd w=8u l=26u $ load of P1P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL1P2 L1P P1P VSS rppd w=8u l=26u $ load of P1P, lower half, equal to the upper
+XRL1N1 VDDA L1N VSS rppd w=8u l=26u $ load of P1N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL1N2 L1N P1N VSS rppd w=8u l=26u $ load of P1N, lower half, equal to the upper
+XRL2P1 VDDA L2P VSS rppd w=8u l=26u $ load of P2P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL2P2 L2P P2P VSS rppd w=8u l=26u $ load of P2P, lower half, equal to the upper
+XRL2N1 VDDA L2N VSS rppd w=8u l=26u $ load of P2N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL2N2 L2N P2N VSS rppd w=8u l=26u $ load of P2N, lower half, equal to the upper
+XRL3P1 VDDA L3P VSS rppd w=8u l=26u $ load of P3P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL3P2 L3P P3P VSS rppd w=8u l=26u $ load of P3P, lower half, equal to the upper
+XRL3N1 VDDA L3N VSS rppd w=8u l=26u $ load of P3N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL3N2 L3N P3N VSS rppd w=8u l=26u $ load of P3N, lower half, equal to the upper
+XRL4P1 VDDA L4P VSS rppd w=8u l=26u $ load of P4P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL4P2 L4P P4P VSS rppd w=8u l=26u $ load of P4P, lower half, equal to the upper
+XRL4N1 VDDA L4N VSS rppd w=8u l=26u $ load of P4N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL4N2 L4N P4N VSS rppd w=8u l=26u $ load of P4N, lower half, equal to the upper
+XRL5P1 VDDA L5P VSS rppd w=8u l=26u $ load of P5P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL5P2 L5P P5P VSS rppd w=8u l=26u $ load of P5P, lower half, equal to the upper
+XRL5N1 VDDA L5N VSS rppd w=8u l=26u $ load of P5N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL5N2 L5N P5N VSS rppd w=8u l=26u $ load of P5N, lower half, equal to the upper
+XRL6P1 VDDA L6P VSS rppd w=8u l=26u $ load of P6P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL6P2 L6P P6P VSS rppd w=8u l=26u $ load of P6P, lower half, equal to the upper
+XRL6N1 VDDA L6N VSS rppd w=8u l=26u $ load of P6N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL6N2 L6N P6N VSS rppd w=8u l=26u $ load of P6N, lower half, equal to the upper
+XRL7P1 VDDA L7P VSS rppd w=8u l=26u $ load of P7P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL7P2 L7P P7P VSS rppd w=8u l=26u $ load of P7P, lower half, equal to the upper
+XRL7N1 VDDA L7N VSS rppd w=8u l=26u $ load of P7N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL7N2 L7N P7N VSS rppd w=8u l=26u $ load of P7N, lower half, equal to the upper
+XRR0P T2 R0P VSS rppd w=2u l=1u $ coarse reference R0P = tap 2 (x=-8), about 150 ohm: a short strap, no DC current
+XRR0N T20 R0N VSS rppd w=2u l=1u $ coarse reference R0N = tap 20 (x=136), as R0P
+XRR1P T4 R1P VSS rppd w=2u l=1u $ coarse reference R1P = tap 4 (x=8), about 150 ohm: a short strap, no DC current
+XRR1N T18 R1N VSS rppd w=2u l=1u $ coarse reference R1N = tap 18 (x=120), as R1P
+XRR2P T6 R2P VSS rppd w=2u l=1u $ coarse reference R2P = tap 6 (x=24), about 150 ohm: a short strap, no DC current
+XRR2N T16 R2N VSS rppd w=2u l=1u $ coarse reference R2N = tap 16 (x=104), as R2P
+XRR3P T8 R3P VSS rppd w=2u l=1u $ coarse reference R3P = tap 8 (x=40), about 150 ohm: a short strap, no DC current
+XRR3N T14 R3N VSS rppd w=2u l=1u $ coarse reference R3N = tap 14 (x=88), as R3P
+XRR4P T10 R4P VSS rppd w=2u l=1u $ coarse reference R4P = tap 10 (x=56), about 150 ohm: a short strap, no DC current
+XRR4N T12 R4N VSS rppd w=2u l=1u $ coarse reference R4N = tap 12 (x=72), as R4P
+XRR5P T12 R5P VSS rppd w=2u l=1u $ coarse reference R5P = tap 12 (x=72), about 150 ohm: a short strap, no DC current
+XRR5N T10 R5N VSS rppd w=2u l=1u $ coarse reference R5N = tap 10 (x=56), as R5P
+XRR6P T14 R6P VSS rppd w=2u l=1u $ coarse reference R6P = tap 14 (x=88), about 150 ohm: a short strap, no DC current
+XRR6N T8 R6N VSS rppd w=2u l=1u $ coarse reference R6N = tap 8 (x=40), as R6P
+XRR7P T16 R7P VSS rppd w=2u l=1u $ coarse reference R7P = tap 16 (x=104), about 150 ohm: a short strap, no DC current
+XRR7N T6 R7N VSS rppd w=2u l=1u $ coarse reference R7N = tap 6 (x=24), as R7P
+XRR8P T18 R8P VSS rppd w=2u l=1u $ coarse reference R8P = tap 18 (x=120), about 150 ohm: a short strap, no DC current
+XRR8N T4 R8N VSS rppd w=2u l=1u $ coarse reference R8N = tap 4 (x=8), as R8P
+XRR9P T20 R9P VSS rppd w=2u l=1u $ coarse reference R9P = tap 20 (x=136), about 150 ohm: a short strap, no DC current
+XRR9N T2 R9N VSS rppd w=2u l=1u $ coarse reference R9N = tap 2 (x=-8), as R9P
+XCWINP INP VSS cparasitic c=100f $ estimated wire along the 27 cells
+XCWINN INN VSS cparasitic c=100f $ estimated wire along the 27 cells
+XCWP0P P0P VSS cparasitic c=80f $ estimated wire joining the cells of P0 and the load
+XCWP0N P0N VSS cparasitic c=80f $ estimated wire joining the cells of P0 and the load
+XCWP1P P1P VSS cparasitic c=80f $ estimated wire joining the cells of P1 and the load
+XCWP1N P1N VSS cparasitic c=80f $ estimated wire joining the cells of P1 and the load
+XCWP2P P2P VSS cparasitic c=80f $ estimated wire joining the cells of P2 and the load
+XCWP2N P2N VSS cparasitic c=80f $ estimated wire joining the cells of P2 and the load
+XCWP3P P3P VSS cparasitic c=80f $ estimated wire joining the cells of P3 and the load
+XCWP3N P3N VSS cparasitic c=80f $ estimated wire joining the cells of P3 and the load
+XCWP4P P4P VSS cparasitic c=80f $ estimated wire joining the cells of P4 and the load
+XCWP4N P4N VSS cparasitic c=80f $ estimated wire joining the cells of P4 and the load
+XCWP5P P5P VSS cparasitic c=80f $ estimated wire joining the cells of P5 and the load
+XCWP5N P5N VSS cparasitic c=80f $ estimated wire joining the cells of P5 and the load
+XCWP6P P6P VSS cparasitic c=80f $ estimated wire joining the cells of P6 and the load
+XCWP6N P6N VSS cparasitic c=80f $ estimated wire joining the cells of P6 and the load
+XCWP7P P7P VSS cparasitic c=80f $ estimated wire joining the cells of P7 and the load
+XCWP7N P7N VSS cparasitic c=80f $ estimated wire joining the cells of P7 and the load
+.ends core

@@ -1,0 +1,72 @@
+// tusfold_encoder: XOR/OR fine encoder without a switch block, coarse ones-count bit-sync,
+// input registers on the falling clock edge, output register on the rising edge, asynchronous clear.
+//
+// f[k] = 1 when x mod 32 is in (k, k+16); c[i] = 1 when x > -8 + 16 i. Equations:
+//   e_k  = f[k-1] ^ f[k] (k = 1..15), one-hot in both halves of a fold
+//   q    = OR-encoding of e (bit b = OR of e_k over k with bit b set); S = f[15]
+//          {S, q} = (floor(x) + 1) mod 32, so S is the LSB of h = floor((x + 1) / 16)
+//   n    = ones in c, hc = n - 1, h = hc - (hc[0] ^ S)
+//   code = clamp(16 h + q - 1, 0, 127); n = 0 gives 0, n = 10 gives 127
+// A coarse decision taken on x + e with e in -7..+9 positions gives the same code.
+// rst (the macro's PD) clears every register: d = 0 in power-down. en = 0 holds every register.
+module tusfold_encoder (
+    input  logic        clk,
+    input  logic        rst,
+    input  logic        en,
+    input  logic [15:0] f,
+    input  logic [9:0]  c,
+    output logic [6:0]  d
+);
+    logic [15:0] f_r;
+    logic [9:0]  c_r;
+
+    // Both latch sets hold the same sample while clk is low: register them together.
+    always_ff @(negedge clk or posedge rst) begin
+        if (rst) begin
+            f_r <= '0;
+            c_r <= '0;
+        end else if (en) begin
+            f_r <= f;
+            c_r <= c;
+        end
+    end
+
+    // Fine code.
+    logic [15:1] e;
+    logic [3:0]  q;
+    logic        s;
+    assign e = f_r[14:0] ^ f_r[15:1];
+    assign s = f_r[15];
+    always_comb begin
+        for (int b = 0; b < 4; b++) begin
+            q[b] = 1'b0;
+            for (int k = 1; k < 16; k++) if (((k >> b) & 1) == 1) q[b] = q[b] | e[k];
+        end
+    end
+
+    // Bit-sync and clamp. h is -2..9, 16 h + q - 1 is -33..158: 10-bit signed.
+    logic [3:0]        n;
+    logic signed [5:0] hc, h;
+    logic signed [9:0] raw;
+    logic [6:0]        code, low7;
+    assign low7 = raw[6:0];
+    always_comb begin
+        n = '0;
+        for (int i = 0; i < 10; i++) n = n + {3'b000, c_r[i]};
+    end
+    assign hc = $signed({2'b00, n}) - 6'sd1;
+    assign h = hc - $signed({5'b00000, n[0] ~^ s});  // hc[0] ^ S, with hc[0] = ~n[0]
+    assign raw = $signed({h, 4'b0000}) + $signed({6'b000000, q}) - 10'sd1;
+    always_comb begin
+        if (n == 4'd0) code = 7'd0;
+        else if (n == 4'd10) code = 7'd127;
+        else if (raw < 10'sd0) code = 7'd0;
+        else if (raw > 10'sd127) code = 7'd127;
+        else code = low7;
+    end
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) d <= '0;
+        else if (en) d <= code;
+    end
+endmodule
