@@ -54,3 +54,13 @@ sim-cosim: $(COSIM_LIB)
 
 clean-cosim:
 	rm -rf $(COSIM_DIR)
+
+# The encoder's sign-off benches (also run by signoff as enc_tb and enc_flow):
+#   make enc-tb                 self-checking Icarus bench with the reset test (build/enc_tb)
+#   make enc-flow               the stock sg13g2 OpenROAD flow, slow and fast corners (build/enc_flow)
+.PHONY: enc-tb enc-flow
+enc-tb:
+	scripts/enc_tb.sh
+
+enc-flow:
+	flow/enc_flow.sh

@@ -1,22 +1,14 @@
 * bias: NMOS diode of w=1u l=2u units on IBIAS (5 units at MODE=1, 10 at MODE=0), VB through an rppd; PD inverter makes PDB
 *
-* IBIAS carries 10 uA into the pin. Units XD1..XD5 are always in the diode: 2.0 uA a unit at MODE=1.
-* Units XD6..XD10 join through XSM (drain-side switch, closed at MODE=0): 1.0 uA a unit. A tail of
+* IBIAS carries 10 uA into the pin. XD1 (five units) is always in the diode: 2.0 uA a unit at MODE=1.
+* XD6 (five more units) joins through XSM (drain-side switch, closed at MODE=0): 1.0 uA a unit. A tail of
 * N uA elsewhere is N/2 units gated by VB, so every tail halves at MODE=0. The diode stays biased
 * in power-down (the pin is fed from outside): VB needs no settling at wake. PDB = NOT PD drives the
 * minimum-length series switches of all analog blocks (about 70 gates, several pF).
-* Each unit is its own instance so that each draws its own mismatch, as the units of the tails do.
+* The units are m copies: a mismatch of the diode scales every tail alike, which the rows tolerate.
 .subckt bias IBIAS MODE PD PDB VB VDDA VSS
-XD1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit of the VB convention: 2.0 uA at MODE=1
-XD2 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit: five carry 10 uA at MODE=1
-XD3 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit: five carry 10 uA at MODE=1
-XD4 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit: five carry 10 uA at MODE=1
-XD5 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit: five carry 10 uA at MODE=1
-XD6 DX IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switched unit: ten share 10 uA at MODE=0 (1.0 uA each)
-XD7 DX IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switched unit: ten share 10 uA at MODE=0
-XD8 DX IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switched unit: ten share 10 uA at MODE=0
-XD9 DX IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switched unit: ten share 10 uA at MODE=0
-XD10 DX IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switched unit: ten share 10 uA at MODE=0
+XD1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units of the VB convention: 10 uA gives 2.0 uA a unit at MODE=1 (one draw of mismatch scales every tail alike)
+XD6 DX IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five switched units: ten share 10 uA at MODE=0 (1.0 uA each)
 XSM IBIAS MODEB DX VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drain-side MODE switch: 5 uA drops about 5 mV, units stay saturated
 XIMP MODEB MODE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ MODE inverter: drives one switch gate, minimum size for leakage
 XIMN MODEB MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ MODE inverter pull-down, minimum size for leakage

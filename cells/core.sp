@@ -6,12 +6,18 @@
 * End cells (DR-2) cross at -40 (P6), -32 (P7), 160 (P7) and 168 (P0): in each pair the device on the input side and the
 * device on the tap side differ in width by K, which offsets the crossing beyond the end taps (n Ut ln K per pair, plus
 * the starved tail of the pair whose gates sit below T0 there), so the ladder stays within REFB..REFT. K set by simulation so the
-* crossings stay within +-4 positions at MODE=1 (all corners) and MODE=0 (ss_cold, where the low tail starves least).
+* fine crossings of the front end at x = 0..16 and 112..128 follow those in the middle of the range (zc bench, all corners);
+* the end crossings then sit at about -45, -40, 160 and 173 at tt (the mirrored pair starves near them; only their tails
+* inside the range matter).
 * Even sums (P0, P6, P7): four cells would give levels 0 and 2 units, not +-1. The cells at -40, -32 and 168 are therefore
-* single-ended at double current: only the output that is starved inside the range goes to its P node, the other to VDDA.
-* Inside the range they add no current (their share is the fixed saturated offset of one unit), and near the ends they add
-* the same tail as a full cell and the saturated cells beyond it. Every P node then carries 58 uA or 116 uA when saturated,
-* the same two levels and common mode in all eight sums. The cell at 160 is an ordinary two-sided cell.
+* single-ended at double current: the output that carries current inside the range goes to VDDA, so inside the range they
+* add nothing (their share is the fixed saturated offset of one unit). Outside, the pair on the low gates (T0 with INP or
+* INN) sinks its current from a PMOS diode that returns it into the other node of the sum, and the pair on the high gates
+* sinks its current from the node itself: the cell moves its sum differentially like a full cell, and leaves the common
+* mode alone. (With both pairs on one node, the cell's tail 32 positions inside the range, about 5 uA, lowered that sum's
+* common mode by 4 mV, the even-folding cells weighed it as a smaller |P|, and the fine crossings at x = 0..8 moved 1.5 LSB.)
+* Every P node carries 58 uA or 116 uA when saturated, the same two levels and common mode in all eight sums.
+* The cell at 160 is an ordinary two-sided cell.
 * Loads: two rppd 8 um x 26 um in series per node, 1.71 kohm: 58 uA gives VDDA - 0.10 V, 116 uA gives VDDA - 0.20 V.
 * The lower level stays about 0.18 V above the sources of the pairs gated by the 1.144 V tap at ff_hot (weak-inversion saturation).
 * R outputs (coarse references): RiP = tap 2 + 2i, RiN = tap 20 - 2i, each through its own short rppd, since RiN and R(9-i)P are the same tap.
@@ -42,20 +48,24 @@ XPA19 INP INN T19 T3 P3P P3N VB PDB VSS preamp $ tap preamp k=19: crossing at x=
 XPA20 INP INN T20 T2 P4P P4N VB PDB VSS preamp $ tap preamp k=20: crossing at x=136, into P4 (q=1) with sign +
 XPA21 INP INN T21 T1 P5P P5N VB PDB VSS preamp $ tap preamp k=21: crossing at x=144, into P5 (q=2) with sign +
 XPA22 INP INN T22 T0 P6P P6N VB PDB VSS preamp $ tap preamp k=22: crossing at x=152, into P6 (q=3) with sign +
-* end cell at x=-40: P6 (q=3), sign -, single-ended at double current (P6 is an even sum)
+* end cell at x=-40: P6 (q=3), sign -, single-ended at double current (P6 is an even sum), low pair mirrored into P6P
 XEM401 VDDA INP SM401 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INP device, the stronger of pair 1: balance sits 16 positions below T0
-XEM402 P6N T0 SM401 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ RP device on T0, 1/5.1 of the INP device: K = 5.1 puts the crossing 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
+XEM402 D40 T0 SM401 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ RP device on T0, 1/5.1 of the INP device: K = 5.1 puts the crossing about 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation); drain on the mirror diode, whose gates are low enough to leave it headroom
 XEM403 VDDA T22 SM402 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RN device on T22, the stronger of pair 2, full size for headroom under the 1.144 V gate
-XEM404 P6N INN SM402 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ INN device, 1/5.1 of the RN device, same offset as pair 1
+XEM404 P6N INN SM402 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ INN device, 1/5.1 of the RN device, same offset as pair 1; drain on P6N directly (its source sits too high for the mirror diode)
+XEM409 D40 D40 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode: carries only the cell's tail inside the range (under 5 uA, weak inversion, about VDDA - 0.4 V); 8 um^2 and l=1u so the copy matches to a few percent of that tail
+XEM40A P6P D40 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEM409: returns the low pair's current into P6P, so the cell moves P6 differentially and not its common mode; 0.1-0.2 V across it keeps a few uA in saturation
 XEM405 SM401 PDB UM401 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
 XEM406 UM401 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
 XEM407 SM402 PDB UM402 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEM405
 XEM408 UM402 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ second tail, equal to XEM406
-* end cell at x=-32: P7 (q=4), sign -, single-ended at double current (P7 is an even sum)
-XEM321 VDDA INP SM321 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INP device, the stronger of pair 1: balance sits 8 positions below T0
-XEM322 P7N T0 SM321 VSS sg13_lv_nmos w=37u l=0.7u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u $ RP device on T0, 1/3.2 of the INP device: K = 3.2 puts the crossing 8 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
+* end cell at x=-32: P7 (q=4), sign -, single-ended at double current (P7 is an even sum), low pair mirrored into P7P
+XEM321 VDDA INP SM321 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INP device, the stronger of pair 1: balance sits about 16 positions below T0 at tt
+XEM322 D32 T0 SM321 VSS sg13_lv_nmos w=30u l=0.7u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ RP device on T0, 1/4 of the INP device: K = 4 set by simulation so that P7's tail at x = 0..16 matches the middle of the range (crossing near -40 at tt); drain on the mirror diode, whose gates are low enough to leave it headroom
 XEM323 VDDA T22 SM322 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RN device on T22, the stronger of pair 2, full size for headroom under the 1.144 V gate
-XEM324 P7N INN SM322 VSS sg13_lv_nmos w=37u l=0.7u ng=1 as=12.58p ad=12.58p ps=74.68u pd=74.68u $ INN device, 1/3.2 of the RN device, same offset as pair 1
+XEM324 P7N INN SM322 VSS sg13_lv_nmos w=30u l=0.7u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ INN device, 1/4 of the RN device, same offset as pair 1; drain on P7N directly (its source sits too high for the mirror diode)
+XEM329 D32 D32 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode, as XEM409
+XEM32A P7P D32 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEM329: returns the low pair's current into P7P (common mode of P7 unchanged)
 XEM325 SM321 PDB UM321 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
 XEM326 UM321 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
 XEM327 SM322 PDB UM322 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEM325
@@ -69,11 +79,13 @@ XEP1605 SP1601 PDB UP1601 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.23
 XEP1606 UP1601 VB VSS VSS sg13_lv_nmos w=14.5u l=2u ng=15 as=2.9p ad=2.9p ps=21.47u pd=21.47u $ tail 29 uA, equal to a tap preamp tail
 XEP1607 SP1602 PDB UP1602 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ PD switch of the second tail, as XEP1605
 XEP1608 UP1602 VB VSS VSS sg13_lv_nmos w=14.5u l=2u ng=15 as=2.9p ad=2.9p ps=21.47u pd=21.47u $ second tail, equal to XEP1606
-* end cell at x=168: P0 (q=-3), sign -, single-ended at double current (P0 is an even sum)
-XEP1681 P0P INP SP1681 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ INP device, 1/5.1 of the RP device: K = 5.1 puts the crossing 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
+* end cell at x=168: P0 (q=-3), sign -, single-ended at double current (P0 is an even sum), low pair mirrored into P0N
+XEP1681 P0P INP SP1681 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ INP device, 1/5.1 of the RP device: K = 5.1 puts the crossing about 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation); drain on P0P directly (high gates)
 XEP1682 VDDA T22 SP1681 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
-XEP1683 P0P T0 SP1682 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ RN device on T0, 1/5.1 of the INN device, same offset as pair 1
+XEP1683 D168 T0 SP1682 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ RN device on T0, 1/5.1 of the INN device, same offset as pair 1; drain on the mirror diode (low gates, headroom)
 XEP1684 VDDA INN SP1682 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INN device, the stronger of pair 2: balance sits 16 positions above T22
+XEP1689 D168 D168 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode, as XEM409
+XEP168A P0N D168 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEP1689: returns the low pair's current into P0N (common mode of P0 unchanged)
 XEP1685 SP1681 PDB UP1681 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
 XEP1686 UP1681 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
 XEP1687 SP1682 PDB UP1682 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEP1685

@@ -1,4 +1,4 @@
-* clkgen bench: CLKC delay, CLKF - CLKC delay, edges, gating by PD and EN, VDDA current, both modes
+* clkgen bench: CLKF delay from CLK, CLKC - CLKF delay, edges, gating by PD and EN, VDDA current, both modes
 * Two runs, MODE=1 at 40 MHz then MODE=0 at 10 MHz (tper = clock period). Sequence in periods:
 * 0-2 power-down with the pin clock running, 2-10 running, 10-14 standby (EN=0), 14-16 running.
 .include $ROOT/cells/clkgen.sp
@@ -51,9 +51,9 @@ foreach m $ctl_modes
   let t14 = 14*t
   let t1 = 1*t
   let t2 = 2*t
-  meas tran d_clkc trig v(clk) val=$&vh rise=1 td=$&t5 targ v(clkc) val=$&vh rise=1 td=$&t5
-  meas tran d_fc_r trig v(clkc) val=$&vh rise=1 td=$&t5 targ v(clkf) val=$&vh rise=1 td=$&t5
-  meas tran d_fc_f trig v(clkc) val=$&vh fall=1 td=$&t5 targ v(clkf) val=$&vh fall=1 td=$&t5
+  meas tran d_clkf trig v(clk) val=$&vh rise=1 td=$&t5 targ v(clkf) val=$&vh rise=1 td=$&t5
+  meas tran d_fc_r trig v(clkf) val=$&vh rise=1 td=$&t5 targ v(clkc) val=$&vh rise=1 td=$&t5
+  meas tran d_fc_f trig v(clkf) val=$&vh fall=1 td=$&t5 targ v(clkc) val=$&vh fall=1 td=$&t5
   meas tran tr_c trig v(clkc) val=$&v10 rise=1 td=$&t5 targ v(clkc) val=$&v90 rise=1 td=$&t5
   meas tran tf_c trig v(clkc) val=$&v90 fall=1 td=$&t5 targ v(clkc) val=$&v10 fall=1 td=$&t5
   meas tran tr_f trig v(clkf) val=$&v10 rise=1 td=$&t5 targ v(clkf) val=$&v90 rise=1 td=$&t5
@@ -69,9 +69,9 @@ foreach m $ctl_modes
   meas tran f_run max v(clkf) from=$&t6 to=$&t10
   let stopped = (c_pd lt v10) & (f_pd lt v10) & (c_stby lt v10) & (f_stby lt v10) & (c_run gt v90) & (f_run gt v90)
   if $m = 1
-    let clkc_delay_ns_m1 = d_clkc*1e9
-    let skew_rise_ns_m1 = d_fc_r*1e9
-    let skew_fall_ns_m1 = d_fc_f*1e9
+    let clkf_delay_ns_m1 = d_clkf*1e9
+    let c_after_f_rise_ns_m1 = d_fc_r*1e9
+    let c_after_f_fall_ns_m1 = d_fc_f*1e9
     let clkc_rise_ps_m1 = tr_c*1e12
     let clkc_fall_ps_m1 = tf_c*1e12
     let clkf_rise_ps_m1 = tr_f*1e12
@@ -80,12 +80,12 @@ foreach m $ctl_modes
     let idd_stby_m1_na = i_stby*1e9
     let idd_pd_m1_na = i_pd*1e9
     let gating_ok_m1 = stopped
-    print clkc_delay_ns_m1 skew_rise_ns_m1 skew_fall_ns_m1 clkc_rise_ps_m1 clkc_fall_ps_m1
+    print clkf_delay_ns_m1 c_after_f_rise_ns_m1 c_after_f_fall_ns_m1 clkc_rise_ps_m1 clkc_fall_ps_m1
     print clkf_rise_ps_m1 clkf_fall_ps_m1 idd_40mhz_ua idd_stby_m1_na idd_pd_m1_na gating_ok_m1
   else
-    let clkc_delay_ns_m0 = d_clkc*1e9
-    let skew_rise_ns_m0 = d_fc_r*1e9
-    let skew_fall_ns_m0 = d_fc_f*1e9
+    let clkf_delay_ns_m0 = d_clkf*1e9
+    let c_after_f_rise_ns_m0 = d_fc_r*1e9
+    let c_after_f_fall_ns_m0 = d_fc_f*1e9
     let clkc_rise_ps_m0 = tr_c*1e12
     let clkc_fall_ps_m0 = tf_c*1e12
     let clkf_rise_ps_m0 = tr_f*1e12
@@ -94,7 +94,7 @@ foreach m $ctl_modes
     let idd_stby_m0_na = i_stby*1e9
     let idd_pd_m0_na = i_pd*1e9
     let gating_ok_m0 = stopped
-    print clkc_delay_ns_m0 skew_rise_ns_m0 skew_fall_ns_m0 clkc_rise_ps_m0 clkc_fall_ps_m0
+    print clkf_delay_ns_m0 c_after_f_rise_ns_m0 c_after_f_fall_ns_m0 clkc_rise_ps_m0 clkc_fall_ps_m0
     print clkf_rise_ps_m0 clkf_fall_ps_m0 idd_10mhz_ua idd_stby_m0_na idd_pd_m0_na gating_ok_m0
   end
 end

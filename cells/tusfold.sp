@@ -1,0 +1,129 @@
+* tusfold: the macro's top netlist (7-bit 40 MS/s cascaded even-folding ADC); not a listed cell
+*
+* tusfold_fe is the analog front end alone (bias, core, the four first even-folding cells EF1 and the
+* interpolator, whose two quads are the second even-folding stage); the zc bench sweeps it.
+* tusfold adds the 26 latches, the clock generator and the encoder, which runs as logic through
+* ngspice's d_cosim (Verilator) behind threshold bridges. Signal plan (architecture section 1):
+* core port P{i} carries P_q with q = i - 3; G_n = EF(P_{n-2}, P_{n+2}) for n = -1..2;
+* F_0 = EF(G_-1, G_1) and F_1 = EF(G_0, G_2) inside interp; fine latch k compares I_kP with I_kN on CLKF;
+* coarse latch i compares Vid with R_i = T(-8+16i) - T(136-16i) on CLKC.
+* The cells come from cells/NAME.sp (signoff supplies them); this file only wires them, with
+* estimated wire loads (cparasitic) on the long nets until the core is drawn.
+
+.subckt tusfold_fe VDDA VSS INP INN REFT REFB IBIAS PD MODE I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N
+xbias IBIAS MODE PD PDB VB VDDA VSS bias
+xcore INP INN REFT REFB PD PDB VB P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N VDDA VSS core
+* EF1: G_n = EF(A = P_{n-2}, B = P_{n+2})
+xef1_gm1 P0P P0N P4P P4N GM1P GM1N VB PDB VDDA VSS evenfold
+xef1_g0 P1P P1N P5P P5N G0P G0N VB PDB VDDA VSS evenfold
+xef1_g1 P2P P2N P6P P6N G1P G1N VB PDB VDDA VSS evenfold
+xef1_g2 P3P P3N P7P P7N G2P G2N VB PDB VDDA VSS evenfold
+* EF2 and the current-mode interpolation by 8
+xinterp GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N VB PDB VDDA VSS interp
+* estimated wire loads: inputs run past 27 preamps and 10 coarse latches; G nets cross the block
+xcw_inp INP VSS cparasitic c=150f
+xcw_inn INN VSS cparasitic c=150f
+xcw_gm1p GM1P VSS cparasitic c=30f
+xcw_gm1n GM1N VSS cparasitic c=30f
+xcw_g0p G0P VSS cparasitic c=30f
+xcw_g0n G0N VSS cparasitic c=30f
+xcw_g1p G1P VSS cparasitic c=30f
+xcw_g1n G1N VSS cparasitic c=30f
+xcw_g2p G2P VSS cparasitic c=30f
+xcw_g2n G2N VSS cparasitic c=30f
+xcw_i0p I0P VSS cparasitic c=15f
+xcw_i0n I0N VSS cparasitic c=15f
+xcw_i1p I1P VSS cparasitic c=15f
+xcw_i1n I1N VSS cparasitic c=15f
+xcw_i2p I2P VSS cparasitic c=15f
+xcw_i2n I2N VSS cparasitic c=15f
+xcw_i3p I3P VSS cparasitic c=15f
+xcw_i3n I3N VSS cparasitic c=15f
+xcw_i4p I4P VSS cparasitic c=15f
+xcw_i4n I4N VSS cparasitic c=15f
+xcw_i5p I5P VSS cparasitic c=15f
+xcw_i5n I5N VSS cparasitic c=15f
+xcw_i6p I6P VSS cparasitic c=15f
+xcw_i6n I6N VSS cparasitic c=15f
+xcw_i7p I7P VSS cparasitic c=15f
+xcw_i7n I7N VSS cparasitic c=15f
+xcw_i8p I8P VSS cparasitic c=15f
+xcw_i8n I8N VSS cparasitic c=15f
+xcw_i9p I9P VSS cparasitic c=15f
+xcw_i9n I9N VSS cparasitic c=15f
+xcw_i10p I10P VSS cparasitic c=15f
+xcw_i10n I10N VSS cparasitic c=15f
+xcw_i11p I11P VSS cparasitic c=15f
+xcw_i11n I11N VSS cparasitic c=15f
+xcw_i12p I12P VSS cparasitic c=15f
+xcw_i12n I12N VSS cparasitic c=15f
+xcw_i13p I13P VSS cparasitic c=15f
+xcw_i13n I13N VSS cparasitic c=15f
+xcw_i14p I14P VSS cparasitic c=15f
+xcw_i14n I14N VSS cparasitic c=15f
+xcw_i15p I15P VSS cparasitic c=15f
+xcw_i15n I15N VSS cparasitic c=15f
+.ends tusfold_fe
+
+.subckt tusfold VDDA VDDD VSS INP INN REFT REFB IBIAS CLK PD EN MODE D6 D5 D4 D3 D2 D1 D0
+xfe VDDA VSS INP INN REFT REFB IBIAS PD MODE I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N tusfold_fe
+xclk CLK EN PD MODE CLKF CLKC VDDA VSS clkgen
+xfl0 I0P I0N CLKF F0 FB0 VDDA VSS flatch
+xfl1 I1P I1N CLKF F1 FB1 VDDA VSS flatch
+xfl2 I2P I2N CLKF F2 FB2 VDDA VSS flatch
+xfl3 I3P I3N CLKF F3 FB3 VDDA VSS flatch
+xfl4 I4P I4N CLKF F4 FB4 VDDA VSS flatch
+xfl5 I5P I5N CLKF F5 FB5 VDDA VSS flatch
+xfl6 I6P I6N CLKF F6 FB6 VDDA VSS flatch
+xfl7 I7P I7N CLKF F7 FB7 VDDA VSS flatch
+xfl8 I8P I8N CLKF F8 FB8 VDDA VSS flatch
+xfl9 I9P I9N CLKF F9 FB9 VDDA VSS flatch
+xfl10 I10P I10N CLKF F10 FB10 VDDA VSS flatch
+xfl11 I11P I11N CLKF F11 FB11 VDDA VSS flatch
+xfl12 I12P I12N CLKF F12 FB12 VDDA VSS flatch
+xfl13 I13P I13N CLKF F13 FB13 VDDA VSS flatch
+xfl14 I14P I14N CLKF F14 FB14 VDDA VSS flatch
+xfl15 I15P I15N CLKF F15 FB15 VDDA VSS flatch
+xcl0 INP INN R0P R0N CLKC C0 CB0 VDDA VSS clatch
+xcl1 INP INN R1P R1N CLKC C1 CB1 VDDA VSS clatch
+xcl2 INP INN R2P R2N CLKC C2 CB2 VDDA VSS clatch
+xcl3 INP INN R3P R3N CLKC C3 CB3 VDDA VSS clatch
+xcl4 INP INN R4P R4N CLKC C4 CB4 VDDA VSS clatch
+xcl5 INP INN R5P R5N CLKC C5 CB5 VDDA VSS clatch
+xcl6 INP INN R6P R6N CLKC C6 CB6 VDDA VSS clatch
+xcl7 INP INN R7P R7N CLKC C7 CB7 VDDA VSS clatch
+xcl8 INP INN R8P R8N CLKC C8 CB8 VDDA VSS clatch
+xcl9 INP INN R9P R9N CLKC C9 CB9 VDDA VSS clatch
+xcw_clkf CLKF VSS cparasitic c=100f
+xcw_clkc CLKC VSS cparasitic c=80f
+xcw_r0p R0P VSS cparasitic c=20f
+xcw_r0n R0N VSS cparasitic c=20f
+xcw_r1p R1P VSS cparasitic c=20f
+xcw_r1n R1N VSS cparasitic c=20f
+xcw_r2p R2P VSS cparasitic c=20f
+xcw_r2n R2N VSS cparasitic c=20f
+xcw_r3p R3P VSS cparasitic c=20f
+xcw_r3n R3N VSS cparasitic c=20f
+xcw_r4p R4P VSS cparasitic c=20f
+xcw_r4n R4N VSS cparasitic c=20f
+xcw_r5p R5P VSS cparasitic c=20f
+xcw_r5n R5N VSS cparasitic c=20f
+xcw_r6p R6P VSS cparasitic c=20f
+xcw_r6n R6N VSS cparasitic c=20f
+xcw_r7p R7P VSS cparasitic c=20f
+xcw_r7n R7N VSS cparasitic c=20f
+xcw_r8p R8P VSS cparasitic c=20f
+xcw_r8n R8N VSS cparasitic c=20f
+xcw_r9p R9P VSS cparasitic c=20f
+xcw_r9n R9N VSS cparasitic c=20f
+* encoder: latch outputs and pins to logic, d_cosim (Verilator), codes back to the D pins
+* din[28:0] = {rst, en, clk, c[9:0], f[15:0]}; dout[6:0] = d; d_cosim takes vectors most significant bit first
+aenc_in [F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CLK EN PD] [df0 df1 df2 df3 df4 df5 df6 df7 df8 df9 df10 df11 df12 df13 df14 df15 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dclk den drst] tusfold_bridge_in
+aenc [drst den dclk dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0] [dd6 dd5 dd4 dd3 dd2 dd1 dd0] tusfold_encoder
+aenc_out [dd0 dd1 dd2 dd3 dd4 dd5 dd6] [D0 D1 D2 D3 D4 D5 D6] tusfold_bridge_out
+.ends tusfold
+
+* threshold bridges at half the supply, with their delays set (XSPICE defaults to 1 ns)
+.model tusfold_bridge_in adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model tusfold_bridge_out dac_bridge (out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=50e-12 t_fall=50e-12)
+.model tusfold_encoder d_cosim (simulation="./tusfold_encoder_cosim.so")
