@@ -20,7 +20,8 @@ has its failing case, its severity, the fix or the reason for none, and the test
        gave 127 codes.
      - blocker
      - code = clamp(16h + q - 1, 0, 127), S = LSB of floor((x + 1) / 16).
-     - ``tests/test_encoder.py`` (all 128 codes, both halves of each fold); ramp rows.
+     - ``tests/test_encoder.py`` and ``tb/enc_tb.sv`` (all 128 codes, both halves of each fold);
+       ramp rows.
    * - DR-2
      - Without the neighbours of the end preamps, transitions 1..8 and 120..127 move 0.5-3 LSB.
      - serious
@@ -40,9 +41,14 @@ has its failing case, its severity, the fix or the reason for none, and the test
    * - DR-5
      - In Doppler mode the fine path is slower while the coarse latches sample the input directly.
      - serious
-     - CLKF trails CLKC by the fine path's delay, switched by MODE.
-     - ``benches/blocks/clkgen.sp`` (delay in both modes); dc10 row. The 10 MS/s sine case and the
-       model's 10 MS/s SNDR are pending (``case-sine-skew``, ``model``).
+     - Planned: CLKF trails CLKC by the fine path's delay, switched by MODE. Changed in design: the
+       coarse latches' kickback reached the fine latches through the fine path at the fine sampling
+       edge (``doc/failures.md``), so the fine latches now fire first and the coarse latches 0.6 ns
+       later; the coarse/fine skew is the fine path's delay plus 0.6 ns and is absorbed by the
+       bit-sync window (about 6.9 positions at tt for a full-scale 4.9 MHz input: no margin yet).
+     - ``benches/blocks/finepath.sp`` (fine path delay, both modes), ``benches/blocks/clkgen.sp``
+       (CLKC after CLKF); dc10 row. The 4.9 MHz sine case at both speeds and the model's 10 MS/s
+       SNDR are pending (``case-sine-skew``, ``model``).
    * - DR-6
      - Long devices leak more in this kit: off tails leak about 5 uA at ff_hot.
      - serious
@@ -81,8 +87,8 @@ has its failing case, its severity, the fix or the reason for none, and the test
      - Without a reset the encoder's output stays unknown after power-up in power-down.
      - serious
      - PD clears the encoder asynchronously; D = 0 in power-down.
-     - ``tests/test_encoder.py`` (reset, no unknown output); wake bench prints code_in_pd_max.
-       The Icarus reset row (logic_reset) is pending.
+     - logic_reset row (``tb/enc_tb.sv`` in Icarus: no unknown output after reset);
+       ``tests/test_encoder.py``; the wake bench prints code_in_pd_max.
    * - DR-13
      - The REFB NMOS switch has little overdrive at ss_cold: sized at tt it adds 0.51 LSB of gain error.
      - minor
@@ -100,19 +106,20 @@ has its failing case, its severity, the fix or the reason for none, and the test
        10 positions of skew at 4.9 MHz.
      - serious
      - Loads are fixed on purpose and Doppler halves the tails (not x0.35), which still meets the
-       10 MS/s power row; RC delays then stay put, so CLKF's Doppler delay is set from the fine
-       path's delay measured in Doppler rather than scaled x2.9. No MODE pin is needed on core,
-       evenfold or interp.
-     - dc10 row; ``benches/blocks/clkgen.sp`` (both modes); the 4.9 MHz sine at 10 MS/s is pending
-       (``case-sine-skew``).
+       10 MS/s power row; the RC delays of the fine path then stay about as they are, and the
+       coarse latches sample after the fine latches in both modes, so no clock delay scales with
+       MODE and no MODE pin is needed on core, evenfold or interp.
+     - dc10 and power_10 rows; ``benches/blocks/finepath.sp`` (delay in both modes); the 4.9 MHz
+       sine at 10 MS/s is pending (``case-sine-skew``).
    * - R2-2
      - The encoder's capture clock was undefined, so coarse and fine codes could come from
        different samples.
      - serious
      - The encoder registers f and c together on CLK's falling edge (both latch sets hold the same
        sample) and updates D on the next rising edge.
-     - ``tests/test_encoder.py``; ramp and dc rows (codes read from the transistor converter).
-       The flow's input timing constraint is pending with the flow rows.
+     - ``tests/test_encoder.py``, ``tb/enc_tb.sv`` (inputs driven wrong between the capture and
+       the update); ramp and dc rows (codes read from the transistor converter); the flow's SDC
+       times f and c against the falling edge (``flow/constraint.sdc``, flow rows).
    * - R2-3
      - No row sees a wrong skew between the coarse and fine clocks: the ramp moves 0.02 LSB/ns.
      - serious

@@ -355,7 +355,7 @@ def crossings(x, outputs):
             continue
         at = x[sign] - z[sign] * (x[sign + 1] - x[sign]) / (z[sign + 1] - z[sign])
         best = at[np.argmin(np.abs(at - position))]
-        found.append(best if abs(best - position) < 4 else np.nan)
+        found.append(best if abs(best - position) < 8 else np.nan)
     return np.array(found)
 
 

@@ -40,6 +40,44 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   moved 0.45 positions. Cause: the tail current follows the pair's common-source voltage. Fix:
   0.7 um switches in every cell (1.4 um for double tails).
 
+- **Single-ended end cells moved their sums' common mode.** Each end cell still sent about 5 uA of
+  its tail into one node of its sum near the ends, lowering that sum's common mode by about 4 mV; the
+  even-folding cell reads node levels, so G_2 peaked at -59 mV instead of -77 mV near x = 0 and the
+  fine crossings at x = 0..8 moved -1.5 LSB at tt and -2.5 LSB at ff_hot (bench zc, nominal). Fix:
+  the low-gate pair of each end cell draws its current through a PMOS diode whose mirror returns it
+  into the other node of the sum; worst fine crossing error 0.72 LSB at tt, 0.64 at ss_cold, 0.87 at
+  ff_hot (bench zc, nominal, schematic).
+
+## Interpolator and latches
+- **Tail current 2.4x too high** (485 uA instead of 200 uA) from one w=100u device: the width effect
+  again. Fix: m = 100 copies of the bias unit.
+- **SR latches stuck metastable in a block bench** (Q = QB = 0.59 V): a symmetric operating point and
+  a perfectly balanced input at the first clock. Fix in the bench: initial conditions on Q/QB.
+- **Fine latch hysteresis of 2.85 mV, coarse latch wrong at +-2 positions.** The StrongARM outputs
+  drove the top NMOS of each NAND stack, so their load depended on the held state. Fix: the
+  StrongARM outputs drive the bottom NMOS (source on VSS); offset and hysteresis then 0 in the bench.
+- **Coarse latches wrong at the end taps with a light tap load.** Kickback dips the tap side (ladder,
+  about 500 ohm) more than the input side (50 ohm). Fix: the taps carry their real preamp gate load
+  (about 500 fF); the bench loads them so.
+
+## Converter
+- **Wrong fine decision 0.3 LSB from an edge** (dc40, tt, x = 40.5: code 41). The coarse latches
+  fired first (CLKF trailed CLKC by the fine path's delay, as planned), and their kickback on the
+  ladder taps and the inputs travelled through the preamps and both even-folding stages to arrive at
+  the fine latches' inputs just as CLKF rose: output 8 read 0.2 mV where it holds 2.2 mV. Fix: the
+  fine latches fire first and the coarse latches 0.6 ns later, once the fine decisions are made;
+  the coarse latches then sample later than the fine path, which the bit-sync window absorbs.
+- **Fine path slower than planned.** An input at 1.97 LSB/ns reaches the fine latches 2.9 ns late at
+  tt (benches/blocks/finepath.sp): the P nodes (1.7 kohm with about 0.7 pF of preamp drains and EF1
+  gates) and the G nodes (5.2 kohm with about 0.3 pF) each take more than 1 ns. With the coarse
+  latches 0.6 ns after CLKF, a full-scale 4.9 MHz input is read 6.9 positions apart by the coarse
+  and fine latches: inside the -7..+9 bit-sync window at tt, with no margin. Open: a faster fine path
+  (smaller preamp drains, lower P and G resistances); the 4.9 MHz transistor case is pending.
+- **Fine crossings far from their place under mismatch.** With the kit's mismatch models the fine
+  crossings moved by about 2 LSB rms (bench zc, tt, one sample): the interpolator's quad devices are
+  split into fingers of 0.125 um^2, and a weight of one finger carries about 11 mV of threshold
+  mismatch at a high gm/I. Open: larger units (the zc row stays on the pending list until then).
+
 ## Clock generator
 - **CLKF inverted in the first netlist** (four inversions from the gated clock). Fix: the delay line
   starts from the receiver's first stage.
