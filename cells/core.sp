@@ -19,11 +19,14 @@
 * Every P node carries 58 uA or 116 uA when saturated, the same two levels and common mode in all eight sums.
 * The cell at 160 is an ordinary two-sided cell.
 * Loads: two rppd 8 um x 26 um in series per node, 1.71 kohm: 58 uA gives VDDA - 0.10 V, 116 uA gives VDDA - 0.20 V.
+* In Doppler (MODE=0, MODEB high) the bias halves every tail and a third rppd of 1.71 kohm, shorted by a
+* PMOS in B-mode, doubles each load: the P levels and swings, and so everything after the P sums, stay
+* as in B-mode while the preamps draw half their current.
 * The lower level stays about 0.18 V above the sources of the pairs gated by the 1.144 V tap at ff_hot (weak-inversion saturation).
 * R outputs (coarse references): RiP = tap 2 + 2i, RiN = tap 20 - 2i, each through its own short rppd, since RiN and R(9-i)P are the same tap.
 .include ladder.sp
 .include preamp.sp
-.subckt core INP INN REFT REFB PD PDB VB P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N VDDA VSS
+.subckt core INP INN REFT REFB PD PDB MODEB VB P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N VDDA VSS
 XLAD REFT REFB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 PD PDB VDDA VSS ladder $ the reference string: 23 taps, open at both ends in power-down
 XPA0 INP INN T0 T22 P0P P0N VB PDB VSS preamp $ tap preamp k=0: crossing at x=-24, into P0 (q=-3) with sign +
 XPA1 INP INN T1 T21 P1P P1N VB PDB VSS preamp $ tap preamp k=1: crossing at x=-16, into P1 (q=-2) with sign +
@@ -90,37 +93,69 @@ XEP1685 SP1681 PDB UP1681 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.47
 XEP1686 UP1681 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
 XEP1687 SP1682 PDB UP1682 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEP1685
 XEP1688 UP1682 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ second tail, equal to XEP1686
-XRL0P1 VDDA L0P VSS rppd w=8u l=26u $ load of P0P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL0P1 H0P L0P VSS rppd w=8u l=26u $ load of P0P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL0P3 VDDA H0P VSS rppd w=8u l=52u $ Doppler part of the load of P0P: 1.71 kohm, doubles the load when MODE=0
+XSL0P H0P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL0P3 in B-mode: about 40 ohm, 2% of the load
 XRL0P2 L0P P0P VSS rppd w=8u l=26u $ load of P0P, lower half, equal to the upper
-XRL0N1 VDDA L0N VSS rppd w=8u l=26u $ load of P0N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL0N1 H0N L0N VSS rppd w=8u l=26u $ load of P0N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL0N3 VDDA H0N VSS rppd w=8u l=52u $ Doppler part of the load of P0N: 1.71 kohm, doubles the load when MODE=0
+XSL0N H0N MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL0N3 in B-mode: about 40 ohm, 2% of the load
 XRL0N2 L0N P0N VSS rppd w=8u l=26u $ load of P0N, lower half, equal to the upper
-XRL1P1 VDDA L1P VSS rppd w=8u l=26u $ load of P1P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL1P1 H1P L1P VSS rppd w=8u l=26u $ load of P1P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL1P3 VDDA H1P VSS rppd w=8u l=52u $ Doppler part of the load of P1P: 1.71 kohm, doubles the load when MODE=0
+XSL1P H1P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL1P3 in B-mode: about 40 ohm, 2% of the load
 XRL1P2 L1P P1P VSS rppd w=8u l=26u $ load of P1P, lower half, equal to the upper
-XRL1N1 VDDA L1N VSS rppd w=8u l=26u $ load of P1N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL1N1 H1N L1N VSS rppd w=8u l=26u $ load of P1N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL1N3 VDDA H1N VSS rppd w=8u l=52u $ Doppler part of the load of P1N: 1.71 kohm, doubles the load when MODE=0
+XSL1N H1N MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL1N3 in B-mode: about 40 ohm, 2% of the load
 XRL1N2 L1N P1N VSS rppd w=8u l=26u $ load of P1N, lower half, equal to the upper
-XRL2P1 VDDA L2P VSS rppd w=8u l=26u $ load of P2P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL2P1 H2P L2P VSS rppd w=8u l=26u $ load of P2P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL2P3 VDDA H2P VSS rppd w=8u l=52u $ Doppler part of the load of P2P: 1.71 kohm, doubles the load when MODE=0
+XSL2P H2P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL2P3 in B-mode: about 40 ohm, 2% of the load
 XRL2P2 L2P P2P VSS rppd w=8u l=26u $ load of P2P, lower half, equal to the upper
-XRL2N1 VDDA L2N VSS rppd w=8u l=26u $ load of P2N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL2N1 H2N L2N VSS rppd w=8u l=26u $ load of P2N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL2N3 VDDA H2N VSS rppd w=8u l=52u $ Doppler part of the load of P2N: 1.71 kohm, doubles the load when MODE=0
+XSL2N H2N MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL2N3 in B-mode: about 40 ohm, 2% of the load
 XRL2N2 L2N P2N VSS rppd w=8u l=26u $ load of P2N, lower half, equal to the upper
-XRL3P1 VDDA L3P VSS rppd w=8u l=26u $ load of P3P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL3P1 H3P L3P VSS rppd w=8u l=26u $ load of P3P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL3P3 VDDA H3P VSS rppd w=8u l=52u $ Doppler part of the load of P3P: 1.71 kohm, doubles the load when MODE=0
+XSL3P H3P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL3P3 in B-mode: about 40 ohm, 2% of the load
 XRL3P2 L3P P3P VSS rppd w=8u l=26u $ load of P3P, lower half, equal to the upper
-XRL3N1 VDDA L3N VSS rppd w=8u l=26u $ load of P3N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL3N1 H3N L3N VSS rppd w=8u l=26u $ load of P3N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL3N3 VDDA H3N VSS rppd w=8u l=52u $ Doppler part of the load of P3N: 1.71 kohm, doubles the load when MODE=0
+XSL3N H3N MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL3N3 in B-mode: about 40 ohm, 2% of the load
 XRL3N2 L3N P3N VSS rppd w=8u l=26u $ load of P3N, lower half, equal to the upper
-XRL4P1 VDDA L4P VSS rppd w=8u l=26u $ load of P4P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL4P1 H4P L4P VSS rppd w=8u l=26u $ load of P4P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL4P3 VDDA H4P VSS rppd w=8u l=52u $ Doppler part of the load of P4P: 1.71 kohm, doubles the load when MODE=0
+XSL4P H4P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL4P3 in B-mode: about 40 ohm, 2% of the load
 XRL4P2 L4P P4P VSS rppd w=8u l=26u $ load of P4P, lower half, equal to the upper
-XRL4N1 VDDA L4N VSS rppd w=8u l=26u $ load of P4N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL4N1 H4N L4N VSS rppd w=8u l=26u $ load of P4N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL4N3 VDDA H4N VSS rppd w=8u l=52u $ Doppler part of the load of P4N: 1.71 kohm, doubles the load when MODE=0
+XSL4N H4N MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL4N3 in B-mode: about 40 ohm, 2% of the load
 XRL4N2 L4N P4N VSS rppd w=8u l=26u $ load of P4N, lower half, equal to the upper
-XRL5P1 VDDA L5P VSS rppd w=8u l=26u $ load of P5P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL5P1 H5P L5P VSS rppd w=8u l=26u $ load of P5P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL5P3 VDDA H5P VSS rppd w=8u l=52u $ Doppler part of the load of P5P: 1.71 kohm, doubles the load when MODE=0
+XSL5P H5P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL5P3 in B-mode: about 40 ohm, 2% of the load
 XRL5P2 L5P P5P VSS rppd w=8u l=26u $ load of P5P, lower half, equal to the upper
-XRL5N1 VDDA L5N VSS rppd w=8u l=26u $ load of P5N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL5N1 H5N L5N VSS rppd w=8u l=26u $ load of P5N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL5N3 VDDA H5N VSS rppd w=8u l=52u $ Doppler part of the load of P5N: 1.71 kohm, doubles the load when MODE=0
+XSL5N H5N MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL5N3 in B-mode: about 40 ohm, 2% of the load
 XRL5N2 L5N P5N VSS rppd w=8u l=26u $ load of P5N, lower half, equal to the upper
-XRL6P1 VDDA L6P VSS rppd w=8u l=26u $ load of P6P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL6P1 H6P L6P VSS rppd w=8u l=26u $ load of P6P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL6P3 VDDA H6P VSS rppd w=8u l=52u $ Doppler part of the load of P6P: 1.71 kohm, doubles the load when MODE=0
+XSL6P H6P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL6P3 in B-mode: about 40 ohm, 2% of the load
 XRL6P2 L6P P6P VSS rppd w=8u l=26u $ load of P6P, lower half, equal to the upper
-XRL6N1 VDDA L6N VSS rppd w=8u l=26u $ load of P6N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL6N1 H6N L6N VSS rppd w=8u l=26u $ load of P6N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL6N3 VDDA H6N VSS rppd w=8u l=52u $ Doppler part of the load of P6N: 1.71 kohm, doubles the load when MODE=0
+XSL6N H6N MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL6N3 in B-mode: about 40 ohm, 2% of the load
 XRL6N2 L6N P6N VSS rppd w=8u l=26u $ load of P6N, lower half, equal to the upper
-XRL7P1 VDDA L7P VSS rppd w=8u l=26u $ load of P7P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL7P1 H7P L7P VSS rppd w=8u l=26u $ load of P7P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL7P3 VDDA H7P VSS rppd w=8u l=52u $ Doppler part of the load of P7P: 1.71 kohm, doubles the load when MODE=0
+XSL7P H7P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL7P3 in B-mode: about 40 ohm, 2% of the load
 XRL7P2 L7P P7P VSS rppd w=8u l=26u $ load of P7P, lower half, equal to the upper
-XRL7N1 VDDA L7N VSS rppd w=8u l=26u $ load of P7N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL7N1 H7N L7N VSS rppd w=8u l=26u $ load of P7N, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
+XRL7N3 VDDA H7N VSS rppd w=8u l=52u $ Doppler part of the load of P7N: 1.71 kohm, doubles the load when MODE=0
+XSL7N H7N MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL7N3 in B-mode: about 40 ohm, 2% of the load
 XRL7N2 L7N P7N VSS rppd w=8u l=26u $ load of P7N, lower half, equal to the upper
 XRR0P T2 R0P VSS rppd w=2u l=1u $ coarse reference R0P = tap 2 (x=-8), about 150 ohm: a short strap, no DC current
 XRR0N T20 R0N VSS rppd w=2u l=1u $ coarse reference R0N = tap 20 (x=136), as R0P

@@ -4,12 +4,17 @@
 * loads, so V(IkP) - V(IkN) = R ((8-j) F_0 + j F_1)/64 for k = j and R ((8-j) F_1 - j F_0)/64 for k = 8+j:
 * output k crosses zero at x = k + 16m and is positive for x mod 32 in (k, k+16).
 * Each output pair carries I/8 in total (I = one tail), so the 16 pairs share both tails.
-.subckt interp GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N VB PDB VDDA VSS
-* tails: 100 bias units each (200 uA at MODE=1, 100 uA at MODE=0), cut by minimum-length PD switches
+.subckt interp GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N VB PDB MODEB VDDA VSS
+* tails: 100 bias units each, 200 uA at MODE=1; at MODE=0 (1 uA a unit) a second 100 units joins through a
+* MODEB switch, so the quads keep 200 uA in both modes; the PD switches cut both
 XMT0 T0 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 100 copies of the w=1u l=2u bias unit (one 100 um wide device runs 2.4x the unit's density): 200 uA for F_0
 XMS0 T0 PDB S0 VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ PD switch, minimum length for low off-leakage; about 30 mV at 200 uA
+XMD0 TD0 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Doppler tail: 100 more units, 100 uA at MODE=0, keeps F_0's swing
+XMM0 T0 MODEB TD0 VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ MODE switch of the Doppler tail, minimum length: off (and leaking little) in B-mode
 XMT1 T1 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 100 copies of the w=1u l=2u bias unit (one 100 um wide device runs 2.4x the unit's density): 200 uA for F_1
 XMS1 T1 PDB S1 VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ PD switch, minimum length for low off-leakage; about 30 mV at 200 uA
+XMD1 TD1 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Doppler tail: 100 more units, 100 uA at MODE=0, keeps F_1's swing
+XMM1 T1 MODEB TD1 VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ MODE switch of the Doppler tail, minimum length: off (and leaking little) in B-mode
 * quad devices: 64 fingers of w=0.5u l=0.25u each (32 um per device, 8 um^2 of gate on each G node): about
 * 3 uA/um at 100 uA, moderate inversion, so F stays near-sinusoidal (more compression flattens F and
 * moves the interpolated crossings further); l=0.25u (not minimum) halves the dl and DIBL share of the

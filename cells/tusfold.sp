@@ -11,15 +11,15 @@
 * estimated wire loads (cparasitic) on the long nets until the core is drawn.
 
 .subckt tusfold_fe VDDA VSS INP INN REFT REFB IBIAS PD MODE I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N
-xbias IBIAS MODE PD PDB VB VDDA VSS bias
-xcore INP INN REFT REFB PD PDB VB P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N VDDA VSS core
+xbias IBIAS MODE PD PDB MODEB VB VDDA VSS bias
+xcore INP INN REFT REFB PD PDB MODEB VB P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N VDDA VSS core
 * EF1: G_n = EF(A = P_{n-2}, B = P_{n+2})
 xef1_gm1 P0P P0N P4P P4N GM1P GM1N VB PDB VDDA VSS evenfold
 xef1_g0 P1P P1N P5P P5N G0P G0N VB PDB VDDA VSS evenfold
 xef1_g1 P2P P2N P6P P6N G1P G1N VB PDB VDDA VSS evenfold
 xef1_g2 P3P P3N P7P P7N G2P G2N VB PDB VDDA VSS evenfold
 * EF2 and the current-mode interpolation by 8
-xinterp GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N VB PDB VDDA VSS interp
+xinterp GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N VB PDB MODEB VDDA VSS interp
 * estimated wire loads: inputs run past 27 preamps and 10 coarse latches; G nets cross the block
 xcw_inp INP VSS cparasitic c=150f
 xcw_inn INN VSS cparasitic c=150f

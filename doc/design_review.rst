@@ -105,12 +105,15 @@ has its failing case, its severity, the fix or the reason for none, and the test
        pin, so their loads stay fixed: swings fall and RC delays stay while CLKF moves to 8.7 ns,
        10 positions of skew at 4.9 MHz.
      - serious
-     - Loads are fixed on purpose and Doppler halves the tails (not x0.35), which still meets the
-       10 MS/s power row; the RC delays of the fine path then stay about as they are, and the
-       coarse latches sample after the fine latches in both modes, so no clock delay scales with
-       MODE and no MODE pin is needed on core, evenfold or interp.
-     - dc10 and power_10 rows; ``benches/blocks/finepath.sp`` (delay in both modes); the 4.9 MHz
-       sine at 10 MS/s is pending (``case-sine-skew``).
+     - Held in simulation: with every tail halved and the loads fixed, each even-folding stage
+       steers in proportion to its input, so the interpolator's outputs fell to about a tenth and
+       the fine latches read them wrongly (dc10 at tt: 18 LSB). Fix: the bias gives MODEB to core
+       and interp; in Doppler the core switches a third rppd into each P load (the P sums keep their
+       levels and swing at half the preamp current) and the interpolator switches in a second tail,
+       so it keeps its current; EF1 runs at half current. No clock delay scales with MODE (the
+       coarse latches sample after the fine latches in both modes, see DR-5).
+     - dc10 and power_10 rows; ``benches/blocks/finepath.sp`` (fine path delay in both modes); the
+       4.9 MHz sine at 10 MS/s is pending (``case-sine-skew``).
    * - R2-2
      - The encoder's capture clock was undefined, so coarse and fine codes could come from
        different samples.

@@ -99,6 +99,12 @@ def _run(folder, deck):
     return log
 
 
+# The latches hold a decision at power-up: without it the operating point leaves each set/reset latch at its
+# metastable midpoint, and the first evaluation resolves it with a kick onto the StrongARM outputs.
+LATCH_STATE = ".ic " + " ".join([f"v(xdut.f{k})=0 v(xdut.fb{k})={{vdd}}" for k in range(16)]
+                                + [f"v(xdut.c{i})=0 v(xdut.cb{i})={{vdd}}" for i in range(10)]) + "\n"
+
+
 def sources(setting, mode, inp, inn, pd="0", en=None):
     """The bench's sources around the macro; inp and inn are the ideal sources' values (DC or PWL)."""
     period = PERIOD[mode]
@@ -129,7 +135,7 @@ ren en_s en 50
 vmode mode_s 0 {vddd * mode}
 rmode mode_s mode 50
 xdut vdda vddd 0 inp inn reft refb ibias clk pd en mode d6 d5 d4 d3 d2 d1 d0 tusfold
-""" + "".join(f"rld{k} d{k} 0 1meg\ncld{k} d{k} 0 100f\n" for k in range(7))
+""" + "".join(f"rld{k} d{k} 0 1meg\ncld{k} d{k} 0 100f\n" for k in range(7)) + LATCH_STATE
 
 
 def x_volts(x):

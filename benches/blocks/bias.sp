@@ -14,7 +14,7 @@ RMODE mode_s mode 50
 VPD pd_s 0 PWL(0 {vddd} 0.5u {vddd} 0.5001u 0 1.7u 0 1.7001u {vddd})
 RPD pd_s pd 50
 
-XB ibias mode pd pdb vb vdda 0 bias
+XB ibias mode pd pdb modeb vb vdda 0 bias
 
 * loads: VB drives about 60 tail gates (300 fF) and 200 fF of wire; PDB drives about 70 switch gates
 CVB vb 0 300f

@@ -12,6 +12,7 @@ vdda vdda 0 {vdd}
 * the load latches on their own supply, so i(vdda) is the interpolator's alone
 vddl vddl 0 {vdd}
 vpdb pdb 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+vmodeb modeb 0 0
 * latch clock held low (reset, the tracking state); .ic sets each SR latch, which a symmetric start leaves metastable
 vclk clk 0 0
 * bias: the bias block's VB unit, w=1u l=2u at 2 uA (MODE=1)
@@ -35,7 +36,7 @@ bsG2p sG2p 0 v = gcm + amp/2*sin(2*3.14159265358979*(v(x)-(16))/64)
 bsG2n sG2n 0 v = gcm - amp/2*sin(2*3.14159265358979*(v(x)-(16))/64)
 rsG2p sG2p G2p 2.5k
 rsG2n sG2n G2n 2.5k
-xi GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N vb pdb vdda 0 interp
+xi GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N VB PDB MODEB VDDA 0 interp
 xl0 I0P I0N clk q0 qb0 vddl 0 flatch
 xcw0p I0P 0 cparasitic c=10f
 xcw0n I0N 0 cparasitic c=10f

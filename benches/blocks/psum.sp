@@ -31,7 +31,8 @@ XMB vb vb 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * power-down from tpd on (beyond the runs unless the last transient moves it)
 vpd pd 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
 vpdb pdb 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
-X1 inp inn reft refb pd pdb vb p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n r0p r0n r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n r8p r8n r9p r9n vddc 0 core
+vmodeb modeb 0 0
+X1 inp inn reft refb pd pdb modeb vb p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n r0p r0n r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n r8p r8n r9p r9n vddc 0 core
 .control
 set num_threads=1
 * x from -12 to 140 in 0.25-position steps (1.953125 mV of Vid)

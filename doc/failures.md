@@ -78,6 +78,25 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   split into fingers of 0.125 um^2, and a weight of one finger carries about 11 mV of threshold
   mismatch at a high gm/I. Open: larger units (the zc row stays on the pending list until then).
 
+- **Doppler codes wrong by 16 and more** (dc10, tt: worst 18 LSB; samples read 0, 1, 10, 18 for
+  x = 8.5 .. 34.5). With every tail halved and the loads fixed, each even-folding stage steers in
+  proportion to its input amplitude and its own current, so the interpolator's outputs fell to about
+  a tenth (1 mV where B-mode gives 15 mV) and the fine latches read noise. Fix: the core doubles its
+  P loads in Doppler (a third rppd shorted by a PMOS in B-mode) and the interpolator switches in a
+  second tail; the P sums keep their swing at half the preamp current. dc10 at tt after the fix:
+  codes exact at x = 8.5 and 42.5, 1.83 mW.
+- **First coarse decision after the operating point wrong** (dc40, tt, x = 110.5: code 127 in the
+  first sample). The operating point leaves every set/reset latch at its metastable midpoint, and
+  the first evaluation resolves it with a kick onto the StrongARM outputs strong enough to overturn
+  9.5 positions. A real latch powers up in one state or the other. Fix in the benches: initial
+  conditions put every latch in a defined state (Q = 0).
+- **Fine decisions with a memory** (ramp, tt: six backsteps; dc40: the middle of three samples one
+  code off). The NAND SR latch on the StrongARM outputs loaded them, through its pull-ups, with a
+  Miller capacitance that depended on the held decision: a 1.5 mV memory, so +-1 mV inputs gave
+  1, 0, 1, 0 (own flatch bench with 15.6 kohm sources). Fix: two inverters buffer the StrongARM
+  outputs, and a ratioed set/reset latch holds the decision; decisions then correct down to
+  +-0.2 mV at every corner.
+
 ## Clock generator
 - **CLKF inverted in the first netlist** (four inversions from the gated clock). Fix: the delay line
   starts from the receiver's first stage.
