@@ -41,7 +41,8 @@ ZC_STEP = 0.25
 
 
 def workers():
-    return max(1, int(os.environ.get("TUSFOLD_JOBS", os.cpu_count() or 1)))
+    """Runs side by side within one bench: half the cores, since signoff runs several benches at once."""
+    return max(1, int(os.environ.get("TUSFOLD_JOBS", max(1, (os.cpu_count() or 2) // 2))))
 
 
 class Setting:
