@@ -17,7 +17,7 @@ ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: cosim test test-encoder ramp dc40 dc10 wake zc blocks signoff clean-cosim
+.PHONY: cosim test test-encoder ramp dc40 dc10 wake zc blocks signoff clean-cosim deps
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
@@ -32,13 +32,20 @@ $(COSIM_LIB): $(ENCODER_RTL)
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen +systemverilogext+v tusfold_encoder_cosim.v tusfold_encoder.v > vlnggen.log 2>&1
 	test -f $@ || { tail -20 $(COSIM_DIR)/vlnggen.log; exit 1; }
 
-test-encoder:
+# Python packages the project imports (requirements.txt), installed once per build folder.
+deps: $(BUILD)/.deps
+$(BUILD)/.deps: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test-encoder: deps
 	$(PYTHON) -m pytest -q tests/test_encoder.py
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-ramp dc40 dc10 wake zc: cosim
+ramp dc40 dc10 wake zc: cosim deps
 	$(PYTHON) -m tusfold.bench $@ --corner $(CORNER)
 
 blocks: cosim

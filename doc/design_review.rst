@@ -45,7 +45,8 @@ has its failing case, its severity, the fix or the reason for none, and the test
        coarse latches' kickback reached the fine latches through the fine path at the fine sampling
        edge (``doc/failures.md``), so the fine latches now fire first and the coarse latches 0.6 ns
        later; the coarse/fine skew is the fine path's delay plus 0.6 ns and is absorbed by the
-       bit-sync window (about 6.9 positions at tt for a full-scale 4.9 MHz input: no margin yet).
+       bit-sync window at 40 MS/s (6.9 positions at tt for a full-scale 4.9 MHz input: no margin yet);
+       in Doppler the fine path takes 3.66 ns, 8.4 positions: outside the window (pending).
      - ``benches/blocks/finepath.sp`` (fine path delay, both modes), ``benches/blocks/clkgen.sp``
        (CLKC after CLKF); dc10 row. The 4.9 MHz sine case at both speeds and the model's 10 MS/s
        SNDR are pending (``case-sine-skew``, ``model``).
@@ -75,8 +76,8 @@ has its failing case, its severity, the fix or the reason for none, and the test
    * - DR-10
      - One 264-clock ramp of about 800 devices takes 36-46 minutes, the critical path of CI.
      - serious
-     - Ramp in 4 segments run side by side (4-clock lead-in, codes checked across the joins); dc at
-       3 clocks an input.
+     - Ramp in 8 segments of 32 clocks run side by side (4-clock lead-in, codes checked across the
+       joins); dc at 3 clocks an input.
      - ``.ci/run`` prints each bench's wall time and its own.
    * - DR-11
      - MODE flipped while running leaves codes invalid with no row noticing.

@@ -36,7 +36,7 @@ REFT, REFB = 1.14375, 0.45625
 T_PRE = 5e-9          # quiet time before the first clock edge
 PERIOD = {1: 25e-9, 0: 100e-9}
 DC_INPUTS = [8 * i + i // 2 + 0.5 for i in range(16)]   # every fine position once, spread over the range
-RAMP_CLOCKS, RAMP_SEGMENTS, RAMP_LEAD = 256, 4, 4
+RAMP_CLOCKS, RAMP_SEGMENTS, RAMP_LEAD = 256, 8, 4
 ZC_STEP = 0.25
 
 
@@ -187,7 +187,7 @@ def figures(**values):
 # ---------------------------------------------------------------------------------------------- ramp
 
 def ramp(setting):
-    """256 clocks over full scale at 40 MS/s, in segments of 64 clocks run side by side, each starting
+    """256 clocks over full scale at 40 MS/s, in 8 segments of 32 clocks run side by side, each starting
     four clocks early on the same ramp; the codes are joined and checked across the joins."""
     period, per = PERIOD[1], RAMP_CLOCKS // RAMP_SEGMENTS
 
@@ -206,7 +206,7 @@ def ramp(setting):
         codes = codes_at(setting.folder / name / "pins.txt", read_times(period, 0, edges), setting.vdd)
         return first, codes
 
-    with concurrent.futures.ThreadPoolExecutor(min(workers(), RAMP_SEGMENTS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(RAMP_SEGMENTS) as pool:
         parts = list(pool.map(segment, range(RAMP_SEGMENTS)))
     codes, joins = [], 0
     for index, (first, part) in enumerate(parts):
@@ -339,9 +339,13 @@ wrdata zc.txt {' '.join(f'z{k}' for k in range(16))}
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         mism, nominal = pool.map(sweep, ["mismatch", "nominal"], [setting.header, plain])
-    if mism.shape != nominal.shape or np.any(np.isnan(mism)) or np.any(np.isnan(nominal)):
-        raise sim.SimError("zc: some fine zero crossings were not found in one of the sweeps")
+    if np.any(np.isnan(nominal)):
+        raise sim.SimError(f"zc: {int(np.isnan(nominal).sum())} fine zero crossings are missing from the mismatch-free sweep")
     diff = mism - nominal
+    if np.any(np.isnan(diff)):
+        # A crossing that moved more than 8 LSB, or vanished, has no shift to average: the figure can't be formed.
+        raise sim.SimError(f"zc: {int(np.isnan(diff).sum())} of {diff.size} fine zero crossings moved beyond 8 LSB or vanished "
+                           f"with mismatch; the others moved {np.nanstd(diff):.2f} LSB rms")
     figures(sigma_lsb=float(np.std(diff)), worst_shift_lsb=float(np.max(np.abs(diff))), crossings=diff.size,
             nominal_worst_err_lsb=float(np.max(np.abs(nominal - expected_crossings()))))
 

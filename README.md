@@ -38,7 +38,36 @@ limits, open items), `doc/` (design review, design failures).
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/tusfold.toml` (transistor schematic of every analog block, encoder
+in the loop through d_cosim; no layout is drawn yet, so nothing here is from an extracted netlist).
+Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
+
+| row (limit) | figure | run (bench, corner, view) | status |
+|---|---|---|---|
+| ramp_all_codes (128 codes) | 128 codes | ramp, tt, schematic | met |
+| ramp_monotonic (0 backsteps) | 0 | ramp, tt, schematic | met |
+| dc_error_40 (+-1.5 LSB) | 0 LSB at each corner | dc40, tt / ss_cold / ff_hot, schematic | met |
+| dc_error_10 (+-1.5 LSB) | 0 LSB at each corner | dc10, tt / ss_cold / ff_hot, schematic | met |
+| wake_time (500 ns; stretch 250 ns) | 62.5 / 62.5 / 37.5 ns | wake, tt / ss_cold / ff_hot, schematic (the core is not drawn yet) | met on the schematic |
+| pd_current (5 uA) | 0.023 / 0.004 / 0.56 uA | wake, tt / ss_cold / ff_hot, schematic | met |
+| power_40 (7 mW) | 3.04 mW | dc40, tt, schematic | met |
+| power_10 (2.5 mW) | 1.83 mW | dc10, tt, schematic | met |
+| zc_sigma (0.3 LSB) | 1.9-3.0 LSB rms; no figure forms in 28 of 30 samples | zc, tt, 30 samples, schematic | not met (pending) |
+| sndr (40 dB; stretch 42 dB) | - | model not built | pending |
+| model_agree_40 / _10 (1 LSB) | - | model not built | pending |
+| logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus | met |
+| flow_setup_slack / hold (>= 0 ns) | 3.98 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate | met |
+| flow_route_violations (0) | 0 | enc_flow | met |
+
+Other figures: 895 transistors (device instances; cells/*.sp); worst static fine-crossing error of the
+front end 0.70 LSB (zc, tt, schematic, no mismatch: `doc/zc_tt.png`); fine path delay 2.98 ns (B-mode) and
+3.66 ns (Doppler) for a 1.97 LSB/ns input (benches/blocks/finepath.sp, tt, schematic). The open items, each with its reason,
+are in `signoff/pending`.
+
+![ramp at tt](doc/ramp_tt.png)
+![fine crossing errors at tt](doc/zc_tt.png)
+
+The plots are made by `scripts/plots.py` from the runs of the ramp and zc benches.
 
 ## Use
 

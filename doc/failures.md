@@ -67,12 +67,13 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   the fine latches' inputs just as CLKF rose: output 8 read 0.2 mV where it holds 2.2 mV. Fix: the
   fine latches fire first and the coarse latches 0.6 ns later, once the fine decisions are made;
   the coarse latches then sample later than the fine path, which the bit-sync window absorbs.
-- **Fine path slower than planned.** An input at 1.97 LSB/ns reaches the fine latches 2.9 ns late at
-  tt (benches/blocks/finepath.sp): the P nodes (1.7 kohm with about 0.7 pF of preamp drains and EF1
+- **Fine path slower than planned.** An input at 1.97 LSB/ns reaches the fine latches 2.98 ns late at
+  tt in B-mode and 3.66 ns late in Doppler (benches/blocks/finepath.sp, schematic): the P nodes (1.7 kohm with about 0.7 pF of preamp drains and EF1
   gates) and the G nodes (5.2 kohm with about 0.3 pF) each take more than 1 ns. With the coarse
   latches 0.6 ns after CLKF, a full-scale 4.9 MHz input is read 6.9 positions apart by the coarse
-  and fine latches: inside the -7..+9 bit-sync window at tt, with no margin. Open: a faster fine path
-  (smaller preamp drains, lower P and G resistances); the 4.9 MHz transistor case is pending.
+  and fine latches: inside the -7..+9 bit-sync window at tt, with no margin; in Doppler 8.4
+  positions, outside it for a falling input. Open: a faster fine path (smaller preamp drains, lower P
+  and G resistances); the 4.9 MHz transistor case is pending (case-sine-skew).
 - **Fine crossings far from their place under mismatch.** With the kit's mismatch models the fine
   crossings moved by about 2 LSB rms (bench zc, tt, one sample): the interpolator's quad devices are
   split into fingers of 0.125 um^2, and a weight of one finger carries about 11 mV of threshold
