@@ -96,7 +96,8 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   Miller capacitance that depended on the held decision: a 1.5 mV memory, so +-1 mV inputs gave
   1, 0, 1, 0 (own flatch bench with 15.6 kohm sources). Fix: two inverters buffer the StrongARM
   outputs, and a ratioed set/reset latch holds the decision; decisions then correct down to
-  +-0.2 mV at every corner.
+  +-0.2 mV at every corner (benches/blocks/flatch_memory.sp, which gives 18 wrong decisions of 48
+  with the NAND SR latch and none with the buffered one, at tt).
 
 ## Clock generator
 - **CLKF inverted in the first netlist** (four inversions from the gated clock). Fix: the delay line
