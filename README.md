@@ -25,7 +25,7 @@ and near-zero power-down (PD), conversion enable (EN). Input 1 Vpp differential 
                   +--------------------+---------------------------+
                                        |
    CLK,EN,PD,MODE -> [clkgen: CLKF, then CLKC 0.6 ns later]   [encoder (SystemVerilog): XOR/OR fine code,
-   IBIAS --------> [bias: VB, PDB]                               bit-sync on the fine LSB, D register]
+   IBIAS --------> [bias: VB, PDB, MODEB]                        bit-sync on the fine LSB, D register]
                                                                        |
                                                                     D[6:0]
 ```
@@ -68,6 +68,19 @@ are in `signoff/pending`.
 ![fine crossing errors at tt](doc/zc_tt.png)
 
 The plots are made by `scripts/plots.py` from the runs of the ramp and zc benches.
+
+## Where the design departs from the plan
+
+- The second even-folding stage and the interpolation are one block (`interp`): headroom left no
+  room for mirrors, so each quad device is split by its drain in the weights (8 - j) : j.
+- The fine latches fire first and the coarse latches 0.6 ns later (their kickback on the ladder
+  taps reached the fine latches through the fine path); bit-sync absorbs the skew.
+- Doppler halves every tail; the core doubles its P loads and the interpolator switches in a second
+  tail (MODEB from the bias), so the folding signals keep their swing.
+- The fine latch buffers its StrongARM outputs before a ratioed set/reset latch (a NAND SR latch
+  gave each decision a memory).
+
+Each change, with the run that showed its cause, is in `doc/failures.md` and `doc/design_review.rst`.
 
 ## Use
 
