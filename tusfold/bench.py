@@ -17,7 +17,6 @@ import argparse
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -82,22 +81,7 @@ class Setting:
             if not COSIM.exists():
                 raise sim.SimError(f"{COSIM} is missing: run 'make cosim' first")
             link.symlink_to(COSIM)
-        return _run(folder, deck)
-
-
-def _run(folder, deck):
-    """Run a finished deck in its folder (the header is already in it)."""
-    sim.spiceinit(folder)
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    found = [line for line in log.split("\n") if sim.ERROR.search(line)]
-    if found or done.returncode:
-        raise sim.SimError(f"ngspice failed in {folder}: " + ("; ".join(found[:3]) or f"exit code {done.returncode}"))
-    return log
+        return sim.run(deck, folder, "")  # the deck already holds its header
 
 
 # The latches hold a decision at power-up: without it the operating point leaves each set/reset latch at its

@@ -38,7 +38,7 @@ limits, open items), `doc/` (design review, design failures).
 
 ## Results
 
-Figures from `signoff run signoff/tusfold.toml` (transistor schematic of every analog block, encoder
+Figures from `signoff run signoff/tusfold.toml` as `.ci/run` ran it on a clean clone (transistor schematic of every analog block, encoder
 in the loop through d_cosim; no layout is drawn yet, so nothing here is from an extracted netlist).
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
 
