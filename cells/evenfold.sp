@@ -6,7 +6,9 @@
 * The A drains go to OUTN and the B drains to OUTP, so V(OUTP)-V(OUTN) > 0 where |A| > |B| and the
 * output crosses zero where |A| = |B|, whatever the sign of either input. Two inputs in quadrature
 * (crossings a quarter period apart) give one output of half their period, crossing midway between
-* a crossing of A and the next crossing of B: fold rate 2 from fold rate 1.
+* a crossing of A and the next crossing of B: fold rate 2 from fold rate 1. The even-folding cell
+* follows "Design of a 1.8 V 12-bit 10 MSPS Folding/Interpolation CMOS Analog-to-Digital Converter",
+* section II.3 (even folding circuit), as a weak-inversion max quad.
 *
 * Levels (tt, 1.2 V): the inputs are P sums of +-0.09 V differential about VDDA-0.15 V, so the common
 * source sits near 0.78 V and the outputs must stay above about 0.88 V; the next stage's sources follow

@@ -8,6 +8,8 @@
 //   n    = ones in c, hc = n - 1, h = hc - (hc[0] ^ S)
 //   code = clamp(16 h + q - 1, 0, 127); n = 0 gives 0, n = 10 gives 127
 // A coarse decision taken on x + e with e in -7..+9 positions gives the same code.
+// The XOR/OR fine encoding without a switch block follows "Design of a 1.8 V 12-bit 10 MSPS
+// Folding/Interpolation CMOS Analog-to-Digital Converter", section II.4 (auto-switching encoder).
 // rst (the macro's PD) clears every register: d = 0 in power-down. en = 0 holds every register.
 module tusfold_encoder (
     input  logic        clk,
