@@ -76,7 +76,7 @@ has its failing case, its severity, the fix or the reason for none, and the test
    * - DR-10
      - One 264-clock ramp of about 800 devices takes 36-46 minutes, the critical path of CI.
      - serious
-     - Ramp in 8 segments of 32 clocks run side by side (4-clock lead-in, codes checked across the
+     - Ramp in 8 segments of 32 clocks run side by side (4-clock run-in, codes checked across the
        joins); dc at 3 clocks an input.
      - ``.ci/run`` prints each bench's wall time and its own.
    * - DR-11

@@ -35,7 +35,7 @@ REFT, REFB = 1.14375, 0.45625
 T_PRE = 5e-9          # quiet time before the first clock edge
 PERIOD = {1: 25e-9, 0: 100e-9}
 DC_INPUTS = [8 * i + i // 2 + 0.5 for i in range(16)]   # every fine position once, spread over the range
-RAMP_CLOCKS, RAMP_SEGMENTS, RAMP_LEAD = 256, 8, 4
+RAMP_CLOCKS, RAMP_SEGMENTS, RAMP_RUNIN = 256, 8, 4
 ZC_STEP = 0.25
 
 
@@ -176,8 +176,8 @@ def ramp(setting):
     period, per = PERIOD[1], RAMP_CLOCKS // RAMP_SEGMENTS
 
     def segment(index):
-        first = index * per - RAMP_LEAD          # global sample number of local edge 0
-        edges = per + RAMP_LEAD
+        first = index * per - RAMP_RUNIN          # global sample number of local edge 0
+        edges = per + RAMP_RUNIN
         line, stop = tran(period, edges + 1)
         # x at global sample n (taken at its clock edge) is 0.25 + 0.5 n: 128 positions in 256 clocks.
         def x_at(t):
@@ -194,10 +194,10 @@ def ramp(setting):
         parts = list(pool.map(segment, range(RAMP_SEGMENTS)))
     codes, joins = [], 0
     for index, (first, part) in enumerate(parts):
-        lead, body = part[:RAMP_LEAD], part[RAMP_LEAD:]
+        runin, body = part[:RAMP_RUNIN], part[RAMP_RUNIN:]
         if index and codes:
-            # The lead-in's last two samples are the previous segment's last two: they must agree.
-            joins += int(np.sum(np.abs(lead[-2:] - np.array(codes[-2:])) > 1))
+            # The run-in's last two samples are the previous segment's last two: they must agree.
+            joins += int(np.sum(np.abs(runin[-2:] - np.array(codes[-2:])) > 1))
         codes += list(body)
     codes = np.array(codes)
     x = 0.25 + 0.5 * np.arange(codes.size)
