@@ -3,21 +3,35 @@
 #   make test                   every test of the project's own code (pytest)
 #   make cosim                  encoder library for ngspice's d_cosim (Verilator, through vlnggen)
 #   make test-encoder           encoder RTL against its equations (pytest, Icarus)
-#   make dc40 | dc10 | wake | zc [CORNER=..]   the other converter benches (tusfold/bench.py)
-#   make sim-NAME [CORNER=tt]   block bench benches/blocks/NAME.sp at a corner (tt, ss_cold, ff_hot, all)
+#   make dc40 | dc10 | wake | zcnom [CORNER=..]   the other converter benches (tusfold/bench.py)
+#   make zc [CORNER=tt] [SEED=1]    fine-crossing sigma: one mismatch sample against its mismatch-free twin
+#   make sine [CORNER=tt]       4.9 MHz full-scale sine at 40 MS/s; recorded in doc/records/sine_CORNER.txt
+#   make sine10 [CORNER=tt]     the same at 10 MS/s (MODE=0); recorded in doc/records/sine10_CORNER.txt
+#   make dc40mm [SAMPLES=10]    the 16 DC inputs at 40 MS/s with mismatch, seeds 1..SAMPLES; recorded in
+#                               doc/records/dc40mm_CORNER.txt
+#   make skew [CORNER=tt]       coarse/fine skew on a steady 4.9 MHz sine, both modes (scripts/skew.py; all for
+#                               every locked corner)
+#   make mismatch-budget        the front end's mismatch by block group (scripts/mismatch_budget.py, 6 seeds, tt)
+#   make sim-NAME [CORNER=tt]   block bench benches/blocks/NAME.sp at a corner (tt, ss_cold, ff_hot, all; a crossed
+#                               corner of tusfold/sim.py, or crossed for all of them)
 #   make blocks                 every block bench at every corner (the design-review runs)
+#   make crossed                every block bench at each crossed corner, two runs at a time (outside CI);
+#                               recorded in doc/records/crossed_corners.txt
 #   make signoff                the sign-off: signoff run on every configuration in signoff/
 
 PYTHON ?= python3
 NGSPICE ?= ngspice
 CORNER ?= tt
+SEED ?= 1
+SAMPLES ?= 10
+RECORDS ?= doc/records
 BUILD := build
 
 ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: cosim test test-encoder ramp dc40 dc10 wake zc blocks signoff clean-cosim deps
+.PHONY: cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm blocks signoff clean-cosim deps skew mismatch-budget
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
@@ -45,11 +59,64 @@ test-encoder: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-ramp dc40 dc10 wake zc: cosim deps
+ramp dc40 dc10 wake zcnom: cosim deps
 	$(PYTHON) -m tusfold.bench $@ --corner $(CORNER)
+
+zc: cosim deps
+	$(PYTHON) -m tusfold.bench zc --corner $(CORNER) --seed $(SEED)
+
+# Recorded runs (too long for CI, or at a corner CI does not run them at): $(call record,NAME,COMMAND[,FIGURE])
+# runs COMMAND, keeps its whole output in build/records/NAME_CORNER.log and writes $(RECORDS)/NAME_CORNER.txt
+# with the bench, corner, view, source, status and figures (a failure too), and FIGURE's largest value over
+# the seeds where COMMAND runs several; the target fails with the run.
+define record
+	@mkdir -p $(RECORDS) $(BUILD)/records
+	@log=$(BUILD)/records/$(1)_$(CORNER).log; out=$(RECORDS)/$(1)_$(CORNER).txt; status=0; \
+	( $(2) ) > $$log 2>&1 || status=$$?; \
+	{ echo "# $$out: written by 'make $(1) CORNER=$(CORNER)' (Makefile); do not edit"; \
+	  echo 'command: $(strip $(2))'; \
+	  echo "bench: $(1) (tusfold/bench.py)"; \
+	  echo "corner: $(CORNER)"; \
+	  echo "view: schematic (cells/*.sp), encoder RTL through d_cosim"; \
+	  echo "source: commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells rtl tusfold 2>/dev/null || echo ', with changes in cells, rtl or tusfold not yet committed')"; \
+	  echo "date: $$(date -u +%Y-%m-%d)"; \
+	  if [ $$status = 0 ]; then echo "status: passed"; \
+	  else echo "status: FAILED (exit $$status): $$(grep -h ' failed' $$log | tail -1)"; fi; \
+	  echo "figures:"; grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $$log || echo "(none)"; \
+	  if [ -n "$(3)" ]; then echo "largest over the seeds:"; \
+	    awk -F' = ' '$$1 == "$(3)" { if (n == 0 || $$2 + 0 > m) m = $$2 + 0; n++ } \
+	      END { if (n) print "$(3) = " m " (" n " seeds)"; else print "$(3): none" }' $$log; fi; \
+	} > $$out; \
+	cat $$log; echo "recorded in $$out"; exit $$status
+endef
+
+sine: cosim deps
+	$(call record,sine,$(PYTHON) -m tusfold.bench sine --corner $(CORNER))
+
+sine10: cosim deps
+	$(call record,sine10,$(PYTHON) -m tusfold.bench sine10 --corner $(CORNER))
+
+dc40mm: cosim deps
+	$(call record,dc40mm,st=0; for s in $$(seq 1 $(SAMPLES)); do echo "seed = $$s"; $(PYTHON) -m tusfold.bench dc40mm --corner $(CORNER) --seed $$s || st=1; done; exit $$st,worst_err_lsb)
+
+skew: deps
+	$(PYTHON) scripts/skew.py --corner $(CORNER)
+
+mismatch-budget: deps
+	$(PYTHON) scripts/mismatch_budget.py --seeds 6 --corner tt
 
 blocks: cosim
 	@for bench in $(BLOCK_BENCHES); do echo "== $$bench"; $(PYTHON) -m tusfold.sim benches/blocks/$$bench.sp --corner all || exit 1; done
+
+# Block benches at the crossed project corners (CROSSED in tusfold/sim.py: not locked, no sign-off row), two ngspice runs
+# at a time; every run's status and printed figures, failures too, go to $(RECORDS)/crossed_corners.txt, and the target
+# fails if any run did. skew.sp runs through scripts/skew.py, which forms its figures from the deck's outputs; finepath
+# is left out (skew measures the coarse/fine timing in its place).
+.PHONY: crossed
+CROSSED_BENCHES := $(filter-out finepath skew,$(BLOCK_BENCHES))
+crossed: cosim deps
+	$(PYTHON) -m tusfold.sim $(CROSSED_BENCHES:%=benches/blocks/%.sp) --script scripts/skew.py --corner crossed --jobs 2 \
+		--out $(BUILD)/crossed --record $(RECORDS)/crossed_corners.txt
 
 signoff: cosim
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

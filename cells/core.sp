@@ -5,10 +5,11 @@
 * Tap preamp k (k = 0..22, p = -24 + 8k) compares Vid with T(p) - T(128 - p): RP = Tk, RN = T(22-k); it feeds P(k mod 8), m = k div 8.
 * End cells (DR-2) cross at -40 (P6), -32 (P7), 160 (P7) and 168 (P0): in each pair the device on the input side and the
 * device on the tap side differ in width by K, which offsets the crossing beyond the end taps (n Ut ln K per pair, plus
-* the starved tail of the pair whose gates sit below T0 there), so the ladder stays within REFB..REFT. K set by simulation so the
-* fine crossings of the front end at x = 0..16 and 112..128 follow those in the middle of the range (zc bench, all corners);
-* the end crossings then sit at about -45, -40, 160 and 173 at tt (the mirrored pair starves near them; only their tails
-* inside the range matter).
+* the starved tail of the pair whose gates sit below T0 there), so the ladder stays within REFB..REFT. K is a count of
+* unit fingers (5 um x 0.7 um): 24 against 5 (K = 4.8) at -40 and 168, 24 against 6 at -32, 12 against 4 at 160, near
+* the ratios the first cut set by simulation; they have little leverage on the fine crossings (15-30 um moved the first
+* fold by 0.07 LSB), which near both ends now carry the ladder's gain error of about 0.5% (doc/front_end.md). Only the
+* end cells' tails inside the range matter.
 * Even sums (P0, P6, P7): four cells would give levels 0 and 2 units, not +-1. The cells at -40, -32 and 168 are therefore
 * single-ended at double current: the output that carries current inside the range goes to VDDA, so inside the range they
 * add nothing (their share is the fixed saturated offset of one unit). Outside, the pair on the low gates (T0 with INP or
@@ -16,9 +17,9 @@
 * sinks its current from the node itself: the cell moves its sum differentially like a full cell, and leaves the common
 * mode alone. (With both pairs on one node, the cell's tail 32 positions inside the range, about 5 uA, lowered that sum's
 * common mode by 4 mV, the even-folding cells weighed it as a smaller |P|, and the fine crossings at x = 0..8 moved 1.5 LSB.)
-* Every P node carries 58 uA or 116 uA when saturated, the same two levels and common mode in all eight sums.
+* Every P node carries 60 uA or 120 uA when saturated, the same two levels and common mode in all eight sums.
 * The cell at 160 is an ordinary two-sided cell.
-* Loads: two rppd 8 um x 26 um in series per node, 1.71 kohm: 58 uA gives VDDA - 0.10 V, 116 uA gives VDDA - 0.20 V.
+* Loads: two rppd 8 um x 26 um in series per node, 1.71 kohm: 60 uA gives VDDA - 0.10 V, 120 uA gives VDDA - 0.21 V.
 * In Doppler (MODE=0, MODEB high) the bias halves every tail and a third rppd of 1.71 kohm, shorted by a
 * PMOS in B-mode, doubles each load: the P levels and swings, and so everything after the P sums, stay
 * as in B-mode while the preamps draw half their current.
@@ -52,47 +53,47 @@ XPA20 INP INN T20 T2 P4P P4N VB PDB VSS preamp $ tap preamp k=20: crossing at x=
 XPA21 INP INN T21 T1 P5P P5N VB PDB VSS preamp $ tap preamp k=21: crossing at x=144, into P5 (q=2) with sign +
 XPA22 INP INN T22 T0 P6P P6N VB PDB VSS preamp $ tap preamp k=22: crossing at x=152, into P6 (q=3) with sign +
 * end cell at x=-40: P6 (q=3), sign -, single-ended at double current (P6 is an even sum), low pair mirrored into P6P
-XEM401 VDDA INP SM401 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INP device, the stronger of pair 1: balance sits 16 positions below T0
-XEM402 D40 T0 SM401 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ RP device on T0, 1/5.1 of the INP device: K = 5.1 puts the crossing about 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation); drain on the mirror diode, whose gates are low enough to leave it headroom
-XEM403 VDDA T22 SM402 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RN device on T22, the stronger of pair 2, full size for headroom under the 1.144 V gate
-XEM404 P6N INN SM402 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ INN device, 1/5.1 of the RN device, same offset as pair 1; drain on P6N directly (its source sits too high for the mirror diode)
+XEM401 VDDA INP SM401 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ INP device, the stronger of pair 1: balance sits 16 positions below T0
+XEM402 D40 T0 SM401 VSS sg13_lv_nmos w=25u l=0.7u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ RP device on T0, 5 of the INP device's 24 unit fingers (5 um x 0.7 um): K = 4.8 puts the crossing about 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation); drain on the mirror diode, whose gates are low enough to leave it headroom
+XEM403 VDDA T22 SM402 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ RN device on T22, the stronger of pair 2, full size for headroom under the 1.144 V gate
+XEM404 P6N INN SM402 VSS sg13_lv_nmos w=25u l=0.7u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ INN device, 5 unit fingers against 24 of the RN device, same offset as pair 1; drain on P6N directly (its source sits too high for the mirror diode)
 XEM409 D40 D40 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode: carries only the cell's tail inside the range (under 5 uA, weak inversion, about VDDA - 0.4 V); 8 um^2 and l=1u so the copy matches to a few percent of that tail
 XEM40A P6P D40 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEM409: returns the low pair's current into P6P, so the cell moves P6 differentially and not its common mode; 0.1-0.2 V across it keeps a few uA in saturation
 XEM405 SM401 PDB UM401 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
-XEM406 UM401 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
+XEM406 UM401 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=30 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail 60 uA, 30 bias units: double a tap preamp tail so that one output carries a full cell
 XEM407 SM402 PDB UM402 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEM405
-XEM408 UM402 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ second tail, equal to XEM406
+XEM408 UM402 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=30 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second tail, equal to XEM406
 * end cell at x=-32: P7 (q=4), sign -, single-ended at double current (P7 is an even sum), low pair mirrored into P7P
-XEM321 VDDA INP SM321 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INP device, the stronger of pair 1: balance sits about 16 positions below T0 at tt
-XEM322 D32 T0 SM321 VSS sg13_lv_nmos w=30u l=0.7u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ RP device on T0, 1/4 of the INP device: K = 4 set by simulation so that P7's tail at x = 0..16 matches the middle of the range (crossing near -40 at tt); drain on the mirror diode, whose gates are low enough to leave it headroom
-XEM323 VDDA T22 SM322 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RN device on T22, the stronger of pair 2, full size for headroom under the 1.144 V gate
-XEM324 P7N INN SM322 VSS sg13_lv_nmos w=30u l=0.7u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ INN device, 1/4 of the RN device, same offset as pair 1; drain on P7N directly (its source sits too high for the mirror diode)
+XEM321 VDDA INP SM321 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ INP device, the stronger of pair 1: balance sits about 16 positions below T0 at tt
+XEM322 D32 T0 SM321 VSS sg13_lv_nmos w=30u l=0.7u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ RP device on T0, 6 unit fingers against 24 of the INP device: K = 4 set by simulation so that P7's tail at x = 0..16 matches the middle of the range (crossing near -40 at tt); drain on the mirror diode, whose gates are low enough to leave it headroom
+XEM323 VDDA T22 SM322 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ RN device on T22, the stronger of pair 2, full size for headroom under the 1.144 V gate
+XEM324 P7N INN SM322 VSS sg13_lv_nmos w=30u l=0.7u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ INN device, 6 unit fingers against 24 of the RN device, same offset as pair 1; drain on P7N directly (its source sits too high for the mirror diode)
 XEM329 D32 D32 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode, as XEM409
 XEM32A P7P D32 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEM329: returns the low pair's current into P7P (common mode of P7 unchanged)
 XEM325 SM321 PDB UM321 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
-XEM326 UM321 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
+XEM326 UM321 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=30 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail 60 uA, 30 bias units: double a tap preamp tail so that one output carries a full cell
 XEM327 SM322 PDB UM322 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEM325
-XEM328 UM322 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ second tail, equal to XEM326
+XEM328 UM322 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=30 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second tail, equal to XEM326
 * end cell at x=160: P7 (q=4), sign +, two-sided like a tap preamp
-XEP1601 P7N INP SP1601 VSS sg13_lv_nmos w=20u l=0.7u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ INP device, 1/3 of the RP device: K = 3 puts the crossing 8 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
-XEP1602 P7P T22 SP1601 VSS sg13_lv_nmos w=60u l=0.7u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
-XEP1603 P7N T0 SP1602 VSS sg13_lv_nmos w=20u l=0.7u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ RN device on T0, 1/3 of the INN device, same offset as pair 1
-XEP1604 P7P INN SP1602 VSS sg13_lv_nmos w=60u l=0.7u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u $ INN device, the stronger of pair 2: balance sits 8 positions above T22
+XEP1601 P7N INP SP1601 VSS sg13_lv_nmos w=20u l=0.7u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ INP device, 4 unit fingers against 12 of the RP device: K = 3 puts the crossing 8 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
+XEP1602 P7P T22 SP1601 VSS sg13_lv_nmos w=60u l=0.7u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
+XEP1603 P7N T0 SP1602 VSS sg13_lv_nmos w=20u l=0.7u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ RN device on T0, 4 unit fingers against 12 of the INN device, same offset as pair 1
+XEP1604 P7P INN SP1602 VSS sg13_lv_nmos w=60u l=0.7u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ INN device, the stronger of pair 2: balance sits 8 positions above T22
 XEP1605 SP1601 PDB UP1601 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ PD switch, minimum length (DR-6), width scaled with the tail
-XEP1606 UP1601 VB VSS VSS sg13_lv_nmos w=14.5u l=2u ng=15 as=2.9p ad=2.9p ps=21.47u pd=21.47u $ tail 29 uA, equal to a tap preamp tail
+XEP1606 UP1601 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=15 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail 30 uA, 15 bias units, equal to a tap preamp tail
 XEP1607 SP1602 PDB UP1602 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ PD switch of the second tail, as XEP1605
-XEP1608 UP1602 VB VSS VSS sg13_lv_nmos w=14.5u l=2u ng=15 as=2.9p ad=2.9p ps=21.47u pd=21.47u $ second tail, equal to XEP1606
+XEP1608 UP1602 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=15 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second tail, equal to XEP1606
 * end cell at x=168: P0 (q=-3), sign -, single-ended at double current (P0 is an even sum), low pair mirrored into P0N
-XEP1681 P0P INP SP1681 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ INP device, 1/5.1 of the RP device: K = 5.1 puts the crossing about 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation); drain on P0P directly (high gates)
-XEP1682 VDDA T22 SP1681 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
-XEP1683 D168 T0 SP1682 VSS sg13_lv_nmos w=23.5u l=0.7u ng=1 as=7.99p ad=7.99p ps=47.68u pd=47.68u $ RN device on T0, 1/5.1 of the INN device, same offset as pair 1; drain on the mirror diode (low gates, headroom)
-XEP1684 VDDA INN SP1682 VSS sg13_lv_nmos w=120u l=0.7u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ INN device, the stronger of pair 2: balance sits 16 positions above T22
+XEP1681 P0P INP SP1681 VSS sg13_lv_nmos w=25u l=0.7u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ INP device, 5 of the RP device's 24 unit fingers (5 um x 0.7 um): K = 4.8 puts the crossing about 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation); drain on P0P directly (high gates)
+XEP1682 VDDA T22 SP1681 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
+XEP1683 D168 T0 SP1682 VSS sg13_lv_nmos w=25u l=0.7u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ RN device on T0, 5 unit fingers against 24 of the INN device, same offset as pair 1; drain on the mirror diode (low gates, headroom)
+XEP1684 VDDA INN SP1682 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ INN device, the stronger of pair 2: balance sits 16 positions above T22
 XEP1689 D168 D168 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode, as XEM409
 XEP168A P0N D168 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEP1689: returns the low pair's current into P0N (common mode of P0 unchanged)
 XEP1685 SP1681 PDB UP1681 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
-XEP1686 UP1681 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ tail 58 uA, double a tap preamp tail so that one output carries a full cell
+XEP1686 UP1681 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=30 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail 60 uA, 30 bias units: double a tap preamp tail so that one output carries a full cell
 XEP1687 SP1682 PDB UP1682 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEP1685
-XEP1688 UP1682 VB VSS VSS sg13_lv_nmos w=29u l=2u ng=30 as=5.8p ad=5.51p ps=42.93u pd=40.4u $ second tail, equal to XEP1686
+XEP1688 UP1682 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=30 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second tail, equal to XEP1686
 XRL0P1 H0P L0P VSS rppd w=8u l=26u $ load of P0P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
 XRL0P3 VDDA H0P VSS rppd w=8u l=52u $ Doppler part of the load of P0P: 1.71 kohm, doubles the load when MODE=0
 XSL0P H0P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL0P3 in B-mode: about 40 ohm, 2% of the load

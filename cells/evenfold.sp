@@ -10,19 +10,29 @@
 * follows "Design of a 1.8 V 12-bit 10 MSPS Folding/Interpolation CMOS Analog-to-Digital Converter",
 * section II.3 (even folding circuit), as a weak-inversion max quad.
 *
-* Levels (tt, 1.2 V): the inputs are P sums of +-0.09 V differential about VDDA-0.15 V, so the common
-* source sits near 0.78 V and the outputs must stay above about 0.88 V; the next stage's sources follow
-* the highest output. Inputs that small steer only part of the tail (weak inversion, about 0.25 of
-* it at the peak), so plain rppd loads of 5.2 kohm with 80 uA keep the outputs within about
-* 0.94..1.01 V (0.86..0.95 at ss_cold, 1.02..1.07 at ff_hot) with +-0.07 V differential at the peaks.
-* Tail: 40 bias units (80 uA at MODE=1, 40 uA at MODE=0).
-.subckt evenfold AP AN BP BN OUTP OUTN VB PDB VDDA VSS
+* Levels (front end DC sweep, schematic): the inputs are the P amplifiers' outputs, +-0.30 V at the peaks
+* between 0.86 and 1.17 V at tt (0.79..1.12 at ss_cold, 0.95..1.21 at ff_hot), so the quad steers its tail
+* wholly to the side whose larger gate wins; the common source follows at 0.77-0.81 V (0.68-0.72 ss_cold,
+* 0.88-0.91 ff_hot). The outputs span 0.82-1.13 V (+-0.31 V differential) at tt, 0.72-1.10 V at ss_cold and
+* 0.94-1.14 V at ff_hot. Hazard: at the peaks of G the winning device's drain comes within a few mV of the
+* common source (triode); the crossings, where the sides share the tail, keep about 0.18 V.
+* Tail: 80 bias units, 160 uA at MODE=1; at MODE=0 half of them are switched out and the bias halves the
+* rest, 40 uA, while a second rppd of three times the load in series quadruples each load (Doppler power).
+.subckt evenfold AP AN BP BN OUTP OUTN VB PDB MODEB VDDA VSS
 XMA1 OUTN AP S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device; W/L=120 keeps 80 uA near weak inversion (0.7 uA a square) for the most steering from small inputs; L=0.5u for a low threshold, L=0.5u for a low threshold
 XMA2 OUTN AN S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device, same as XMA1 so the cell is even in A
 XMB1 OUTP BP S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device, same as XMA1 so |A| and |B| are weighed alike
 XMB2 OUTP BN S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device, same as XMA1
 XMSW S PDB T VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ power-down series switch, minimum length for low off-current; W makes its drop about 20 mV at 80 uA
-XMT T VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, 40 bias units of the unit geometry (w=1u l=2u, so no width effect): 80 uA at MODE=1
-XRP VDDA OUTP VSS rppd w=2u l=40u $ load, about 5.2 kohm: 40 uA at balance puts the output near 0.99 V, above the quad's sources and below the next stage's limit
-XRN VDDA OUTN VSS rppd w=2u l=40u $ as XRP, matched pair; 2 um wide for matching
+XMT T VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, first half: 40 bias units of the unit geometry (w=1u l=2u, so no width effect), 80 uA at MODE=1
+XMT2 T2 VB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, second half, equal to XMT (a separate draw): 160 uA in all at MODE=1
+XMM T MB T2 VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ connects the second half at MODE=1 only: at MODE=0 the tail is 40 units at 1 uA, a quarter of B-mode
+XIP MB MODEB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ MODE again from MODEB for XMM, one small gate
+XIN MB MODEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter pull-down
+XRP HP OUTP VSS rppd w=2u l=20u $ load, about 2.6 kohm: 80 uA at balance puts the output near VDDA - 0.21 V, above the quad's sources and below the next stage's limit; half the former 5.2 kohm at twice the current, since the interpolator's 105-unit devices load G (1.4 ns of the fine path)
+XRN HN OUTN VSS rppd w=2u l=20u $ as XRP, matched pair; 2 um wide for matching
+XRDP VDDA HP VSS rppd w=2u l=60u $ Doppler part of the OUTP load, three times XRP: quadruples the load at MODE=0, when the tail is a quarter, so G keeps its levels and swing
+XRDN VDDA HN VSS rppd w=2u l=60u $ Doppler part of the OUTN load, equal to XRDP
+XSP HP MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRDP in B-mode: about 50 ohm, 2% of the load
+XSN HN MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRDN in B-mode, equal to XSP
 .ends evenfold

@@ -1,10 +1,10 @@
 * tusfold: the macro's top netlist (7-bit 40 MS/s cascaded even-folding ADC); not a listed cell
 *
-* tusfold_fe is the analog front end alone (bias, core, the four first even-folding cells EF1 and the
+* tusfold_fe is the analog front end alone (bias, core, the eight P amplifiers, the four first even-folding cells EF1 and the
 * interpolator, whose two quads are the second even-folding stage); the zc bench sweeps it.
 * tusfold adds the 26 latches, the clock generator and the encoder, which runs as logic through
 * ngspice's d_cosim (Verilator) behind threshold bridges. Signal plan (architecture section 1):
-* core port P{i} carries P_q with q = i - 3; G_n = EF(P_{n-2}, P_{n+2}) for n = -1..2;
+* core port P{i} carries P_q with q = i - 3; Q_q = pamp(P_q); G_n = EF(Q_{n-2}, Q_{n+2}) for n = -1..2;
 * F_0 = EF(G_-1, G_1) and F_1 = EF(G_0, G_2) inside interp; fine latch k compares I_kP with I_kN on CLKF;
 * coarse latch i compares Vid with R_i = T(-8+16i) - T(136-16i) on CLKC.
 * The cells come from cells/NAME.sp (signoff supplies them); this file only wires them, with
@@ -13,16 +13,42 @@
 .subckt tusfold_fe VDDA VSS INP INN REFT REFB IBIAS PD MODE I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N
 xbias IBIAS MODE PD PDB MODEB VB VDDA VSS bias
 xcore INP INN REFT REFB PD PDB MODEB VB P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N VDDA VSS core
-* EF1: G_n = EF(A = P_{n-2}, B = P_{n+2})
-xef1_gm1 P0P P0N P4P P4N GM1P GM1N VB PDB VDDA VSS evenfold
-xef1_g0 P1P P1N P5P P5N G0P G0N VB PDB VDDA VSS evenfold
-xef1_g1 P2P P2N P6P P6N G1P G1N VB PDB VDDA VSS evenfold
-xef1_g2 P3P P3N P7P P7N G2P G2N VB PDB VDDA VSS evenfold
+* P amplifiers: Q_q = gain of about 4 on P_q with the common mode regenerated
+xpa0 P0P P0N Q0P Q0N VB PDB MODEB VDDA VSS pamp
+xpa1 P1P P1N Q1P Q1N VB PDB MODEB VDDA VSS pamp
+xpa2 P2P P2N Q2P Q2N VB PDB MODEB VDDA VSS pamp
+xpa3 P3P P3N Q3P Q3N VB PDB MODEB VDDA VSS pamp
+xpa4 P4P P4N Q4P Q4N VB PDB MODEB VDDA VSS pamp
+xpa5 P5P P5N Q5P Q5N VB PDB MODEB VDDA VSS pamp
+xpa6 P6P P6N Q6P Q6N VB PDB MODEB VDDA VSS pamp
+xpa7 P7P P7N Q7P Q7N VB PDB MODEB VDDA VSS pamp
+* EF1: G_n = EF(A = Q_{n-2}, B = Q_{n+2})
+xef1_gm1 Q0P Q0N Q4P Q4N GM1P GM1N VB PDB MODEB VDDA VSS evenfold
+xef1_g0 Q1P Q1N Q5P Q5N G0P G0N VB PDB MODEB VDDA VSS evenfold
+xef1_g1 Q2P Q2N Q6P Q6N G1P G1N VB PDB MODEB VDDA VSS evenfold
+xef1_g2 Q3P Q3N Q7P Q7N G2P G2N VB PDB MODEB VDDA VSS evenfold
 * EF2 and the current-mode interpolation by 8
 xinterp GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N VB PDB MODEB VDDA VSS interp
-* estimated wire loads: inputs run past 27 preamps and 10 coarse latches; G nets cross the block
+* estimated wire loads: inputs run past 27 preamps and 10 coarse latches; Q and G nets cross the block;
+* PDB, VB and MODEB run to every tail and switch of the front end
 xcw_inp INP VSS cparasitic c=150f
 xcw_inn INN VSS cparasitic c=150f
+xcw_q0p Q0P VSS cparasitic c=20f
+xcw_q0n Q0N VSS cparasitic c=20f
+xcw_q1p Q1P VSS cparasitic c=20f
+xcw_q1n Q1N VSS cparasitic c=20f
+xcw_q2p Q2P VSS cparasitic c=20f
+xcw_q2n Q2N VSS cparasitic c=20f
+xcw_q3p Q3P VSS cparasitic c=20f
+xcw_q3n Q3N VSS cparasitic c=20f
+xcw_q4p Q4P VSS cparasitic c=20f
+xcw_q4n Q4N VSS cparasitic c=20f
+xcw_q5p Q5P VSS cparasitic c=20f
+xcw_q5n Q5N VSS cparasitic c=20f
+xcw_q6p Q6P VSS cparasitic c=20f
+xcw_q6n Q6N VSS cparasitic c=20f
+xcw_q7p Q7P VSS cparasitic c=20f
+xcw_q7n Q7N VSS cparasitic c=20f
 xcw_gm1p GM1P VSS cparasitic c=30f
 xcw_gm1n GM1N VSS cparasitic c=30f
 xcw_g0p G0P VSS cparasitic c=30f
@@ -31,6 +57,9 @@ xcw_g1p G1P VSS cparasitic c=30f
 xcw_g1n G1N VSS cparasitic c=30f
 xcw_g2p G2P VSS cparasitic c=30f
 xcw_g2n G2N VSS cparasitic c=30f
+xcw_pdb PDB VSS cparasitic c=300f
+xcw_vb VB VSS cparasitic c=300f
+xcw_modeb MODEB VSS cparasitic c=150f
 xcw_i0p I0P VSS cparasitic c=15f
 xcw_i0n I0N VSS cparasitic c=15f
 xcw_i1p I1P VSS cparasitic c=15f
@@ -84,16 +113,18 @@ xfl12 I12P I12N CLKF F12 FB12 VDDA VSS flatch
 xfl13 I13P I13N CLKF F13 FB13 VDDA VSS flatch
 xfl14 I14P I14N CLKF F14 FB14 VDDA VSS flatch
 xfl15 I15P I15N CLKF F15 FB15 VDDA VSS flatch
-xcl0 INP INN R0P R0N CLKC C0 CB0 VDDA VSS clatch
-xcl1 INP INN R1P R1N CLKC C1 CB1 VDDA VSS clatch
-xcl2 INP INN R2P R2N CLKC C2 CB2 VDDA VSS clatch
-xcl3 INP INN R3P R3N CLKC C3 CB3 VDDA VSS clatch
-xcl4 INP INN R4P R4N CLKC C4 CB4 VDDA VSS clatch
-xcl5 INP INN R5P R5N CLKC C5 CB5 VDDA VSS clatch
-xcl6 INP INN R6P R6N CLKC C6 CB6 VDDA VSS clatch
-xcl7 INP INN R7P R7N CLKC C7 CB7 VDDA VSS clatch
-xcl8 INP INN R8P R8N CLKC C8 CB8 VDDA VSS clatch
-xcl9 INP INN R9P R9N CLKC C9 CB9 VDDA VSS clatch
+xcl0 INPD INND R0P R0N CLKC C0 CB0 VDDA VSS clatch
+xcl1 INPD INND R1P R1N CLKC C1 CB1 VDDA VSS clatch
+xcl2 INPD INND R2P R2N CLKC C2 CB2 VDDA VSS clatch
+xcl3 INPD INND R3P R3N CLKC C3 CB3 VDDA VSS clatch
+xcl4 INPD INND R4P R4N CLKC C4 CB4 VDDA VSS clatch
+xcl5 INPD INND R5P R5N CLKC C5 CB5 VDDA VSS clatch
+xcl6 INPD INND R6P R6N CLKC C6 CB6 VDDA VSS clatch
+xcl7 INPD INND R7P R7N CLKC C7 CB7 VDDA VSS clatch
+xcl8 INPD INND R8P R8N CLKC C8 CB8 VDDA VSS clatch
+xcl9 INPD INND R9P R9N CLKC C9 CB9 VDDA VSS clatch
+* the coarse latches read the input through a delay matched to the fine path
+xcdl INP INN INPD INND MODE VDDA VSS cdelay
 xcw_clkf CLKF VSS cparasitic c=100f
 xcw_clkc CLKC VSS cparasitic c=80f
 xcw_r0p R0P VSS cparasitic c=20f
@@ -116,10 +147,36 @@ xcw_r8p R8P VSS cparasitic c=20f
 xcw_r8n R8N VSS cparasitic c=20f
 xcw_r9p R9P VSS cparasitic c=20f
 xcw_r9n R9N VSS cparasitic c=20f
+xcw_f0 F0 VSS cparasitic c=20f
+xcw_f1 F1 VSS cparasitic c=20f
+xcw_f2 F2 VSS cparasitic c=20f
+xcw_f3 F3 VSS cparasitic c=20f
+xcw_f4 F4 VSS cparasitic c=20f
+xcw_f5 F5 VSS cparasitic c=20f
+xcw_f6 F6 VSS cparasitic c=20f
+xcw_f7 F7 VSS cparasitic c=20f
+xcw_f8 F8 VSS cparasitic c=20f
+xcw_f9 F9 VSS cparasitic c=20f
+xcw_f10 F10 VSS cparasitic c=20f
+xcw_f11 F11 VSS cparasitic c=20f
+xcw_f12 F12 VSS cparasitic c=20f
+xcw_f13 F13 VSS cparasitic c=20f
+xcw_f14 F14 VSS cparasitic c=20f
+xcw_f15 F15 VSS cparasitic c=20f
+xcw_c0 C0 VSS cparasitic c=20f
+xcw_c1 C1 VSS cparasitic c=20f
+xcw_c2 C2 VSS cparasitic c=20f
+xcw_c3 C3 VSS cparasitic c=20f
+xcw_c4 C4 VSS cparasitic c=20f
+xcw_c5 C5 VSS cparasitic c=20f
+xcw_c6 C6 VSS cparasitic c=20f
+xcw_c7 C7 VSS cparasitic c=20f
+xcw_c8 C8 VSS cparasitic c=20f
+xcw_c9 C9 VSS cparasitic c=20f
 * encoder: latch outputs and pins to logic, d_cosim (Verilator), codes back to the D pins
-* din[28:0] = {rst, en, clk, c[9:0], f[15:0]}; dout[6:0] = d; d_cosim takes vectors most significant bit first
-aenc_in [F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CLK EN PD] [df0 df1 df2 df3 df4 df5 df6 df7 df8 df9 df10 df11 df12 df13 df14 df15 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dclk den drst] tusfold_bridge_in
-aenc [drst den dclk dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0] [dd6 dd5 dd4 dd3 dd2 dd1 dd0] tusfold_encoder
+* din[29:0] = {mode, rst, en, clk, c[9:0], f[15:0]}; dout[6:0] = d; d_cosim takes vectors most significant bit first, and ngspice's Verilator shim maps the first node of a vector to the most significant bit
+aenc_in [F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 CLK EN PD MODE] [df0 df1 df2 df3 df4 df5 df6 df7 df8 df9 df10 df11 df12 df13 df14 df15 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dclk den drst dmode] tusfold_bridge_in
+aenc [dmode drst den dclk dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0] [dd6 dd5 dd4 dd3 dd2 dd1 dd0] tusfold_encoder
 aenc_out [dd0 dd1 dd2 dd3 dd4 dd5 dd6] [D0 D1 D2 D3 D4 D5 D6] tusfold_bridge_out
 .ends tusfold
 

@@ -2,7 +2,10 @@ Design review of tusfold-adc
 ============================
 
 The plan was reviewed before design work by reviewers who had no part in it (first round, DR-1 to
-DR-14), and read again against the specification in a second round (R2-1 to R2-4). Each finding below
+DR-14), and read again against the specification in a second round (R2-1 to R2-4). After the first cut
+a reviewer read the landed netlists and benches (DR-15 to DR-21), and the matching redesign that
+followed was reviewed by one reviewer who had no part in it, given the specification and the changed
+plan (``doc/front_end.md``): R3-1 to R3-5. Each finding below
 has its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Pending" names the row of ``signoff/pending`` under which a part that is not built yet stands.
 
@@ -135,3 +138,111 @@ has its failing case, its severity, the fix or the reason for none, and the test
      - serious
      - The 16 DC inputs sit at x = 8i + floor(i/2) + 0.5, one at each fine position.
      - dc40 and dc10 benches (``tusfold/bench.py``, ``DC_INPUTS``).
+
+After the first cut, and the matching redesign
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - The matching budget counted the preamp pairs only: the first cut moved the fine crossings
+       2.5-2.8 LSB rms (zc sweep, tt, 6 seeds), the interpolator's 0.125 um^2 fingers 2.5, EF1's tail
+       0.44 and quads 0.28, the preamp tails and switches 0.37; crossings were lost in every sample.
+     - blocker
+     - P amplifiers regenerate the P sums' common mode and give EF1 +-0.3 V, so both even-folding
+       stages steer wholly; interpolation weights are counts of 1 um^2 unit fingers; larger preamp and
+       P-amplifier pairs; tails of the bias unit's geometry. 0.216 LSB rms over 30 seeds, worst 0.272,
+       no crossing lost (``doc/mismatch_budget.md``; three recorded attempts in ``doc/failures.md``).
+     - zc row (30 samples); ``scripts/mismatch_budget.py`` and its table by group; the project's
+       dc_mismatch_40 row (dc40 with mismatch samples).
+   * - DR-16
+     - The wake bench took its last code as settled: a converter that stays at D = 0 after the
+       release passed with 37.5 ns.
+     - serious
+     - The settled code must be the ideal code of the input within 1 LSB, and a search that finds no
+       settled code fails.
+     - wake row; ``tests/test_measure.py`` (a dead converter, one settled at a wrong code and one that
+       keeps jumping each fail).
+   * - DR-17
+     - At PD release VB jumped about 57 mV and settled with tau about 270 ns; the tails ran 15-60% high
+       for about 1 us.
+     - serious
+     - Bias with a 47-unit VB diode fed 96 uA through a mirror that PD cuts, VB held on the reference
+       diode in power-down: tails within 2% in 120-186 ns at every corner and mode (1400 and 2500 tail
+       units); the bias comments say what is true.
+     - ``benches/blocks/bias.sp`` (tails within 2% by 250 ns, every corner, both modes); wake row.
+   * - DR-18
+     - The coarse latches fired 0.6 ns after the fine ones, so the skew was the fine path's delay plus
+       0.6 ns: about 7 positions for a full-scale 4.9 MHz input at tt, the edge of the -7 side.
+     - serious
+     - The coarse latches read the input through a three-section RC delay (``cells/cdelay.sp``)
+       matched to the fine path in each mode; the fine latches still fire first, so the coarse
+       latches' kickback reaches no fine decision.
+     - ``benches/blocks/skew.sp`` (steady 4.9 MHz sine, every corner, both modes); the sine_error_40
+       row (tt, CI); ``make sine10`` and ``make sine CORNER=ss_cold`` (recorded in ``doc/records/``).
+   * - DR-19
+     - A sample taken 5 ns after PD fell read 110 for an input at 90.5.
+     - minor
+     - The encoder holds D at 0 for the codes of the first 4 samples after PD falls at MODE=1 and the
+       first 2 at MODE=0.
+     - ``tests/test_encoder.py``, ``tb/enc_tb.sv``; the wake bench releases PD at three phases of the
+       clock and counts wrong codes (wake_wrong_codes row).
+   * - DR-20
+     - Devices not drawable as written: tail fingers of 0.96667 um, end-cell ratios from single odd
+       fingers.
+     - serious
+     - Every tail is m units of the w=1u l=2u bias device (preamp and end-cell tails too); the
+       interpolation weights are counts of one unit finger; each end cell's pair is a count of 5 um x
+       0.7 um fingers (24 against 5, 24 against 6, 12 against 4); every finger width is on the 5 nm grid.
+     - The netlists (``cells/*.sp``); zcnom and dc rows on them; the layout script (``layout-core``).
+   * - DR-21
+     - Linear weights (8-j):j on near-sine F left a period-8 pattern of 0.31 LSB rms, 0.70 peak.
+     - serious
+     - Unit counts in the ratio sin(pi j/16) : cos(pi j/16), sqrt(C^2 + S^2) within 1 of 10
+       (``scripts/gen_interp.py``); the pattern is taken after the best straight line (the ladder's
+       gain error is DR-13's budget).
+     - zcnom bench: the zc_pattern rows at every corner and both modes.
+   * - R3-1
+     - The interpolator's W/L-1 units ran in weak inversion; at ss_cold, where G is largest and UT
+       smallest, F bunched towards its crossings: a period-8 pattern of 0.38 LSB rms after a gain fit,
+       static SNDR 39.4 dB at -0.5 dBFS (reviewer's sweep and the same figure from the project's run).
+     - blocker
+     - Units of the same 1 um^2 made long and narrow (w=0.5u l=2u): pattern after the best line 0.09-0.16
+       LSB rms, static SNDR 42.4-43.2 dB at every corner and mode (DC sweep, schematic).
+     - zcnom bench (zc_pattern rows, every corner and mode); the sndr row once the model exists.
+   * - R3-2
+     - The skew bench measured from a ramp that started at rest, so neither path's lag had built up:
+       it said +0.5 positions where a steady sine gave -2.0/+2.0 (MODE=1) and -4.6/+4.7 (MODE=0) at tt,
+       and a one-section RC lost 6.5-9% of the sine's amplitude at MODE=0.
+     - serious
+     - skew.sp rewritten on a steady sine (after 80 ns) at every fine crossing of three outputs;
+       cdelay made of three sections (a third of the loss) and retuned on that bench.
+     - ``benches/blocks/skew.sp``; sine_error_40 row; ``make sine10``.
+   * - R3-3
+     - The 4-sample hold made D's first code 500-600 ns after the release at 10 MS/s, past the
+       specification's 500 ns, which names no mode.
+     - serious
+     - Hold of 2 samples at MODE=0 (first code 300-400 ns after the release).
+     - ``tests/test_encoder.py``, ``tb/enc_tb.sv`` (hold per mode).
+   * - R3-4
+     - The mean sigma (0.21-0.23 LSB) misses the plan's design target of 0.18 (DR-7); the cited table
+       did not exist yet.
+     - minor
+     - Table written (``doc/mismatch_budget.md``); the worst of 30 seeds is 0.272 against 0.3. The
+       largest share left, the preamp tails (0.11), is fixed by the bias unit at their current and by
+       the low preamps' headroom; not mended.
+     - zc row (30 samples).
+   * - R3-5
+     - MODE=0 power estimated at 2.42-2.53 mW against 2.5 (front end alone 2.36 mW at tt, before EF1's
+       Doppler current was cut).
+     - minor
+     - EF1 switches out half its tail in Doppler and quadruples its loads: 2.22 mW at 10 MS/s (one DC
+       input, tt, schematic).
+     - power_10 row (dc10, tt).

@@ -12,11 +12,11 @@ export SDC_FILE           = $(ENC_ROOT)/flow/constraint.sdc
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# About 150 cells: a small core, loosely placed, pins on all sides.
+# About 230 cells: a small core, loosely placed, pins on all sides.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
-# Liberty's fanout limit of 8 binds the clock tree too (33 registers).
+# Liberty's fanout limit of 8 binds the clock tree too (36 registers).
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 

@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 
 # Drivers and loads at the macro's edge: the latches' SR outputs and the pins' buffers drive the
 # inputs about as a small buffer does; the clock comes from a stronger receiver; d drives the D pins.
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {f[*] c[*] en rst}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {f[*] c[*] en mode rst}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_load 0.01 [get_ports {d[*]}]
 
@@ -31,8 +31,14 @@ set_input_delay -clock clk -min 0.2 $latch_outputs
 set_input_delay -clock clk -max 6.0 [get_ports en]
 set_input_delay -clock clk -min 0.2 [get_ports en]
 
+# mode (the MODE pin) moves only in power-down or standby (en = 0), when no register loads through it;
+# it is still timed as en is, as if driven from CLK's rising edge, so no path from it goes unchecked.
+set_input_delay -clock clk -max 6.0 [get_ports mode]
+set_input_delay -clock clk -min 0.2 [get_ports mode]
+
 # rst (the PD pin) is asynchronous to clk and clears every register: its paths keep a bound of
-# 5 ns and no hold check. A code after PD falls is valid only after the wake time (300 ns).
+# 5 ns and no hold check. D reads 0 for the first samples after PD falls (4 at MODE = 1, 2 at
+# MODE = 0), so a release close to a clock edge moves the end of that hold by at most one sample.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst]
 set_false_path -hold -from [get_ports rst]
 

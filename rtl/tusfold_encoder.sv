@@ -11,10 +11,21 @@
 // The XOR/OR fine encoding without a switch block follows "Design of a 1.8 V 12-bit 10 MSPS
 // Folding/Interpolation CMOS Analog-to-Digital Converter", section II.4 (auto-switching encoder).
 // rst (the macro's PD) clears every register: d = 0 in power-down. en = 0 holds every register.
+// Wake hold: D reads 0 for the first 4 samples after PD falls at MODE = 1, the first 2 at MODE = 0.
+// A sample is a rising clk edge with en = 1; its latch outputs are registered on the falling edge
+// after it and reach d at the next rising edge, so sample k shows from rising edge k + 1 and D first
+// shows a code at the 6th rising edge with en = 1 after the release at MODE = 1 (137.5 ns after a
+// release mid-period at 40 MS/s), at the 4th at MODE = 0 (350 ns at 10 MS/s). The front end is still
+// waking during those samples. A 3-bit count of samples (saturating at 5, cleared by rst with
+// everything else) gates d to 0 until it reaches 5 at MODE = 1, 3 at MODE = 0.
+// Hazard: mode is read at every rising edge with en = 1, so it must change only in power-down or
+// standby (en = 0), as the macro's MODE does. A change from 0 to 1 in standby 3 or 4 samples after a
+// release turns d back to 0 until the count reaches 5, as if the release had been at MODE = 1.
 module tusfold_encoder (
     input  logic        clk,
     input  logic        rst,
     input  logic        en,
+    input  logic        mode,
     input  logic [15:0] f,
     input  logic [9:0]  c,
     output logic [6:0]  d
@@ -67,8 +78,19 @@ module tusfold_encoder (
         else code = low7;
     end
 
+    // Samples since the release, saturating at 5 in both modes. At a rising edge the count still holds
+    // the number of the sample whose code is in the input registers (the edge's own sample is counted
+    // by it); that code reaches d once the count is 5 (MODE = 1) or at least 3 (MODE = 0).
+    logic [2:0] samples;
+    logic       live;
+    assign live = (samples == 3'd5) || (!mode && samples >= 3'd3);
     always_ff @(posedge clk or posedge rst) begin
-        if (rst) d <= '0;
-        else if (en) d <= code;
+        if (rst) begin
+            samples <= '0;
+            d <= '0;
+        end else if (en) begin
+            if (samples != 3'd5) samples <= samples + 3'd1;
+            d <= live ? code : '0;
+        end
     end
 endmodule

@@ -1,11 +1,16 @@
-"""Transistor benches of the whole converter: ramp, dc40, dc10, wake and zc.
+"""Transistor benches of the whole converter: ramp, dc40, dc10, dc40mm, wake, sine, sine10, zc and zcnom.
 
 Each bench writes plain ngspice decks around the top netlist cells/tusfold.sp, runs them (one ngspice
 thread a run, several runs side by side), reads the output pins and prints its figures as
 'name = number'. Under signoff's command benches the model header and the cells come from
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the runs go to $SIGNOFF_DIR; run by hand
 (python3 -m tusfold.bench ramp --corner tt) the same header and cells are made from the locked corners
-and cells/*.sp, into build/bench/.
+and cells/*.sp, into build/bench/. Run by hand, the mismatch benches (zc, dc40mm) take the corner's
+_mismatch libraries and a fixed seed (--seed, default 1).
+
+Hazard: zc needs the mismatch-free twin of its own run: it runs the same netlist a second time with the
+corner's libraries without their _mismatch sections (mos_tt for mos_tt_mismatch, res_typ for
+res_typ_mismatch, ...), in its own folder; a twin whose crossings equal the mismatch run's fails.
 
 Bench sources, as the architecture fixes them: INP and INN each an ideal source behind 50 ohm about
 0.8 V; REFT and REFB each behind 25 ohm with 10 nF at the pin; IBIAS 10 uA into the pin, in parallel
@@ -15,6 +20,7 @@ ideal at the corner's voltages.
 
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import sys
@@ -34,20 +40,49 @@ CM = 0.8
 REFT, REFB = 1.14375, 0.45625
 T_PRE = 5e-9          # quiet time before the first clock edge
 PERIOD = {1: 25e-9, 0: 100e-9}
+RATE = {1: 40, 0: 10}  # MS/s, the suffix of figures that come in both modes
+# The encoder holds D at 0 for the first ENCODER_HOLD samples after PD falls, and so after the start of
+# every run: each run begins with that many samples whose codes are not read (a segment's run-in holds them
+# and then the JOIN samples that are compared with the segment before).
+ENCODER_HOLD, JOIN = 4, 2
 DC_INPUTS = [8 * i + i // 2 + 0.5 for i in range(16)]   # every fine position once, spread over the range
-RAMP_CLOCKS, RAMP_SEGMENTS, RAMP_RUNIN = 256, 8, 4
-ZC_STEP = 0.25
+DC_READS, DC_SEGMENTS = 3, 4       # dc40, dc10: codes read for each input; staircases run side by side
+DC_MM_READS = 1                    # dc40mm: one code for each input, one run a sample
+# A staircase steps to its next input DC_STEP of a period before a sample whose code is not read: the front
+# end took about 20 ns to settle an 8.5 LSB step (a step deck on tusfold_fe, tt, schematic), so the reads
+# start 1.6 periods after the step.
+DC_STEP, DC_SETTLE = 0.6, 1
+RAMP_CLOCKS, RAMP_SEGMENTS, RAMP_RUNIN = 256, 8, ENCODER_HOLD + JOIN
+ZC_STEP, ZC_FROM, ZC_TO = 0.25, -16.0, 144.0    # a crossing at 0 or 128 moved by the whole window stays in
+# The run reads codes up to edge WAKE_RELEASE_EDGE + WAKE_AFTER: a first settled code shown up to 500 ns after
+# the release is still followed by the WAKE_TAIL codes that show it settled.
+WAKE_X, WAKE_RELEASE_EDGE, WAKE_AFTER, WAKE_TAIL = 90.5, 8, 22, 4
+WAKE_PHASES = (0.1, 0.45, 0.8)   # PD released this share of a period before rising edge WAKE_RELEASE_EDGE
+WAKE_PHASES_CORNER = (0.45,)     # at the other corners one release, mid-period (CI time: about 10 core-minutes a run)
+SINE_FREQ, SINE_AMPLITUDE, SINE_CENTRE, SINE_PHASE = 4.9e6, 63.5, 64.0, 0.5   # Hz, LSB, LSB, rad at sample 0
+SINE_SAMPLES, SINE_SEGMENTS, SINE_RUNIN = 32, 2, ENCODER_HOLD + JOIN
+# Delays searched, 0.05 ns apart: 0..8 ns at 40 MS/s; 0..16 ns at 10 MS/s, whose reduced bias slows the fine
+# path (sine10, tt, schematic: 10.5 ns).
+SINE_TAUS = {1: np.round(np.arange(0, 8.0001, 0.05), 2) * 1e-9, 0: np.round(np.arange(0, 16.0001, 0.05), 2) * 1e-9}
 
 
-def workers():
-    """Runs side by side within one bench: half the cores, since signoff runs several benches at once."""
-    return max(1, int(os.environ.get("TUSFOLD_JOBS", max(1, (os.cpu_count() or 2) // 2))))
+def workers(default=None):
+    """Runs side by side within one bench: TUSFOLD_JOBS if set, else `default`, else half the cores
+    (signoff runs several benches at once)."""
+    if "TUSFOLD_JOBS" in os.environ:
+        return max(1, int(os.environ["TUSFOLD_JOBS"]))
+    return default or max(1, (os.cpu_count() or 2) // 2)
+
+
+def side_by_side(function, items, default=None):
+    with concurrent.futures.ThreadPoolExecutor(min(len(items), workers(default))) as pool:
+        return list(pool.map(function, items))
 
 
 class Setting:
     """Where a bench runs: its folder, the corner's header and the cells' netlist."""
 
-    def __init__(self, corner, folder=None):
+    def __init__(self, corner, folder=None, mismatch=False, seed=1):
         self.signoff = "SIGNOFF_NETLIST" in os.environ
         if self.signoff:
             self.corner = os.environ.get("SIGNOFF_CORNER", corner)
@@ -56,28 +91,36 @@ class Setting:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.vddd = float(os.environ.get("SIGNOFF_VDDD", self.vdd))
+            self.tag = ""
         else:
             self.corner = corner
             entry = sim.corners()[corner]
             self.folder = Path(folder or ROOT / "build" / "bench") / corner
             self.folder.mkdir(parents=True, exist_ok=True)
-            self.header = sim.header(corner) + ".option seed=1\n"
+            self.header = sim.header(corner, mismatch=mismatch) + (f".option seed={seed}\n" if mismatch else "")
             self.netlist = self.folder / "cells.spice"
             cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
             self.netlist.write_text("".join(f".include {ROOT}/cells/{name}.sp\n" for name in cells))
             self.vdd = float(entry["vdd"])
             self.vddd = float(entry.get("params", {}).get("vddd", self.vdd))
+            self.tag = f"s{seed}_" if mismatch else ""
+        self.mismatch = "_mismatch" in self.header
+
+    def plain_header(self):
+        """The header with the corner's libraries without their _mismatch sections: the mismatch-free twin."""
+        return re.sub(r"(\s\w+_(?:tt|ss|ff|sf|fs|typ|wcs|bcs))_mismatch\b", r"\1", self.header)
 
     def deck(self, title, body, header=None):
         """A whole deck: title, the corner's header, the cells, the top netlist, then the bench's body."""
         return (f"* {title}\n{header or self.header}\n.include {self.netlist}\n.include {ROOT}/cells/tusfold.sp\n"
                 f".options method=gear klu\n{body}\n.end\n")
 
-    def run(self, name, deck):
+    def run(self, name, deck, cosim=True):
+        """Run a deck in its own folder; a deck of the whole macro (cosim) gets the encoder's d_cosim library."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         link = folder / "tusfold_encoder_cosim.so"
-        if not link.exists():
+        if cosim and not link.exists():
             if not COSIM.exists():
                 raise sim.SimError(f"{COSIM} is missing: run 'make cosim' first")
             link.symlink_to(COSIM)
@@ -91,7 +134,7 @@ LATCH_STATE = ".ic " + " ".join([f"v(xdut.f{k})=0 v(xdut.fb{k})={{vdd}}" for k i
 
 
 def sources(setting, mode, inp, inn, pd="0", en=None):
-    """The bench's sources around the macro; inp and inn are the ideal sources' values (DC or PWL)."""
+    """The bench's sources around the macro; inp and inn are the ideal sources' values (DC, PWL or SIN)."""
     period = PERIOD[mode]
     vddd = setting.vddd
     en = en or f"{vddd}"
@@ -129,23 +172,27 @@ def x_volts(x):
     return CM + vid / 2, CM - vid / 2
 
 
-def read_pins(path):
-    """Time and the seven output pins from a wrdata file written as: time d0 time d1 ... time d6."""
+def read_columns(path, count, what):
+    """Time and `count` signals from a wrdata file written as: time s0 time s1 ..."""
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
-        raise sim.SimError(f"can't read the output pins in {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 14:
-        raise sim.SimError(f"{path} does not hold time and seven pins")
+        raise sim.SimError(f"can't read {what} in {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise sim.SimError(f"{path} does not hold time and {count} signals")
     return data[:, 0], data[:, 1::2]
 
 
-def codes_at(path, times, vdd):
-    t, pins = read_pins(path)
+def levels_at(path, count, times, what):
+    t, signals = read_columns(path, count, what)
     if times[-1] > t[-1]:
         raise sim.SimError(f"{path} ends at {t[-1]:.4g} s, before the last sample at {times[-1]:.4g} s")
-    levels = np.stack([np.interp(times, t, pins[:, bit]) for bit in range(7)], axis=1)
-    return measure.decode(levels, vdd)
+    return np.stack([np.interp(times, t, signals[:, bit]) for bit in range(count)], axis=1)
+
+
+def codes_at(path, times, vdd):
+    """The codes on D0..D6 (written by WRITE) at the given times."""
+    return measure.decode(levels_at(path, 7, times, "the output pins"), vdd)
 
 
 def read_times(period, first, count):
@@ -161,6 +208,7 @@ def tran(period, edges):
 
 
 WRITE = "wrdata pins.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)"
+LATCHES = " ".join([f"v(xdut.f{k})" for k in range(16)] + [f"v(xdut.c{i})" for i in range(10)])
 
 
 def figures(**values):
@@ -172,7 +220,8 @@ def figures(**values):
 
 def ramp(setting):
     """256 clocks over full scale at 40 MS/s, in 8 segments of 32 clocks run side by side, each starting
-    four clocks early on the same ramp; the codes are joined and checked across the joins."""
+    RAMP_RUNIN clocks early on the same ramp (the encoder's held samples, then JOIN samples that the
+    segment before also read); the codes are joined and checked across the joins."""
     period, per = PERIOD[1], RAMP_CLOCKS // RAMP_SEGMENTS
 
     def segment(index):
@@ -187,19 +236,10 @@ def ramp(setting):
         body += f"{line}\n.control\nrun\n{WRITE}\n.endc\n"
         name = f"ramp{index}"
         setting.run(name, setting.deck(f"ramp segment {index}: samples {first}..{first + edges - 1}", body))
-        codes = codes_at(setting.folder / name / "pins.txt", read_times(period, 0, edges), setting.vdd)
-        return first, codes
+        return codes_at(setting.folder / name / "pins.txt", read_times(period, 0, edges), setting.vdd)
 
-    with concurrent.futures.ThreadPoolExecutor(RAMP_SEGMENTS) as pool:
-        parts = list(pool.map(segment, range(RAMP_SEGMENTS)))
-    codes, joins = [], 0
-    for index, (first, part) in enumerate(parts):
-        runin, body = part[:RAMP_RUNIN], part[RAMP_RUNIN:]
-        if index and codes:
-            # The run-in's last two samples are the previous segment's last two: they must agree.
-            joins += int(np.sum(np.abs(runin[-2:] - np.array(codes[-2:])) > 1))
-        codes += list(body)
-    codes = np.array(codes)
+    parts = side_by_side(segment, range(RAMP_SEGMENTS), RAMP_SEGMENTS)
+    codes, joins = measure.join_segments(parts, RAMP_RUNIN, JOIN)
     x = 0.25 + 0.5 * np.arange(codes.size)
     np.savetxt(setting.folder / "ramp_codes.txt", np.column_stack([x, codes]), fmt=["%.3f", "%d"], header="x code")
     errors = measure.dc_errors(x, codes)
@@ -209,17 +249,27 @@ def ramp(setting):
 
 # ------------------------------------------------------------------------------------------------ dc
 
-def dc(setting, mode):
-    """16 DC inputs, 3 clocks each, every input a run of its own; worst |code - ideal| over all codes read,
-    and the power from VDDA plus what REFT and REFB deliver to the ladder, averaged over inputs."""
-    period, samples = PERIOD[mode], 3
-    line, stop = tran(period, samples + 1)
-    start, end = T_PRE + period, T_PRE + (samples + 0.5) * period
+def staircase(setting, mode, name, reads, segments):
+    """The 16 DC inputs as staircases, `segments` runs side by side, each holding its share of the inputs
+    in turn. A run starts on its first input, whose codes are read after the encoder's held samples; each
+    later input is reached DC_STEP of a period before DC_SETTLE samples that are not read, and each input
+    is read `reads` times. Returns the input of each code read, the codes, and the power from VDDA plus
+    what REFT and REFB deliver to the ladder, averaged over whole periods, equally long for each input."""
+    period, per = PERIOD[mode], len(DC_INPUTS) // segments
+    first_read = ENCODER_HOLD + np.arange(per) * (DC_SETTLE + reads)      # each input's first sample read
+    read = (first_read[:, None] + np.arange(reads)[None, :]).ravel()
+    edges = int(read[-1]) + 1
+    line, stop = tran(period, edges + 1)
+    start, end = T_PRE + (ENCODER_HOLD - DC_SETTLE) * period, T_PRE + edges * period
 
     def one(index):
-        x = DC_INPUTS[index]
-        p, n = x_volts(x)
-        body = sources(setting, mode, f"{p:.6f}", f"{n:.6f}")
+        inputs = DC_INPUTS[index * per:(index + 1) * per]
+        points = [(0.0, inputs[0])]
+        for level in range(1, per):
+            step = T_PRE + (first_read[level] - DC_SETTLE - DC_STEP) * period
+            points += [(step, inputs[level - 1]), (step + 100e-12, inputs[level])]
+        pwl = [" ".join(f"{t:.6g} {x_volts(x)[side]:.6f}" for t, x in points) for side in (0, 1)]
+        body = sources(setting, mode, f"pwl({pwl[0]})", f"pwl({pwl[1]})")
         body += (f"{line}\n.control\nrun\n{WRITE}\n"
                  "let pw_vdda = -v(vdda)*i(vvdda)\nlet pw_reft = v(reft)*(v(reft_s)-v(reft))/25\n"
                  "let pw_refb = v(refb)*(v(refb_s)-v(refb))/25\n"
@@ -227,69 +277,169 @@ def dc(setting, mode):
                  f"meas tran p_reft avg pw_reft from={start:.6g} to={end:.6g}\n"
                  f"meas tran p_refb avg pw_refb from={start:.6g} to={end:.6g}\n"
                  "let p_total = p_vdda + p_reft + p_refb\nprint p_total\n.endc\n")
-        name = f"dc{index:02d}"
-        log = setting.run(name, setting.deck(f"dc input {index}: x = {x}", body))
+        run = f"{name}_{setting.tag}{index}"
+        log = setting.run(run, setting.deck(f"{name}: DC inputs x = {', '.join(str(x) for x in inputs)}, "
+                                            f"{reads} codes each", body))
         power = sim.values(log).get("p_total")
         if power is None:
-            raise sim.SimError(f"{name}: the power measures did not run")
-        codes = codes_at(setting.folder / name / "pins.txt", read_times(period, 0, samples), setting.vdd)
-        return codes, power
+            raise sim.SimError(f"{run}: the power measures did not run")
+        codes = codes_at(setting.folder / run / "pins.txt", T_PRE + (read + 1.5) * period, setting.vdd)
+        return np.repeat(inputs, reads), codes, power
 
-    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        results = list(pool.map(one, range(len(DC_INPUTS))))
-    x = np.repeat(DC_INPUTS, samples)
-    codes = np.concatenate([codes for codes, _ in results])
-    worst, where = measure.worst_dc_error(x, codes)
-    with open(setting.folder / "dc_codes.txt", "w") as out:
+    results = side_by_side(one, range(segments), segments)
+    x = np.concatenate([x for x, _, _ in results])
+    codes = np.concatenate([codes for _, codes, _ in results])
+    with open(setting.folder / f"{name}_{setting.tag}codes.txt", "w") as out:
         out.write("# x code ideal\n")
         for xi, code in zip(x, codes):
             out.write(f"{xi:.2f} {code} {measure.ideal_code([xi])[0]}\n")
-    figures(worst_err_lsb=worst, worst_at_x=x[where], power_mw=1e3 * float(np.mean([p for _, p in results])))
+    return x, codes, float(np.mean([power for _, _, power in results]))
+
+
+def dc(setting, mode):
+    """16 DC inputs, DC_READS codes each, in DC_SEGMENTS staircases side by side: worst |code - ideal| over
+    all codes read, and the power."""
+    x, codes, power = staircase(setting, mode, f"dc{RATE[mode]}", DC_READS, DC_SEGMENTS)
+    worst, where = measure.worst_dc_error(x, codes)
+    figures(worst_err_lsb=worst, worst_at_x=x[where], power_mw=1e3 * power)
+
+
+def dc_mismatch(setting):
+    """The 16 DC inputs with the corner's mismatch (one sample a run) at 40 MS/s, one staircase, DC_MM_READS
+    codes each (dc40 reads three from four staircases; here the samples' CPU time rules): worst |code - ideal|."""
+    if not setting.mismatch:
+        raise sim.SimError("dc40mm: the header holds no _mismatch libraries, so the run would have no mismatch")
+    x, codes, _ = staircase(setting, 1, "dc40mm", DC_MM_READS, 1)
+    worst, where = measure.worst_dc_error(x, codes)
+    figures(worst_err_lsb=worst, worst_at_x=x[where], off_codes=int(np.sum(measure.dc_errors(x, codes) != 0)))
 
 
 # ---------------------------------------------------------------------------------------------- wake
 
 def wake(setting):
-    """Power-down current from a transient, then PD released with the clock running at 40 MS/s: time from
-    the release to the first code after which every code stays within 1 LSB of the settled code."""
-    period, x = PERIOD[1], 40.5
-    release_edge, after = 8, 24                    # release half a period before edge 8
-    release = T_PRE + (release_edge - 0.5) * period
-    edges = release_edge + after
+    """Power-down current from a transient, then PD released with the clock running at 40 MS/s, at three
+    phases of the clock period at tt (one, mid-period, at the other corners), each a run of its own: time from the release to the first code after
+    which every code stays within 1 LSB of the settled code (the worst of the three), codes off the
+    settled one after the release other than the encoder's held zeros (summed), and the settled code
+    against the input's ideal code (each run fails beyond 1 LSB)."""
+    period, x = PERIOD[1], WAKE_X
+    edges = WAKE_RELEASE_EDGE + WAKE_AFTER
     line, stop = tran(period, edges + 1)
     p, n = x_volts(x)
     vddd = setting.vddd
-    pd = f"pwl(0 {vddd} {release:.6g} {vddd} {release + 100e-12:.6g} 0)"
-    body = sources(setting, 1, f"{p:.6f}", f"{n:.6f}", pd=pd)
-    body += (f"{line}\n.control\nrun\n{WRITE}\n"
-             f"meas tran i_pd avg i(vvdda) from={release - 4 * period:.6g} to={release - 0.2 * period:.6g}\n"
-             "let i_pd_ua = -1e6 * i_pd\nprint i_pd_ua\n.endc\n")
-    log = setting.run("wake", setting.deck("wake from power-down", body))
-    current = sim.values(log).get("i_pd_ua")
-    if current is None:
-        raise sim.SimError("wake: the power-down current measure did not run")
-    codes = codes_at(setting.folder / "wake" / "pins.txt", read_times(period, 0, edges), setting.vdd)
-    in_pd = codes[:release_edge - 1]               # codes read while PD was still high
-    settled = codes[-1]
-    good = np.abs(codes - settled) <= 1
-    first = next(k for k in range(edges) if good[k:].all())
-    if first < release_edge:
-        first = release_edge                       # a code from before the release does not count
-    t_code = T_PRE + (first + 1) * period          # D shows the code of sample `first` from edge first+1
-    figures(i_pd_ua=current, t_wake_ns=1e9 * (t_code - release), code_in_pd_max=int(in_pd.max()),
-            settled_code=int(settled), settled_err_lsb=abs(int(settled) - int(x)))
+    ideal = int(measure.ideal_code([x])[0])
+    shown_at = T_PRE + (np.arange(edges) + 1) * period    # D shows sample k's code from edge k+1
+    # The encoder holds D at 0 for the samples of the first ENCODER_HOLD edges after the release, that is
+    # until it shows the sample of edge WAKE_RELEASE_EDGE + ENCODER_HOLD, from the next edge.
+    hold_end = T_PRE + (WAKE_RELEASE_EDGE + ENCODER_HOLD + 0.5) * period
+
+    def one(phase):
+        release = T_PRE + (WAKE_RELEASE_EDGE - phase) * period
+        pd = f"pwl(0 {vddd} {release:.6g} {vddd} {release + 100e-12:.6g} 0)"
+        body = sources(setting, 1, f"{p:.6f}", f"{n:.6f}", pd=pd)
+        body += (f"{line}\n.control\nrun\n{WRITE}\n"
+                 # four whole periods, so that the clock's charge currents average out
+                 f"meas tran i_pd avg i(vvdda) from={release - 4.2 * period:.6g} to={release - 0.2 * period:.6g}\n"
+                 "let i_pd_ua = -1e6 * i_pd\nprint i_pd_ua\n.endc\n")
+        name = f"wake{round(100 * phase):02d}"
+        log = setting.run(name, setting.deck(f"wake from power-down, released {phase} of a period before an edge", body))
+        current = sim.values(log).get("i_pd_ua")
+        if current is None:
+            raise sim.SimError(f"{name}: the power-down current measure did not run")
+        codes = codes_at(setting.folder / name / "pins.txt", read_times(period, 0, edges), setting.vdd)
+        np.savetxt(setting.folder / name / "codes.txt", np.column_stack([shown_at * 1e9, codes]), fmt=["%.3f", "%d"],
+                   header=f"time D shows the code (ns), code; PD released at {release * 1e9:.3f} ns")
+        try:
+            result = measure.wake(codes, shown_at, release, hold_end, ideal, WAKE_TAIL)
+        except measure.WakeError as error:
+            return phase, current, error.figures, str(error)
+        return phase, current, result, None
+
+    phases = WAKE_PHASES if setting.corner == "tt" else WAKE_PHASES_CORNER
+    runs = side_by_side(one, phases, len(phases))
+    failed = [f"released {phase} of a period before an edge: {message}" for phase, _, _, message in runs if message]
+    for phase, current, result, message in runs:
+        tag = f"phase{round(100 * phase):02d}"
+        figures(**{f"i_pd_ua_{tag}": current, f"settled_err_lsb_{tag}": result["settled_err_lsb"]})
+        if not message:
+            figures(**{f"t_wake_ns_{tag}": 1e9 * result["t_wake"], f"wrong_codes_{tag}": result["wrong_codes"]})
+    figures(settled_err_lsb=max(result["settled_err_lsb"] for _, _, result, _ in runs),
+            code_in_pd_max=max(result["code_in_pd_max"] for _, _, result, _ in runs))
+    if failed:
+        raise ValueError("wake: " + "; ".join(failed))
+    figures(i_pd_ua=max(current for _, current, _, _ in runs),
+            t_wake_ns=1e9 * max(result["t_wake"] for _, _, result, _ in runs),
+            wrong_codes=sum(result["wrong_codes"] for _, _, result, _ in runs))
+
+
+# ---------------------------------------------------------------------------------------------- sine
+
+def sine_x(t):
+    """The sine's input position at time t, with t = 0 at the first sample's clock edge (global sample 0)."""
+    return SINE_CENTRE + SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_FREQ * np.asarray(t) + SINE_PHASE)
+
+
+def sine(setting, mode):
+    """A full-scale 4.9 MHz sine (63.5 LSB about x = 64) through the converter, SINE_SAMPLES samples in
+    segments run side by side, each with a run-in of SINE_RUNIN clocks on the same sine, codes checked
+    across the joins. Sample k is taken at the clock edge t_k (the start of the edge at the CLK source).
+    Figures: the worst |code - ideal code of x(t_k - tau)| with the one delay tau (SINE_TAUS) that makes it
+    least (a tau at an end of the search fails), and, from the coarse latches' outputs at each sample, the
+    largest distance in positions by which their count disagrees with the input at t_k - tau."""
+    period, per = PERIOD[mode], SINE_SAMPLES // SINE_SEGMENTS
+    edges = per + SINE_RUNIN
+    line, stop = tran(period, edges + 1)
+    amplitude = SINE_AMPLITUDE * LSB / 2
+
+    def segment(index):
+        first = index * per - SINE_RUNIN          # global sample number of local edge 0
+        # local time t is global time t + first * period; x(global time) with 0 at global edge 0.
+        phase = math.degrees(2 * np.pi * SINE_FREQ * (first * period - T_PRE) + SINE_PHASE) % 360
+        p, n = x_volts(SINE_CENTRE)
+        body = sources(setting, mode, f"sin({p:.6f} {amplitude:.6g} {SINE_FREQ:.6g} 0 0 {phase:.6f})",
+                       f"sin({n:.6f} {-amplitude:.6g} {SINE_FREQ:.6g} 0 0 {phase:.6f})")
+        body += (f"{line}\n.control\nrun\n{WRITE}\nwrdata latches.txt {LATCHES}\n"
+                 "wrdata input.txt v(inp_s) v(inn_s)\n.endc\n")
+        name = f"sine{RATE[mode]}_{index}"
+        setting.run(name, setting.deck(f"sine at {RATE[mode]} MS/s, segment {index}: samples {first}..{first + edges - 1}", body))
+        folder = setting.folder / name
+        codes = codes_at(folder / "pins.txt", read_times(period, 0, edges), setting.vdd)
+        edge_times = T_PRE + np.arange(edges) * period
+        # The source must give the sine of the figures: the bench's own check of its stimulus.
+        vin = levels_at(folder / "input.txt", 2, edge_times, "the input")
+        drawn = 64 + (vin[:, 0] - vin[:, 1]) / LSB
+        meant = sine_x((first + np.arange(edges)) * period)
+        if np.max(np.abs(drawn - meant)) > 0.01:
+            raise sim.SimError(f"{name}: the input source is {np.max(np.abs(drawn - meant)):.3f} LSB off the sine")
+        # Latch outputs (Q) of each sample, read before the falling clock edge at which the encoder takes them.
+        latches = measure.bits(levels_at(folder / "latches.txt", 26, edge_times + 0.45 * period, "the latch outputs"),
+                               setting.vdd, 26)
+        return codes, latches
+
+    parts = side_by_side(segment, range(SINE_SEGMENTS), SINE_SEGMENTS)
+    codes, joins = measure.join_segments([codes for codes, _ in parts], SINE_RUNIN, JOIN)
+    latches = np.concatenate([bits[SINE_RUNIN:] for _, bits in parts])
+    times = np.arange(codes.size) * period
+    tau, worst = measure.sine_fit(codes, times, sine_x, SINE_TAUS[mode])
+    x = sine_x(times - tau)
+    counts = latches[:, 16:].sum(axis=1)
+    coarse = measure.coarse_errors(counts, x)
+    np.savetxt(setting.folder / f"sine{RATE[mode]}_samples.txt",
+               np.column_stack([times * 1e9, x, codes, measure.ideal_code(x), counts, coarse, latches]),
+               fmt=["%.3f", "%.3f", "%d", "%d", "%d", "%.3f"] + ["%d"] * 26,
+               header=f"t_k (ns), x(t_k - tau) with tau = {tau * 1e9:.2f} ns, code, ideal code, coarse count, "
+                      "coarse error (positions), f0..f15, c0..c9")
+    figures(worst_err_lsb=worst, tau_ns=tau * 1e9, coarse_err_pos=float(np.max(np.abs(coarse))),
+            coarse_err_low_pos=float(np.min(coarse)), coarse_err_high_pos=float(np.max(coarse)),
+            join_misses=joins, samples=codes.size)
 
 
 # ------------------------------------------------------------------------------------------------ zc
 
-def zc(setting):
-    """Fine zero crossings at the interpolator outputs from DC sweeps of the analog front end, with this
-    sample's mismatch and again without mismatch (the same netlist with the corner's libraries without
-    their _mismatch sections, in a folder of its own); prints the standard deviation of the differences
-    in LSB. Latches are not in the sweep, so their offsets are excluded."""
-    lines = []
-    for k in range(16):
-        lines.append(f"let z{k} = v(i{k}p) - v(i{k}n)")
+def fe_sweep(setting, name, header, mode):
+    """DC sweep of the analog front end tusfold_fe from x = ZC_FROM to ZC_TO: (x, the 16 interpolator outputs).
+    Latches are not in the sweep, so their offsets are excluded."""
+    lets = "\n".join(f"let z{k} = v(i{k}p) - v(i{k}n)" for k in range(16))
     body = f"""
 vvdda vdda 0 {{vdd}}
 vcm cm 0 {CM}
@@ -305,56 +455,70 @@ rrefb refb_s refb 25
 iibias 0 ibias 10u
 ribias ibias 0 1meg
 vpd pd 0 0
-vmode mode 0 {setting.vddd}
+vmode mode 0 {setting.vddd * mode}
 xfe vdda 0 inp inn reft refb ibias pd mode {' '.join(f'i{k}p i{k}n' for k in range(16))} {' '.join(f'r{i}p r{i}n' for i in range(10))} tusfold_fe
 .control
-dc vx {-65.5:.2f} {65.5:.2f} {ZC_STEP}
-{chr(10).join(lines)}
+dc vx {ZC_FROM - 64:.2f} {ZC_TO - 64:.2f} {ZC_STEP}
+{lets}
 wrdata zc.txt {' '.join(f'z{k}' for k in range(16))}
 .endc
 """
-    plain = re.sub(r"(\s\w+_(?:tt|ss|ff|sf|fs|typ|wcs|bcs))_mismatch\b", r"\1", setting.header)
-
-    def sweep(name, header):
-        setting.run(name, setting.deck(f"zc sweep ({name})", body, header))
-        data = np.loadtxt(setting.folder / name / "zc.txt")
-        x = data[:, 0] + 64
-        return crossings(x, data[:, 1::2])
-
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        mism, nominal = pool.map(sweep, ["mismatch", "nominal"], [setting.header, plain])
-    if np.any(np.isnan(nominal)):
-        raise sim.SimError(f"zc: {int(np.isnan(nominal).sum())} fine zero crossings are missing from the mismatch-free sweep")
-    diff = mism - nominal
-    if np.any(np.isnan(diff)):
-        # A crossing that moved more than 8 LSB, or vanished, has no shift to average: the figure can't be formed.
-        raise sim.SimError(f"zc: {int(np.isnan(diff).sum())} of {diff.size} fine zero crossings moved beyond 8 LSB or vanished "
-                           f"with mismatch; the others moved {np.nanstd(diff):.2f} LSB rms")
-    figures(sigma_lsb=float(np.std(diff)), worst_shift_lsb=float(np.max(np.abs(diff))), crossings=diff.size,
-            nominal_worst_err_lsb=float(np.max(np.abs(nominal - expected_crossings()))))
+    setting.run(name, setting.deck(f"fine crossings: DC sweep of the front end ({name}, MODE={mode})", body, header),
+                cosim=False)
+    x, outputs = read_columns(setting.folder / name / "zc.txt", 16, "the interpolator outputs")
+    x = x + 64
+    if x[0] > ZC_FROM + 1e-6 or x[-1] < ZC_TO - 1e-6:
+        raise sim.SimError(f"{name}: the sweep covers {x[0]:.2f}..{x[-1]:.2f}, not {ZC_FROM}..{ZC_TO}")
+    return x, outputs
 
 
-def expected_crossings():
-    return np.array([k + 16 * m for m in range(9) for k in range(16) if k + 16 * m <= 128], dtype=float)
+def zc(setting):
+    """Fine zero crossings at the interpolator outputs from DC sweeps of the analog front end (MODE=1),
+    with this sample's mismatch and again without mismatch (the same netlist with the corner's libraries
+    without their _mismatch sections, in a folder of its own); prints the standard deviation over all
+    crossings of their shifts in LSB. A crossing that vanishes or leaves its window (8 LSB about the
+    mismatch-free crossing) is counted in lost_crossings and enters the sigma as a shift of the window."""
+    runs = side_by_side(lambda job: fe_sweep(setting, job[0], job[1], 1),
+                        [("mismatch", setting.header), ("nominal", setting.plain_header())], 2)
+    (x, with_mismatch), (x0, without) = runs
+    nominal, slopes = measure.crossings(x0, without)
+    moved, _ = measure.crossings(x, with_mismatch, centres=nominal, slopes=slopes)
+    sigma, lost, worst = measure.crossing_sigma(nominal, moved)
+    _, peak, nominal_lost = measure.crossing_pattern(nominal)
+    figures(sigma_lsb=sigma, lost_crossings=lost, worst_shift_lsb=worst, crossings=nominal.size,
+            nominal_worst_err_lsb=peak, nominal_lost_crossings=nominal_lost)
 
 
 def crossings(x, outputs):
-    """For each expected crossing k + 16 m (0..128), the interpolated zero crossing of output k nearest it."""
-    found = []
-    for position in expected_crossings():
-        k = int(position) % 16
-        z = outputs[:, k]
-        sign = np.nonzero(np.diff(np.sign(z)) != 0)[0]
-        if not sign.size:
-            found.append(np.nan)
-            continue
-        at = x[sign] - z[sign] * (x[sign + 1] - x[sign]) / (z[sign + 1] - z[sign])
-        best = at[np.argmin(np.abs(at - position))]
-        found.append(best if abs(best - position) < 8 else np.nan)
-    return np.array(found)
+    """The mismatch-free crossings found near their ideal places (for scripts/plots.py)."""
+    return measure.crossings(x, outputs)[0]
 
 
-BENCHES = {"ramp": ramp, "dc40": lambda s: dc(s, 1), "dc10": lambda s: dc(s, 0), "wake": wake, "zc": zc}
+expected_crossings = measure.ideal_crossings
+
+
+def zcnom(setting):
+    """The mismatch-free pattern of the fine zero crossings in both modes, from DC sweeps of the front end
+    at MODE=1 and MODE=0: rms and peak over the 129 crossings of (crossing - k - 16 m) in LSB, and the
+    fold and interpolation pattern about the crossings' best straight line (rms, peak) with that line's
+    gain error and offset (the ladder's share, held by its own budget)."""
+    header = setting.plain_header()
+    runs = side_by_side(lambda mode: fe_sweep(setting, f"nominal{RATE[mode]}", header, mode), [1, 0], 2)
+    for mode, (x, outputs) in zip([1, 0], runs):
+        found = measure.crossings(x, outputs)[0]
+        rms, peak, lost = measure.crossing_pattern(found)
+        rate = RATE[mode]
+        figures(**{f"nominal_rms_lsb_{rate}": rms, f"nominal_peak_lsb_{rate}": peak, f"nominal_lost_{rate}": lost})
+        if lost:
+            raise sim.SimError(f"zcnom: {lost} fine crossings are missing at MODE={mode} without mismatch")
+        line_rms, line_peak, gain, offset = measure.crossing_line_pattern(found)
+        figures(**{f"pattern_rms_lsb_{rate}": line_rms, f"pattern_peak_lsb_{rate}": line_peak,
+                   f"gain_error_pct_{rate}": gain, f"offset_lsb_{rate}": offset})
+
+
+BENCHES = {"ramp": ramp, "dc40": lambda s: dc(s, 1), "dc10": lambda s: dc(s, 0), "dc40mm": dc_mismatch,
+           "wake": wake, "sine": lambda s: sine(s, 1), "sine10": lambda s: sine(s, 0), "zc": zc, "zcnom": zcnom}
+MISMATCH = {"zc", "dc40mm"}    # run by hand with the corner's _mismatch libraries and --seed
 
 
 def main(argv=None):
@@ -362,12 +526,13 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None, help="run folder (default build/bench/CORNER)")
+    parser.add_argument("--seed", type=int, default=1, help="mismatch seed of zc and dc40mm run by hand (default 1)")
     args = parser.parse_args(argv)
-    setting = Setting(args.corner, args.out)
+    setting = Setting(args.corner, args.out, mismatch=args.bench in MISMATCH, seed=args.seed)
     began = time.monotonic()
     try:
         BENCHES[args.bench](setting)
-    except (sim.SimError, ValueError, StopIteration) as error:
+    except (sim.SimError, ValueError) as error:
         print(f"{args.bench} failed: {error}", file=sys.stderr)
         return 1
     print(f"{args.bench} at {setting.corner}: {time.monotonic() - began:.0f} s wall", file=sys.stderr)

@@ -1,15 +1,27 @@
-"""Run a plain ngspice deck at one of the project's corners, for block benches and the converter benches.
+"""Run plain ngspice decks at the project's corners, for block benches and the converter benches.
 
-The corners are read from signoff/tusfold.limits.toml, so block benches use the same process, supply,
-temperature and passive corners as the sign-off rows. A deck refers to the project's files as $ROOT/...;
-it is written into its own run folder with the corner's model header and run by ngspice on one thread.
+The locked corners are read from signoff/tusfold.limits.toml, so block benches use the same process, supply,
+temperature and passive corners as the sign-off rows. CROSSED below adds project corners that are not locked
+(crossed process, supply, temperature and passive corners), for block benches only; no sign-off row is held
+at them. A deck refers to the project's files as $ROOT/...; it is written into its own run folder with the
+corner's model header and run by ngspice on one thread.
 
     python3 -m tusfold.sim benches/blocks/preamp.sp --corner ss_cold
+    python3 -m tusfold.sim benches/blocks/ladder.sp --script scripts/skew.py --corner crossed --jobs 2 \
+        --record doc/records/crossed_corners.txt
 
-prints every 'name = number' line that the deck printed, and exits non-zero if ngspice reported an error.
+prints every 'name = number' line that each deck printed, and exits non-zero if ngspice reported an error in
+any run. --script adds a bench script that runs its own deck and forms its figures: it is called as
+'python3 SCRIPT --corner NAME --out FOLDER' and must print only 'NAME: figure = number' lines and exit 0.
+--jobs runs that many decks or scripts at once (each one ngspice thread at a time); --record also writes
+every run's status and printed figures, failures too, into a file whose first line says that it is generated.
 """
 
 import argparse
+import collections
+import concurrent.futures
+import datetime
+import hashlib
 import os
 import re
 import subprocess
@@ -30,15 +42,61 @@ class SimError(RuntimeError):
     """ngspice did not run the deck to its end."""
 
 
+# Project corners beyond the locked three, built as they are (process, vdd, temp, res, cap; vddd = vdd):
+# process and supply crossed against temperature, and the passives against the MOS corner.
+CROSSED = [
+    {"name": "ss_hot_low", "process": "ss", "vdd": 1.14, "temp": 70, "res": "typ", "cap": "typ"},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 1.14, "temp": 70, "res": "typ", "cap": "typ"},
+    {"name": "ff_cold_high", "process": "ff", "vdd": 1.26, "temp": 0, "res": "typ", "cap": "typ"},
+    {"name": "ss_cold_rcbcs", "process": "ss", "vdd": 1.14, "temp": 0, "res": "bcs", "cap": "bcs"},
+    {"name": "ff_hot_rcwcs", "process": "ff", "vdd": 1.26, "temp": 70, "res": "wcs", "cap": "wcs"},
+]
+
+
 def corners():
     """{name: dict} of the locked corners, in their order."""
     table = tomllib.loads(LIMITS.read_text())
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+def crossed():
+    """{name: dict} of the crossed project corners, in their order, each with params = {vddd: vdd}."""
+    return {entry["name"]: dict(entry, params={"vddd": entry["vdd"]}) for entry in CROSSED}
+
+
+def lookup(name):
+    """The corner called name, locked or crossed."""
+    locked, extra = corners(), crossed()
+    clash = set(locked) & set(extra)
+    if clash:
+        raise SimError(f"crossed corners named like locked ones: {sorted(clash)}")
+    table = locked | extra
+    if name not in table:
+        raise SimError(f"no corner {name!r}: the locked ones are {', '.join(locked)}; the crossed ones {', '.join(extra)}")
+    return table[name]
+
+
+def corner_names(spec):
+    """Corner names from --corner: 'all' (the locked ones), 'crossed' (the crossed ones) or names separated by commas."""
+    if spec == "all":
+        return list(corners())
+    if spec == "crossed":
+        return list(crossed())
+    names = [name for name in spec.split(",") if name]
+    for name in names:
+        lookup(name)
+    return names
+
+
+def describe(entry):
+    """One line: process, supply, temperature and passive corners of a corner."""
+    return (f"{entry['process']}, {entry['vdd']} V, {entry['temp']} C, res {entry.get('res', 'typ')}, "
+            f"cap {entry.get('cap', 'typ')}, vddd {entry.get('params', {}).get('vddd', entry['vdd'])} V")
+
+
 def header(corner, mismatch=False):
     """The model libraries, temperature and supply parameters of a corner, as the first lines of a deck."""
-    entry = corners()[corner] if isinstance(corner, str) else corner
+    entry = lookup(corner) if isinstance(corner, str) else corner
     end = "_mismatch" if mismatch else ""
     folder = MODELS / "models"
     lines = [f".lib {folder}/cornerMOSlv.lib mos_{entry['process']}{end}",
@@ -83,24 +141,131 @@ def values(log):
     return {name.lower(): float(number) for name, number in VALUE.findall(log)}
 
 
+def source(scripts=()):
+    """The commit, whether the sources differ from it, and a short digest of each cell, block bench and script."""
+    def git(*args):
+        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else None
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    changed = git("status", "--porcelain", "--", "cells", "benches/blocks", "tusfold", "scripts")
+    lines = [f"source: commit {commit}" + (", with changes in cells, benches/blocks, tusfold or scripts not yet "
+                                           "committed" if changed else "")]
+    groups = [(folder, sorted((ROOT / folder).glob("*.sp"))) for folder in ("cells", "benches/blocks")]
+    groups.append(("scripts and measurements", [Path(path).resolve() for path in scripts]
+                   + [ROOT / "tusfold" / "measure.py", ROOT / "tusfold" / "sim.py"]))
+    for title, paths in groups:
+        digests = [f"{path.name} {hashlib.sha256(path.read_bytes()).hexdigest()[:12]}" for path in paths]
+        lines.append(f"{title} (sha256, first 12 digits): " + ", ".join(digests))
+    return lines
+
+
+# A deck (run by ngspice here, script False) or a bench script that runs its own deck (script True).
+Bench = collections.namedtuple("Bench", "path script")
+
+
+def label(bench):
+    """A deck by its stem, a script by its file name."""
+    return Path(bench.path).name if bench.script else Path(bench.path).stem
+
+
+def simulate(deck, name, out):
+    """Run deck at the corner called name; (figures, error): figures {name: value} or None, error text or None."""
+    folder = Path(out) / f"{Path(deck).stem}-{name}"
+    try:
+        return values(run(Path(deck).read_text(), folder, header(name))), None
+    except (SimError, OSError) as error:
+        return None, str(error)
+
+
+def run_script(path, name, out):
+    """Run a bench script at the corner called name; (figures, error) as simulate gives them."""
+    done = subprocess.run([sys.executable, str(Path(path).resolve()), "--corner", name, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    figures, unparsed = {}, []
+    for line in done.stdout.splitlines():
+        corner, colon, rest = line.partition(": ")
+        found = VALUE.match(rest) if colon and corner == name else None
+        if found:
+            figures[found.group(1).lower()] = float(found.group(2))
+        elif line.strip():
+            unparsed.append(line.strip())
+    if done.returncode:
+        tail = [line for line in done.stderr.splitlines() if line.strip()][-1:] or ["no message"]
+        return figures or None, f"{Path(path).name} exited with code {done.returncode}: {tail[0]}"
+    if unparsed:
+        return figures, f"{Path(path).name} printed a line that is not '{name}: figure = number': {unparsed[0]}"
+    if not figures:
+        return None, f"{Path(path).name} printed no figures"
+    return figures, None
+
+
+def record(path, argv, benches, names, results, scripts=()):
+    """Write every run's status and figures to path; its first line says that the file is generated."""
+    path = Path(path)
+    table = corners() | crossed()
+    failed = [(bench, name) for bench in benches for name in names if results[bench, name][1] is not None]
+    lines = [f"# {path.as_posix()}: generated by tusfold/sim.py --record (the command below); do not edit",
+             f"command: python3 -m tusfold.sim {' '.join(argv)}",
+             "view: schematic (cells/*.sp), block benches (benches/blocks/*.sp); model, not extracted",
+             *source(scripts),
+             f"date: {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}",
+             "corners:", *[f"  {name} = {describe(table[name])}" for name in names],
+             f"status: {len(benches) * len(names) - len(failed)} of {len(benches) * len(names)} runs reached their end"
+             + (": FAILED " + ", ".join(f"{label(bench)} at {name}" for bench, name in failed) if failed else "")]
+    for bench in benches:
+        for name in names:
+            figures, error = results[bench, name]
+            lines.append("")
+            lines.append(f"[{label(bench)} {name}] " + ("ran to its end" if error is None else f"FAILED: {error}"))
+            lines += [f"{key} = {value:.6g}" for key, value in (figures or {}).items()]
+            if figures is not None and not figures:
+                lines.append("(no figures printed)")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", help="one of the locked corners, or 'all'")
+    parser.add_argument("decks", nargs="*", metavar="deck")
+    parser.add_argument("--script", action="append", default=[],
+                        help="a bench script called as 'python3 SCRIPT --corner NAME --out FOLDER' (repeatable)")
+    parser.add_argument("--corner", default="tt",
+                        help="locked or crossed corner names separated by commas, 'all' (the locked ones) or 'crossed'")
     parser.add_argument("--out", default=str(ROOT / "build" / "sim"))
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="decks or scripts run at once, each one ngspice run at a time (default 1)")
+    parser.add_argument("--record", help="also write every run's status and figures to this file")
     args = parser.parse_args(argv)
-    names = list(corners()) if args.corner == "all" else args.corner.split(",")
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    try:
+        names = corner_names(args.corner)
+    except SimError as error:
+        parser.error(str(error))
+    if not names:
+        parser.error("no corner given")
+    if not args.decks and not args.script:
+        parser.error("give a deck or a --script")
+    benches = [Bench(script, True) for script in args.script] + [Bench(deck, False) for deck in args.decks]
+    # scripts first: they are the long runs, so two workers finish closer together
+    runs = [(bench, name) for bench in benches for name in names]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {run_: pool.submit(run_script if run_[0].script else simulate, run_[0].path, run_[1], args.out)
+                   for run_ in runs}
+        results = {run_: future.result() for run_, future in futures.items()}
     status = 0
-    for name in names:
-        folder = Path(args.out) / f"{Path(args.deck).stem}-{name}"
-        try:
-            log = run(Path(args.deck).read_text(), folder, header(name))
-        except SimError as error:
-            print(f"{name}: {error}", file=sys.stderr)
+    for bench, name in runs:
+        figures, error = results[bench, name]
+        tag = name if len(benches) == 1 else f"{label(bench)} {name}"
+        if error is not None:
+            print(f"{tag}: {error}", file=sys.stderr)
             status = 1
             continue
-        for key, value in values(log).items():
-            print(f"{name}: {key} = {value:.6g}")
+        for key, value in figures.items():
+            print(f"{tag}: {key} = {value:.6g}")
+    if args.record:
+        record(args.record, argv, benches, names, results, args.script)
     return status
 
 

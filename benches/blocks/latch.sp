@@ -1,9 +1,13 @@
 * latch bench: flatch and clatch clocked at 40 MHz (CLK 0..vdd, 100 ps edges, one source each)
-* flatch: inputs at 1.0 V common mode through 6 kohm (the interpolator's output) with 20 fF per node;
+* flatch: inputs at 1.0 V common mode through 6 kohm with 20 fF per node (the interpolator's outputs, which
+* drive the fine latches in the converter, are 15.6 kohm at MODE=1 and 31 kohm at MODE=0; flatch_memory.sp
+* drives a fine latch through 15.6 kohm);
 * cycles: +-0.5 mV alternating, +-0.5 mV after +-100 mV (hysteresis), then 20 steps of 0.05 mV from
 * -0.475 to +0.475 mV up and down (offset and hysteresis from the flipping step).
-* clatch: INP/INN at 0.8 V common mode through 50 ohm, RP/RN = ladder taps T(p), T(128-p) through 500 ohm
-* with 500 fF (the tap also feeds two preamp gates of >= 40 um^2); cycles: x = p +- 2 at p = -8, 64, 136,
+* clatch: INP/INN at 0.8 V common mode through 50 ohm (in the converter the coarse latches read the input
+* through cdelay, an RC line of rppd and MIM, which this bench leaves out), RP/RN = ladder taps T(p),
+* T(128-p) through 500 ohm with 500 fF (the tap also feeds two preamp gates of 84 um^2);
+* cycles: x = p +- 2 at p = -8, 64, 136,
 * x = 64 +- 0.1 (resolution), then a ramp of x about p = -8 in 0.1-position steps up and down.
 * Prints: resolution times (CLK 50% to Q 50%), decision errors, offset and hysteresis, kickback, supply
 * power per latch, the clock input capacitance of each latch and the leakage of a latch held in reset.

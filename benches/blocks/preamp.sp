@@ -1,6 +1,6 @@
 * preamp bench: shape along the ladder and crossing shift with input common mode (DR-3, DR-4)
 * Five preamps at ladder positions p = -24, 0, 64, 128, 152, each loaded as in core: the P load (two rppd 8u x 26u
-* in series to VDDA) on each output, 58 uA more per output for the two saturated cells that share a P node, wire load.
+* in series to VDDA) on each output, 60 uA more per output for the two saturated cells that share a P node, wire load.
 * slope_ratio: smallest differential-output slope at +-16 positions from the crossing over the slope at the crossing.
 * sat48: fraction of the cell's tail current steered to one output at +-48 positions (1 = saturated); sat48_low is the
 * side below the crossing. cm_shift: crossing shift in LSB of x when the input common mode moves +-20 mV.
@@ -29,8 +29,8 @@ XRPm241 vdda lpm24 0 rppd w=8u l=26u
 XRPm242 lpm24 opm24 0 rppd w=8u l=26u
 XRNm241 vdda lnm24 0 rppd w=8u l=26u
 XRNm242 lnm24 onm24 0 rppd w=8u l=26u
-iopm24 opm24 0 58u
-ionm24 onm24 0 58u
+iopm24 opm24 0 60u
+ionm24 onm24 0 60u
 XCPm24 opm24 0 cparasitic c=80f
 XCNm24 onm24 0 cparasitic c=80f
 * preamp at p = 0: references straight from ideal sources at the ladder taps T(0) and T(128)
@@ -43,8 +43,8 @@ XRP01 vdda lp0 0 rppd w=8u l=26u
 XRP02 lp0 op0 0 rppd w=8u l=26u
 XRN01 vdda ln0 0 rppd w=8u l=26u
 XRN02 ln0 on0 0 rppd w=8u l=26u
-iop0 op0 0 58u
-ion0 on0 0 58u
+iop0 op0 0 60u
+ion0 on0 0 60u
 XCP0 op0 0 cparasitic c=80f
 XCN0 on0 0 cparasitic c=80f
 * preamp at p = 64: references straight from ideal sources at the ladder taps T(64) and T(64)
@@ -57,8 +57,8 @@ XRP641 vdda lp64 0 rppd w=8u l=26u
 XRP642 lp64 op64 0 rppd w=8u l=26u
 XRN641 vdda ln64 0 rppd w=8u l=26u
 XRN642 ln64 on64 0 rppd w=8u l=26u
-iop64 op64 0 58u
-ion64 on64 0 58u
+iop64 op64 0 60u
+ion64 on64 0 60u
 XCP64 op64 0 cparasitic c=80f
 XCN64 on64 0 cparasitic c=80f
 * preamp at p = 128: references straight from ideal sources at the ladder taps T(128) and T(0)
@@ -71,8 +71,8 @@ XRP1281 vdda lp128 0 rppd w=8u l=26u
 XRP1282 lp128 op128 0 rppd w=8u l=26u
 XRN1281 vdda ln128 0 rppd w=8u l=26u
 XRN1282 ln128 on128 0 rppd w=8u l=26u
-iop128 op128 0 58u
-ion128 on128 0 58u
+iop128 op128 0 60u
+ion128 on128 0 60u
 XCP128 op128 0 cparasitic c=80f
 XCN128 on128 0 cparasitic c=80f
 * preamp at p = 152: references straight from ideal sources at the ladder taps T(152) and T(-24)
@@ -85,8 +85,8 @@ XRP1521 vdda lp152 0 rppd w=8u l=26u
 XRP1522 lp152 op152 0 rppd w=8u l=26u
 XRN1521 vdda ln152 0 rppd w=8u l=26u
 XRN1522 ln152 on152 0 rppd w=8u l=26u
-iop152 op152 0 58u
-ion152 on152 0 58u
+iop152 op152 0 60u
+ion152 on152 0 60u
 XCP152 op152 0 cparasitic c=80f
 XCN152 on152 0 cparasitic c=80f
 .control

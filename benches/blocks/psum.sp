@@ -4,10 +4,15 @@
 * cm_drop_pi: VDDA minus the mean common mode of P sum i over x = 0..128; cm_spread_mv: largest spread of the eight
 * common modes at any x in 0..128 (cm_spread_ends_mv: in -8..136). dhi/dlo: saturated differential levels (max/min of
 * V(PiP) - V(PiN) over x = 0..128), sat_*_spread_mv their spread over the eight sums. end_x_*: crossings of the end cells.
-* i_core_*: core supply current (VDDA) at MODE=1 and MODE=0 and in power-down, from transients after settling.
+* i_core_*: core supply current (VDDA) at MODE=1 and MODE=0 (MODEB high, the bias unit at 1 uA) and in power-down, from
+* transients after settling. The P sums are loaded by the eight P amplifiers (Q_q = pamp(P_q), 20 fF of wire on each Q
+* node) and the input pins by the coarse latches' delay lines (cdelay, 150 fF on its outputs for the ten latch gates), as in
+* tusfold_fe and tusfold; both on their own supply, so i_core_* is the core's alone.
 .include $ROOT/cells/core.sp
+.include $ROOT/cells/pamp.sp
+.include $ROOT/cells/cdelay.sp
 .options method=gear reltol=1e-4
-.param ibias=2u tpd=10
+.param modev=1 tpd=10
 vdda vdda 0 {vdd}
 * core supply through an ammeter
 vicore vdda vddc 0
@@ -26,13 +31,43 @@ vrefb refb_s 0 0.45625
 rrefb refb_s refb 25
 crefb refb 0 10n
 * bias: NMOS unit diode w=1u l=2u fed by an ideal source (2 uA at MODE=1, 1 uA at MODE=0)
-ib vdda vb {ibias}
+ib vdda vb {1u+modev*1u}
 XMB vb vb 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * power-down from tpd on (beyond the runs unless the last transient moves it)
 vpd pd 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
 vpdb pdb 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
-vmodeb modeb 0 0
+vmodeb modeb 0 {(1-modev)*vdd}
+vmode mode 0 {modev*vdd}
 X1 inp inn reft refb pd pdb modeb vb p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n r0p r0n r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n r8p r8n r9p r9n vddc 0 core
+* loads: the P amplifiers and the coarse delay lines on their own supply; 150 fF stands in for the coarse latches' gates
+vddl vddl 0 {vdd}
+xpa0 p0p p0n q0p q0n vb pdb modeb vddl 0 pamp
+xpa1 p1p p1n q1p q1n vb pdb modeb vddl 0 pamp
+xpa2 p2p p2n q2p q2n vb pdb modeb vddl 0 pamp
+xpa3 p3p p3n q3p q3n vb pdb modeb vddl 0 pamp
+xpa4 p4p p4n q4p q4n vb pdb modeb vddl 0 pamp
+xpa5 p5p p5n q5p q5n vb pdb modeb vddl 0 pamp
+xpa6 p6p p6n q6p q6n vb pdb modeb vddl 0 pamp
+xpa7 p7p p7n q7p q7n vb pdb modeb vddl 0 pamp
+xcwq0p q0p 0 cparasitic c=20f
+xcwq0n q0n 0 cparasitic c=20f
+xcwq1p q1p 0 cparasitic c=20f
+xcwq1n q1n 0 cparasitic c=20f
+xcwq2p q2p 0 cparasitic c=20f
+xcwq2n q2n 0 cparasitic c=20f
+xcwq3p q3p 0 cparasitic c=20f
+xcwq3n q3n 0 cparasitic c=20f
+xcwq4p q4p 0 cparasitic c=20f
+xcwq4n q4n 0 cparasitic c=20f
+xcwq5p q5p 0 cparasitic c=20f
+xcwq5n q5n 0 cparasitic c=20f
+xcwq6p q6p 0 cparasitic c=20f
+xcwq6n q6n 0 cparasitic c=20f
+xcwq7p q7p 0 cparasitic c=20f
+xcwq7n q7n 0 cparasitic c=20f
+xcdl inp inn inpd innd mode vddl 0 cdelay
+xcwdp inpd 0 cparasitic c=150f
+xcwdn innd 0 cparasitic c=150f
 .control
 set num_threads=1
 * x from -12 to 140 in 0.25-position steps (1.953125 mV of Vid)
@@ -385,13 +420,13 @@ meas tran icore1 avg i(vicore) from=0.6u to=0.8u
 let i_core_mode1_ua = icore1 * 1e6
 let p_core_mode1_mw = icore1 * mean(v(vdda)) * 1000
 print i_core_mode1_ua p_core_mode1_mw
-alterparam ibias=1u
+alterparam modev=0
 reset
 tran 5n 0.8u
 meas tran icore0 avg i(vicore) from=0.6u to=0.8u
 let i_core_mode0_ua = icore0 * 1e6
 print i_core_mode0_ua
-alterparam ibias=2u
+alterparam modev=1
 alterparam tpd=0.2u
 reset
 tran 5n 3u

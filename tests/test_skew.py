@@ -1,0 +1,57 @@
+"""Known answers for the coarse/fine skew measure (tusfold.measure.coarse_fine_skew)."""
+
+import numpy as np
+import pytest
+
+from tusfold import measure
+
+F, A = 4.9e6, 60.0
+SLOPE = 2 * np.pi * F * A * 1e-9          # positions per ns at the sine's steepest
+
+
+def x_at(t):
+    return 64 + A * np.sin(2 * np.pi * F * t)
+
+
+def run(d_fine, d_coarse, t_clk, level=64.0):
+    t = np.linspace(0, 400e-9, 40001)
+    fine = (x_at(t - d_fine) - level)[:, None]      # one output crossing at `level`
+    return measure.coarse_fine_skew(t, fine, [[level]], x_at(t - d_coarse), t_clk, 100e-9)
+
+
+def test_matched_paths_give_no_skew():
+    hi, lo, events = run(6e-9, 6.6e-9, 0.6e-9)
+    assert abs(hi) < 0.01 and abs(lo) < 0.01 and events >= 2
+
+
+def test_late_coarse_path_reads_lower_on_the_rise_and_higher_on_the_fall():
+    # coarse delayed 1 ns more than fine + clock: on the rise it reads about SLOPE positions low
+    hi, lo, _ = run(6e-9, 7.6e-9, 0.6e-9)
+    assert lo == pytest.approx(-SLOPE, rel=0.02)
+    assert hi == pytest.approx(+SLOPE, rel=0.02)
+
+
+def test_early_coarse_path_has_the_same_size_either_way():
+    hi, lo, _ = run(6e-9, 4.6e-9, 0.6e-9)
+    assert hi == pytest.approx(2 * SLOPE, rel=0.02) and lo == pytest.approx(-2 * SLOPE, rel=0.02)
+
+
+def test_nearest_static_crossing_is_used_in_both_orders():
+    t = np.linspace(0, 400e-9, 40001)
+    fine = (x_at(t - 6e-9) - 64)[:, None]
+    for static in ([64.0, 80.0], [80.0, 64.0]):
+        hi, lo, _ = measure.coarse_fine_skew(t, fine, [static], x_at(t - 6.6e-9), 0.6e-9, 100e-9)
+        assert abs(hi) < 0.01 and abs(lo) < 0.01
+
+
+def test_missing_or_garbled_input_fails():
+    t = np.linspace(0, 400e-9, 401)
+    fine = (x_at(t) - 64)[:, None]
+    with pytest.raises(ValueError):
+        measure.coarse_fine_skew(t, fine, [], x_at(t), 0.6e-9, 100e-9)
+    with pytest.raises(ValueError):
+        measure.coarse_fine_skew(t, fine, [[64.0]], x_at(t)[:-1], 0.6e-9, 100e-9)
+    with pytest.raises(ValueError):
+        measure.coarse_fine_skew(t, np.full_like(fine, np.nan), [[64.0]], x_at(t), 0.6e-9, 100e-9)
+    with pytest.raises(ValueError):          # no crossing after t_start
+        measure.coarse_fine_skew(t, fine, [[64.0]], x_at(t), 0.6e-9, 500e-9)

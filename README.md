@@ -14,27 +14,32 @@ and near-zero power-down (PD), conversion enable (EN). Input 1 Vpp differential 
            |      | taps T(-24)..T(152)                                                   | coarse references
            |  [27 preamps: two source-coupled pairs on separate tails]                    | T(-8+16i), T(136-16i)
            |      | summed with alternating sign into 8 P loads (fold rate 1)             |
-           |  [EF1 x4: even-folding max quads]  G_n = EF(P_n-2, P_n+2)   (fold rate 2)    |
+           |  [P amplifiers x8: gain about 4, common mode regenerated]  Q_q = A(P_q)       |
+           |  [EF1 x4: even-folding max quads]  G_n = EF(Q_n-2, Q_n+2)   (fold rate 2)    |
            |      |                                                                        |
            |  [interp: EF2 x2, F_0 = EF(G_-1,G_1), F_1 = EF(G_0,G_2)  (fold rate 4),      |
-           |   quad drains split (8-j):j = current-mode interpolation by 8] -> 16 outputs  |
+           |   quad drains split into 1 um^2 units, sine-shaped counts = current-mode      |
+           |   interpolation by 8] -> 16 outputs                                           |
            |      |                                                                        |
            |  [16 fine StrongARM latches, CLKF]               [10 coarse latches, CLKC] <--+
-           +-------------------------------------------------> (input vs reference pairs)
+           +--[cdelay: 3-section RC, matched to the fine path]--> (input vs reference pairs)
                   | f[15:0] cyclic thermometer                     | c[9:0]
                   +--------------------+---------------------------+
                                        |
    CLK,EN,PD,MODE -> [clkgen: CLKF, then CLKC 0.6 ns later]   [encoder (SystemVerilog): XOR/OR fine code,
-   IBIAS --------> [bias: VB, PDB, MODEB]                        bit-sync on the fine LSB, D register]
+   IBIAS --------> [bias: VB, PDB, MODEB]                        bit-sync on the fine LSB, D register,
+                                                                 D = 0 for the first samples after PD]
                                                                        |
                                                                     D[6:0]
 ```
 
-Files: `cells/` (one block a file: `core.sp` with `ladder.sp` and `preamp.sp`, `evenfold.sp`,
-`interp.sp`, `flatch.sp`, `clatch.sp`, `bias.sp`, `clkgen.sp`, and the top netlist `tusfold.sp`),
+Files: `cells/` (one block a file: `core.sp` with `ladder.sp` and `preamp.sp`, `pamp.sp`, `evenfold.sp`,
+`interp.sp` (written by `scripts/gen_interp.py`), `flatch.sp`, `clatch.sp`, `cdelay.sp`, `bias.sp`,
+`clkgen.sp`, and the top netlist `tusfold.sp`),
 `rtl/` (encoder), `tusfold/` (benches and measurements), `benches/blocks/` (block benches),
 `tb/`, `scripts/`, `flow/` (encoder bench and flow), `signoff/` (sign-off configuration, locked
-limits, open items), `doc/` (design review, design failures).
+limits, open items), `doc/` (design review, design failures, the front end's redesign in
+`doc/front_end.md`, its mismatch budget by block in `doc/mismatch_budget.md`, crossed corners).
 
 ## Results
 
@@ -71,12 +76,19 @@ The plots are made by `scripts/plots.py` from the runs of the ramp and zc benche
 
 ## Where the design departs from the plan
 
+- A P amplifier (a resistor-loaded pair, gain about 4) on each P sum regenerates the P sums' common
+  mode and raises their swing, so both even-folding stages steer wholly; the matching budget of the
+  plan had counted the preamp pairs only (`doc/front_end.md`, `doc/mismatch_budget.md`).
 - The second even-folding stage and the interpolation are one block (`interp`): headroom left no
-  room for mirrors, so each quad device is split by its drain in the weights (8 - j) : j.
-- The fine latches fire first and the coarse latches 0.6 ns later (their kickback on the ladder
-  taps reached the fine latches through the fine path); bit-sync absorbs the skew.
-- Doppler halves every tail; the core doubles its P loads and the interpolator switches in a second
-  tail (MODEB from the bias), so the folding signals keep their swing.
+  room for mirrors, so each quad device is split by its drain into equal 1 um^2 unit fingers whose
+  counts follow F's sine shape.
+- The fine path is slower than planned (about 6 ns at 40 MS/s, 11 ns at 10 MS/s): matching took gain
+  and gate area. The coarse latches read the input through an RC delay matched to it (`cdelay`), and
+  the fine latches fire first, 0.6 ns before the coarse ones, so the coarse latches' kickback reaches
+  no fine decision.
+- Doppler halves every tail; every resistor-loaded stage switches more rppd into its loads (MODEB from
+  the bias), and EF1 runs at a quarter of its current, so the folding signals keep their swing.
+- The encoder holds D at 0 for the first 4 samples after PD falls at 40 MS/s (2 at 10 MS/s).
 - The fine latch buffers its StrongARM outputs before a ratioed set/reset latch (a NAND SR latch
   gave each decision a memory).
 
@@ -93,8 +105,13 @@ The tests of the project's own code (measurements, encoder):
 
     make test
 
-Other targets: `make dc40 dc10 wake zc CORNER=ss_cold`, `make blocks` (every block bench at every
-corner), `make enc-tb`, `make enc-flow`, `make signoff`. Tools needed: ngspice 45 with the IHP
+Other targets: `make dc40 dc10 wake zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
+the fine crossings against its mismatch-free twin), `make skew CORNER=all` (coarse/fine skew on a
+steady 4.9 MHz sine), `make mismatch-budget`, `make blocks` (every block bench at every corner),
+`make crossed` (every block bench at the crossed corners), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
+(failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
+sine at 40 MS/s), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,
+seeds 1..10). Tools needed: ngspice 45 with the IHP
 SG13G2 models under `$PDK_ROOT`, Verilator, Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`),
 Python 3 with numpy, scipy and pytest, and the machine's `signoff` command.
 

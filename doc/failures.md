@@ -67,18 +67,17 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   the fine latches' inputs just as CLKF rose: output 8 read 0.2 mV where it holds 2.2 mV. Fix: the
   fine latches fire first and the coarse latches 0.6 ns later, once the fine decisions are made;
   the coarse latches then sample later than the fine path, which the bit-sync window absorbs.
-- **Fine path slower than planned.** An input at 1.97 LSB/ns reaches the fine latches 2.98 ns late at
-  tt in B-mode and 3.66 ns late in Doppler (benches/blocks/finepath.sp, schematic): the P nodes (1.7 kohm with about 0.7 pF of preamp drains and EF1
+- **Fine path slower than planned.** An input at 1.97 LSB/ns reached the fine latches 2.98 ns late at
+  tt in B-mode and 3.66 ns late in Doppler (the first cut's fine-path bench, schematic): the P nodes (1.7 kohm with about 0.7 pF of preamp drains and EF1
   gates) and the G nodes (5.2 kohm with about 0.3 pF) each take more than 1 ns. With the coarse
-  latches 0.6 ns after CLKF, a full-scale 4.9 MHz input is read 6.9 positions apart by the coarse
+  latches 0.6 ns after CLKF, a full-scale 4.9 MHz input was read 6.9 positions apart by the coarse
   and fine latches: inside the -7..+9 bit-sync window at tt, with no margin; in Doppler 8.4
-  positions, outside it for a falling input. Open: a faster fine path (smaller preamp drains, lower P
-  and G resistances); the 4.9 MHz transistor case is pending (case-sine-skew).
+  positions, outside it for a falling input. Fixed with the matching redesign below (a matched delay on
+  the coarse input), not by a faster fine path.
 - **Fine crossings far from their place under mismatch.** With the kit's mismatch models the fine
-  crossings moved by about 2 LSB rms (bench zc, tt, one sample): the interpolator's quad devices are
-  split into fingers of 0.125 um^2, and a weight of one finger carries about 11 mV of threshold
-  mismatch at a high gm/I. Open: larger units (the zc row stays on the pending list until then).
-
+  crossings moved 2.5-2.8 LSB rms, with crossings lost in every sample (zc sweep, tt, 6 seeds; table in
+  `doc/mismatch_budget.md`): the interpolator's one-finger weights of 0.125 um^2, EF1's tail and quads, the
+  preamp tails. Fixed by the matching redesign below.
 - **Doppler codes wrong by 16 and more** (dc10, tt: worst 18 LSB; samples read 0, 1, 10, 18 for
   x = 8.5 .. 34.5). With every tail halved and the loads fixed, each even-folding stage steers in
   proportion to its input amplitude and its own current, so the interpolator's outputs fell to about
@@ -99,6 +98,61 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   +-0.2 mV at every corner (benches/blocks/flatch_memory.sp, which gives 18 wrong decisions of 48
   with the NAND SR latch and none with the buffered one, at tt).
 
+## Matching and timing redesign
+Each attempt at the fine-crossing sigma is a zc sweep of `tusfold_fe` (tt, MODE=1, schematic, the kit's
+mismatch libraries, seeds 1..N, `scripts/mismatch_budget.py`); the figure is the rms over the seeds of each
+sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB.
+- **Attempt 1: gain on G, sine weights, larger fingers: 0.63 LSB** (3 seeds). A resistor-loaded pair on
+  each G (gain about 3) ahead of the second even-folding stage, interpolation weights as counts of
+  0.5 um^2 units in a sine ratio. Left: the preamp tails 0.26, EF1's quads 0.25, the interpolator's
+  units 0.19. Cause: the P sums swing +-0.09 V, so EF1 steered partly and read the P sums' common modes
+  (the preamp tails' mismatch moves them); ideal common-mode regeneration at P took the preamp tails from
+  0.26 to 0.15 (experiment).
+- **Attempt 2: gain on P instead: 0.39 LSB** (3 seeds); with gain on both P and G 0.38 and a fine path of
+  7.1 ns, so the G stage was dropped. Left: the P amplifiers' own pairs 0.16, the interpolator 0.16, the
+  preamp tails 0.11.
+- **Attempt 3: P amplifiers with 80 um^2 pairs, preamp pairs of 84 um^2, 1 um^2 interpolation units:
+  0.219 LSB rms over 30 seeds, worst seed 0.281** (the design as it stands; `doc/mismatch_budget.md`
+  has its shares). The preamp tails (about 0.12) are the largest share left: their area is fixed by the
+  bias unit at their current, and the low preamps have no headroom for a stronger-inversion tail.
+- **Wide preamp switches moved the end crossings again.** With 2 um PD switches (for their own mismatch)
+  the first fold's crossings moved +0.6 LSB and the last -0.6 (zc nominal, tt): the tails follow the
+  pairs' common-source voltage, as found on the first cut. Back to 0.7 um; with the P amplifiers their
+  share of the sigma is 0.04 LSB.
+- **Ladder gain exposed.** With the P common modes regenerated, the end folds' crossings sit +0.5 and
+  -0.5 LSB off (zc nominal, tt) and the P crossings themselves show a 0.5% gain error (about 37 ohm at
+  each end of the ladder, the 25 ohm source and the PD switch, carrying 31.6 uA). The first cut's
+  end-cell ratios had been set by simulation so that the crossings near both ends followed the middle,
+  through the P sums' common modes; the end cells have little leverage on the differential crossings
+  (their width ratio moved the first fold by 0.07 LSB over 15-30 um). Not mended: it is a gain error
+  within the ladder's 0.4 LSB budget (DR-13), so the nominal pattern figures are taken after the
+  best straight line and the raw error is printed beside them.
+- **Fine path slower with matching.** The gate area and the gain that matching needs took the fine path
+  from 2.98 to 6.0 ns at MODE=1 and from 3.66 to 9.9 ns at MODE=0 (benches/blocks/skew.sp, tt); the P
+  nodes (preamp drains and the P amplifiers' gates behind 1.7 kohm) and the G nodes take most of it.
+  Fix for the skew: the coarse latches read the input through a matched RC delay (cells/cdelay.sp);
+  the skew is within 0.9 positions at every corner and mode.
+- **Larger coarse latch inputs moved fine codes by one.** With 2 um^2 coarse-latch input devices (for a
+  smaller offset) dc40 at tt read +1 below x = 64 and -1 above (worst 1 LSB; 0 with the former 0.5 um^2).
+  Cause: their kickback, rectified over each clock, draws a net current from the ladder taps through
+  the reference straps and compresses the ladder. Back to 0.5 um^2 (offset sigma about one position).
+- **Doppler power at the limit.** With EF1 at half of 160 uA in Doppler the converter drew 2.43 mW at
+  10 MS/s (one DC input, tt) against 2.5. Fix: in Doppler EF1 switches out half its tail (a quarter of its
+  B-mode current) and quadruples its loads: 2.22 mW.
+
+## Wake
+- **Wrong code after a power-down release.** The clock starts at once while the front end is still
+  waking (a sample 5 ns after the release read 110 for x = 90.5, tt, outside the project), and the tails
+  ran high for about 1 us. Fix: the encoder holds D at 0 for the codes of the first 4 samples after PD
+  falls at MODE=1 and the first 2 at MODE=0 (4 at 10 MS/s had put the first code 500-600 ns after the
+  release, past the specification's 500 ns), and the bias settles within 2% in 120-186 ns.
+- **VB disturbed at every wake.** In power-down each tail's drain falls to 0 V; at the release the drains
+  jump and push 51-80 mV onto VB, which the 5-unit diode behind 2.6 kohm took 0.70-1.65 us to restore
+  (benches/blocks/bias.sp, all corners). Fix: a 47-unit VB diode (59 at MODE=0) fed 96 uA (60 uA) by a PMOS
+  mirror that PD cuts, VB held on the reference diode in power-down.
+- **Bias mirror leg copied high.** Without a cascode the leg's drain sat 0.2-0.3 V above the diode's
+  and DIBL made it copy 5-18% high (worst at ff_hot, MODE=0). Fix: a cascode biased from the pin.
+
 ## Clock generator
 - **CLKF inverted in the first netlist** (four inversions from the gated clock). Fix: the delay line
   starts from the receiver's first stage.
@@ -109,7 +163,8 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
 ## Encoder and its co-simulation
 - **d_cosim bit order.** ngspice's Verilator shim maps the first node of a vector to the most
   significant bit; the first top netlist listed f0 first, which put f0 on the reset bit. Fix: the
-  vectors are listed from din[28] (rst) down to din[0] (f0), and dout from d6 down.
+  vectors are listed from the most significant bit down (din[29] = MODE, din[28] = rst, ..., din[0] = f0),
+  and dout from d6 down.
 - **vlnggen names the library after the first *.v source** and exits 0 when the build fails. Fix: the
   Makefile copies the SystemVerilog sources as .v, passes +systemverilogext+v and checks that the
   library exists.

@@ -1,0 +1,59 @@
+# The front end after the matching redesign
+
+What changed in the signal chain, why, and the runs that showed it. Figures are from the schematic
+(no layout is drawn yet) at tt unless a corner is named; the mismatch figures come from
+`scripts/mismatch_budget.py` (zc sweep of `tusfold_fe`, the kit's mismatch libraries, fixed seeds) and
+are tabled in `doc/mismatch_budget.md`.
+
+## Signal chain
+
+| stage | cell | what it does | levels (tt) |
+|---|---|---|---|
+| ladder, 23 tap preamps, 4 end cells, 8 P sums | core (ladder, preamp) | as planned; tails of 15 bias units (30 uA), input devices 84 um^2 | P: 0.99-1.09 V, +-0.09 V at the peaks |
+| P amplifiers (8) | pamp | source-coupled pair, rppd loads: gain about 4, output common mode set by its own tail and loads | Q: 0.86-1.17 V, +-0.30 V |
+| first even-folding stage (4) | evenfold | weak-inversion max quad, 160 uA, 2.6 kohm loads; steers wholly; at MODE=0 a quarter of the current into four times the load | G: 0.82-1.13 V, +-0.31 V |
+| second even-folding stage and interpolation by 8 | interp | two max quads whose devices are split by drain into equal 1 um^2 unit fingers (w=0.5u l=2u, near strong inversion); the counts follow F's shape (sine weights, sqrt(C^2 + S^2) within 1 of 10) | I: 0.87-1.12 V |
+| coarse input delay | cdelay | three RC sections (rppd into MIM) on the coarse latches' input lines, more capacitance at MODE=0 | - |
+
+Doppler (MODE=0) halves every tail with the bias; every resistor-loaded stage (core P loads, P
+amplifiers, interpolator) switches a second equal rppd into each load, so the levels and swings above
+hold in both modes and the delays roughly double; EF1 also switches out half its tail and quadruples its
+loads (a quarter of its B-mode current, for the Doppler power).
+
+## Why
+
+The first cut moved the fine crossings 2.5-2.8 LSB rms under mismatch (zc, tt, 6 seeds), with crossings
+lost in every sample: the interpolator's one-finger weights of 0.125 um^2 gave 2.5 LSB, EF1's tail 0.44
+and its quads 0.28, the preamp tails and switches 0.37. Two mechanisms set these shares:
+
+- **Small signals into max quads.** The P sums swing +-0.09 V, about 2.6 n UT, so EF1 steered its tail
+  only partly, and EF2 likewise: every quad device conducted, each device's threshold offset moved its
+  share of the tail, and a common-mode difference between a quad's A and B inputs counted 2.6-3 times a
+  differential one. Ideal common-mode regeneration at P alone took the preamp tails' share from 0.26 to
+  0.15 LSB (experiment, tt, 3 seeds). The P amplifiers regenerate the common mode and raise the swing to
+  +-0.3 V, so EF1 steers wholly; EF1 then gives EF2 +-0.3 V.
+- **Area where the offset is referred through little gain.** The interpolator's units went from
+  0.125 to 1 um^2, the P amplifiers' pairs are 80 um^2 a device, the preamps' 84 um^2.
+
+A gain stage on G instead of P (first experiment) reached 0.63 LSB; with both (P and G) 0.38; P
+amplifiers with the larger areas 0.216 rms over 30 seeds, worst seed 0.272 (the design as it stands).
+The interpolator's units are long and narrow (W/L 0.25): with W/L-1 units of the same area the quads ran
+in weak inversion and F bunched towards its crossings at ss_cold, where G is largest and UT smallest (a
+0.38 LSB rms pattern after the best straight line, static SNDR 39.4 dB); with these units the pattern is
+0.09-0.16 LSB rms after the line at every corner and mode and the static SNDR 42.4-43.2 dB (DC sweep of
+the front end, -0.5 dBFS, 4096 samples, code edges alone).
+
+## What it costs
+
+- **Fine path delay.** The gain and the gate area slow the fine path: about 6.3 ns at MODE=1 and 10.8 ns
+  at MODE=0 for an input at 1.97 LSB/ns from rest (tt), against 2.98 and 3.66 ns before; the P nodes (preamp drains and
+  the P amplifiers' 80 um^2 gates behind 1.7 kohm) and the G nodes (105 unit gates a device behind
+  2.6 kohm) take most of it. The coarse latches read the input through a matched RC delay instead
+  (cdelay), so the coarse/fine skew no longer grows with the fine path's delay.
+- **Power.** 4.55 mW at 40 MS/s and 2.22 mW at 10 MS/s (one DC input, tt, schematic) against 3.04 and 1.83
+  mW before; the README's table has the dc40 and dc10 figures.
+- **Ladder gain.** With the P common mode regenerated, the P crossings show the ladder's own gain error:
+  about 0.5% (0.36 LSB at x = 0, -0.36 at x = 128), from about 37 ohm at each end (the 25 ohm source and the
+  power-down switch) carrying the ladder's 31.6 uA. The first cut's end-cell ratios had been set by
+  simulation so that this did not show in the crossings near both ends (through the P sums' common
+  modes, which the first stage then weighed); the P amplifiers remove that path, so the end folds carry it.
