@@ -24,7 +24,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tusfold import sim  # noqa: E402
+import tomllib  # noqa: E402
+
+from tusfold import bench, measure  # noqa: E402
 
 DEVICE = re.compile(r"^(X\w+)\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd)\b", re.I)
 
@@ -48,58 +50,6 @@ GROUPS = [
     ("ladder and coarse straps", "core.sp", r"XRR"),
     ("bias", "bias.sp", r"X"),
 ]
-
-
-LSB, CM, REFT, REFB = 7.8125e-3, 0.8, 1.14375, 0.45625
-WINDOW = 8.0     # a crossing further than this from its mismatch-free place counts as lost
-
-
-def sweep_body(vddd, mode, lo=-16.0, hi=144.0, step=0.25):
-    """Bench around tusfold_fe: the input swept from position lo to hi, the 16 outputs written to zc.txt."""
-    outs = " ".join(f"i{k}p i{k}n" for k in range(16))
-    refs = " ".join(f"r{i}p r{i}n" for i in range(10))
-    lets = "\n".join(f"let z{k} = v(i{k}p) - v(i{k}n)" for k in range(16))
-    return f"""
-vvdda vdda 0 {{vdd}}
-vcm cm 0 {CM}
-vx xv 0 0
-einp inp_s cm xv 0 {LSB / 2}
-einn inn_s cm xv 0 {-LSB / 2}
-rinp inp_s inp 50
-rinn inn_s inn 50
-vreft reft_s 0 {REFT}
-rreft reft_s reft 25
-vrefb refb_s 0 {REFB}
-rrefb refb_s refb 25
-iibias 0 ibias 10u
-ribias ibias 0 1meg
-vpd pd 0 0
-vmode mode 0 {vddd * mode}
-xfe vdda 0 inp inn reft refb ibias pd mode {outs} {refs} tusfold_fe
-.control
-dc vx {lo - 64:.2f} {hi - 64:.2f} {step}
-{lets}
-wrdata zc.txt {' '.join(f'z{k}' for k in range(16))}
-.endc
-"""
-
-
-def expected():
-    return np.array([k + 16 * m for m in range(9) for k in range(16) if k + 16 * m <= 128], dtype=float)
-
-
-def crossings(x, outputs):
-    """Each expected crossing k + 16 m (0..128): the interpolated zero crossing of output k nearest it, nan if none."""
-    found = []
-    for position in expected():
-        z = outputs[:, int(position) % 16]
-        at = np.nonzero(np.diff(np.sign(z)) != 0)[0]
-        if not at.size:
-            found.append(np.nan)
-            continue
-        cross = x[at] - z[at] * (x[at + 1] - x[at]) / (z[at + 1] - z[at])
-        found.append(cross[np.argmin(np.abs(cross - position))])
-    return np.array(found)
 
 
 def devices(cells):
@@ -136,28 +86,19 @@ def masked_copy(cells, folder, keep):
 
 
 def sweep(cells, folder, corner, seed, mode):
-    """The front end's DC sweep in folder: (x, 16 outputs). seed None runs without mismatch."""
-    header = sim.header(corner, mismatch=seed is not None)
-    if seed is not None:
-        header += f".option seed={seed}\n"
-    names = [p.stem for p in sorted(Path(cells).glob("*.sp")) if p.stem not in ("tusfold", "ladder", "preamp")]
-    entry = sim.corners()[corner]
-    vddd = float(entry.get("params", {}).get("vddd", entry["vdd"]))
-    body = sweep_body(vddd, mode)
-    deck = (f"* front-end sweep for the mismatch budget\n{header}\n"
-            + "".join(f".include {Path(cells).resolve()}/{name}.sp\n" for name in names)
-            + f".include {Path(cells).resolve()}/tusfold.sp\n.options method=gear klu\n{body}\n.end\n")
-    sim.run(deck, folder, "")
-    data = np.loadtxt(Path(folder) / "zc.txt")
-    return data[:, 0] + 64, data[:, 1::2]
+    """The front end's fine crossings from its DC sweep (tusfold.bench.fe_sweep) with the cells in `cells`,
+    run in folder; seed None runs without mismatch."""
+    setting = bench.Setting(corner, folder, mismatch=seed is not None, seed=seed or 1)
+    names = tomllib.loads(bench.CONFIG.read_text())["library"]["cells"]
+    setting.netlist.write_text("".join(f".include {Path(cells).resolve()}/{name}.sp\n" for name in names))
+    x, outputs = bench.fe_sweep(setting, "sweep", setting.header, mode)
+    return measure.crossings(x, outputs)[0]
 
 
-def sigma(x, outputs, nominal):
-    """(sigma in LSB, crossings lost) of one sample against the mismatch-free crossings."""
-    shift = crossings(x, outputs) - nominal
-    bad = ~(np.abs(shift) <= WINDOW)          # nan (vanished) or moved beyond the window
-    shift[bad] = WINDOW
-    return float(np.std(shift)), int(bad.sum())
+def sigma(found, nominal):
+    """(sigma in LSB, crossings lost) of one sample against the mismatch-free crossings (the zc figure)."""
+    value, lost, _ = measure.crossing_sigma(nominal, found)
+    return value, lost
 
 
 def main(argv=None):
@@ -176,17 +117,17 @@ def main(argv=None):
     table = devices(args.cells)
     present = sorted({g for _, _, g in table}, key=lambda g: [n for n, *_ in GROUPS + [("rest",)]].index(g))
     wanted = present + ["all"] if args.groups is None else args.groups.split(",")
-    work = Path(args.work)
-    nominal_x, nominal_out = sweep(args.cells, work / "nominal", args.corner, None, args.mode)
-    nominal = crossings(nominal_x, nominal_out)
-    print(f"nominal: worst {np.nanmax(np.abs(nominal - expected())):.3f} LSB, rms {np.sqrt(np.nanmean((nominal - expected()) ** 2)):.3f} LSB")
+    work = Path(args.work).resolve()
+    nominal = sweep(args.cells, work / "nominal", args.corner, None, args.mode)
+    rms, peak, _ = measure.crossing_pattern(nominal)
+    print(f"nominal: worst {peak:.3f} LSB, rms {rms:.3f} LSB")
 
     def one(job):
         group, seed = job
         keep = set(present) if group == "all" else {group}
         folder = work / re.sub(r"\W+", "_", group) / f"seed{seed}"
         cells = masked_copy(args.cells, folder / "cells", keep)
-        return group, seed, sigma(*sweep(cells, folder, args.corner, seed, args.mode), nominal)
+        return group, seed, sigma(sweep(cells, folder, args.corner, seed, args.mode), nominal)
 
     jobs = [(g, s) for g in wanted for s in range(1, args.seeds + 1)]
     results = {}

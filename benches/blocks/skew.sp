@@ -95,33 +95,39 @@ cclkc clkc 0 250f
 .options method=gear klu
 .control
 save v(i1p) v(i1n) v(i8p) v(i8n) v(i15p) v(i15n) v(inpd) v(innd) v(clkf) v(clkc)
-foreach m 1 0
-  alterparam modev=$m
-  if $m = 1
-    alterparam tper=25n
-  else
-    alterparam tper=100n
-  end
+  alterparam modev=1
+  alterparam tper=25n
   reset
   dc vx -65.5 65.5 0.05
   let z1 = v(i1p) - v(i1n)
   let z8 = v(i8p) - v(i8n)
   let z15 = v(i15p) - v(i15n)
-  wrdata static$m.txt z1 z8 z15
+  wrdata static1.txt z1 z8 z15
   tran 20p 330n
   meas tran tcf trig v(clkf) val=0.6 rise=1 targ v(clkc) val=0.6 rise=1
   let z1 = v(i1p) - v(i1n)
   let z8 = v(i8p) - v(i8n)
   let z15 = v(i15p) - v(i15n)
   let zc = (v(inpd) - v(innd)) / 7.8125e-3 + 64
-  wrdata tran$m.txt z1 z8 z15 zc
-  if $m = 1
-    let clk_ns_m1 = tcf * 1e9
-    print clk_ns_m1
-  else
-    let clk_ns_m0 = tcf * 1e9
-    print clk_ns_m0
-  end
-end
+  wrdata tran1.txt z1 z8 z15 zc
+  let clk_ns_m1 = tcf * 1e9
+  print clk_ns_m1
+  alterparam modev=0
+  alterparam tper=100n
+  reset
+  dc vx -65.5 65.5 0.05
+  let z1 = v(i1p) - v(i1n)
+  let z8 = v(i8p) - v(i8n)
+  let z15 = v(i15p) - v(i15n)
+  wrdata static0.txt z1 z8 z15
+  tran 20p 330n
+  meas tran tcf trig v(clkf) val=0.6 rise=1 targ v(clkc) val=0.6 rise=1
+  let z1 = v(i1p) - v(i1n)
+  let z8 = v(i8p) - v(i8n)
+  let z15 = v(i15p) - v(i15n)
+  let zc = (v(inpd) - v(innd)) / 7.8125e-3 + 64
+  wrdata tran0.txt z1 z8 z15 zc
+  let clk_ns_m0 = tcf * 1e9
+  print clk_ns_m0
 .endc
 .end
