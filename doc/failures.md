@@ -153,6 +153,31 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
 - **Bias mirror leg copied high.** Without a cascode the leg's drain sat 0.2-0.3 V above the diode's
   and DIBL made it copy 5-18% high (worst at ff_hot, MODE=0). Fix: a cascode biased from the pin.
 
+## Benches
+- **The encoder's hold zeroed the start of every run.** D reads 0 for the first samples after PD falls,
+  and also after power-up, so dc40 and dc10 read only zeros and the sine's joins compared held zeros
+  (sine, tt: 2 join misses). Fix: dc as staircases read after the hold; ramp and sine run-ins of 6
+  clocks, 2 of them compared.
+- **First staircase read one code low** (dc40, tt: 7 of 16 inputs, 15 ns after an 8.5 LSB step). Cause:
+  the redesigned front end settles a step within 1 mV at the interpolator outputs only after about 20 ns
+  (tau about 4.3 ns, step deck on tusfold_fe, schematic). Fix in the bench: one unread clock after each
+  step. The slow settling is the fine path's delay (doc/front_end.md).
+- **Power-down current averaged over 3.8 periods** took in the clock's charge currents: the wake bench
+  at tt read 0.023, -0.005 and 0.051 uA for its three releases, and a negative figure fails a lone max.
+  Fix: four whole periods (0.031 uA at tt).
+- **zc gave no figure, or a false zero.** A crossing beyond 8 LSB ended the run in 28 of 30 samples, and
+  by hand the bench ran without mismatch (sigma 0). Fix: lost crossings are counted and enter the sigma
+  as shifts of the full window; the sweep runs -16..144; by hand the corner's _mismatch libraries with a
+  seed; a mismatch run identical to its mismatch-free twin is an error.
+- **zc failed while the encoder library was rebuilt** (9 of 30 samples: the library was missing). The
+  front-end sweeps never use the encoder; only the macro's decks link it now.
+- **The first skew bench measured from rest.** A ramp starting 5-11 ns before the measurement left
+  neither path's lag built up: it read +0.5 positions where a steady sine gave -2/+2 at 40 MS/s and
+  -4.6/+4.7 at 10 MS/s (review R3-2), and a one-section RC lost 6.5-9% of the sine at 10 MS/s. Fix:
+  benches/blocks/skew.sp on a steady sine, formed by scripts/skew.py; cdelay of three sections.
+- **ngspice's loop variable in a file name.** `wrdata static$m.txt` wrote a file named `static` in both
+  modes (the second overwrote the first). Fix: the skew deck writes each mode's files by name.
+
 ## Clock generator
 - **CLKF inverted in the first netlist** (four inversions from the gated clock). Fix: the delay line
   starts from the receiver's first stage.
