@@ -182,11 +182,13 @@ After the first cut, and the matching redesign
      - The coarse latches fired 0.6 ns after the fine ones, so the skew was the fine path's delay plus
        0.6 ns: about 7 positions for a full-scale 4.9 MHz input at tt, the edge of the -7 side.
      - serious
-     - The coarse latches read the input through a three-section RC delay (``cells/cdelay.sp``)
-       matched to the fine path in each mode; the fine latches still fire first, so the coarse
+     - The coarse latches read the input through an RC delay (``cells/cdelay.sp``) matched to the
+       fine path in each mode; the fine latches still fire first, so the coarse
        latches' kickback reaches no fine decision.
-     - ``benches/blocks/skew.sp`` (steady 4.9 MHz sine, every corner, both modes); the sine_error_40
-       row (tt, CI); ``make sine10`` and ``make sine CORNER=ss_cold`` (recorded in ``doc/records/``).
+     - The sine_error_40 row (tt, CI: every code of a full-scale 4.9 MHz sine within 1.5 LSB at one
+       sampling instant); ``make skew CORNER=all`` (``benches/blocks/skew.sp``, steady sine, both modes)
+       and ``make sine10``, ``make sine CORNER=ss_cold`` (recorded in ``doc/records/``): the skew on the
+       line as it now stands is not measured yet (``case-sine-skew``).
    * - DR-19
      - A sample taken 5 ns after PD fell read 110 for an input at 90.5.
      - minor
@@ -222,8 +224,11 @@ After the first cut, and the matching redesign
        it said +0.5 positions where a steady sine gave -2.0/+2.0 (MODE=1) and -4.6/+4.7 (MODE=0) at tt,
        and a one-section RC lost 6.5-9% of the sine's amplitude at MODE=0.
      - serious
-     - skew.sp rewritten on a steady sine (after 80 ns) at every fine crossing of three outputs;
-       cdelay made of three sections (a third of the loss) and retuned on that bench.
+     - skew.sp rewritten on a steady sine (after 80 ns) at every fine crossing of three outputs, with
+       its figures formed by ``scripts/skew.py`` (``tests/test_skew.py``); cdelay shortened to the
+       steady-sine figures (6.4 / 10.7 ns at tt). A three-section line (a third of the loss) put only
+       0.25 pF at the latch inputs and moved the top codes by 32 (``doc/failures.md``), so the line
+       stays one section and its loss of amplitude stands.
      - ``benches/blocks/skew.sp``; sine_error_40 row; ``make sine10``.
    * - R3-3
      - The 4-sample hold made D's first code 500-600 ns after the release at 10 MS/s, past the

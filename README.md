@@ -22,7 +22,7 @@ and near-zero power-down (PD), conversion enable (EN). Input 1 Vpp differential 
            |   interpolation by 8] -> 16 outputs                                           |
            |      |                                                                        |
            |  [16 fine StrongARM latches, CLKF]               [10 coarse latches, CLKC] <--+
-           +--[cdelay: 3-section RC, matched to the fine path]--> (input vs reference pairs)
+           +--[cdelay: RC delay matched to the fine path]-----> (input vs reference pairs)
                   | f[15:0] cyclic thermometer                     | c[9:0]
                   +--------------------+---------------------------+
                                        |
@@ -43,36 +43,45 @@ limits, open items), `doc/` (design review, design failures, the front end's red
 
 ## Results
 
-Figures from `signoff run signoff/tusfold.toml` as `.ci/run` ran it on a clean clone (transistor schematic of every analog block, encoder
-in the loop through d_cosim; no layout is drawn yet, so nothing here is from an extracted netlist).
-Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
+Transistor schematic of every analog block, encoder in the loop through d_cosim; no layout is drawn yet,
+so nothing here is from an extracted netlist. Each figure names the run that made it: "sign-off" is
+`signoff run signoff/tusfold.toml` as `.ci/run` ran it on a clean clone of the design as it stands; other
+runs are the project's benches by hand on the cells named. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
+0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
 
 | row (limit) | figure | run (bench, corner, view) | status |
 |---|---|---|---|
-| ramp_all_codes (128 codes) | 128 codes | ramp, tt, schematic | met |
-| ramp_monotonic (0 backsteps) | 0 | ramp, tt, schematic | met |
-| dc_error_40 (+-1.5 LSB) | 0 LSB at each corner | dc40, tt / ss_cold / ff_hot, schematic | met |
-| dc_error_10 (+-1.5 LSB) | 0 LSB at each corner | dc10, tt / ss_cold / ff_hot, schematic | met |
-| wake_time (500 ns; stretch 250 ns) | 62.5 / 62.5 / 37.5 ns | wake, tt / ss_cold / ff_hot, schematic (the core is not drawn yet) | met on the schematic |
-| pd_current (5 uA) | 0.023 / 0.004 / 0.56 uA | wake, tt / ss_cold / ff_hot, schematic | met |
-| power_40 (7 mW) | 3.04 mW | dc40, tt, schematic | met |
-| power_10 (2.5 mW) | 1.83 mW | dc10, tt, schematic | met |
-| zc_sigma (0.3 LSB) | 1.9-3.0 LSB rms; no figure forms in 28 of 30 samples | zc, tt, 30 samples, schematic | not met (pending) |
+| ramp_all_codes (128 codes), ramp_monotonic (0) | not run by hand on the redesigned front end | ramp, tt (CI's sign-off run holds it) | open until CI reports |
+| dc_error_40 (+-1.5 LSB) | 0 / 1 / 0 LSB | dc40 by hand, tt (staircase) / ss_cold / ff_hot, schematic, with the one-section coarse line of an earlier length | met by hand |
+| dc_error_10 (+-1.5 LSB) | 0 LSB at tt | dc10 by hand (staircase), tt, schematic | met by hand at tt |
+| wake_time (500 ns; stretch 250 ns) | 145 / 145 / 145 ns (4 held samples) | wake, tt / ss_cold / ff_hot, schematic (the core is not drawn yet) | met on the schematic |
+| pd_current (5 uA) | 0.034 / 0.006 / 0.66 uA | wake, tt / ss_cold / ff_hot, schematic | met |
+| power_40 (7 mW) | 4.55 mW | dc40 (staircase), tt, schematic | met |
+| power_10 (2.5 mW) | 2.22 mW | dc10 in CI's first sign-off run (stopped), tt, schematic | met |
+| zc_sigma (0.3 LSB) | 0.163-0.272 LSB in 30 samples, no crossing lost | zc, tt, 30 samples, schematic (`signoff sim`) | met on the schematic |
 | sndr (40 dB; stretch 42 dB) | - | model not built | pending |
 | model_agree_40 / _10 (1 LSB) | - | model not built | pending |
-| logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus | met |
-| flow_setup_slack / hold (>= 0 ns) | 3.98 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate | met |
-| flow_route_violations (0) | 0 | enc_flow | met |
+| logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (by hand, `make enc-tb`) | met |
+| flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (by hand, `make enc-flow`) | met |
+| flow_route_violations (0) | 0 | enc_flow (by hand) | met |
+| core_pd_current (5 uA; the core's configuration) | 0.0068 / 0.0013 / 0.070 uA | core_pd, tt / ss_cold / ff_hot, schematic (signoff run signoff/tusfold_core.toml) | met on the schematic; pending for the drawn core |
 
-Other figures: 895 transistors (device instances; cells/*.sp); worst static fine-crossing error of the
-front end 0.70 LSB (zc, tt, schematic, no mismatch: `doc/zc_tt.png`); fine path delay 2.98 ns (B-mode) and
-3.66 ns (Doppler) for a 1.97 LSB/ns input (benches/blocks/finepath.sp, tt, schematic). The open items, each with its reason,
-are in `signoff/pending`.
+The project's own rows (signoff/tusfold.toml, not locked): the fine-crossing pattern after the best
+straight line, 0.10-0.17 LSB rms (limit 0.2) and 0.21-0.37 LSB peak (limit 0.35; missed at 10 MS/s at tt
+and ff_hot), with the ladder's gain error of 0.43-0.55% printed beside it (zcnom, each corner, both
+modes, by hand); wake_wrong_codes, sine_error_40 and dc_mismatch_40 (see the table).
+
+Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
+seeds, worst 0.272, `scripts/mismatch_budget.py`, tt); the fine path's delay about 6.3 ns at 40 MS/s and
+10.8 ns at 10 MS/s for a 1.97 LSB/ns ramp from rest (tt, schematic); power 4.55 / 2.22 mW at 40 / 10 MS/s
+with one DC input (tt). The open items, each with its reason, are in `signoff/pending`.
 
 ![ramp at tt](doc/ramp_tt.png)
-![fine crossing errors at tt](doc/zc_tt.png)
+![fine crossing errors at tt, from the ideal places and from their best line](doc/zc_tt.png)
 
-The plots are made by `scripts/plots.py` from the runs of the ramp and zc benches.
+The plots are made by `scripts/plots.py` from the runs of the ramp and zcnom benches. The crossing plot is
+from zcnom at tt on the redesigned front end (by hand); the ramp plot is still the first cut's (ramp, tt,
+sign-off run of the first cut): the ramp has not been run by hand on the redesigned front end.
 
 ## Where the design departs from the plan
 

@@ -128,10 +128,12 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
   within the ladder's 0.4 LSB budget (DR-13), so the nominal pattern figures are taken after the
   best straight line and the raw error is printed beside them.
 - **Fine path slower with matching.** The gate area and the gain that matching needs took the fine path
-  from 2.98 to 6.0 ns at MODE=1 and from 3.66 to 9.9 ns at MODE=0 (benches/blocks/skew.sp, tt); the P
+  from 2.98 to about 6.3 ns at MODE=1 and from 3.66 to 10.8 ns at MODE=0 (a 1.97 LSB/ns ramp from rest
+  through the front end, tt, schematic); the P
   nodes (preamp drains and the P amplifiers' gates behind 1.7 kohm) and the G nodes take most of it.
   Fix for the skew: the coarse latches read the input through a matched RC delay (cells/cdelay.sp);
-  the skew is within 0.9 positions at every corner and mode.
+  its length comes from a steady-sine measurement (review R3-2); the sine_error_40 row holds the
+  result at tt and the make targets sine10 and skew the rest.
 - **Larger coarse latch inputs moved fine codes by one.** With 2 um^2 coarse-latch input devices (for a
   smaller offset) dc40 at tt read +1 below x = 64 and -1 above (worst 1 LSB; 0 with the former 0.5 um^2).
   Cause: their kickback, rectified over each clock, draws a net current from the ladder taps through
@@ -174,7 +176,13 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
 - **The first skew bench measured from rest.** A ramp starting 5-11 ns before the measurement left
   neither path's lag built up: it read +0.5 positions where a steady sine gave -2/+2 at 40 MS/s and
   -4.6/+4.7 at 10 MS/s (review R3-2), and a one-section RC lost 6.5-9% of the sine at 10 MS/s. Fix:
-  benches/blocks/skew.sp on a steady sine, formed by scripts/skew.py; cdelay of three sections.
+  benches/blocks/skew.sp on a steady sine, formed by scripts/skew.py (tested on known delays); the line
+  shortened to the steady-sine figures.
+- **A three-section coarse delay moved the top codes by 32.** Three RC sections (for a third of the
+  loss of amplitude) left 0.25 pF at the coarse latches' inputs: dc40 and dc10 read 95 for x = 127.5 at
+  tt and ff_hot (0 at ss_cold; signoff run, schematic). Cause: the coarse latches' kickback on a small
+  capacitor at their inputs, through the line's resistance; the one-section line with 1 pF there gave
+  no error (dc40 and dc10, tt). Fix: back to one section, the capacitor at the latch inputs.
 - **ngspice's loop variable in a file name.** `wrdata static$m.txt` wrote a file named `static` in both
   modes (the second overwrote the first). Fix: the skew deck writes each mode's files by name.
 

@@ -13,7 +13,7 @@ are tabled in `doc/mismatch_budget.md`.
 | P amplifiers (8) | pamp | source-coupled pair, rppd loads: gain about 4, output common mode set by its own tail and loads | Q: 0.86-1.17 V, +-0.30 V |
 | first even-folding stage (4) | evenfold | weak-inversion max quad, 160 uA, 2.6 kohm loads; steers wholly; at MODE=0 a quarter of the current into four times the load | G: 0.82-1.13 V, +-0.31 V |
 | second even-folding stage and interpolation by 8 | interp | two max quads whose devices are split by drain into equal 1 um^2 unit fingers (w=0.5u l=2u, near strong inversion); the counts follow F's shape (sine weights, sqrt(C^2 + S^2) within 1 of 10) | I: 0.87-1.12 V |
-| coarse input delay | cdelay | three RC sections (rppd into MIM) on the coarse latches' input lines, more capacitance at MODE=0 | - |
+| coarse input delay | cdelay | one RC section (rppd into 1 pF of MIM at the latch inputs) on the coarse latches' input lines, more capacitance at MODE=0 | - |
 
 Doppler (MODE=0) halves every tail with the bias; every resistor-loaded stage (core P loads, P
 amplifiers, interpolator) switches a second equal rppd into each load, so the levels and swings above
