@@ -44,20 +44,21 @@ limits, open items), `doc/` (design review, design failures, the front end's red
 ## Results
 
 Transistor schematic of every analog block, encoder in the loop through d_cosim; no layout is drawn yet,
-so nothing here is from an extracted netlist. Each figure names the run that made it: "sign-off" is
-`signoff run signoff/tusfold.toml` as `.ci/run` ran it on a clean clone of the design as it stands; other
-runs are the project's benches by hand on the cells named. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
+so nothing here is from an extracted netlist. Each figure names the run that made it: "sign-off" is a bench
+of `signoff run signoff/tusfold.toml` as `.ci/run` ran it on a clean clone of the design as it stands (that
+run had not reached every bench when the table was written: the ramp, sine, zcnom, dc40mm and the logic
+benches are from the runs named); other runs are the project's benches by hand. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
 0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
 
 | row (limit) | figure | run (bench, corner, view) | status |
 |---|---|---|---|
 | ramp_all_codes (128 codes), ramp_monotonic (0) | not run by hand on the redesigned front end | ramp, tt (CI's sign-off run holds it) | open until CI reports |
-| dc_error_40 (+-1.5 LSB) | 0 / 1 / 0 LSB | dc40 by hand, tt (staircase) / ss_cold / ff_hot, schematic, with the one-section coarse line of an earlier length | met by hand |
-| dc_error_10 (+-1.5 LSB) | 0 LSB at tt | dc10 by hand (staircase), tt, schematic | met by hand at tt |
+| dc_error_40 (+-1.5 LSB) | 0 LSB at each corner | dc40, tt / ss_cold / ff_hot, schematic (sign-off) | met |
+| dc_error_10 (+-1.5 LSB) | 0 / 0 / 1 LSB | dc10, tt / ss_cold / ff_hot, schematic (sign-off) | met |
 | wake_time (500 ns; stretch 250 ns) | 145 / 145 / 145 ns (4 held samples) | wake, tt / ss_cold / ff_hot, schematic (the core is not drawn yet) | met on the schematic |
 | pd_current (5 uA) | 0.034 / 0.006 / 0.66 uA | wake, tt / ss_cold / ff_hot, schematic | met |
-| power_40 (7 mW) | 4.55 mW | dc40 (staircase), tt, schematic | met |
-| power_10 (2.5 mW) | 2.22 mW | dc10 in CI's first sign-off run (stopped), tt, schematic | met |
+| power_40 (7 mW) | 4.55 mW | dc40, tt, schematic (sign-off) | met |
+| power_10 (2.5 mW) | 2.22 mW | dc10, tt, schematic (sign-off) | met |
 | zc_sigma (0.3 LSB) | 0.163-0.272 LSB in 30 samples, no crossing lost | zc, tt, 30 samples, schematic (`signoff sim`) | met on the schematic |
 | sndr (40 dB; stretch 42 dB) | - | model not built | pending |
 | model_agree_40 / _10 (1 LSB) | - | model not built | pending |
