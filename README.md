@@ -59,7 +59,7 @@ benches are from the runs named); other runs are the project's benches by hand. 
 | pd_current (5 uA) | 0.034 / 0.006 / 0.66 uA | wake, tt / ss_cold / ff_hot, schematic | met |
 | power_40 (7 mW) | 4.55 mW | dc40, tt, schematic (sign-off) | met |
 | power_10 (2.5 mW) | 2.22 mW | dc10, tt, schematic (sign-off) | met |
-| zc_sigma (0.3 LSB) | 0.163-0.272 LSB in 30 samples, no crossing lost | zc, tt, 30 samples, schematic (`signoff sim`) | met on the schematic |
+| zc_sigma (0.3 LSB) | 0.163-0.272 LSB in 30 samples, no crossing lost | zc, tt, 30 samples, schematic (sign-off) | met on the schematic |
 | sndr (40 dB; stretch 42 dB) | - | model not built | pending |
 | model_agree_40 / _10 (1 LSB) | - | model not built | pending |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (by hand, `make enc-tb`) | met |
