@@ -46,31 +46,31 @@ limits, open items), `doc/` (design review, design failures, the front end's red
 Transistor schematic of every analog block, encoder in the loop through d_cosim; no layout is drawn yet,
 so nothing here is from an extracted netlist. Each figure names the run that made it: "sign-off" is a bench
 of `signoff run signoff/tusfold.toml` as `.ci/run` ran it on a clean clone of the design as it stands (that
-run had not reached every bench when the table was written: the ramp, sine, zcnom, dc40mm and the logic
-benches are from the runs named); other runs are the project's benches by hand. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
+run had not finished dc40mm, the mismatch samples of dc at 40 MS/s, when the table was written); other runs are the project's benches by hand. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
 0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
 
 | row (limit) | figure | run (bench, corner, view) | status |
 |---|---|---|---|
-| ramp_all_codes (128 codes), ramp_monotonic (0) | not run by hand on the redesigned front end | ramp, tt (CI's sign-off run holds it) | open until CI reports |
+| ramp_all_codes (128 codes), ramp_monotonic (0) | 128 codes, 0 backsteps | ramp, tt, schematic (sign-off) | met |
 | dc_error_40 (+-1.5 LSB) | 0 LSB at each corner | dc40, tt / ss_cold / ff_hot, schematic (sign-off) | met |
 | dc_error_10 (+-1.5 LSB) | 0 / 0 / 1 LSB | dc10, tt / ss_cold / ff_hot, schematic (sign-off) | met |
-| wake_time (500 ns; stretch 250 ns) | 145 / 145 / 145 ns (4 held samples) | wake, tt / ss_cold / ff_hot, schematic (the core is not drawn yet) | met on the schematic |
-| pd_current (5 uA) | 0.034 / 0.006 / 0.66 uA | wake, tt / ss_cold / ff_hot, schematic | met |
+| wake_time (500 ns; stretch 250 ns) | 145 / 136.25 / 136.25 ns (4 held samples; three releases at tt, one elsewhere) | wake, tt / ss_cold / ff_hot, schematic (sign-off; the core is not drawn yet) | met on the schematic |
+| pd_current (5 uA) | 0.034 / 0.006 / 0.66 uA | wake, tt / ss_cold / ff_hot, schematic (sign-off) | met |
 | power_40 (7 mW) | 4.55 mW | dc40, tt, schematic (sign-off) | met |
 | power_10 (2.5 mW) | 2.22 mW | dc10, tt, schematic (sign-off) | met |
 | zc_sigma (0.3 LSB) | 0.163-0.272 LSB in 30 samples, no crossing lost | zc, tt, 30 samples, schematic (sign-off) | met on the schematic |
 | sndr (40 dB; stretch 42 dB) | - | model not built | pending |
 | model_agree_40 / _10 (1 LSB) | - | model not built | pending |
-| logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (by hand, `make enc-tb`) | met |
-| flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (by hand, `make enc-flow`) | met |
-| flow_route_violations (0) | 0 | enc_flow (by hand) | met |
+| logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (sign-off) | met |
+| flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (sign-off) | met |
+| flow_route_violations (0) | 0 | enc_flow (sign-off) | met |
 | core_pd_current (5 uA; the core's configuration) | 0.0068 / 0.0013 / 0.070 uA | core_pd, tt / ss_cold / ff_hot, schematic (signoff run signoff/tusfold_core.toml) | met on the schematic; pending for the drawn core |
 
 The project's own rows (signoff/tusfold.toml, not locked): the fine-crossing pattern after the best
 straight line, 0.10-0.17 LSB rms (limit 0.2) and 0.21-0.37 LSB peak (limit 0.35; missed at 10 MS/s at tt
 and ff_hot), with the ladder's gain error of 0.43-0.55% printed beside it (zcnom, each corner, both
-modes, by hand); wake_wrong_codes, sine_error_40 and dc_mismatch_40 (see the table).
+modes, sign-off); wake_wrong_codes 0 at every corner; sine_error_40 1 LSB (tt, tau 6.7 ns, coarse latches
+0.24 positions off at worst; sign-off); dc_mismatch_40 1 LSB in each of 3 samples (`signoff sim`).
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
 seeds, worst 0.272, `scripts/mismatch_budget.py`, tt); the fine path's delay about 6.3 ns at 40 MS/s and
@@ -82,7 +82,7 @@ with one DC input (tt). The open items, each with its reason, are in `signoff/pe
 
 The plots are made by `scripts/plots.py` from the runs of the ramp and zcnom benches. The crossing plot is
 from zcnom at tt on the redesigned front end (by hand); the ramp plot is still the first cut's (ramp, tt,
-sign-off run of the first cut): the ramp has not been run by hand on the redesigned front end.
+sign-off run of the first cut), not yet redrawn from the redesigned front end's ramp.
 
 ## Where the design departs from the plan
 
