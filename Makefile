@@ -10,12 +10,12 @@
 #   make dc40mm [SAMPLES=10]    the 16 DC inputs at 40 MS/s with mismatch, seeds 1..SAMPLES; recorded in
 #                               doc/records/dc40mm_CORNER.txt
 #   make skew [CORNER=tt]       coarse/fine skew on a steady 4.9 MHz sine, both modes (scripts/skew.py; all for
-#                               every locked corner)
+#                               every locked corner); recorded in doc/records/skew_CORNER.txt
 #   make mismatch-budget        the front end's mismatch by block group (scripts/mismatch_budget.py, 6 seeds, tt)
 #   make sim-NAME [CORNER=tt]   block bench benches/blocks/NAME.sp at a corner (tt, ss_cold, ff_hot, all; a crossed
 #                               corner of tusfold/sim.py, or crossed for all of them)
 #   make blocks                 every block bench at every corner (the design-review runs)
-#   make crossed                every block bench at each crossed corner, two runs at a time (outside CI);
+#   make crossed [JOBS=2]       every block bench at each crossed corner, JOBS runs at a time (outside CI);
 #                               recorded in doc/records/crossed_corners.txt
 #   make signoff                the sign-off: signoff run on every configuration in signoff/
 
@@ -24,6 +24,7 @@ NGSPICE ?= ngspice
 CORNER ?= tt
 SEED ?= 1
 SAMPLES ?= 10
+JOBS ?= 2
 RECORDS ?= doc/records
 BUILD := build
 
@@ -99,8 +100,11 @@ sine10: cosim deps
 dc40mm: cosim deps
 	$(call record,dc40mm,st=0; for s in $$(seq 1 $(SAMPLES)); do echo "seed = $$s"; $(PYTHON) -m tusfold.bench dc40mm --corner $(CORNER) --seed $$s || st=1; done; exit $$st,worst_err_lsb)
 
+# Coarse/fine skew through tusfold.sim, which writes every run's status and figures to a record; CORNER=all runs
+# the three locked corners, three at a time.
 skew: deps
-	$(PYTHON) scripts/skew.py --corner $(CORNER)
+	$(PYTHON) -m tusfold.sim --script scripts/skew.py --corner $(CORNER) --jobs 3 --out $(BUILD)/skew \
+		--record $(RECORDS)/skew_$(CORNER).txt
 
 mismatch-budget: deps
 	$(PYTHON) scripts/mismatch_budget.py --seeds 6 --corner tt
@@ -108,14 +112,14 @@ mismatch-budget: deps
 blocks: cosim
 	@for bench in $(BLOCK_BENCHES); do echo "== $$bench"; $(PYTHON) -m tusfold.sim benches/blocks/$$bench.sp --corner all || exit 1; done
 
-# Block benches at the crossed project corners (CROSSED in tusfold/sim.py: not locked, no sign-off row), two ngspice runs
-# at a time; every run's status and printed figures, failures too, go to $(RECORDS)/crossed_corners.txt, and the target
+# Block benches at the crossed project corners (CROSSED in tusfold/sim.py: not locked, no sign-off row), JOBS ngspice
+# runs at a time; every run's status and printed figures, failures too, go to $(RECORDS)/crossed_corners.txt, and the target
 # fails if any run did. skew.sp runs through scripts/skew.py, which forms its figures from the deck's outputs; finepath
 # is left out (skew measures the coarse/fine timing in its place).
 .PHONY: crossed
 CROSSED_BENCHES := $(filter-out finepath skew,$(BLOCK_BENCHES))
 crossed: cosim deps
-	$(PYTHON) -m tusfold.sim $(CROSSED_BENCHES:%=benches/blocks/%.sp) --script scripts/skew.py --corner crossed --jobs 2 \
+	$(PYTHON) -m tusfold.sim $(CROSSED_BENCHES:%=benches/blocks/%.sp) --script scripts/skew.py --corner crossed --jobs $(JOBS) \
 		--out $(BUILD)/crossed --record $(RECORDS)/crossed_corners.txt
 
 signoff: cosim

@@ -36,6 +36,14 @@ def test_early_coarse_path_has_the_same_size_either_way():
     assert hi == pytest.approx(2 * SLOPE, rel=0.02) and lo == pytest.approx(-2 * SLOPE, rel=0.02)
 
 
+def test_coarse_latches_firing_first_read_the_same_instant():
+    # MODE=0: the coarse latches fire 4 ns before the fine ones through a shorter line
+    hi, lo, _ = run(10e-9, 6e-9, -4e-9)
+    assert abs(hi) < 0.01 and abs(lo) < 0.01
+    hi, lo, _ = run(10e-9, 6e-9, -3e-9)         # firing 1 ns too late reads 1 ns of slope high on the rise
+    assert hi == pytest.approx(SLOPE, rel=0.02) and lo == pytest.approx(-SLOPE, rel=0.02)
+
+
 def test_nearest_static_crossing_is_used_in_both_orders():
     t = np.linspace(0, 400e-9, 40001)
     fine = (x_at(t - 6e-9) - 64)[:, None]

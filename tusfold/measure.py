@@ -399,7 +399,7 @@ def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start):
     t: times of a transient; fine: one column per fine output (its differential voltage); static: for
     each column, the positions x at which that output crosses zero at DC; coarse: the position that the
     coarse latches' input holds at each time; t_clk: how much later the coarse latches fire than the fine
-    ones. At each zero crossing of a fine output after t_start (an event), the fine latches would read the
+    ones (negative when they fire first, as at MODE=0). At each zero crossing of a fine output after t_start (an event), the fine latches would read the
     nearest static crossing's position; the coarse latches read coarse(event + t_clk). skew = that coarse
     position - the static crossing: positive when the coarse latches read a higher input.
     """
@@ -412,15 +412,15 @@ def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start):
         raise ValueError("fine must hold one finite column per output, a row for each time")
     if len(static) != fine.shape[1]:
         raise ValueError(f"{fine.shape[1]} lists of static crossings are needed")
-    if not (np.isfinite(t_clk) and t_clk >= 0 and np.isfinite(t_start)):
-        raise ValueError("t_clk and t_start must be finite, t_clk not negative")
+    if not (np.isfinite(t_clk) and np.isfinite(t_start)):
+        raise ValueError("t_clk and t_start must be finite")
     skews = []
     for column, positions in zip(fine.T, static):
         positions = _array(positions, "static crossings")
         at = np.nonzero(np.diff(np.sign(column)) != 0)[0]
         for i in at:
             event = t[i] - column[i] * (t[i + 1] - t[i]) / (column[i + 1] - column[i])
-            if event < t_start or event + t_clk > t[-1]:
+            if event < t_start or not t[0] <= event + t_clk <= t[-1]:
                 continue
             seen = np.interp(event + t_clk, t, coarse)
             skews.append(seen - positions[np.argmin(np.abs(positions - seen))])

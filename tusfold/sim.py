@@ -14,7 +14,10 @@ prints every 'name = number' line that each deck printed, and exits non-zero if 
 any run. --script adds a bench script that runs its own deck and forms its figures: it is called as
 'python3 SCRIPT --corner NAME --out FOLDER' and must print only 'NAME: figure = number' lines and exit 0.
 --jobs runs that many decks or scripts at once (each one ngspice thread at a time); --record also writes
-every run's status and printed figures, failures too, into a file whose first line says that it is generated.
+every run's status and printed figures, failures too, into a file whose first line says that it is generated,
+with the digests of the sources (cells, benches, scripts, the encoder library) at the start. Other work may edit
+the sources meanwhile: a run notes any of its sources that differ at its start from those digests, and fails
+if one changes while it runs (its figures could then come from either version).
 """
 
 import argparse
@@ -141,8 +144,52 @@ def values(log):
     return {name.lower(): float(number) for name, number in VALUE.findall(log)}
 
 
-def source(scripts=()):
-    """The commit, whether the sources differ from it, and a short digest of each cell, block bench and script."""
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.M | re.I)
+
+
+def reads(deck):
+    """The files of the project that a deck reads: itself, its includes (followed through the included files) and
+    any other file it names under $ROOT (the encoder library of d_cosim)."""
+    seen, todo = set(), [Path(deck).resolve()]
+    while todo:
+        path = todo.pop()
+        if path in seen or not path.is_file():
+            continue
+        seen.add(path)
+        if path.suffix != ".sp":
+            continue
+        text = expand(path.read_text())
+        todo += [(path.parent / name.strip("\"'")).resolve() for name in INCLUDE.findall(text)]
+        todo += [Path(name).resolve() for name in re.findall(re.escape(str(ROOT)) + r"/[\w./-]+", text)]
+    return seen
+
+
+def sources(bench):
+    """The files a run of bench depends on: a deck's own reads and this runner; for a script, which runs decks
+    of its own, the script, the measurements, this runner and every cell and block bench."""
+    if not bench.script:
+        return reads(bench.path) | {Path(__file__).resolve()}
+    return ({Path(bench.path).resolve(), ROOT / "tusfold" / "measure.py", Path(__file__).resolve()}
+            | set((ROOT / "cells").glob("*.sp")) | set((ROOT / "benches" / "blocks").glob("*.sp")))
+
+
+def snapshot(paths):
+    """{path relative to the project: first 12 digits of its sha256} of the files that exist."""
+    found = {}
+    for path in sorted(Path(path).resolve() for path in paths):
+        name = path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else str(path)
+        found[name] = hashlib.sha256(path.read_bytes()).hexdigest()[:12] if path.is_file() else "none"
+    return found
+
+
+def differences(before, after):
+    """'file old -> new' for each file of after whose digest differs from before."""
+    return [f"{name} {before.get(name, 'none')} -> {digest}" for name, digest in after.items()
+            if before.get(name) != digest]
+
+
+def source(digests):
+    """The commit, whether the sources differ from it, and the digests of a snapshot, as record lines."""
     def git(*args):
         done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
         return done.stdout.strip() if done.returncode == 0 else None
@@ -150,12 +197,11 @@ def source(scripts=()):
     changed = git("status", "--porcelain", "--", "cells", "benches/blocks", "tusfold", "scripts")
     lines = [f"source: commit {commit}" + (", with changes in cells, benches/blocks, tusfold or scripts not yet "
                                            "committed" if changed else "")]
-    groups = [(folder, sorted((ROOT / folder).glob("*.sp"))) for folder in ("cells", "benches/blocks")]
-    groups.append(("scripts and measurements", [Path(path).resolve() for path in scripts]
-                   + [ROOT / "tusfold" / "measure.py", ROOT / "tusfold" / "sim.py"]))
-    for title, paths in groups:
-        digests = [f"{path.name} {hashlib.sha256(path.read_bytes()).hexdigest()[:12]}" for path in paths]
-        lines.append(f"{title} (sha256, first 12 digits): " + ", ".join(digests))
+    folders = {}
+    for name, digest in digests.items():
+        folder, _, file = name.rpartition("/")
+        folders.setdefault(folder or ".", []).append(f"{file} {digest}")
+    lines += [f"{folder} (sha256, first 12 digits): " + ", ".join(files) for folder, files in folders.items()]
     return lines
 
 
@@ -199,24 +245,30 @@ def run_script(path, name, out):
     return figures, None
 
 
-def record(path, argv, benches, names, results, scripts=()):
-    """Write every run's status and figures to path; its first line says that the file is generated."""
+def record(path, argv, benches, names, results, digests):
+    """Write every run's status and figures to path; its first line says that the file is generated.
+
+    digests is the snapshot taken before the first run; a run whose sources at its start differ from it says so."""
     path = Path(path)
     table = corners() | crossed()
     failed = [(bench, name) for bench in benches for name in names if results[bench, name][1] is not None]
     lines = [f"# {path.as_posix()}: generated by tusfold/sim.py --record (the command below); do not edit",
              f"command: python3 -m tusfold.sim {' '.join(argv)}",
              "view: schematic (cells/*.sp), block benches (benches/blocks/*.sp); model, not extracted",
-             *source(scripts),
+             *source(digests),
              f"date: {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}",
              "corners:", *[f"  {name} = {describe(table[name])}" for name in names],
-             f"status: {len(benches) * len(names) - len(failed)} of {len(benches) * len(names)} runs reached their end"
+             f"status: {len(benches) * len(names) - len(failed)} of {len(benches) * len(names)} runs ran to their end on one "
+             "version of their sources"
              + (": FAILED " + ", ".join(f"{label(bench)} at {name}" for bench, name in failed) if failed else "")]
     for bench in benches:
         for name in names:
-            figures, error = results[bench, name]
+            figures, error, start = results[bench, name]
             lines.append("")
             lines.append(f"[{label(bench)} {name}] " + ("ran to its end" if error is None else f"FAILED: {error}"))
+            moved = differences(digests, start)
+            if moved:
+                lines.append("sources at its start that differ from the digests above: " + "; ".join(moved))
             lines += [f"{key} = {value:.6g}" for key, value in (figures or {}).items()]
             if figures is not None and not figures:
                 lines.append("(no figures printed)")
@@ -250,13 +302,23 @@ def main(argv=None):
     benches = [Bench(script, True) for script in args.script] + [Bench(deck, False) for deck in args.decks]
     # scripts first: they are the long runs, so two workers finish closer together
     runs = [(bench, name) for bench in benches for name in names]
+    digests = snapshot(set().union(*(sources(bench) for bench in benches)))
+
+    def one(bench, name):
+        """(figures, error, snapshot of its sources at the start): a source that changes while it runs fails it."""
+        start = snapshot(sources(bench))
+        figures, error = (run_script if bench.script else simulate)(bench.path, name, args.out)
+        moved = differences(start, snapshot(sources(bench)))
+        if moved and error is None:
+            error = "sources changed while it ran, so its figures may come from either version: " + "; ".join(moved)
+        return figures, error, start
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {run_: pool.submit(run_script if run_[0].script else simulate, run_[0].path, run_[1], args.out)
-                   for run_ in runs}
+        futures = {run_: pool.submit(one, *run_) for run_ in runs}
         results = {run_: future.result() for run_, future in futures.items()}
     status = 0
     for bench, name in runs:
-        figures, error = results[bench, name]
+        figures, error, _ = results[bench, name]
         tag = name if len(benches) == 1 else f"{label(bench)} {name}"
         if error is not None:
             print(f"{tag}: {error}", file=sys.stderr)
@@ -265,7 +327,7 @@ def main(argv=None):
         for key, value in figures.items():
             print(f"{tag}: {key} = {value:.6g}")
     if args.record:
-        record(args.record, argv, benches, names, results, args.script)
+        record(args.record, argv, benches, names, results, digests)
     return status
 
 

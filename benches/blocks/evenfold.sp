@@ -5,8 +5,8 @@
 * in for the P amplifiers: +-0.30 V differential at the peaks (amp x 0.909, the peak of fold()) about
 * VDDA - 0.175 V, tanh edges of 17 positions, each behind the P amplifier's load, 3.5 kohm (7 kohm at MODE=0,
 * where the amplifier doubles it). The load is the interpolator's: the gates of one EF2 quad pair (two
-* devices of 105 unit fingers of 1 um^2 on a common source with a 100-unit tail; the other pair held at the
-* G common mode, VDDA - 0.21 V) plus 30 fF of wire a node. VB from a bias unit diode fed by 2 uA at MODE=1
+* devices of 105 unit fingers, w=0.5u l=2u as in cells/interp.sp, on a common source with a 100-unit tail;
+* the other pair held at the G common mode, VDDA - 0.21 V) plus 30 fF of wire a node. VB from a bias unit diode fed by 2 uA at MODE=1
 * and 1 uA at MODE=0; MODEB = NOT MODE.
 * Figures at MODE=1, and the same with _m0 at MODE=0: fold_rate, midway, err_mid (output crossing less the
 * midway point, positions), period, g_cross1..3, g_max / g_min (differential output extremes), out_hi /
@@ -39,10 +39,10 @@ xcn outn 0 cparasitic c=30f
 * load: one EF2 quad of the interpolator, its A pair on the outputs (drains on VDDL: the drain split and the
 * interpolator's loads are left out), its B pair at the G common mode
 vgq gq 0 {vdd-0.21}
-xla vddl outp ls 0 sg13_lv_nmos w=1u l=1u ng=1 m=105 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlb vddl outn ls 0 sg13_lv_nmos w=1u l=1u ng=1 m=105 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlc vddl gq ls 0 sg13_lv_nmos w=1u l=1u ng=1 m=105 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xld vddl gq ls 0 sg13_lv_nmos w=1u l=1u ng=1 m=105 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xla vddl outp ls 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=107 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlb vddl outn ls 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=107 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlc vddl gq ls 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=107 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xld vddl gq ls 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=107 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xls ls pdb lt 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xlt lt vb 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .control

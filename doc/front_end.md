@@ -13,7 +13,8 @@ are tabled in `doc/mismatch_budget.md`.
 | P amplifiers (8) | pamp | source-coupled pair, rppd loads: gain about 4, output common mode set by its own tail and loads | Q: 0.86-1.17 V, +-0.30 V |
 | first even-folding stage (4) | evenfold | weak-inversion max quad, 160 uA, 2.6 kohm loads; steers wholly; at MODE=0 a quarter of the current into four times the load | G: 0.82-1.13 V, +-0.31 V |
 | second even-folding stage and interpolation by 8 | interp | two max quads whose devices are split by drain into equal 1 um^2 unit fingers (w=0.5u l=2u, near strong inversion); the counts follow F's shape (sine weights, sqrt(C^2 + S^2) within 1 of 10) | I: 0.87-1.12 V |
-| coarse input delay | cdelay | one RC section (rppd into 1 pF of MIM at the latch inputs) on the coarse latches' input lines, more capacitance at MODE=0 | - |
+| coarse input delay | cdelay | one RC section (rppd into 1 pF of MIM at the latch inputs) on the coarse latches' input lines, the same in both modes | - |
+| clock order | clkgen | MODE=1: CLKC 0.6 ns after CLKF; MODE=0: CLKF about 4.3 ns later, so CLKC fires about 3.7 ns before CLKF | - |
 
 Doppler (MODE=0) halves every tail with the bias; every resistor-loaded stage (core P loads, P
 amplifiers, interpolator) switches a second equal rppd into each load, so the levels and swings above
@@ -49,7 +50,7 @@ the front end, -0.5 dBFS, 4096 samples, code edges alone).
   at MODE=0 for an input at 1.97 LSB/ns from rest (tt), against 2.98 and 3.66 ns before; the P nodes (preamp drains and
   the P amplifiers' 80 um^2 gates behind 1.7 kohm) and the G nodes (105 unit gates a device behind
   2.6 kohm) take most of it. The coarse latches read the input through a matched RC delay instead
-  (cdelay), so the coarse/fine skew no longer grows with the fine path's delay.
+  (cdelay), so the coarse/fine skew no longer grows with the fine path's delay (next section).
 - **Power.** 4.55 mW at 40 MS/s and 2.22 mW at 10 MS/s (one DC input, tt, schematic) against 3.04 and 1.83
   mW before; the README's table has the dc40 and dc10 figures.
 - **Ladder gain.** With the P common mode regenerated, the P crossings show the ladder's own gain error:
@@ -57,3 +58,35 @@ the front end, -0.5 dBFS, 4096 samples, code edges alone).
   power-down switch) carrying the ladder's 31.6 uA. The first cut's end-cell ratios had been set by
   simulation so that this did not show in the crossings near both ends (through the P sums' common
   modes, which the first stage then weighed); the P amplifiers remove that path, so the end folds carry it.
+
+## Coarse and fine on one sample
+
+The fine latches read the input as it was one fine-path delay earlier; the coarse latches must read
+that same instant, within the encoder's -7/+9 position window less a margin of 2 and about 3 positions
+for the coarse latches' own offset, so within about +-2 positions on a full-scale 4.9 MHz sine (1.95
+positions a nanosecond at its steepest).
+
+- **MODE=1.** The coarse latches read the input through cdelay, one RC section of rppd into 1 pF of MIM
+  at the latch inputs (the capacitor there keeps their kickback off the input; a three-section line
+  with 0.25 pF there moved the top codes by 32, `doc/failures.md`), and fire 0.6 ns after the fine
+  latches, so their kickback on the ladder taps reaches no fine decision.
+- **MODE=0.** The fine path is about 4.4 ns slower. A longer RC would lose amplitude: a first-order line
+  of 12 ns loses about 7% of a 4.9 MHz sine, 4.4 positions at the peaks, the whole margin. Instead clkgen
+  delays CLKF at MODE=0 by an RC of rppd into a switched PMOS capacitor, so the coarse latches fire about
+  3.7 ns before the fine ones and read the input through the same short line. The capacitor is a MOS
+  gate, not MIM, so that the delay follows the resistor and the oxide as the fine path does: with MIM the
+  res and cap corners moved it from 3.5 ns (ff_hot) to 5.8 ns (ss_cold) against a need of 3.6 to 5.1 ns.
+  The coarse latches' kickback on the ladder taps now lands before the fine decision; dc10 and the 10
+  MS/s sine are the runs that show whether it moves a code.
+
+Skew on a steady sine (benches/blocks/skew.sp, scripts/skew.py, schematic, worst of either sign, in
+positions; the records in `doc/records/` give every figure):
+
+| corner | MODE=1 before | MODE=1 now | MODE=0 before | MODE=0 now |
+|---|---|---|---|---|
+| tt | 2.05 | SKEW_TT_M1 | 4.72 | SKEW_TT_M0 |
+| ss_cold | 1.73 | SKEW_SS_M1 | 5.41 | SKEW_SS_M0 |
+| ff_hot | 2.27 | SKEW_FF_M1 | 4.11 | SKEW_FF_M0 |
+
+"Before" is the line that served both modes with a switched MIM (6.4 / 10.7 ns), each run by hand at
+its corner on the commit that held it.
