@@ -7,22 +7,21 @@
 * the corners): the coarse latches fire once the fine latches have decided, so the coarse latches'
 * kickback on the ladder taps cannot move a fine decision. The coarse latches read the input through
 * cdelay, whose delay matches the fine path's at MODE=1.
-* MODE=0 (10 MS/s): capacitance switched onto CKD delays CLKF by about 4.4 ns more, so the coarse
-* latches fire about 3.8 ns before the fine ones: with cdelay's delay this equals the fine path's longer
+* MODE=0 (10 MS/s): a MIM capacitor switched onto CKD delays CLKF by about 4.3 ns more, so the coarse
+* latches fire about 3.7 ns before the fine ones: with cdelay's delay this equals the fine path's longer
 * delay in Doppler, so coarse and fine read one instant of the input without a longer RC on the coarse
 * input and the loss of amplitude at the sine's peaks that it would bring (at 12 ns, 4.4 positions).
-* The capacitance is part MIM and part the channel of a PMOS (gate on CX, channel and well on CKD), so that
-* the delay follows the corners as the fine path's does: with MIM alone (res and cap corners together) it
-* ran from 3.5 ns at ff_hot to 5.8 ns at ss_cold, with the PMOS alone (its threshold) from 9.7 to 8.9 ns,
-* against a fine path needing about 3.6 to 5.1 ns (benches/blocks/skew.sp). A PMOS in accumulation with its
-* gate on CKD tracked as well but stopped ngspice (timestep too small) at every falling CKD in the
-* converter at MODE=0.
-* Hazards: at MODE=0 the coarse latches' kickback on the ladder taps lands about 3.8 ns before the fine
-* latches decide; cdelay's 1 pF keeps the input side off the fine path, and dc10 and the 10 MS/s sine show
-* the tap side. At MODE=1 CX floats (XSX off) and follows CKD through XCX and XCY; CKD then sees only
-* junctions in series, and XCY's well junction to the substrate (not in the device model: extraction).
+* The delay follows rppd and the MIM, res and cap corners together (3.5 ns at ff_hot, 5.6 ns at ss_cold),
+* the fine path's the rppd loads and its devices' capacitance (it needs about 3.6 to 5.1 ns): at ss_cold
+* the coarse latches read about 0.75 ns early (benches/blocks/skew.sp). MOS capacitors, which followed the
+* fine path within 0.2 ns, stopped ngspice (timestep too small) on CKD's edges in the converter at
+* MODE=0 (doc/failures.md).
+* Hazard: at MODE=0 the coarse latches' kickback on the ladder taps lands about 3.7 ns before the fine
+* latches decide. cdelay's 1 pF keeps the input side off the fine path; the tap side is what dc10 and the
+* 10 MS/s sine see (a review run with the coarse latches clocked and held in reset: the fine outputs moved
+* by at most 0.044 positions, tt; doc/design_review.rst R4-4).
 * To retune: the CLKC delay at the side of XC1 (about 16 ps per fF at tt), the Doppler CLKF delay at the
-* width of XCY (about 0.14 ns per 0.1 um at tt) with XCX for the corners' spread.
+* side of XCX (about 14 ps per fF at tt).
 .subckt clkgen CLK EN PD MODE CLKF CLKC VDDA VSS
 * power-down inverter
 XPIP PDN PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ PD inverter: one gate load, minimum size for leakage
@@ -37,10 +36,9 @@ XGN3 G2 PDN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u 
 * CLKF: first taper stage, MODE-switched RC (CK to CKD), two restoring inverters, tapered driver
 XC1P CK Y1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ first taper stage
 XC1N CK Y1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ first taper stage
-XRX CK CKD VSS rppd w=0.5u l=38u $ 76 squares, about 20 kohm, as XRD: the Doppler delay follows R and the oxide, as the fine path's does
-XCX CKD CX cap_cmim w=8.4u l=8.4u $ about 104 fF of MIM: about 1.9 ns of the Doppler delay, following rppd and the MIM's corner
-XCY CKD CX CKD CKD sg13_lv_pmos w=1.7u l=3u ng=1 m=4 as=0.578p ad=0.578p ps=4.08u pd=4.08u $ PMOS whose gate is CX, channel and well on CKD, 20 um^2: inverts once CKD passes |Vth|, about 2.4 ns of the Doppler delay, following the oxide and the threshold
-XSX CX MB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ grounds CX (XCX's bottom plate, XCY's gate) at MODE=0: about 1 kohm, small beside XRX; off at MODE=1, where CKD sees only gates and junctions (about 0.1 ns)
+XRX CK CKD VSS rppd w=0.5u l=38u $ 76 squares, about 20 kohm, as XRD: the Doppler delay follows R C
+XCX CKD CX cap_cmim w=12.8u l=12.8u $ about 240 fF: 0.69 R C about 4.3 ns more CLKF delay at MODE=0, set between ss_cold and ff_hot
+XSX CX MB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ connects XCX at MODE=0: about 1 kohm, small beside XRX; off at MODE=1, where CKD sees only gates and junctions (about 0.1 ns)
 XMP MB MODE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ MODE inverter: MB high at MODE=0; MODE is static
 XMN MB MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ MODE inverter pull-down
 XDAP DA CKD VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ restoring inverter on the slow RC node: small to limit crowbar current

@@ -19,6 +19,12 @@ from tusfold import measure, sim  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "skew.sp"
 T_START = 80e-9
+FREQ, AMPLITUDE, CENTRE = 4.9e6, 63.5, 64.0     # the deck's sine: vx = sin(0 63.5 4.9e6), x = vx + 64
+
+
+def source(t):
+    """The input's position at time t, as the deck drives it."""
+    return CENTRE + AMPLITUDE * np.sin(2 * np.pi * FREQ * np.asarray(t))
 
 
 def static_crossings(path):
@@ -43,7 +49,7 @@ def one(corner, out):
         tran = np.loadtxt(folder / f"tran{mode}.txt")
         t, fine, coarse = tran[:, 0], tran[:, 1:7:2], tran[:, 7]
         hi, lo, events = measure.coarse_fine_skew(t, fine, static_crossings(folder / f"static{mode}.txt"),
-                                                  coarse, clk * 1e-9, T_START)
+                                                  coarse, clk * 1e-9, T_START, source=source)
         figures.update({f"skew_hi_m{mode}": hi, f"skew_lo_m{mode}": lo, f"events_m{mode}": events,
                         f"clk_ns_m{mode}": clk})
     return figures

@@ -52,6 +52,28 @@ def test_nearest_static_crossing_is_used_in_both_orders():
         assert abs(hi) < 0.01 and abs(lo) < 0.01
 
 
+def test_a_skew_beyond_half_the_crossing_spacing_is_told_with_the_source():
+    # output crossings every 16 positions; the coarse path 12 positions (about 6 ns) later than the fine
+    t = np.linspace(0, 600e-9, 60001)
+    crossings = 8.0 + 16.0 * np.arange(8)
+    fine = np.column_stack([np.sin(np.pi * (x_at(t - 6e-9) - 8.0) / 16.0)])
+    late = 12.0 / SLOPE * 1e-9
+    coarse = x_at(t - 6.6e-9 - late)
+    hi, lo, _ = measure.coarse_fine_skew(t, fine, [crossings], coarse, 0.6e-9, 100e-9, source=x_at)
+    assert hi == pytest.approx(12.0, rel=0.05) and lo == pytest.approx(-12.0, rel=0.05)
+    # without the source the nearest crossing to the coarse reading hides it
+    hi, lo, _ = measure.coarse_fine_skew(t, fine, [crossings], coarse, 0.6e-9, 100e-9)
+    assert hi <= 8.0 and lo >= -8.0
+
+
+def test_the_source_gives_no_skew_to_matched_paths_in_both_orders():
+    t = np.linspace(0, 400e-9, 40001)
+    fine = (x_at(t - 6e-9) - 64)[:, None]
+    for static in ([64.0, 80.0], [80.0, 64.0]):
+        hi, lo, _ = measure.coarse_fine_skew(t, fine, [static], x_at(t - 6.6e-9), 0.6e-9, 100e-9, source=x_at)
+        assert abs(hi) < 0.01 and abs(lo) < 0.01
+
+
 def test_missing_or_garbled_input_fails():
     t = np.linspace(0, 400e-9, 401)
     fine = (x_at(t) - 64)[:, None]

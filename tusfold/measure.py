@@ -393,15 +393,20 @@ def coarse_errors(counts, x):
     return error
 
 
-def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start):
+def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start, source=None, lags=np.arange(0, 30.001, 0.05) * 1e-9):
     """(highest skew, lowest skew, events) in positions between the coarse and the fine latches.
 
     t: times of a transient; fine: one column per fine output (its differential voltage); static: for
     each column, the positions x at which that output crosses zero at DC; coarse: the position that the
     coarse latches' input holds at each time; t_clk: how much later the coarse latches fire than the fine
-    ones (negative when they fire first, as at MODE=0). At each zero crossing of a fine output after t_start (an event), the fine latches would read the
-    nearest static crossing's position; the coarse latches read coarse(event + t_clk). skew = that coarse
-    position - the static crossing: positive when the coarse latches read a higher input.
+    ones (negative when they fire first, as at MODE=0). At each zero crossing of a fine output after
+    t_start (an event), the fine latches read one of that output's static crossings; the coarse latches
+    read coarse(event + t_clk). skew = that coarse position - the static crossing: positive when the
+    coarse latches read a higher input.
+    Which static crossing an event is: with source (the input's position as a function of time), the one
+    nearest source(event - lag), lag being the one fine-path delay out of lags that brings the events
+    nearest their crossings overall; without it, the one nearest the coarse reading, which cannot tell a
+    skew beyond half the spacing of an output's crossings (8 positions) from a smaller one.
     """
     t = _array(t, "t")
     if np.any(np.diff(t) <= 0):
@@ -414,7 +419,7 @@ def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start):
         raise ValueError(f"{fine.shape[1]} lists of static crossings are needed")
     if not (np.isfinite(t_clk) and np.isfinite(t_start)):
         raise ValueError("t_clk and t_start must be finite")
-    skews = []
+    events = []                                   # (time, static crossings of its output)
     for column, positions in zip(fine.T, static):
         positions = _array(positions, "static crossings")
         at = np.nonzero(np.diff(np.sign(column)) != 0)[0]
@@ -422,8 +427,23 @@ def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start):
             event = t[i] - column[i] * (t[i + 1] - t[i]) / (column[i + 1] - column[i])
             if event < t_start or not t[0] <= event + t_clk <= t[-1]:
                 continue
-            seen = np.interp(event + t_clk, t, coarse)
-            skews.append(seen - positions[np.argmin(np.abs(positions - seen))])
-    if not skews:
+            events.append((event, positions))
+    if not events:
         raise ValueError("no fine crossing falls inside the window")
+    if source is None:
+        reads = [np.interp(event + t_clk, t, coarse) for event, _ in events]
+        chosen = [positions[np.argmin(np.abs(positions - seen))] for (_, positions), seen in zip(events, reads)]
+    else:
+        lags = _array(lags, "lags")
+
+        def nearest(lag):
+            return [positions[np.argmin(np.abs(positions - float(source(event - lag))))] for event, positions in events]
+
+        def misfit(lag):
+            return np.mean([abs(float(source(event - lag)) - c) for (event, _), c in zip(events, nearest(lag))])
+
+        lag = lags[int(np.argmin([misfit(lag) for lag in lags]))]
+        chosen = nearest(lag)
+        reads = [np.interp(event + t_clk, t, coarse) for event, _ in events]
+    skews = [seen - crossing for seen, crossing in zip(reads, chosen)]
     return float(max(skews)), float(min(skews)), len(skews)
