@@ -186,6 +186,35 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
 - **ngspice's loop variable in a file name.** `wrdata static$m.txt` wrote a file named `static` in both
   modes (the second overwrote the first). Fix: the skew deck writes each mode's files by name.
 
+## Coarse and fine timing
+- **One coarse line for both modes left 4.7-5.4 positions at 10 MS/s** (scripts/skew.py, steady full-scale
+  4.9 MHz sine, schematic: 4.72 / 5.41 / 4.11 positions at tt / ss_cold / ff_hot at MODE=0, 2.05 / 1.73 /
+  2.27 at MODE=1; the four crossed corners run gave 2.4-5.9 at MODE=0). Cause, from a fit of each event's
+  skew against the sine's slope and position: at MODE=0 the line (switched MIM, 10.7 ns) was 1.5-2.0 ns
+  short of the fine path, and its first-order loss of amplitude read the peaks 2-3 positions in; a line
+  long enough (12 ns) would lose 4.4 positions at the peaks. Fix: one line of 6.7 ns for both modes
+  (cdelay, 25 squares), and at MODE=0 clkgen delays CLKF so that the coarse latches fire first.
+- **The Doppler clock delay on MIM does not follow the fine path** (skew.py): the extra CLKF delay runs
+  from 3.5 ns at ff_hot to 5.8 ns at ss_cold, where the fine path needs about 3.6 to 5.1 ns; the skew at
+  ss_cold, MODE=0, was 2.74 positions. Cause: rppd into MIM takes the res and cap corners together (wcs
+  at ss_cold, bcs at ff_hot), the fine path the res corner and its devices' capacitance. Attempt: part of
+  the capacitance as a MOS gate (a PMOS in accumulation, a PMOS or an NMOS in inversion) brought the
+  coarse/fine timing error at MODE=0 within -0.18..+0.12 ns at tt, ss_cold and ff_hot (skew 0.9-1.8
+  positions) but stopped ngspice in the converter (next entry). Kept: MIM alone, set between ss_cold and
+  ff_hot; the miss stays in signoff/pending.
+- **MOS capacitors on the clock's delay node stopped ngspice.** In the converter at MODE=0 (dc10 and the
+  10 MS/s sine at tt) every form tried ended with "timestep too small" at a CKD edge 5-7 ns after a CLK
+  edge, falling or rising: a PMOS accumulation capacitor (as one device of four fingers, as four devices,
+  with 200 ohm in series), a PMOS with its channel and well on CKD beside MIM, an NMOS with its channel on the
+  switched node, and the NMOS with a pull-down that made CKD's falling edge fast (the rising edge then
+  stopped it). More Newton iterations (itl4=100), second-order Gear and the trapezoidal rule did not
+  help; the same decks with MIM alone run to their end. Fix: MIM alone.
+- **Crossings 1 and 7 of each eight out by 0.13 LSB at 10 MS/s** (zcnom: pattern peak 0.351 LSB at tt,
+  0.366 at ff_hot against 0.35). Cause: at MODE=0 the interpolator's quads run at half current and F is
+  squarer than the sine the weights follow. Fix: 11 C units instead of 10 at j = 1 and 7 (the weights are
+  counts of one unit, so a tenth of a unit is not available): peak 0.23-0.32 LSB in both modes at tt,
+  ss_cold and ff_hot (zcnom, schematic).
+
 ## Clock generator
 - **CLKF inverted in the first netlist** (four inversions from the gated clock). Fix: the delay line
   starts from the receiver's first stage.
