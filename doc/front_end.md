@@ -72,21 +72,26 @@ positions a nanosecond at its steepest).
   latches, so their kickback on the ladder taps reaches no fine decision.
 - **MODE=0.** The fine path is about 4.4 ns slower. A longer RC would lose amplitude: a first-order line
   of 12 ns loses about 7% of a 4.9 MHz sine, 4.4 positions at the peaks, the whole margin. Instead clkgen
-  delays CLKF at MODE=0 by an RC of rppd into a switched PMOS capacitor, so the coarse latches fire about
-  3.7 ns before the fine ones and read the input through the same short line. The capacitor is a MOS
-  gate, not MIM, so that the delay follows the resistor and the oxide as the fine path does: with MIM the
-  res and cap corners moved it from 3.5 ns (ff_hot) to 5.8 ns (ss_cold) against a need of 3.6 to 5.1 ns.
-  The coarse latches' kickback on the ladder taps now lands before the fine decision; dc10 and the 10
-  MS/s sine are the runs that show whether it moves a code.
+  delays CLKF at MODE=0 by an RC of rppd into a switched MIM capacitor, so the coarse latches fire about
+  3.7 ns before the fine ones (3.0-4.8 ns over the corners) and read the input through the same short
+  line. That delay takes the res and cap corners together, the fine path's the res corner and its
+  devices' capacitance, so it runs long at ss_cold (2.43 positions, a miss kept in `signoff/pending`).
+  Part of the capacitance as a MOS gate followed the fine path within 0.2 ns at the three corners (skew
+  0.9-1.8 positions) but stopped ngspice in the converter at MODE=0 (`doc/failures.md`).
+  The coarse latches' kickback on the ladder taps now lands before the fine decision: a review run with
+  the coarse latches clocked and then held in reset saw the fine outputs move by at most 0.044 positions
+  (tt, `doc/design_review.rst` R4-4); dc10 reads every code within 0 LSB at tt.
 
 Skew on a steady sine (benches/blocks/skew.sp, scripts/skew.py, schematic, worst of either sign, in
 positions; the records in `doc/records/` give every figure):
 
 | corner | MODE=1 before | MODE=1 now | MODE=0 before | MODE=0 now |
 |---|---|---|---|---|
-| tt | 2.05 | SKEW_TT_M1 | 4.72 | SKEW_TT_M0 |
-| ss_cold | 1.73 | SKEW_SS_M1 | 5.41 | SKEW_SS_M0 |
-| ff_hot | 2.27 | SKEW_FF_M1 | 4.11 | SKEW_FF_M0 |
+| tt | 2.05 | 1.35 | 4.72 | 1.73 |
+| ss_cold | 1.73 | 1.46 | 5.41 | 2.43 |
+| ff_hot | 2.27 | 1.64 | 4.11 | 1.78 |
 
 "Before" is the line that served both modes with a switched MIM (6.4 / 10.7 ns), each run by hand at
-its corner on the commit that held it.
+its corner on the cells of commit dcd4475; "now" is `make skew CORNER=all` (`doc/records/skew_all.txt`).
+The skew measure pairs each fine event with its static crossing through the known input, so a skew
+beyond 8 positions is told as such (review R4-3). At the crossed corners see `doc/crossed_corners.md`.
