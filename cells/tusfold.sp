@@ -124,7 +124,7 @@ xcl7 INPD INND R7P R7N CLKC C7 CB7 VDDA VSS clatch
 xcl8 INPD INND R8P R8N CLKC C8 CB8 VDDA VSS clatch
 xcl9 INPD INND R9P R9N CLKC C9 CB9 VDDA VSS clatch
 * the coarse latches read the input through a delay matched to the fine path
-xcdl INP INN INPD INND VSS cdelay
+xcdl INP INN INPD INND MODE VDDA VSS cdelay
 xcw_clkf CLKF VSS cparasitic c=100f
 xcw_clkc CLKC VSS cparasitic c=80f
 xcw_r0p R0P VSS cparasitic c=20f

@@ -22,9 +22,7 @@ set_load 0.01 [get_ports {d[*]}]
 # the clock generator. CLKF trails by at most 3 ns and a latch resolves within 2 ns at ss_cold, so
 # the outputs settle at most 6 ns after CLK rises, 6.5 ns before the falling edge that samples them.
 # Their SR latches hold until the next rising edge: the earliest change is 0.2 ns after it.
-# At 10 MS/s the period is 100 ns; CLKC fires first and CLKF 4 to 7 ns after CLK (clkgen block bench,
-# every corner), so the outputs settle by about 9 ns, 41 ns before the falling edge: the
-# 40 MS/s case binds.
+# At 10 MS/s the period is 100 ns and CLKF trails by under 9 ns: the 40 MS/s case binds.
 set latch_outputs [get_ports {f[*] c[*]}]
 set_input_delay -clock clk -max 6.0 $latch_outputs
 set_input_delay -clock clk -min 0.2 $latch_outputs

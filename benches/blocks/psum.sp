@@ -65,7 +65,7 @@ xcwq6p q6p 0 cparasitic c=20f
 xcwq6n q6n 0 cparasitic c=20f
 xcwq7p q7p 0 cparasitic c=20f
 xcwq7n q7n 0 cparasitic c=20f
-xcdl inp inn inpd innd 0 cdelay
+xcdl inp inn inpd innd mode vddl 0 cdelay
 xcwdp inpd 0 cparasitic c=150f
 xcwdn innd 0 cparasitic c=150f
 .control

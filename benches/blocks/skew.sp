@@ -1,13 +1,12 @@
 * skew block bench: coarse/fine skew in positions on a steady full-scale 4.9 MHz sine, both modes
 * The front end (tusfold_fe) and the coarse delay line (cdelay, loaded by ten coarse latches held in reset)
-* see the same sine (63.5 LSB about x = 64, 4.9 MHz), the clock generator gives CLKF and CLKC. A DC
+* see the same sine (63.5 LSB about x = 64, 4.9 MHz), the clock generator gives CLKC after CLKF. A DC
 * sweep first finds the static crossings of interpolator outputs 1, 8 and 15 (they reach both peaks of the
-* sine and its middle). In the transient, after 80 ns (more than ten time constants of the coarse line),
-* each time t at which one of those outputs crosses zero is a moment at which the fine latches would read
-* the position of that static crossing; the coarse latches, firing at t plus CLKC - CLKF (about +0.6 ns at
-* MODE=1, about -3.8 ns at MODE=0, where they fire first), read the position that INPD - INND holds then.
-* skew = coarse position - static crossing, in positions, so it holds the two paths' delays, the line's
-* loss of amplitude and the fine path's dynamic errors alike.
+* sine and its middle). In the transient, after 80 ns (more than five time constants of the coarse line at
+* MODE=0), each time t at which one of those outputs crosses zero is a moment at which the fine latches
+* would read the position of that static crossing; the coarse latches, firing CLKC-after-CLKF later, read
+* the position that INPD - INND holds then. skew = coarse position - static crossing, in positions, so it
+* holds the two paths' delays, the line's loss of amplitude and the fine path's dynamic errors alike.
 * The encoder takes coarse errors of -7 to +9 positions: the worst skew of either sign, plus about three
 * sigma of the coarse latches' offset (about one position each), must stay within 5 for a margin of 2.
 * The deck writes the sweeps and the transients (static*.txt, tran*.txt); scripts/skew.py runs it and
@@ -75,7 +74,7 @@ c14n i14n 0 10f
 c15p i15p 0 10f
 c15n i15n 0 10f
 * the coarse delay line with its ten latches (clock low: reset) and their reference straps
-xcdl inp inn inpd innd 0 cdelay
+xcdl inp inn inpd innd mode vdda 0 cdelay
 xcl0 inpd innd r0p r0n 0 q0 qb0 vdda 0 clatch
 xcl1 inpd innd r1p r1n 0 q1 qb1 vdda 0 clatch
 xcl2 inpd innd r2p r2n 0 q2 qb2 vdda 0 clatch
