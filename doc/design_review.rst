@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it (fir
 DR-14), and read again against the specification in a second round (R2-1 to R2-4). After the first cut
 a reviewer read the landed netlists and benches (DR-15 to DR-21), and the matching redesign that
 followed was reviewed by one reviewer who had no part in it, given the specification and the changed
-plan (``doc/front_end.md``): R3-1 to R3-5. The change of the coarse/fine timing at MODE=0 (the coarse
-latches fire first, ``doc/front_end.md``) was reviewed the same way: R4-1 to R4-6. Each finding below
+plan (``doc/front_end.md``): R3-1 to R3-5. A change of the coarse/fine timing at MODE=0 (the coarse
+latches firing first through a delayed CLKF) was reviewed the same way: R4-1 to R4-6; it was then
+withdrawn (``doc/failures.md``, Coarse and fine timing), and the rows say what holds for the design as built. Each finding below
 has its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Pending" names the row of ``signoff/pending`` under which a part that is not built yet stands.
 
@@ -183,15 +184,12 @@ After the first cut, and the matching redesign
      - The coarse latches fired 0.6 ns after the fine ones, so the skew was the fine path's delay plus
        0.6 ns: about 7 positions for a full-scale 4.9 MHz input at tt, the edge of the -7 side.
      - serious
-     - The coarse latches read the input through one RC line (``cells/cdelay.sp``, 6.7 ns) matched to
-       the fine path at MODE=1, where they still fire 0.6 ns after the fine ones; at MODE=0 clkgen delays
-       CLKF by about 4.3 ns so that the coarse latches fire first through the same line. Skew on a steady
-       sine: 1.35 / 1.46 / 1.64 positions at MODE=1 and 1.73 / 2.43 / 1.78 at MODE=0 (tt / ss_cold /
-       ff_hot); ss_cold at MODE=0 misses the +-2 of the required margin (``skew-margin`` in
-       ``signoff/pending``).
+     - The coarse latches read the input through an RC line (``cells/cdelay.sp``) matched to the fine
+       path in each mode, the fine latches still firing first. Skew on a steady sine: SKEW_ROW. MODE=0
+       misses the +-2 positions of the required margin (``skew-margin`` in ``signoff/pending``; three
+       attempts in ``doc/failures.md``).
      - ``make skew CORNER=all`` (``doc/records/skew_all.txt``); the sine_error_40 row (tt, CI);
-       ``make sine CORNER=ss_cold`` (1 LSB) and ``make sine10`` (2 LSB at tt: the fine path's loss of
-       amplitude, ``case-sine-skew``), recorded in ``doc/records/``.
+       ``make sine CORNER=ss_cold`` and ``make sine10``, recorded in ``doc/records/``.
    * - DR-19
      - A sample taken 5 ns after PD fell read 110 for an input at 90.5.
      - minor
@@ -230,8 +228,8 @@ After the first cut, and the matching redesign
      - skew.sp rewritten on a steady sine (after 80 ns) at every fine crossing of three outputs, with
        its figures formed by ``scripts/skew.py`` (``tests/test_skew.py``). A three-section line (a third
        of the loss) put only 0.25 pF at the latch inputs and moved the top codes by 32
-       (``doc/failures.md``), so the line stays one section; the loss at MODE=0 is avoided by firing the
-       coarse latches first there instead of lengthening the line (DR-18).
+       (``doc/failures.md``), so the line stays one section and its loss of amplitude at MODE=0 stands
+       (firing the coarse latches first there was tried and withdrawn, DR-18).
      - ``benches/blocks/skew.sp``; sine_error_40 row; ``make sine10``.
    * - R3-3
      - The 4-sample hold made D's first code 500-600 ns after the release at 10 MS/s, past the
@@ -257,21 +255,19 @@ After the first cut, and the matching redesign
    * - R4-1
      - The coarse timing does not follow the fine path at the crossed corners: skew 2.75 / 2.33 / 4.27 /
        6.78 positions at MODE=0 and 1.75 / 1.24 / 2.56 / 3.79 at MODE=1 at ss_hot_low / ff_cold_high /
-       ss_cold_rcbcs / ff_hot_rcwcs (reviewer's skew.py runs on the clock with a PMOS capacitor); at
-       ff_hot_rcwcs the skew with the coarse latches' offset passes the -7 edge, a 16-LSB error. The
-       locked corners do not show it.
+       ss_cold_rcbcs / ff_hot_rcwcs (reviewer's skew.py runs, on the withdrawn clock); with the coarse
+       latches' offset the worst passes the -7 edge, a 16-LSB error. The locked corners do not show it.
      - blocker
-     - Not mended: MOS capacitors, which would follow the devices as the fine path does, stopped
-       ngspice in the converter (``doc/failures.md``). The crossed corners' figures on the design as it
-       stands are in ``doc/crossed_corners.md``; the miss is listed (``skew-margin``).
+     - Not mended: delays that follow the devices (MOS capacitors) stopped ngspice in the converter
+       (``doc/failures.md``). The figures of the design as built are in ``doc/crossed_corners.md``; the
+       miss is listed (``skew-margin``).
      - ``make crossed`` (``doc/records/crossed_corners.txt``).
    * - R4-2
-     - The PMOS capacitor's floating well had no junction to the substrate in the device model; with
-       about 31 fF of it CLKC fired only 0.05 ns after CLKF at ff_hot (reviewer's deck).
+     - The withdrawn clock's PMOS capacitor had a floating well with no junction to the substrate in the
+       device model; with about 31 fF of it CLKC fired only 0.05 ns after CLKF at ff_hot (reviewer's deck).
      - serious
-     - The PMOS capacitor is gone: the Doppler delay is MIM alone, whose bottom plate only floats
-       behind the switch's junction at MODE=1.
-     - clkgen block bench (CLKC 0.45-0.87 ns after CLKF at MODE=1 over the corners).
+     - Withdrawn with that clock: clkgen has no MOS capacitor; CLKC follows CLKF by 0.45-0.8 ns.
+     - clkgen block bench.
    * - R4-3
      - The skew measure paired each event with the static crossing nearest the coarse reading, so a
        skew of 8-20 positions read as 7-8.
@@ -280,22 +276,20 @@ After the first cut, and the matching redesign
        nearest the input one fitted fine-path delay earlier.
      - ``tests/test_skew.py`` (a 12-position skew reads 12 with the input, at most 8 without).
    * - R4-4
-     - Kickback at MODE=0: ladder tap T10 dips up to 15.7 mV and is still -8.5 mV at the fine decision;
-       the fine outputs move by at most 0.044 positions (tt, coarse latches clocked against held in
-       reset, reviewer's deck); ff_hot not run.
+     - Kickback with the coarse latches firing first at MODE=0: ladder tap T10 dips up to 15.7 mV and is
+       still -8.5 mV at the fine decision; the fine outputs moved by at most 0.044 positions (tt,
+       reviewer's deck).
      - none found at tt
-     - None.
-     - dc10 (every corner, CI) and ``make sine10``; the reviewer's two-run comparison is not kept as a
-       bench.
+     - None needed as built: the coarse latches fire after the fine ones in both modes.
+     - dc10 (every corner, CI).
    * - R4-5
-     - The 10 MS/s sine named as evidence had stopped with "timestep too small" (the PMOS capacitor).
+     - The 10 MS/s sine named as evidence had stopped with "timestep too small" (the withdrawn clock).
      - serious
-     - MIM alone; ``make sine10`` recorded: 2 LSB worst at tt, from the fine path's loss of amplitude in
-       Doppler (``case-sine-skew``).
+     - ``make sine10`` recorded on the design as built (``case-sine-skew``).
      - ``doc/records/sine10_tt.txt``.
    * - R4-6
      - Stale rows and placeholders (DR-18, the skew table of ``doc/front_end.md``); the clkgen block
-       bench's loads give CLKC 0.3 ns later against CLKF than skew.sp's at MODE=0.
+       bench's loads gave CLKC 0.3 ns later against CLKF than skew.sp's at MODE=0 on the withdrawn clock.
      - minor
      - Rows and table written from ``doc/records/skew_all.txt``; the skew figures come from skew.sp,
        which loads the clock as the top netlist does.

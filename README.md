@@ -22,13 +22,12 @@ and near-zero power-down (PD), conversion enable (EN). Input 1 Vpp differential 
            |   interpolation by 8] -> 16 outputs                                           |
            |      |                                                                        |
            |  [16 fine StrongARM latches, CLKF]               [10 coarse latches, CLKC] <--+
-           +--[cdelay: 6.7 ns RC, matched to the fine path]---> (input vs reference pairs)
+           +--[cdelay: RC delay matched to the fine path]-----> (input vs reference pairs)
                   | f[15:0] cyclic thermometer                     | c[9:0]
                   +--------------------+---------------------------+
                                        |
-   CLK,EN,PD,MODE -> [clkgen: MODE=1 CLKC 0.6 ns after CLKF;  [encoder (SystemVerilog): XOR/OR fine code,
-                      MODE=0 CLKF 3.8 ns after CLKC]             bit-sync on the fine LSB, D register,
-   IBIAS --------> [bias: VB, PDB, MODEB]
+   CLK,EN,PD,MODE -> [clkgen: CLKF, then CLKC 0.6 ns later]   [encoder (SystemVerilog): XOR/OR fine code,
+   IBIAS --------> [bias: VB, PDB, MODEB]                        bit-sync on the fine LSB, D register,
                                                                  D = 0 for the first samples after PD]
                                                                        |
                                                                     D[6:0]
@@ -94,11 +93,9 @@ sign-off run of the first cut), not yet redrawn from the redesigned front end's 
   room for mirrors, so each quad device is split by its drain into equal 1 um^2 unit fingers whose
   counts follow F's sine shape.
 - The fine path is slower than planned (about 6 ns at 40 MS/s, 11 ns at 10 MS/s): matching took gain
-  and gate area. The coarse latches read the input through an RC delay matched to it at 40 MS/s
+  and gate area. The coarse latches read the input through an RC delay matched to it in each mode
   (`cdelay`), and the fine latches fire first, 0.6 ns before the coarse ones, so the coarse latches'
-  kickback reaches no fine decision. At 10 MS/s the same line serves and the clock generator delays
-  CLKF instead, so the coarse latches fire about 3.8 ns before the fine ones, as the plan's DR-5 had it
-  (a longer line would have lost 4.4 positions at a full-scale sine's peaks; `doc/front_end.md`).
+  kickback reaches no fine decision. At 10 MS/s this misses the skew margin (`doc/front_end.md`).
 - Doppler halves every tail; every resistor-loaded stage switches more rppd into its loads (MODEB from
   the bias), and EF1 runs at a quarter of its current, so the folding signals keep their swing.
 - The encoder holds D at 0 for the first 4 samples after PD falls at 40 MS/s (2 at 10 MS/s).

@@ -187,28 +187,33 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
   modes (the second overwrote the first). Fix: the skew deck writes each mode's files by name.
 
 ## Coarse and fine timing
-- **One coarse line for both modes left 4.7-5.4 positions at 10 MS/s** (scripts/skew.py, steady full-scale
-  4.9 MHz sine, schematic: 4.72 / 5.41 / 4.11 positions at tt / ss_cold / ff_hot at MODE=0, 2.05 / 1.73 /
-  2.27 at MODE=1; the four crossed corners run gave 2.4-5.9 at MODE=0). Cause, from a fit of each event's
-  skew against the sine's slope and position: at MODE=0 the line (switched MIM, 10.7 ns) was 1.5-2.0 ns
-  short of the fine path, and its first-order loss of amplitude read the peaks 2-3 positions in; a line
-  long enough (12 ns) would lose 4.4 positions at the peaks. Fix: one line of 6.7 ns for both modes
-  (cdelay, 25 squares), and at MODE=0 clkgen delays CLKF so that the coarse latches fire first.
-- **The Doppler clock delay on MIM does not follow the fine path** (skew.py): the extra CLKF delay runs
-  from 3.5 ns at ff_hot to 5.8 ns at ss_cold, where the fine path needs about 3.6 to 5.1 ns; the skew at
-  ss_cold, MODE=0, was 2.74 positions. Cause: rppd into MIM takes the res and cap corners together (wcs
-  at ss_cold, bcs at ff_hot), the fine path the res corner and its devices' capacitance. Attempt: part of
-  the capacitance as a MOS gate (a PMOS in accumulation, a PMOS or an NMOS in inversion) brought the
-  coarse/fine timing error at MODE=0 within -0.18..+0.12 ns at tt, ss_cold and ff_hot (skew 0.9-1.8
-  positions) but stopped ngspice in the converter (next entry). Kept: MIM alone, set between ss_cold and
-  ff_hot; the miss stays in signoff/pending.
-- **MOS capacitors on the clock's delay node stopped ngspice.** In the converter at MODE=0 (dc10 and the
-  10 MS/s sine at tt) every form tried ended with "timestep too small" at a CKD edge 5-7 ns after a CLK
-  edge, falling or rising: a PMOS accumulation capacitor (as one device of four fingers, as four devices,
-  with 200 ohm in series), a PMOS with its channel and well on CKD beside MIM, an NMOS with its channel on the
-  switched node, and the NMOS with a pull-down that made CKD's falling edge fast (the rising edge then
-  stopped it). More Newton iterations (itl4=100), second-order Gear and the trapezoidal rule did not
-  help; the same decks with MIM alone run to their end. Fix: MIM alone.
+The coarse/fine skew on a steady full-scale 4.9 MHz sine must stay within about +-2 positions (the -7/+9
+window less 2 of margin and about 3 for the coarse latches' offset). The design keeps one RC line a mode
+(cdelay: 6.4 ns, and 10.7 ns with a switched MIM at MODE=0) and CLKC 0.6 ns after CLKF; MODE=0 misses
+(`signoff/pending`, skew-margin). Three attempts, each run and then withdrawn:
+- **Attempt 1: a longer switched line.** A fit of each event's skew against the sine's slope and position
+  (skew.py, schematic: 4.72 / 5.41 / 4.11 positions at MODE=0 at tt / ss_cold / ff_hot) showed the line
+  1.5-2.0 ns short of the fine path at MODE=0, and its first-order loss of amplitude reading the peaks 2-3
+  positions in; a line long enough (12 ns) loses 4.4 positions at the peaks, the whole margin. Not built.
+- **Attempt 2: the coarse latches fire first at MODE=0.** One line of 6.7 ns for both modes and, at MODE=0,
+  CLKF delayed by rppd into a switched MIM (about 4.3 ns) so that CLKC fires about 3.7 ns before CLKF.
+  Skew 1.35 / 1.46 / 1.64 positions at MODE=1 and 1.73 / 2.43 / 1.78 at MODE=0 (make skew CORNER=all on
+  that design: doc/records/skew_all.txt as committed in 302dae3). Withdrawn: in CI's run dc10
+  stopped with "timestep too small" at tt and at ss_cold, each
+  at an edge of the slow RC node 4-6 ns after a CLK edge (earlier runs of the same decks had reached their
+  end: the stop depends on the run's length), and one mismatch sample of dc40 read 0 for x = 17.5 (17 LSB;
+  the same seed reads within 1 LSB with CLKC after CLKF; cause not found). The MIM delay also ran long at
+  ss_cold (rppd and MIM take the res and cap corners together: 3.5 ns at ff_hot, 5.6 ns at ss_cold, against
+  a fine path needing about 3.6 to 5.1 ns).
+- **Attempt 3: a delay that follows the devices.** Part of that capacitance as a MOS gate (a PMOS in
+  accumulation, a PMOS or an NMOS in inversion) brought the coarse/fine timing error at MODE=0 within
+  -0.18..+0.12 ns at tt, ss_cold and ff_hot (skew 0.9-1.8 positions), but every form stopped ngspice in
+  the converter at MODE=0 (dc10 or the 10 MS/s sine at tt, at a CKD edge 5-7 ns after a CLK edge): one
+  device of four fingers, four devices, 200 ohm in series, channel and well on CKD beside MIM, an NMOS,
+  and the NMOS with a pull-down that made CKD's falling edge fast (the rising edge then stopped it).
+  More Newton iterations (itl4=100), second-order Gear and the trapezoidal rule did not help. Eight short
+  stages of rppd, switched MIM and inverter (for fast edges) put the inverters' and switches' resistance
+  into the delay: 6.3 ns at ss_cold against 4.6 at tt (clkgen bench), worse than MIM alone.
 - **Crossings 1 and 7 of each eight out by 0.13 LSB at 10 MS/s** (zcnom: pattern peak 0.351 LSB at tt,
   0.366 at ff_hot against 0.35). Cause: at MODE=0 the interpolator's quads run at half current and F is
   squarer than the sine the weights follow. Fix: 11 C units instead of 10 at j = 1 and 7 (the weights are

@@ -13,8 +13,7 @@ are tabled in `doc/mismatch_budget.md`.
 | P amplifiers (8) | pamp | source-coupled pair, rppd loads: gain about 4, output common mode set by its own tail and loads | Q: 0.86-1.17 V, +-0.30 V |
 | first even-folding stage (4) | evenfold | weak-inversion max quad, 160 uA, 2.6 kohm loads; steers wholly; at MODE=0 a quarter of the current into four times the load | G: 0.82-1.13 V, +-0.31 V |
 | second even-folding stage and interpolation by 8 | interp | two max quads whose devices are split by drain into equal 1 um^2 unit fingers (w=0.5u l=2u, near strong inversion); the counts follow F's shape (sine weights, sqrt(C^2 + S^2) within 1 of 10) | I: 0.87-1.12 V |
-| coarse input delay | cdelay | one RC section (rppd into 1 pF of MIM at the latch inputs) on the coarse latches' input lines, the same in both modes | - |
-| clock order | clkgen | MODE=1: CLKC 0.6 ns after CLKF; MODE=0: CLKF about 4.3 ns later, so CLKC fires about 3.7 ns before CLKF | - |
+| coarse input delay | cdelay | one RC section (rppd into 1 pF of MIM at the latch inputs) on the coarse latches' input lines, more capacitance at MODE=0 | - |
 
 Doppler (MODE=0) halves every tail with the bias; every resistor-loaded stage (core P loads, P
 amplifiers, interpolator) switches a second equal rppd into each load, so the levels and swings above
@@ -66,32 +65,23 @@ that same instant, within the encoder's -7/+9 position window less a margin of 2
 for the coarse latches' own offset, so within about +-2 positions on a full-scale 4.9 MHz sine (1.95
 positions a nanosecond at its steepest).
 
-- **MODE=1.** The coarse latches read the input through cdelay, one RC section of rppd into 1 pF of MIM
-  at the latch inputs (the capacitor there keeps their kickback off the input; a three-section line
-  with 0.25 pF there moved the top codes by 32, `doc/failures.md`), and fire 0.6 ns after the fine
-  latches, so their kickback on the ladder taps reaches no fine decision.
-- **MODE=0.** The fine path is about 4.4 ns slower. A longer RC would lose amplitude: a first-order line
-  of 12 ns loses about 7% of a 4.9 MHz sine, 4.4 positions at the peaks, the whole margin. Instead clkgen
-  delays CLKF at MODE=0 by an RC of rppd into a switched MIM capacitor, so the coarse latches fire about
-  3.7 ns before the fine ones (3.0-4.8 ns over the corners) and read the input through the same short
-  line. That delay takes the res and cap corners together, the fine path's the res corner and its
-  devices' capacitance, so it runs long at ss_cold (2.43 positions, a miss kept in `signoff/pending`).
-  Part of the capacitance as a MOS gate followed the fine path within 0.2 ns at the three corners (skew
-  0.9-1.8 positions) but stopped ngspice in the converter at MODE=0 (`doc/failures.md`).
-  The coarse latches' kickback on the ladder taps now lands before the fine decision: a review run with
-  the coarse latches clocked and then held in reset saw the fine outputs move by at most 0.044 positions
-  (tt, `doc/design_review.rst` R4-4); dc10 reads every code within 0 LSB at tt.
+As built, the coarse latches read the input through cdelay, one RC section of rppd into 1 pF of MIM at
+the latch inputs (the capacitor there keeps their kickback off the input; a three-section line with
+0.25 pF there moved the top codes by 32), with more MIM switched in at MODE=0, and fire 0.6 ns after the
+fine latches in both modes, so their kickback on the ladder taps reaches no fine decision. At MODE=1 this
+holds the margin; at MODE=0 the line is both short of the fine path and loses amplitude at the sine's
+peaks, and the margin is missed (`signoff/pending`, skew-margin). Firing the coarse latches first at
+MODE=0 through a delayed CLKF met it at two of the three corners (and with MOS capacitors at all three)
+but stopped ngspice in the converter; the attempts are in `doc/failures.md`.
 
 Skew on a steady sine (benches/blocks/skew.sp, scripts/skew.py, schematic, worst of either sign, in
-positions; the records in `doc/records/` give every figure):
+positions; `make skew CORNER=all`, `doc/records/skew_all.txt`):
 
-| corner | MODE=1 before | MODE=1 now | MODE=0 before | MODE=0 now |
-|---|---|---|---|---|
-| tt | 2.05 | 1.35 | 4.72 | 1.73 |
-| ss_cold | 1.73 | 1.46 | 5.41 | 2.43 |
-| ff_hot | 2.27 | 1.64 | 4.11 | 1.78 |
+| corner | MODE=1 | MODE=0 |
+|---|---|---|
+| tt | SKEW_TT_M1 | SKEW_TT_M0 |
+| ss_cold | SKEW_SS_M1 | SKEW_SS_M0 |
+| ff_hot | SKEW_FF_M1 | SKEW_FF_M0 |
 
-"Before" is the line that served both modes with a switched MIM (6.4 / 10.7 ns), each run by hand at
-its corner on the cells of commit dcd4475; "now" is `make skew CORNER=all` (`doc/records/skew_all.txt`).
 The skew measure pairs each fine event with its static crossing through the known input, so a skew
 beyond 8 positions is told as such (review R4-3). At the crossed corners see `doc/crossed_corners.md`.
