@@ -185,7 +185,8 @@ After the first cut, and the matching redesign
        0.6 ns: about 7 positions for a full-scale 4.9 MHz input at tt, the edge of the -7 side.
      - serious
      - The coarse latches read the input through an RC line (``cells/cdelay.sp``) matched to the fine
-       path in each mode, the fine latches still firing first. Skew on a steady sine: SKEW_ROW. MODE=0
+       path in each mode, the fine latches still firing first. Skew on a steady sine: 1.31 / 1.56 / 1.65
+       positions at MODE=1 and 4.13 / 4.75 / 3.34 at MODE=0 (tt / ss_cold / ff_hot). MODE=0
        misses the +-2 positions of the required margin (``skew-margin`` in ``signoff/pending``; three
        attempts in ``doc/failures.md``).
      - ``make skew CORNER=all`` (``doc/records/skew_all.txt``); the sine_error_40 row (tt, CI);

@@ -79,9 +79,9 @@ positions; `make skew CORNER=all`, `doc/records/skew_all.txt`):
 
 | corner | MODE=1 | MODE=0 |
 |---|---|---|
-| tt | SKEW_TT_M1 | SKEW_TT_M0 |
-| ss_cold | SKEW_SS_M1 | SKEW_SS_M0 |
-| ff_hot | SKEW_FF_M1 | SKEW_FF_M0 |
+| tt | 1.31 | 4.13 |
+| ss_cold | 1.56 | 4.75 |
+| ff_hot | 1.65 | 3.34 |
 
 The skew measure pairs each fine event with its static crossing through the known input, so a skew
 beyond 8 positions is told as such (review R4-3). At the crossed corners see `doc/crossed_corners.md`.
