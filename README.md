@@ -45,9 +45,10 @@ limits, open items), `doc/` (design review, design failures, the front end's red
 
 Transistor schematic of every analog block, encoder in the loop through d_cosim; no layout is drawn yet,
 so nothing here is from an extracted netlist. Each figure names the run that made it: "sign-off" is a bench
-of `signoff run signoff/tusfold.toml` as `.ci/run` ran it on a clean clone of the design as it stands (that
-run had not finished dc40mm, the mismatch samples of dc at 40 MS/s, when the table was written); other runs are the project's benches by hand. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
-0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
+of `signoff run` as `.ci/run` ran it on a clean clone of the design as it stands (1230 s wall; verdict
+SIGNOFF OPEN for both configurations, every failing row on `signoff/pending`); other runs are the project's
+benches by hand or its recorded make targets. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res/cap
+wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
 
 | row (limit) | figure | run (bench, corner, view) | status |
 |---|---|---|---|
@@ -58,31 +59,37 @@ run had not finished dc40mm, the mismatch samples of dc at 40 MS/s, when the tab
 | pd_current (5 uA) | 0.034 / 0.006 / 0.66 uA | wake, tt / ss_cold / ff_hot, schematic (sign-off) | met |
 | power_40 (7 mW) | 4.55 mW | dc40, tt, schematic (sign-off) | met |
 | power_10 (2.5 mW) | 2.22 mW | dc10, tt, schematic (sign-off) | met |
-| zc_sigma (0.3 LSB) | 0.163-0.272 LSB in 30 samples, no crossing lost | zc, tt, 30 samples, schematic (sign-off) | met on the schematic |
+| zc_sigma (0.3 LSB) | 0.162-0.271 LSB in 30 samples (mean 0.213), no crossing lost | zc, tt, 30 samples, schematic (sign-off) | met on the schematic |
 | sndr (40 dB; stretch 42 dB) | - | model not built | pending |
 | model_agree_40 / _10 (1 LSB) | - | model not built | pending |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (sign-off) | met |
 | flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (sign-off) | met |
 | flow_route_violations (0) | 0 | enc_flow (sign-off) | met |
-| core_pd_current (5 uA; the core's configuration) | 0.0068 / 0.0013 / 0.070 uA | core_pd, tt / ss_cold / ff_hot, schematic (signoff run signoff/tusfold_core.toml) | met on the schematic; pending for the drawn core |
+| core_pd_current (5 uA; the core's configuration) | 0.0070 / 0.0013 / 0.072 uA | core_pd, tt / ss_cold / ff_hot, schematic (sign-off of signoff/tusfold_core.toml) | met on the schematic; pending for the drawn core |
 
 The project's own rows (signoff/tusfold.toml, not locked): the fine-crossing pattern after the best
-straight line, 0.10-0.17 LSB rms (limit 0.2) and 0.21-0.37 LSB peak (limit 0.35; missed at 10 MS/s at tt
-and ff_hot), with the ladder's gain error of 0.43-0.55% printed beside it (zcnom, each corner, both
-modes, sign-off); wake_wrong_codes 0 at every corner; sine_error_40 1 LSB (tt, tau 6.7 ns, coarse latches
-0.24 positions off at worst; sign-off); dc_mismatch_40 1 LSB in each of 3 samples (`signoff sim`).
+straight line, 0.11-0.17 LSB rms (limit 0.2) and 0.23-0.32 LSB peak (limit 0.35), with the ladder's gain
+error of 0.43-0.54% printed beside it (zcnom, each corner, both modes, sign-off); wake_wrong_codes 0 at
+every corner (sign-off); sine_error_40 1 LSB (tt, tau 6.7 ns, coarse latches 0.84 positions off at worst;
+sign-off); dc_mismatch_40 1 LSB in each of 3 samples (3 codes off by one in each; sign-off).
+
+Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`,
+schematic, `doc/records/skew_all.txt`): 1.31 / 1.56 / 1.65 positions at 40 MS/s and 4.13 / 4.75 / 3.34 at
+10 MS/s (tt / ss_cold / ff_hot) against +-2 for the margin; the 10 MS/s figures are a miss, listed in
+`signoff/pending` with three attempts in `doc/failures.md`. Recorded sines (every code against the input
+at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`doc/records/`). Crossed
+corners: `doc/crossed_corners.md`.
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
-seeds, worst 0.272, `scripts/mismatch_budget.py`, tt); the fine path's delay about 6.3 ns at 40 MS/s and
-10.8 ns at 10 MS/s for a 1.97 LSB/ns ramp from rest (tt, schematic); power 4.55 / 2.22 mW at 40 / 10 MS/s
-with one DC input (tt). The open items, each with its reason, are in `signoff/pending`.
+seeds, worst 0.272, `scripts/mismatch_budget.py`, tt, before the last change of two interpolation
+weights; the sign-off zc run above is on the weights as they stand); the fine path's delay about 6.3 ns
+at 40 MS/s and 10.8 ns at 10 MS/s for a 1.97 LSB/ns ramp from rest (tt, schematic). The open items, each
+with its reason, are in `signoff/pending`.
 
 ![ramp at tt](doc/ramp_tt.png)
 ![fine crossing errors at tt, from the ideal places and from their best line](doc/zc_tt.png)
 
-The plots are made by `scripts/plots.py` from the runs of the ramp and zcnom benches. The crossing plot is
-from zcnom at tt on the redesigned front end (by hand); the ramp plot is still the first cut's (ramp, tt,
-sign-off run of the first cut), not yet redrawn from the redesigned front end's ramp.
+The plots are made by `scripts/plots.py` from the sign-off run's ramp (tt) and zcnom (tt) run folders.
 
 ## Where the design departs from the plan
 
