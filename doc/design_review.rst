@@ -260,8 +260,8 @@ After the first cut, and the matching redesign
        latches' offset the worst passes the -7 edge, a 16-LSB error. The locked corners do not show it.
      - blocker
      - Not mended: delays that follow the devices (MOS capacitors) stopped ngspice in the converter
-       (``doc/failures.md``). The figures of the design as built are in ``doc/crossed_corners.md``; the
-       miss is listed (``skew-margin``).
+       (``doc/failures.md``). On the design as built: 1.32-3.92 positions at MODE=1 and 2.32-6.68 at
+       MODE=0 over the five crossed corners (``doc/crossed_corners.md``); listed (``skew-margin``).
      - ``make crossed`` (``doc/records/crossed_corners.txt``).
    * - R4-2
      - The withdrawn clock's PMOS capacitor had a floating well with no junction to the substrate in the

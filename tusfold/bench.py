@@ -94,7 +94,7 @@ class Setting:
             self.tag = ""
         else:
             self.corner = corner
-            entry = sim.corners()[corner]
+            entry = (sim.corners() | sim.crossed())[corner]    # by hand also at a crossed corner (not locked)
             self.folder = Path(folder or ROOT / "build" / "bench") / corner
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = sim.header(corner, mismatch=mismatch) + (f".option seed={seed}\n" if mismatch else "")

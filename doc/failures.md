@@ -214,6 +214,11 @@ window less 2 of margin and about 3 for the coarse latches' offset). The design 
   More Newton iterations (itl4=100), second-order Gear and the trapezoidal rule did not help. Eight short
   stages of rppd, switched MIM and inverter (for fast edges) put the inverters' and switches' resistance
   into the delay: 6.3 ns at ss_cold against 4.6 at tt (clkgen bench), worse than MIM alone.
+- **Crossed corners move the skew and the crossing pattern** (make crossed, zcnom by hand; schematic).
+  The coarse line (rppd into MIM) and the fine path (rppd loads into device capacitance) part when the
+  passives are crossed against the devices: skew 3.92 positions at ff_hot_rcwcs (MODE=1), 6.68 at
+  ss_cold_rcbcs (MODE=0). EF1's swing falls to 0.12-0.20 V at ff and 70 C, and the pattern's peak at
+  MODE=0 reaches 0.41-0.48 LSB at four crossed corners. Not mended; listed (skew-margin, crossed-pattern).
 - **Crossings 1 and 7 of each eight out by 0.13 LSB at 10 MS/s** (zcnom: pattern peak 0.351 LSB at tt,
   0.366 at ff_hot against 0.35). Cause: at MODE=0 the interpolator's quads run at half current and F is
   squarer than the sine the weights follow. Fix: 11 C units instead of 10 at j = 1 and 7 (the weights are
