@@ -45,7 +45,7 @@ limits, open items), `doc/` (design review, design failures, the front end's red
 
 Transistor schematic of every analog block, encoder in the loop through d_cosim; no layout is drawn yet,
 so nothing here is from an extracted netlist. Each figure names the run that made it: "sign-off" is a bench
-of `signoff run` as `.ci/run` ran it on a clean clone of the design as it stands (1230 s wall; verdict
+of `signoff run` as `.ci/run` ran it on a clean clone of the design as it stands (1003 s wall; verdict
 SIGNOFF OPEN for both configurations, every failing row on `signoff/pending`); other runs are the project's
 benches by hand or its recorded make targets. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res/cap
 wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
@@ -125,7 +125,7 @@ The tests of the project's own code (measurements, encoder):
 Other targets: `make dc40 dc10 wake zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
 the fine crossings against its mismatch-free twin), `make skew CORNER=all` (coarse/fine skew on a
 steady 4.9 MHz sine), `make mismatch-budget`, `make blocks` (every block bench at every corner),
-`make crossed` (every block bench at the crossed corners), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
+`make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
 (failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
 sine at 40 MS/s), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,
 seeds 1..10). Tools needed: ngspice 45 with the IHP
