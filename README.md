@@ -77,7 +77,8 @@ Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make s
 schematic, `doc/records/skew_all.txt`): 1.31 / 1.56 / 1.65 positions at 40 MS/s and 4.13 / 4.75 / 3.34 at
 10 MS/s (tt / ss_cold / ff_hot) against +-2 for the margin; the 10 MS/s figures are a miss, listed in
 `signoff/pending` with three attempts in `doc/failures.md`. Recorded sines (every code against the input
-at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`doc/records/`). Crossed
+at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`doc/records/`). dc40 with
+mismatch over 10 seeds (`make dc40mm SAMPLES=10`): within 1 LSB in nine seeds, 17 LSB in one (x = 110.5, seed 9), listed. Crossed
 corners: `doc/crossed_corners.md`.
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30

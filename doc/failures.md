@@ -142,6 +142,13 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
   10 MS/s (one DC input, tt) against 2.5. Fix: in Doppler EF1 switches out half its tail (a quarter of its
   B-mode current) and quadruples its loads: 2.22 mW.
 
+- **A gross code in one of ten mismatch samples** (make dc40mm SAMPLES=10, tt, schematic): seed 9 read 127
+  for x = 110.5, half a position below the fold boundary at 111; the other nine seeds read within 1 LSB.
+  The first cut showed the same code for the same input from a latch left metastable by the operating
+  point (Converter, above), fixed in the benches then; here the latches start in a defined state, so the
+  cause lies elsewhere (a fine bubble or the fine LSB against the coarse count at the boundary). Not
+  analysed yet; listed (dc40mm-long).
+
 ## Wake
 - **Wrong code after a power-down release.** The clock starts at once while the front end is still
   waking (a sample 5 ns after the release read 110 for x = 90.5, tt, outside the project), and the tails
