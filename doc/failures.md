@@ -145,9 +145,10 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
 - **A gross code in one of ten mismatch samples** (make dc40mm SAMPLES=10, tt, schematic): seed 9 read 127
   for x = 110.5, half a position below the fold boundary at 111; the other nine seeds read within 1 LSB.
   The first cut showed the same code for the same input from a latch left metastable by the operating
-  point (Converter, above), fixed in the benches then; here the latches start in a defined state, so the
-  cause lies elsewhere (a fine bubble or the fine LSB against the coarse count at the boundary). Not
-  analysed yet; listed (dc40mm-long).
+  point (Converter, above), fixed in the benches then; here the latches start in a defined state. The
+  latch outputs of that sample (the same deck by hand, written out) show the fine code right and the
+  coarse latch of reference x = 120 deciding high with its delayed input at 109.6, 10 positions below,
+  where a latch offset is about one position. Cause not found yet; listed (dc40mm-long).
 
 ## Wake
 - **Wrong code after a power-down release.** The clock starts at once while the front end is still
