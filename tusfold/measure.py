@@ -399,7 +399,7 @@ def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start, source=None, lags=
     t: times of a transient; fine: one column per fine output (its differential voltage); static: for
     each column, the positions x at which that output crosses zero at DC; coarse: the position that the
     coarse latches' input holds at each time; t_clk: how much later the coarse latches fire than the fine
-    ones (negative when they fire first, as at MODE=0). At each zero crossing of a fine output after
+    ones (negative if they fire first). At each zero crossing of a fine output after
     t_start (an event), the fine latches read one of that output's static crossings; the coarse latches
     read coarse(event + t_clk). skew = that coarse position - the static crossing: positive when the
     coarse latches read a higher input.
@@ -430,20 +430,16 @@ def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start, source=None, lags=
             events.append((event, positions))
     if not events:
         raise ValueError("no fine crossing falls inside the window")
+    reads = [np.interp(event + t_clk, t, coarse) for event, _ in events]
+
+    def nearest(levels):
+        return [positions[np.argmin(np.abs(positions - level))] for (_, positions), level in zip(events, levels)]
+
     if source is None:
-        reads = [np.interp(event + t_clk, t, coarse) for event, _ in events]
-        chosen = [positions[np.argmin(np.abs(positions - seen))] for (_, positions), seen in zip(events, reads)]
+        chosen = nearest(reads)
     else:
-        lags = _array(lags, "lags")
-
-        def nearest(lag):
-            return [positions[np.argmin(np.abs(positions - float(source(event - lag))))] for event, positions in events]
-
-        def misfit(lag):
-            return np.mean([abs(float(source(event - lag)) - c) for (event, _), c in zip(events, nearest(lag))])
-
-        lag = lags[int(np.argmin([misfit(lag) for lag in lags]))]
-        chosen = nearest(lag)
-        reads = [np.interp(event + t_clk, t, coarse) for event, _ in events]
+        inputs = [[float(source(event - lag)) for event, _ in events] for lag in _array(lags, "lags")]
+        misfits = [np.mean(np.abs(np.subtract(levels, nearest(levels)))) for levels in inputs]
+        chosen = nearest(inputs[int(np.argmin(misfits))])
     skews = [seen - crossing for seen, crossing in zip(reads, chosen)]
     return float(max(skews)), float(min(skews)), len(skews)
