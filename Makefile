@@ -17,6 +17,9 @@
 #   make blocks                 every block bench at every corner (the design-review runs)
 #   make crossed [JOBS=2]       every block bench at each crossed corner, JOBS runs at a time (outside CI);
 #                               recorded in doc/records/crossed_corners.txt
+#   make layout                 the drawn core: build/gds/core.gds and doc/core_layout.png (layout/core.py, KLayout)
+#   make extract                the drawn core extracted (signoff extract, Magic) and its fingers merged into one
+#                               instance a device (scripts/merge_fingers.py): build/extracted/core.merged.spice
 #   make signoff                the sign-off: signoff run on every configuration in signoff/
 
 PYTHON ?= python3
@@ -32,10 +35,27 @@ ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm blocks signoff clean-cosim deps skew mismatch-budget
+.PHONY: layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm blocks signoff clean-cosim deps skew mismatch-budget
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
+
+# The drawn core. klayout -zz runs layout/core.py with the kit's PCell library; the PNG is committed.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_SCH := cells/core.sp cells/ladder.sp cells/preamp.sp
+layout: $(BUILD)/gds/core.gds
+$(BUILD)/gds/core.gds: layout/core.py
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_ENV) klayout -zz -rd out=$@ -rd png=doc/core_layout.png -r layout/core.py
+	test -s $@
+
+# Magic's extraction through signoff extract (the match against cells/core.sp runs with it), then one
+# instance a drawn device: the netlist that signoff/tusfold.toml and signoff/tusfold_core.toml simulate.
+extract: $(BUILD)/extracted/core.merged.spice
+$(BUILD)/extracted/core.merged.spice: $(BUILD)/gds/core.gds $(CORE_SCH) scripts/merge_fingers.py
+	rm -f $(BUILD)/extracted/core.spice
+	signoff extract signoff/tusfold_core.toml core
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/core.spice $@
 
 # vlnggen names the library after the first *.v source, so the sources are copied as .v and
 # Verilator is told that .v is SystemVerilog. Rebuilt from source whenever the RTL changes.
@@ -122,13 +142,30 @@ crossed: cosim deps
 	$(PYTHON) -m tusfold.sim $(CROSSED_BENCHES:%=benches/blocks/%.sp) --script scripts/skew.py --corner crossed --jobs $(JOBS) \
 		--out $(BUILD)/crossed --record $(RECORDS)/crossed_corners.txt
 
-signoff: cosim
+signoff: cosim extract
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 sim-%: benches/blocks/%.sp
 	$(PYTHON) -m tusfold.sim $< --corner $(CORNER)
 
 sim-cosim: $(COSIM_LIB)
+
+# The drawn core. klayout -zz runs layout/core.py with the kit's PCell library; the PNG is committed.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_SCH := cells/core.sp cells/ladder.sp cells/preamp.sp
+layout: $(BUILD)/gds/core.gds
+$(BUILD)/gds/core.gds: layout/core.py
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_ENV) klayout -zz -rd out=$@ -rd png=doc/core_layout.png -r layout/core.py
+	test -s $@
+
+# Magic's extraction through signoff extract (the match against cells/core.sp runs with it), then one
+# instance a drawn device: the netlist that signoff/tusfold.toml and signoff/tusfold_core.toml simulate.
+extract: $(BUILD)/extracted/core.merged.spice
+$(BUILD)/extracted/core.merged.spice: $(BUILD)/gds/core.gds $(CORE_SCH) scripts/merge_fingers.py
+	rm -f $(BUILD)/extracted/core.spice
+	signoff extract signoff/tusfold_core.toml core
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/core.spice $@
 
 clean-cosim:
 	rm -rf $(COSIM_DIR)

@@ -178,22 +178,4 @@ XRR8P T18 R8P VSS rppd w=2u l=1u $ coarse reference R8P = tap 18 (x=120), about 
 XRR8N T4 R8N VSS rppd w=2u l=1u $ coarse reference R8N = tap 4 (x=8), as R8P
 XRR9P T20 R9P VSS rppd w=2u l=1u $ coarse reference R9P = tap 20 (x=136), about 150 ohm: a short strap, no DC current
 XRR9N T2 R9N VSS rppd w=2u l=1u $ coarse reference R9N = tap 2 (x=-8), as R9P
-XCWINP INP VSS cparasitic c=100f $ estimated wire along the 27 cells
-XCWINN INN VSS cparasitic c=100f $ estimated wire along the 27 cells
-XCWP0P P0P VSS cparasitic c=80f $ estimated wire joining the cells of P0 and the load
-XCWP0N P0N VSS cparasitic c=80f $ estimated wire joining the cells of P0 and the load
-XCWP1P P1P VSS cparasitic c=80f $ estimated wire joining the cells of P1 and the load
-XCWP1N P1N VSS cparasitic c=80f $ estimated wire joining the cells of P1 and the load
-XCWP2P P2P VSS cparasitic c=80f $ estimated wire joining the cells of P2 and the load
-XCWP2N P2N VSS cparasitic c=80f $ estimated wire joining the cells of P2 and the load
-XCWP3P P3P VSS cparasitic c=80f $ estimated wire joining the cells of P3 and the load
-XCWP3N P3N VSS cparasitic c=80f $ estimated wire joining the cells of P3 and the load
-XCWP4P P4P VSS cparasitic c=80f $ estimated wire joining the cells of P4 and the load
-XCWP4N P4N VSS cparasitic c=80f $ estimated wire joining the cells of P4 and the load
-XCWP5P P5P VSS cparasitic c=80f $ estimated wire joining the cells of P5 and the load
-XCWP5N P5N VSS cparasitic c=80f $ estimated wire joining the cells of P5 and the load
-XCWP6P P6P VSS cparasitic c=80f $ estimated wire joining the cells of P6 and the load
-XCWP6N P6N VSS cparasitic c=80f $ estimated wire joining the cells of P6 and the load
-XCWP7P P7P VSS cparasitic c=80f $ estimated wire joining the cells of P7 and the load
-XCWP7N P7N VSS cparasitic c=80f $ estimated wire joining the cells of P7 and the load
 .ends core

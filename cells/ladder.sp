@@ -28,27 +28,4 @@ XR18 T18 T19 VSS rppd w=4u l=15u $ one of 22 equal segments, 990 ohm; 4 um wide 
 XR19 T19 T20 VSS rppd w=4u l=15u $ one of 22 equal segments, 990 ohm; 4 um wide for matching (DR-7)
 XR20 T20 T21 VSS rppd w=4u l=15u $ one of 22 equal segments, 990 ohm; 4 um wide for matching (DR-7)
 XR21 T21 T22 VSS rppd w=4u l=15u $ one of 22 equal segments, 990 ohm; 4 um wide for matching (DR-7)
-XCW0 T0 VSS cparasitic c=20f $ estimated wire load of tap 0 to its preamps and latches
-XCW1 T1 VSS cparasitic c=20f $ estimated wire load of tap 1 to its preamps and latches
-XCW2 T2 VSS cparasitic c=20f $ estimated wire load of tap 2 to its preamps and latches
-XCW3 T3 VSS cparasitic c=20f $ estimated wire load of tap 3 to its preamps and latches
-XCW4 T4 VSS cparasitic c=20f $ estimated wire load of tap 4 to its preamps and latches
-XCW5 T5 VSS cparasitic c=20f $ estimated wire load of tap 5 to its preamps and latches
-XCW6 T6 VSS cparasitic c=20f $ estimated wire load of tap 6 to its preamps and latches
-XCW7 T7 VSS cparasitic c=20f $ estimated wire load of tap 7 to its preamps and latches
-XCW8 T8 VSS cparasitic c=20f $ estimated wire load of tap 8 to its preamps and latches
-XCW9 T9 VSS cparasitic c=20f $ estimated wire load of tap 9 to its preamps and latches
-XCW10 T10 VSS cparasitic c=20f $ estimated wire load of tap 10 to its preamps and latches
-XCW11 T11 VSS cparasitic c=20f $ estimated wire load of tap 11 to its preamps and latches
-XCW12 T12 VSS cparasitic c=20f $ estimated wire load of tap 12 to its preamps and latches
-XCW13 T13 VSS cparasitic c=20f $ estimated wire load of tap 13 to its preamps and latches
-XCW14 T14 VSS cparasitic c=20f $ estimated wire load of tap 14 to its preamps and latches
-XCW15 T15 VSS cparasitic c=20f $ estimated wire load of tap 15 to its preamps and latches
-XCW16 T16 VSS cparasitic c=20f $ estimated wire load of tap 16 to its preamps and latches
-XCW17 T17 VSS cparasitic c=20f $ estimated wire load of tap 17 to its preamps and latches
-XCW18 T18 VSS cparasitic c=20f $ estimated wire load of tap 18 to its preamps and latches
-XCW19 T19 VSS cparasitic c=20f $ estimated wire load of tap 19 to its preamps and latches
-XCW20 T20 VSS cparasitic c=20f $ estimated wire load of tap 20 to its preamps and latches
-XCW21 T21 VSS cparasitic c=20f $ estimated wire load of tap 21 to its preamps and latches
-XCW22 T22 VSS cparasitic c=20f $ estimated wire load of tap 22 to its preamps and latches
 .ends ladder
