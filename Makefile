@@ -54,7 +54,7 @@ $(BUILD)/gds/core.gds: layout/core.py
 extract: $(BUILD)/extracted/core.merged.spice
 $(BUILD)/extracted/core.merged.spice: $(BUILD)/gds/core.gds $(CORE_SCH) scripts/merge_fingers.py
 	rm -f $(BUILD)/extracted/core.spice
-	signoff extract signoff/tusfold_core.toml core
+	signoff extract -D core_netlist= signoff/tusfold_core.toml core
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/core.spice $@
 
 # vlnggen names the library after the first *.v source, so the sources are copied as .v and
@@ -149,23 +149,6 @@ sim-%: benches/blocks/%.sp
 	$(PYTHON) -m tusfold.sim $< --corner $(CORNER)
 
 sim-cosim: $(COSIM_LIB)
-
-# The drawn core. klayout -zz runs layout/core.py with the kit's PCell library; the PNG is committed.
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CORE_SCH := cells/core.sp cells/ladder.sp cells/preamp.sp
-layout: $(BUILD)/gds/core.gds
-$(BUILD)/gds/core.gds: layout/core.py
-	mkdir -p $(BUILD)/gds
-	$(KLAYOUT_ENV) klayout -zz -rd out=$@ -rd png=doc/core_layout.png -r layout/core.py
-	test -s $@
-
-# Magic's extraction through signoff extract (the match against cells/core.sp runs with it), then one
-# instance a drawn device: the netlist that signoff/tusfold.toml and signoff/tusfold_core.toml simulate.
-extract: $(BUILD)/extracted/core.merged.spice
-$(BUILD)/extracted/core.merged.spice: $(BUILD)/gds/core.gds $(CORE_SCH) scripts/merge_fingers.py
-	rm -f $(BUILD)/extracted/core.spice
-	signoff extract signoff/tusfold_core.toml core
-	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/core.spice $@
 
 clean-cosim:
 	rm -rf $(COSIM_DIR)

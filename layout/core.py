@@ -7,7 +7,7 @@
 # Floorplan, bottom to top (y in um; the pair row's active area starts at y = 0):
 #   ladder strip (22 rppd segments along x, a dummy at each end, REFB/REFT switches at its ends), coarse straps below it
 #   mirror strip (the PMOS mirrors of three end cells, in one n-well)
-#   tail rows: tail 1 and tail 2 of every column, each one unit-geometry finger row (w = 1 um, l = 2 um a finger)
+#   tail rows: each tail in two finger rows (w = 2 um, l = 4 um a finger), stacked tail 1, 2, 2, 1 (common centroid)
 #   PD-switch row
 #   pair row: every preamp's two pairs as one row of half devices, ABBA per pair, same pitch everywhere
 #   gate rails (M2), then the bus (M4 tracks: INP, INN, T0..T22, the group's P pair, VDDA, MODEB)
@@ -225,8 +225,10 @@ GAP = 0.6                       # active-to-active gap between half devices, eve
 Y_PTAP_PAIR = -1.3              # substrate tie under the pair row
 Y_PD = -4.0                     # PD switches' active bottom (0.7 or 1.4 um tall)
 Y_PDB = None                    # set from the tallest PD switch
-Y_T = [-9.5, -14.0]             # tail rows' active bottoms (1 um fingers)
-Y_MIR = -27.0                   # mirror PMOS active bottom (8 um fingers), n-well around
+TAIL_W, TAIL_L = 2.0, 4.0       # a tail finger: the bias unit (w = 1 um, l = 2 um) at the same W/L, four times its area
+Y_T = [-9.5, -14.0, -18.5, -23.0]   # tail rows' active bottoms (2 um fingers)
+TAIL_ROWS = [(0, 0), (1, 0), (1, 1), (0, 1)]   # (tail, half) of each row, top to bottom
+Y_MIR = -35.0                   # mirror PMOS active bottom (8 um fingers), n-well around
 GATE_RAILS = [16.4, 17.3, 18.2, 19.1]
 BUS0, BUS_PITCH = 21.0, 0.9
 TRACKS = ["VSS", "INP", "INN"] + ["T%d" % i for i in range(23)] + ["PX", "PY", "VDDA", "MODEB"]
@@ -236,7 +238,7 @@ TY["VDDA"] += 0.4
 TY["MODEB"] += 0.8
 TW = {"VSS": 1.2, "VDDA": 1.2}
 Y_LOAD = TY["MODEB"] + 4.0      # loads' resistor bodies start here
-Y_LAD = -40.0                   # ladder strip (rppd along x, 4 um wide)
+Y_LAD = -52.0                   # ladder strip (rppd along x, 4 um wide)
 
 ports = {}                      # net -> (layer, x, y) of its label
 
@@ -298,8 +300,8 @@ def draw_pair_row():
             devs.append(m)
             x = m.x1 + GAP - 0.07
         col["devs"], col["x0"], col["x1"] = devs, cx0 - 0.3, devs[-1].x1 + 0.3
-        # the column is as wide as its widest tail row (2.38 um a 2 um finger) and its verticals need
-        tail_w = max(u for _, u in col["tails"]) * 2.38 + 0.3 + 1.2
+        # the column is as wide as its widest tail row (half a tail; 4.38 um a 4 um finger) and its verticals need
+        tail_w = (max(u for _, u in col["tails"]) + 1) // 2 * (TAIL_L + 0.38) + 0.3 + 1.2
         if col["x1"] - col["x0"] < tail_w:
             col["x1"] = col["x0"] + tail_w
             x = col["x1"] + GAP - 0.3
@@ -442,21 +444,25 @@ def main():
     for y in pdb_rails:
         hline("m2", ax0, ax1, y)
 
-    # ---- tails: one finger row a tail (w = 1 um, l = 2 um a finger, the bias unit); gates on VB, sources to a tie
+    # ---- tails: each tail in two finger rows (units of w = 2 um, l = 4 um: the bias unit's W/L at four times its
+    # area), the rows stacked tail 1, tail 2, tail 2, tail 1 so both tails share a centroid; gates on VB rails,
+    # sources to a tie under each row, drains on the column's rail of that tail
     vb_rails = []
     tie_y = [Y_PTAP_PAIR + 0.25]
     for r, yt in enumerate(Y_T):
+        ti, half = TAIL_ROWS[r]
         ptap_bar(ax0, ax1, yt - 1.1)
         tie_y.append(yt - 0.85)
-        dl = Mos("nmos", ax0 + 1.5, yt, 2, 1.0, 2.0, "VSS", "VSS", "VSS")
+        dl = Mos("nmos", ax0 + 1.5, yt, 2, TAIL_W, TAIL_L, "VSS", "VSS", "VSS")
         tie_dummy(dl, yt - 0.6, "l")
         for col in cols:
-            tail, units = col["tails"][r]
-            t = Mos("nmos", col["x0"] + 0.6, yt, units, 1.0, 2.0, tail, "VB", "VSS")
+            tail, units = col["tails"][ti]
+            n = (units + 1) // 2 if half == 0 else units // 2
+            t = Mos("nmos", col["x0"] + 0.6, yt, n, TAIL_W, TAIL_L, tail, "VB", "VSS")
             if t.x1 > col["x1"] - 0.3:
                 raise SystemExit("core.py: tail row of %s is wider than its column" % col["name"])
             t.strips_down(yt - 0.6, {"VSS"})
-            y_mid = yt + 0.5
+            y_mid = yt + TAIL_W / 2
             for i, s_ in enumerate(t.strips):
                 if t.net(i) == tail:
                     via(1, s_.center().x, y_mid)
@@ -465,12 +471,11 @@ def main():
             vline("m3", xt, y_mid - 0.2, Y_PD - 1.1)
             via(2, xt, y_mid)
             via_gate((t.gx0 + t.gx1) / 2, t.gy)
-        dr = Mos("nmos", cols[-1]["x1"] + 1.0, yt, 2, 1.0, 2.0, "VSS", "VSS", "VSS")
+            vb_y = t.gy
+        dr = Mos("nmos", cols[-1]["x1"] + 1.0, yt, 2, TAIL_W, TAIL_L, "VSS", "VSS", "VSS")
         tie_dummy(dr, yt - 0.6, "r")
-        vb_rails.append(yt + 1.33)
-        hline("m2", ax0 + 0.5, ax1 - 0.5, yt + 1.33)
-    # dummies' gate bars sit on the VB rail's height: keep the rail off them
-    # (the rail is cut around each end dummy below)
+        vb_rails.append(vb_y)
+        hline("m2", ax0 + 0.5, ax1 - 0.5, vb_y)
     # ---- column VSS verticals: every tie bar to the VSS track
     for col in cols:
         x = col["vss_x"]
@@ -507,8 +512,14 @@ def rseg(xo, yo):
 
 def draw_ladder(x_start, yo, x_pdb):
     """The ladder strip: REFB switch, dummy, R0..R21, dummy, REFT switch. Taps from the top side on M5."""
-    # REFB switch: 16 fingers of 10 um, l = 0.2 um
+    # REFB switch: 16 fingers of 10 um, l = 0.2 um, a substrate tie under it (LU.b) joined to the tail ties' VSS
     mb = Mos("nmos", x_start, yo - 3.0, 16, 10.0, 0.2, "T0", "PDB", "REFB")
+    x_vss = x_pdb + 2.8
+    ptap_bar(x_vss - 0.5, mb.x1, yo - 4.2)
+    stack(1, 3, x_vss, yo - 3.95)
+    vline("m3", x_vss, yo - 4.15, Y_T[-1] - 0.65)
+    for y in [Y_T[-1] - 0.85]:
+        stack(1, 3, x_vss, y)
     y_d, y_s = yo + 2.6, yo - 1.5
     mb.to_rails({"T0": y_d, "REFB": y_s})
     hline("m2", mb.x0, mb.x1, y_s)
