@@ -60,9 +60,9 @@ XEM404 P6N INN SM402 VSS sg13_lv_nmos w=25u l=0.7u ng=5 as=5.5p ad=5.5p ps=32.2u
 XEM409 D40 D40 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode: carries only the cell's tail inside the range (under 5 uA, weak inversion, about VDDA - 0.4 V); 8 um^2 and l=1u so the copy matches to a few percent of that tail
 XEM40A P6P D40 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEM409: returns the low pair's current into P6P, so the cell moves P6 differentially and not its common mode; 0.1-0.2 V across it keeps a few uA in saturation
 XEM405 SM401 PDB UM401 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
-XEM406 UM401 VB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail 60 uA, 30 units of w=2u l=4u (the tap preamps' tail unit): double a tap preamp tail so that one output carries a full cell
+XEM406 UM401 VB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail 60 uA, 50 fingers of w=1u l=4u (the tap preamps' tail finger): double a tap preamp tail so that one output carries a full cell
 XEM407 SM402 PDB UM402 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEM405
-XEM408 UM402 VB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second tail, equal to XEM406
+XEM408 UM402 VB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second tail, equal to XEM406
 * end cell at x=-32: P7 (q=4), sign -, single-ended at double current (P7 is an even sum), low pair mirrored into P7P
 XEM321 VDDA INP SM321 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ INP device, the stronger of pair 1: balance sits about 16 positions below T0 at tt
 XEM322 D32 T0 SM321 VSS sg13_lv_nmos w=30u l=0.7u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ RP device on T0, 6 unit fingers against 24 of the INP device: K = 4 set by simulation so that P7's tail at x = 0..16 matches the middle of the range (crossing near -40 at tt); drain on the mirror diode, whose gates are low enough to leave it headroom
@@ -71,18 +71,18 @@ XEM324 P7N INN SM322 VSS sg13_lv_nmos w=30u l=0.7u ng=6 as=7.2p ad=5.7p ps=42.88
 XEM329 D32 D32 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode, as XEM409
 XEM32A P7P D32 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEM329: returns the low pair's current into P7P (common mode of P7 unchanged)
 XEM325 SM321 PDB UM321 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
-XEM326 UM321 VB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail 60 uA, 30 units of w=2u l=4u (the tap preamps' tail unit): double a tap preamp tail so that one output carries a full cell
+XEM326 UM321 VB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail 60 uA, 50 fingers of w=1u l=4u (the tap preamps' tail finger): double a tap preamp tail so that one output carries a full cell
 XEM327 SM322 PDB UM322 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEM325
-XEM328 UM322 VB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second tail, equal to XEM326
+XEM328 UM322 VB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second tail, equal to XEM326
 * end cell at x=160: P7 (q=4), sign +, two-sided like a tap preamp
 XEP1601 P7N INP SP1601 VSS sg13_lv_nmos w=20u l=0.7u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ INP device, 4 unit fingers against 12 of the RP device: K = 3 puts the crossing 8 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation)
 XEP1602 P7P T22 SP1601 VSS sg13_lv_nmos w=60u l=0.7u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
 XEP1603 P7N T0 SP1602 VSS sg13_lv_nmos w=20u l=0.7u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ RN device on T0, 4 unit fingers against 12 of the INN device, same offset as pair 1
 XEP1604 P7P INN SP1602 VSS sg13_lv_nmos w=60u l=0.7u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ INN device, the stronger of pair 2: balance sits 8 positions above T22
 XEP1605 SP1601 PDB UP1601 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ PD switch, minimum length (DR-6), width scaled with the tail
-XEP1606 UP1601 VB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail 30 uA, 15 units of w=2u l=4u, equal to a tap preamp tail
+XEP1606 UP1601 VB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail 30 uA, 25 fingers of w=1u l=4u, equal to a tap preamp tail
 XEP1607 SP1602 PDB UP1602 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ PD switch of the second tail, as XEP1605
-XEP1608 UP1602 VB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=15 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second tail, equal to XEP1606
+XEP1608 UP1602 VB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second tail, equal to XEP1606
 * end cell at x=168: P0 (q=-3), sign -, single-ended at double current (P0 is an even sum), low pair mirrored into P0N
 XEP1681 P0P INP SP1681 VSS sg13_lv_nmos w=25u l=0.7u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ INP device, 5 of the RP device's 24 unit fingers (5 um x 0.7 um): K = 4.8 puts the crossing about 16 positions beyond the end tap (n Ut ln K plus the starved low tail, set by simulation); drain on P0P directly (high gates)
 XEP1682 VDDA T22 SP1681 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ RP device on T22, the stronger of pair 1, full size for headroom under the 1.144 V gate
@@ -91,9 +91,9 @@ XEP1684 VDDA INN SP1682 VSS sg13_lv_nmos w=120u l=0.7u ng=24 as=24.3p ad=22.8p p
 XEP1689 D168 D168 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror diode, as XEM409
 XEP168A P0N D168 VDDA VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror output, equal to XEP1689: returns the low pair's current into P0N (common mode of P0 unchanged)
 XEP1685 SP1681 PDB UP1681 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch, minimum length (DR-6), width scaled with the tail
-XEP1686 UP1681 VB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail 60 uA, 30 units of w=2u l=4u (the tap preamps' tail unit): double a tap preamp tail so that one output carries a full cell
+XEP1686 UP1681 VB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail 60 uA, 50 fingers of w=1u l=4u (the tap preamps' tail finger): double a tap preamp tail so that one output carries a full cell
 XEP1687 SP1682 PDB UP1682 VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ PD switch of the second tail, as XEP1685
-XEP1688 UP1682 VB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second tail, equal to XEP1686
+XEP1688 UP1682 VB VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second tail, equal to XEP1686
 XRL0P1 H0P L0P VSS rppd w=8u l=26u $ load of P0P, upper half: 855 ohm; 8 um wide, 416 um^2 per load to match to 0.2% (DR-7)
 XRL0P3 VDDA H0P VSS rppd w=8u l=52u $ Doppler part of the load of P0P: 1.71 kohm, doubles the load when MODE=0
 XSL0P H0P MODEB VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts XRL0P3 in B-mode: about 40 ohm, 2% of the load

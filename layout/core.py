@@ -7,7 +7,7 @@
 # Floorplan, bottom to top (y in um; the pair row's active area starts at y = 0):
 #   ladder strip (22 rppd segments along x, a dummy at each end, REFB/REFT switches at its ends), coarse straps below it
 #   mirror strip (the PMOS mirrors of three end cells, in one n-well)
-#   tail rows: each tail in two finger rows (w = 2 um, l = 4 um a finger), stacked tail 1, 2, 2, 1 (common centroid)
+#   tail rows: each tail in four finger rows (w = 1 um, l = 4 um a finger), stacked 1 2 2 1 1 2 2 1 (common centroid)
 #   PD-switch row
 #   pair row: every preamp's two pairs as one row of half devices, ABBA per pair, same pitch everywhere
 #   gate rails (M2), then the bus (M4 tracks: INP, INN, T0..T22, the group's P pair, VDDA, MODEB)
@@ -25,7 +25,7 @@ ly = pya.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
 top = ly.create_cell("core")
-LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), nsd=(7, 0), m1=(8, 0), psd=(14, 0), v1=(19, 0), m2=(10, 0),
+LAYERS = dict(tv1=(125, 0), tm1=(126, 0), activ=(1, 0), poly=(5, 0), cont=(6, 0), nsd=(7, 0), m1=(8, 0), psd=(14, 0), v1=(19, 0), m2=(10, 0),
               v2=(29, 0), m3=(30, 0), nwell=(31, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0))
 L = {n: ly.layer(*ld) for n, ld in LAYERS.items()}
 PIN = {n: ly.layer(LAYERS[n][0], 2) for n in ("m1", "m2", "m3", "m4", "m5")}
@@ -44,8 +44,25 @@ def hline(layer, x1, x2, y, w=0.4):
     box(layer, x1, y - w / 2, x2, y + w / 2)
 
 
+M5_LINES = []                   # (x, y1, y2) of every M5 vertical: the supply straps' via stacks keep clear of them
+
+
 def vline(layer, x, y1, y2, w=0.4):
     box(layer, x - w / 2, y1, x + w / 2, y2)
+    if layer == "m5":
+        M5_LINES.append((x, min(y1, y2), max(y1, y2)))
+
+
+def tm1_stack(lo, x, y):
+    """Metal lo up to TopMetal1 at (x, y): vias lo..4, then TopVia1 (0.42 um) in a 0.62 um M5 pad. Returns False and
+    draws nothing where an M5 line passes within reach."""
+    for (lx, ly1, ly2) in M5_LINES:
+        if abs(lx - x) < 0.95 and ly1 - 0.6 < y < ly2 + 0.6:
+            return False
+    stack(lo, 5, x, y)
+    box("m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    box("tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    return True
 
 
 def via(n, x, y):
@@ -77,6 +94,8 @@ def label(net, layer, x, y):
 
 
 _cache = {}
+TAIL_W, TAIL_L, TAIL_N = 1.0, 4.0, 25   # a tail finger: the bias unit's width (w = 1 um) at twice its length; 25 of them
+                                         # carry a tap preamp's 30 uA (end cells: 50), 3.3 times the old tail's area
 
 
 def pcell(kind, x, y, rot=0, **p):
@@ -180,7 +199,7 @@ def tap_column(k):
     m4 = (outp, "INN", s2)
     halves = [m1, m2, m2, m1, m3, m4, m4, m3]
     return dict(name="PA%d" % k, q=q, wf=15.0, nf=4, l=0.7, halves=[(h, 4) for h in halves],
-                pd=[(s1, "PA%d_T1" % k, 0.7), (s2, "PA%d_T2" % k, 0.7)], tails=[("PA%d_T1" % k, 15), ("PA%d_T2" % k, 15)],
+                pd=[(s1, "PA%d_T1" % k, 0.7), (s2, "PA%d_T2" % k, 0.7)], tails=[("PA%d_T1" % k, TAIL_N), ("PA%d_T2" % k, TAIL_N)],
                 mirror=None)
 
 
@@ -192,22 +211,22 @@ def end_columns():
     cols.append(dict(name="EM40", q=6, wf=5.0, l=0.7,
                      halves=[(("VDDA", "INP", "SM401"), 12), (("D40", "T0", "SM401"), 5), (("VDDA", "INP", "SM401"), 12),
                              (("VDDA", "T22", "SM402"), 12), (("P6N", "INN", "SM402"), 5), (("VDDA", "T22", "SM402"), 12)],
-                     pd=[("SM401", "UM401", 1.4), ("SM402", "UM402", 1.4)], tails=[("UM401", 30), ("UM402", 30)],
+                     pd=[("SM401", "UM401", 1.4), ("SM402", "UM402", 1.4)], tails=[("UM401", 2 * TAIL_N), ("UM402", 2 * TAIL_N)],
                      mirror=("D40", "P6P")))
     cols.append(dict(name="EM32", q=7, wf=5.0, l=0.7,
                      halves=[(("VDDA", "INP", "SM321"), 12), (("D32", "T0", "SM321"), 6), (("VDDA", "INP", "SM321"), 12),
                              (("VDDA", "T22", "SM322"), 12), (("P7N", "INN", "SM322"), 6), (("VDDA", "T22", "SM322"), 12)],
-                     pd=[("SM321", "UM321", 1.4), ("SM322", "UM322", 1.4)], tails=[("UM321", 30), ("UM322", 30)],
+                     pd=[("SM321", "UM321", 1.4), ("SM322", "UM322", 1.4)], tails=[("UM321", 2 * TAIL_N), ("UM322", 2 * TAIL_N)],
                      mirror=("D32", "P7P")))
     cols.append(dict(name="EP160", q=7, wf=5.0, l=0.7,
                      halves=[(("P7P", "T22", "SP1601"), 6), (("P7N", "INP", "SP1601"), 4), (("P7P", "T22", "SP1601"), 6),
                              (("P7P", "INN", "SP1602"), 6), (("P7N", "T0", "SP1602"), 4), (("P7P", "INN", "SP1602"), 6)],
-                     pd=[("SP1601", "UP1601", 0.7), ("SP1602", "UP1602", 0.7)], tails=[("UP1601", 15), ("UP1602", 15)],
+                     pd=[("SP1601", "UP1601", 0.7), ("SP1602", "UP1602", 0.7)], tails=[("UP1601", TAIL_N), ("UP1602", TAIL_N)],
                      mirror=None))
     cols.append(dict(name="EP168", q=0, wf=5.0, l=0.7,
                      halves=[(("VDDA", "T22", "SP1681"), 12), (("P0P", "INP", "SP1681"), 5), (("VDDA", "T22", "SP1681"), 12),
                              (("VDDA", "INN", "SP1682"), 12), (("D168", "T0", "SP1682"), 5), (("VDDA", "INN", "SP1682"), 12)],
-                     pd=[("SP1681", "UP1681", 1.4), ("SP1682", "UP1682", 1.4)], tails=[("UP1681", 30), ("UP1682", 30)],
+                     pd=[("SP1681", "UP1681", 1.4), ("SP1682", "UP1682", 1.4)], tails=[("UP1681", 2 * TAIL_N), ("UP1682", 2 * TAIL_N)],
                      mirror=("D168", "P0N")))
     return {c["name"]: c for c in cols}
 
@@ -224,11 +243,13 @@ ORDER = ([ENDS["EP168"], tap_column(0), tap_column(8), tap_column(16)]
 GAP = 0.6                       # active-to-active gap between half devices, everywhere in the pair row
 Y_PTAP_PAIR = -1.3              # substrate tie under the pair row
 Y_PD = -4.0                     # PD switches' active bottom (0.7 or 1.4 um tall)
-Y_PDB = None                    # set from the tallest PD switch
-TAIL_W, TAIL_L = 2.0, 4.0       # a tail finger: the bias unit (w = 1 um, l = 2 um) at the same W/L, four times its area
-Y_T = [-9.5, -14.0, -18.5, -23.0]   # tail rows' active bottoms (2 um fingers)
-TAIL_ROWS = [(0, 0), (1, 0), (1, 1), (0, 1)]   # (tail, half) of each row, top to bottom
-Y_MIR = -35.0                   # mirror PMOS active bottom (8 um fingers), n-well around
+# tail rows, top to bottom: (tail, part) of each; each tail in four rows, ordered 1 2 2 1 1 2 2 1 so the two tails of
+# a column share a centroid
+TAIL_PARTS = 4
+TAIL_ROWS = [(0, 0), (1, 0), (1, 1), (0, 1), (0, 2), (1, 2), (1, 3), (0, 3)]
+TAIL_PITCH = TAIL_W + 2.5       # active, gate bar and VB rail, tie, gaps
+Y_T = [-9.5 - i * TAIL_PITCH for i in range(len(TAIL_ROWS))]   # tail rows' active bottoms
+Y_MIR = Y_T[-1] - 12.0          # mirror PMOS active bottom (8 um fingers), n-well around
 GATE_RAILS = [16.4, 17.3, 18.2, 19.1]
 BUS0, BUS_PITCH = 21.0, 0.9
 TRACKS = ["VSS", "INP", "INN"] + ["T%d" % i for i in range(23)] + ["PX", "PY", "VDDA", "MODEB"]
@@ -238,7 +259,7 @@ TY["VDDA"] += 0.4
 TY["MODEB"] += 0.8
 TW = {"VSS": 1.2, "VDDA": 1.2}
 Y_LOAD = TY["MODEB"] + 4.0      # loads' resistor bodies start here
-Y_LAD = -52.0                   # ladder strip (rppd along x, 4 um wide)
+Y_LAD = Y_MIR - 17.0                   # ladder strip (rppd along x, 4 um wide)
 
 ports = {}                      # net -> (layer, x, y) of its label
 
@@ -301,7 +322,7 @@ def draw_pair_row():
             x = m.x1 + GAP - 0.07
         col["devs"], col["x0"], col["x1"] = devs, cx0 - 0.3, devs[-1].x1 + 0.3
         # the column is as wide as its widest tail row (half a tail; 4.38 um a 4 um finger) and its verticals need
-        tail_w = (max(u for _, u in col["tails"]) + 1) // 2 * (TAIL_L + 0.38) + 0.3 + 1.2
+        tail_w = -(-max(u for _, u in col["tails"]) // TAIL_PARTS) * (TAIL_L + 0.38) + 0.3 + 1.2
         if col["x1"] - col["x0"] < tail_w:
             col["x1"] = col["x0"] + tail_w
             x = col["x1"] + GAP - 0.3
@@ -444,9 +465,9 @@ def main():
     for y in pdb_rails:
         hline("m2", ax0, ax1, y)
 
-    # ---- tails: each tail in two finger rows (units of w = 2 um, l = 4 um: the bias unit's W/L at four times its
-    # area), the rows stacked tail 1, tail 2, tail 2, tail 1 so both tails share a centroid; gates on VB rails,
-    # sources to a tie under each row, drains on the column's rail of that tail
+    # ---- tails: each tail in four finger rows (w = 1 um, l = 4 um a finger: the bias unit's width, so the narrow-
+    # width effect is the unit's), rows ordered tail 1, 2, 2, 1, 1, 2, 2, 1; gates on VB rails, sources to a tie under
+    # each row, drains on the column's rail of that tail
     vb_rails = []
     tie_y = [Y_PTAP_PAIR + 0.25]
     for r, yt in enumerate(Y_T):
@@ -457,7 +478,7 @@ def main():
         tie_dummy(dl, yt - 0.6, "l")
         for col in cols:
             tail, units = col["tails"][ti]
-            n = (units + 1) // 2 if half == 0 else units // 2
+            n = units // TAIL_PARTS + (1 if half < units % TAIL_PARTS else 0)
             t = Mos("nmos", col["x0"] + 0.6, yt, n, TAIL_W, TAIL_L, tail, "VB", "VSS")
             if t.x1 > col["x1"] - 0.3:
                 raise SystemExit("core.py: tail row of %s is wider than its column" % col["name"])
@@ -498,6 +519,37 @@ def main():
     vline("m3", x_pdb, y_pdb_ladder - 0.2, max(pdb_rails) + 1.0)
     for q, gc in groups.items():
         draw_loads(q, min(c["x0"] for c in gc) + 2.0)
+    # ---- supplies on TopMetal1 (0.018 ohm a square against M4's 0.088): VSS over the tail rows, joined to every
+    # column's VSS vertical at each tie bar it can reach; VDDA over the loads, joined to the VDDA track and the loads'
+    # VDDA drops. Each strap is about 30 um wide: under 1 ohm from end to end.
+    # (TopMetal1 wider than 30 um needs slits: each supply is two straps of at most 16 um with a 2 um gap)
+    y_vss0, y_vss1 = min(tie_y) - 1.0, Y_PTAP_PAIR + 0.5
+    y_mid = (y_vss0 + y_vss1) / 2
+    box("tm1", ax0, y_vss0, ax1, y_mid - 1.0)
+    box("tm1", ax0, y_mid + 1.0, ax1, y_vss1)
+    n_vss = 0
+    for col in cols:
+        for y in tie_y[1:]:
+            if abs(y - y_mid) > 1.7:        # TopMetal1 encloses TopVia1 by 0.42 um: none in or beside the gap
+                n_vss += tm1_stack(3, col["vss_x"], y)
+    y_vd0 = TY["VDDA"] - 1.0
+    y_vd1 = TY["MODEB"] + 9.0 + 30.0
+    y_mid = (y_vd0 + y_vd1) / 2
+    box("tm1", ax0, y_vd0, ax1, y_mid - 1.0)
+    box("tm1", ax0, y_mid + 1.0, ax1, y_vd1)
+    n_vdd = 0
+    x = ax0 + 3.0
+    while x < ax1 - 3.0:
+        n_vdd += tm1_stack(4, x, TY["VDDA"])
+        x += 20.0
+    for (lx, ly1, ly2) in list(M5_LINES):
+        if abs(ly1 - (TY["VDDA"] - 0.2)) < 1e-6 and ly2 > TY["VDDA"] + 5.0:     # a load group's VDDA drop
+            for y in (ly1 + 1.5, ly2 - 1.5):
+                box("m5", lx - 0.31, y - 0.31, lx + 0.31, y + 0.31)
+                box("tv1", lx - 0.21, y - 0.21, lx + 0.21, y + 0.21)
+                n_vdd += 1
+    if n_vss < len(cols) or n_vdd < 40:
+        raise SystemExit("core.py: too few supply stacks (VSS %d, VDDA %d)" % (n_vss, n_vdd))
     return (ax0, ax1)
 
 

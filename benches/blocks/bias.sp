@@ -2,7 +2,8 @@
 * Two copies of the bias cell, each with its own IBIAS source and VDDA source (the loads run from VDDL):
 * copy 1 drives 1400 tail units (the present front end, about 20 pF), copy 2 drives 2500 (about 35 pF).
 * Each load is the tail array as the cells build it, lumped by kind (equal cells in parallel share their nodes):
-*   kind A, preamp tails (60%): 14.5 units behind a 0.7 um minimum-length PD switch, whose drain is the common
+*   kind A, preamp tails (60%): 14.5 units' current, drawn as fingers of w=1u l=4u (5/3 finger a unit, the drawn
+*   core's tails), behind a 0.7 um minimum-length PD switch, whose drain is the common
 *   source of a pair of w=60u l=0.7u devices gated at the 0.8 V input common mode;
 *   kind B, even-folding and interpolator tails (40%): 40 units behind an 8 um switch, whose drain is the
 *   common source of four w=60u l=0.5u quad devices gated at the P levels, VDDA - 0.2 V.
@@ -19,7 +20,7 @@
 .subckt tails VB PDB CM PL VDDL VSS ma=840 ga=58 mb=560 gb=14
 * kind A: ma units in ga cells of 14.5 units
 VMA TSA VSS 0
-XTA DA VB TSA VSS sg13_lv_nmos w=1u l=2u ng=1 m={ma} as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTA DA VB TSA VSS sg13_lv_nmos w=1u l=4u ng=1 m={ma*5/3} as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSA SA PDB DA VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 m={ga} as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XFA VDDL CM SA VSS sg13_lv_nmos w=60u l=0.7u ng=4 m={2*ga} as=15.9p ad=11.4p ps=92.12u pd=61.52u
 * kind B: mb units in gb cells of 40 units
