@@ -80,10 +80,10 @@ test-encoder: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-ramp dc40 dc10 wake zcnom: cosim deps
+ramp dc40 dc10 wake zcnom: cosim deps extract
 	$(PYTHON) -m tusfold.bench $@ --corner $(CORNER)
 
-zc: cosim deps
+zc: cosim deps extract
 	$(PYTHON) -m tusfold.bench zc --corner $(CORNER) --seed $(SEED)
 
 # Recorded runs (too long for CI, or at a corner CI does not run them at): $(call record,NAME,COMMAND[,FIGURE])
@@ -111,25 +111,25 @@ define record
 	cat $$log; echo "recorded in $$out"; exit $$status
 endef
 
-sine: cosim deps
+sine: cosim deps extract
 	$(call record,sine,$(PYTHON) -m tusfold.bench sine --corner $(CORNER))
 
-sine10: cosim deps
+sine10: cosim deps extract
 	$(call record,sine10,$(PYTHON) -m tusfold.bench sine10 --corner $(CORNER))
 
-dc40mm: cosim deps
+dc40mm: cosim deps extract
 	$(call record,dc40mm,st=0; for s in $$(seq 1 $(SAMPLES)); do echo "seed = $$s"; $(PYTHON) -m tusfold.bench dc40mm --corner $(CORNER) --seed $$s || st=1; done; exit $$st,worst_err_lsb)
 
 # Coarse/fine skew through tusfold.sim, which writes every run's status and figures to a record; CORNER=all runs
 # the three locked corners, three at a time.
-skew: deps
+skew: deps extract
 	$(PYTHON) -m tusfold.sim --script scripts/skew.py --corner $(CORNER) --jobs 3 --out $(BUILD)/skew \
 		--record $(RECORDS)/skew_$(CORNER).txt
 
 mismatch-budget: deps
 	$(PYTHON) scripts/mismatch_budget.py --seeds 6 --corner tt
 
-blocks: cosim
+blocks: cosim extract
 	@for bench in $(BLOCK_BENCHES); do echo "== $$bench"; $(PYTHON) -m tusfold.sim benches/blocks/$$bench.sp --corner all || exit 1; done
 
 # Block benches at the crossed project corners (CROSSED in tusfold/sim.py: not locked, no sign-off row), JOBS ngspice
@@ -138,14 +138,14 @@ blocks: cosim
 # is left out (skew measures the coarse/fine timing in its place).
 .PHONY: crossed
 CROSSED_BENCHES := $(filter-out finepath skew,$(BLOCK_BENCHES))
-crossed: cosim deps
+crossed: cosim deps extract
 	$(PYTHON) -m tusfold.sim $(CROSSED_BENCHES:%=benches/blocks/%.sp) --script scripts/skew.py --corner crossed --jobs $(JOBS) \
 		--out $(BUILD)/crossed --record $(RECORDS)/crossed_corners.txt
 
 signoff: cosim extract
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-sim-%: benches/blocks/%.sp
+sim-%: benches/blocks/%.sp extract
 	$(PYTHON) -m tusfold.sim $< --corner $(CORNER)
 
 sim-cosim: $(COSIM_LIB)

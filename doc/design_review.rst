@@ -7,7 +7,10 @@ a reviewer read the landed netlists and benches (DR-15 to DR-21), and the matchi
 followed was reviewed by one reviewer who had no part in it, given the specification and the changed
 plan (``doc/front_end.md``): R3-1 to R3-5. A change of the coarse/fine timing at MODE=0 (the coarse
 latches firing first through a delayed CLKF) was reviewed the same way: R4-1 to R4-6; it was then
-withdrawn (``doc/failures.md``, Coarse and fine timing), and the rows say what holds for the design as built. Each finding below
+withdrawn (``doc/failures.md``, Coarse and fine timing), and the rows say what holds for the design as built. The drawn
+core (``doc/layout.md``: the layout, the merged extraction, the columns grouped by fold, the tails' new geometry) was
+reviewed by one reviewer who had no part in it, given the specification and the changed plan: R5-1 to R5-8; L-1
+is the planted layout fault. Each finding below
 has its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Pending" names the row of ``signoff/pending`` under which a part that is not built yet stands.
 
@@ -295,3 +298,62 @@ After the first cut, and the matching redesign
      - Rows and table written from ``doc/records/skew_all.txt``; the skew figures come from skew.sp,
        which loads the clock as the top netlist does.
      - This table; ``benches/blocks/skew.sp``.
+   * - R5-1
+     - Tails of 15 fingers w=2u l=4u (the unit's W/L at four times its area) carried 1.15-1.51 times the
+       intended current over corners and modes (reviewer's deck with the schematic bias); power_10 about
+       2.56 mW against 2.5.
+     - serious
+     - Tails of 25 fingers w=1u l=4u, the bias unit's width: 0.95-1.14 of the intended current.
+     - ``benches/blocks/tailunit.sp`` (three corners, both modes); power_10 and the zcnom rows (CI).
+   * - R5-2
+     - VB and the tails settle later with the larger tail gate area: tails 2% of final at 246-305 ns
+       (reviewer's bias deck loaded with the w=2u l=4u array) against 141-155 ns.
+     - serious
+     - The bias bench's load is now the drawn tails (w=1u l=4u, 5/3 finger a unit): tails 192-230 ns at the
+       present array (bias, three corners); the wake row on the extracted core holds the converter.
+     - ``benches/blocks/bias.sp``; wake_time at every corner (CI, extracted core).
+   * - R5-3
+     - VSS returned along the array on a 1.2 um M4 track and M1 bars: about 37 ohm by hand; with that
+       resistance in the merged netlist the far end rose 30 mV and the P folds' levels moved up to 1 LSB
+       (reviewer's deck, tt).
+     - serious
+     - VSS and VDDA on TopMetal1 straps along the array (about 0.7 ohm end to end by hand).
+     - Not simulated: the extraction is capacitance only; pending ``supply-ir``.
+   * - R5-4
+     - Does the finger merge change what is simulated? Merged against Magic's netlist (2096 instances),
+       tt, four DC inputs: P outputs within 8 uV, core current within 0.15 uA.
+     - none found
+     - None.
+     - Reviewer's decks (tt only).
+   * - R5-5
+     - Are the merged netlist's mismatch statistics right? By the kit's wrapper: threshold and mobility
+       draws scale with the total area, so merged, unmerged and schematic agree (analysis, no samples).
+     - none found
+     - None.
+     - zc_sigma (30 samples, CI, extracted core).
+   * - R5-6
+     - The block benches that include ``cells/core.sp`` (skew, psum) lost the core's wire loads when they
+       left the schematic: their figures became optimistic. The P nets carry 124-164 fF drawn against 80 fF
+       estimated (about +0.3 / +0.6 positions of skew at MODE=1 / 0, reviewer's estimate).
+     - serious (coverage)
+     - skew.sp and psum.sp include the extracted core (``make extract`` first).
+     - ``make skew``, ``make sim-psum``.
+   * - R5-7
+     - A tie left off its rail would pass LVS (Magic merges the substrate). Metal connectivity of the GDS:
+       every ptap1 on VSS, every ntap1 on VDDA (reviewer's script).
+     - none found (hazard stays)
+     - None; the layout script draws every tie with its rail.
+     - Reviewer's script (not kept as a test).
+   * - R5-8
+     - Docs ahead of runs: the README still said schematic; the wake figure on the extracted core was from
+       the first tails; the mirror-ratio claim of the w=2u l=4u tails; the plan's reference order.
+     - minor
+     - README and ``doc/layout.md`` written from the sign-off run on the design as built; the column order
+       by fold is stated as a departure from the plan.
+     - This table; ``doc/layout.md``.
+   * - L-1
+     - Planted layout fault: ladder tap 13's via onto its bus track left out
+       (``tests/faults/core_tap_via.patch``), so preamps 9 and 13 lose their reference.
+     - planted
+     - -
+     - ``signoff/tusfold_core.toml`` [[fault]] tap13_via: LVS fails on the patched copy (caught).

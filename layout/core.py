@@ -14,7 +14,7 @@
 #   loads (per fold: the 8 rppd bodies of the P and N loads interleaved PNNP PNNP, the two Doppler switches)
 # Columns are grouped by fold (P0..P7) so that each P pair is a short local track over its own columns.
 # Layers: M1 device joins and ties, M2 rails along rows, M3 short verticals inside a column, M4 the bus, M5 the
-# ladder's tap lines and the loads' drops.
+# ladder's tap lines and the loads' drops, TopMetal1 the VSS and VDDA straps along the array.
 import os
 import pya
 
@@ -25,8 +25,9 @@ ly = pya.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
 top = ly.create_cell("core")
-LAYERS = dict(tv1=(125, 0), tm1=(126, 0), activ=(1, 0), poly=(5, 0), cont=(6, 0), nsd=(7, 0), m1=(8, 0), psd=(14, 0), v1=(19, 0), m2=(10, 0),
-              v2=(29, 0), m3=(30, 0), nwell=(31, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0))
+LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), nsd=(7, 0), m1=(8, 0), psd=(14, 0), v1=(19, 0), m2=(10, 0),
+              v2=(29, 0), m3=(30, 0), nwell=(31, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0),
+              tm1=(126, 0))
 L = {n: ly.layer(*ld) for n, ld in LAYERS.items()}
 PIN = {n: ly.layer(LAYERS[n][0], 2) for n in ("m1", "m2", "m3", "m4", "m5")}
 SNAP = 0.005
@@ -261,7 +262,6 @@ TW = {"VSS": 1.2, "VDDA": 1.2}
 Y_LOAD = TY["MODEB"] + 4.0      # loads' resistor bodies start here
 Y_LAD = Y_MIR - 17.0                   # ladder strip (rppd along x, 4 um wide)
 
-ports = {}                      # net -> (layer, x, y) of its label
 
 
 def col_rails(col):
@@ -686,10 +686,8 @@ def draw_loads(q, x0):
         via(4, x, yt)
 
 
-
-
 try:
-    result = main()
+    main()
 except SystemExit as e:
     print(e)
     os._exit(1)

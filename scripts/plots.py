@@ -1,4 +1,4 @@
-"""Draw the README's plots from the runs of `make ramp` and `make zcnom` (typical corner, schematic).
+"""Draw the README's plots from the runs of `make ramp` and `make zcnom` (typical corner, extracted core).
 
     python3 scripts/plots.py [--ramp build/bench/tt] [--zc build/bench/tt] [--out doc]
 
@@ -24,6 +24,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tusfold import measure  # noqa: E402
 
 
+# both the sign-off and the benches by hand simulate the drawn core extracted, the other blocks' schematics
+VIEW = "extracted core"
+
+
 def ramp_plot(runs, out):
     data = np.loadtxt(runs / "ramp_codes.txt")
     x, codes = data[:, 0], data[:, 1].astype(int)
@@ -31,7 +35,7 @@ def ramp_plot(runs, out):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, height_ratios=[2, 1])
     top.step(x, codes, where="mid", lw=0.8)
     top.set_ylabel("code")
-    top.set_title(f"ramp bench, tt, schematic: {measure.codes_hit(codes)} codes, "
+    top.set_title(f"ramp bench, tt, {VIEW}: {measure.codes_hit(codes)} codes, "
                   f"{measure.backsteps(codes)} backsteps", fontsize=9)
     bottom.plot(x, errors, ".", ms=2)
     bottom.set_ylabel("code - floor(x)")
@@ -51,7 +55,7 @@ def zc_plot(runs, out):
     axis.set_xlabel("ideal crossing k + 16m (LSB)")
     axis.set_ylabel("error (LSB)")
     axis.legend(fontsize=7)
-    axis.set_title(f"zcnom bench, tt, MODE=1, schematic: pattern {rms:.2f} rms, {peak:.2f} peak; "
+    axis.set_title(f"zcnom bench, tt, MODE=1, {VIEW}: pattern {rms:.2f} rms, {peak:.2f} peak; "
                    f"gain {gain:+.2f}%", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "zc_tt.png", dpi=90)

@@ -5,7 +5,8 @@ thread a run, several runs side by side), reads the output pins and prints its f
 'name = number'. Under signoff's command benches the model header and the cells come from
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the runs go to $SIGNOFF_DIR; run by hand
 (python3 -m tusfold.bench ramp --corner tt) the same header and cells are made from the locked corners
-and cells/*.sp, into build/bench/. Run by hand, the mismatch benches (zc, dc40mm) take the corner's
+and the cells as signoff/tusfold.toml lists them (the drawn core extracted, by make extract; the other
+blocks' schematics in cells/), into build/bench/. Run by hand, the mismatch benches (zc, dc40mm) take the corner's
 _mismatch libraries and a fixed seed (--seed, default 1).
 
 Hazard: zc needs the mismatch-free twin of its own run: it runs the same netlist a second time with the
@@ -79,6 +80,24 @@ def side_by_side(function, items, default=None):
         return list(pool.map(function, items))
 
 
+def cell_netlists():
+    """The cells' netlists as signoff/tusfold.toml gives them to the sign-off: a cell with an extracted netlist
+    (the drawn core, make extract) by that netlist, the others by their schematics. A missing extracted
+    netlist is an error, never a quiet fall back to the schematic."""
+    config = tomllib.loads(CONFIG.read_text())
+    extracted = {c["name"]: c["extracted"] for c in config.get("cell", []) if c.get("extracted")}
+    paths = []
+    for name in config["library"]["cells"]:
+        if name in extracted:
+            path = ROOT / extracted[name]
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing: run 'make extract' first")
+            paths.append(path)
+        else:
+            paths.append(ROOT / "cells" / f"{name}.sp")
+    return paths
+
+
 class Setting:
     """Where a bench runs: its folder, the corner's header and the cells' netlist."""
 
@@ -99,8 +118,7 @@ class Setting:
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = sim.header(corner, mismatch=mismatch) + (f".option seed={seed}\n" if mismatch else "")
             self.netlist = self.folder / "cells.spice"
-            cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
-            self.netlist.write_text("".join(f".include {ROOT}/cells/{name}.sp\n" for name in cells))
+            self.netlist.write_text("".join(f".include {path}\n" for path in cell_netlists()))
             self.vdd = float(entry["vdd"])
             self.vddd = float(entry.get("params", {}).get("vddd", self.vdd))
             self.tag = f"s{seed}_" if mismatch else ""

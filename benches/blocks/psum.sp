@@ -8,7 +8,8 @@
 * transients after settling. The P sums are loaded by the eight P amplifiers (Q_q = pamp(P_q), 20 fF of wire on each Q
 * node) and the input pins by the coarse latches' delay lines (cdelay, 150 fF on its outputs for the ten latch gates), as in
 * tusfold_fe and tusfold; both on their own supply, so i_core_* is the core's alone.
-.include $ROOT/cells/core.sp
+* the drawn core, extracted (make extract): its wires as drawn, not estimated
+.include $ROOT/build/extracted/core.merged.spice
 .include $ROOT/cells/pamp.sp
 .include $ROOT/cells/cdelay.sp
 .options method=gear reltol=1e-4

@@ -11,7 +11,8 @@
 * sigma of the coarse latches' offset (about one position each), must stay within 5 for a margin of 2.
 * The deck writes the sweeps and the transients (static*.txt, tran*.txt); scripts/skew.py runs it and
 * forms the figures with tusfold.measure.coarse_fine_skew: python3 scripts/skew.py --corner tt.
-.include $ROOT/cells/core.sp
+* the drawn core, extracted (make extract): its wires as drawn, not estimated
+.include $ROOT/build/extracted/core.merged.spice
 .include $ROOT/cells/pamp.sp
 .include $ROOT/cells/evenfold.sp
 .include $ROOT/cells/interp.sp

@@ -36,45 +36,51 @@ and near-zero power-down (PD), conversion enable (EN). Input 1 Vpp differential 
 Files: `cells/` (one block a file: `core.sp` with `ladder.sp` and `preamp.sp`, `pamp.sp`, `evenfold.sp`,
 `interp.sp` (written by `scripts/gen_interp.py`), `flatch.sp`, `clatch.sp`, `cdelay.sp`, `bias.sp`,
 `clkgen.sp`, and the top netlist `tusfold.sp`),
-`rtl/` (encoder), `tusfold/` (benches and measurements), `benches/blocks/` (block benches),
+`layout/core.py` (the drawn core, klayout.db), `rtl/` (encoder), `tusfold/` (benches and measurements), `benches/blocks/` (block benches),
 `tb/`, `scripts/`, `flow/` (encoder bench and flow), `signoff/` (sign-off configuration, locked
 limits, open items), `doc/` (design review, design failures, the front end's redesign in
-`doc/front_end.md`, its mismatch budget by block in `doc/mismatch_budget.md`, crossed corners).
+`doc/front_end.md`, its mismatch budget by block in `doc/mismatch_budget.md`, crossed corners, the drawn
+core in `doc/layout.md`).
 
 ## Results
 
-Transistor schematic of every analog block, encoder in the loop through d_cosim; no layout is drawn yet,
-so nothing here is from an extracted netlist. Each figure names the run that made it: "sign-off" is a bench
-of `signoff run` as `.ci/run` ran it on a clean clone of the design as it stands (1003 s wall; verdict
-SIGNOFF OPEN for both configurations, every failing row on `signoff/pending`); other runs are the project's
-benches by hand or its recorded make targets. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res/cap
-wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs).
+The core (ladder, preamps, P loads) is drawn (`layout/core.py`, `doc/layout.md`) and every converter bench
+simulates it extracted (Magic's capacitance, each device's fingers merged into one instance); every other
+analog block is its transistor schematic, and the encoder runs in the loop through d_cosim. Each figure
+names the run that made it: "sign-off" is a bench of `signoff run` on the design as it stands (the last
+whole run of `signoff run signoff/tusfold.toml` and `signoff/tusfold_core.toml`; CI runs the same on a
+clean clone; verdict SIGNOFF OPEN for tusfold, every failing row on `signoff/pending`, and SIGNOFF PASS for
+tusfold_core); other runs are the project's benches by hand or its recorded make targets. Corners: tt
+(1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs). "Extracted
+core" below means the drawn core extracted with the schematics of the other blocks.
 
 | row (limit) | figure | run (bench, corner, view) | status |
 |---|---|---|---|
-| ramp_all_codes (128 codes), ramp_monotonic (0) | 128 codes, 0 backsteps | ramp, tt, schematic (sign-off) | met |
-| dc_error_40 (+-1.5 LSB) | 0 LSB at each corner | dc40, tt / ss_cold / ff_hot, schematic (sign-off) | met |
-| dc_error_10 (+-1.5 LSB) | 0 / 0 / 1 LSB | dc10, tt / ss_cold / ff_hot, schematic (sign-off) | met |
-| wake_time (500 ns; stretch 250 ns) | 145 / 136.25 / 136.25 ns (4 held samples; three releases at tt, one elsewhere) | wake, tt / ss_cold / ff_hot, schematic (sign-off; the core is not drawn yet) | met on the schematic |
-| pd_current (5 uA) | 0.034 / 0.006 / 0.66 uA | wake, tt / ss_cold / ff_hot, schematic (sign-off) | met |
-| power_40 (7 mW) | 4.55 mW | dc40, tt, schematic (sign-off) | met |
-| power_10 (2.5 mW) | 2.22 mW | dc10, tt, schematic (sign-off) | met |
-| zc_sigma (0.3 LSB) | 0.162-0.271 LSB in 30 samples (mean 0.213), no crossing lost | zc, tt, 30 samples, schematic (sign-off) | met on the schematic |
+| ramp_all_codes (128 codes), ramp_monotonic (0) | 128 codes, 0 backsteps | ramp, tt, extracted core (sign-off) | met |
+| dc_error_40 (+-1.5 LSB) | 0 LSB at each corner | dc40, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
+| dc_error_10 (+-1.5 LSB) | 0 LSB at each corner | dc10, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
+| wake_time (500 ns; stretch 250 ns) | 145 / 136.25 / 136.25 ns (4 held samples; three releases at tt, one elsewhere) | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
+| pd_current (5 uA) | 0.033 / 0.006 / 0.65 uA | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
+| power_40 (7 mW) | 4.55 mW | dc40, tt, extracted core (sign-off) | met |
+| power_10 (2.5 mW) | 2.26 mW | dc10, tt, extracted core (sign-off) | met |
+| zc_sigma (0.3 LSB) | 0.143-0.258 LSB in 30 samples (mean 0.201), no crossing lost | zc, tt, 30 samples, extracted core (sign-off) | met |
 | sndr (40 dB; stretch 42 dB) | - | model not built | pending |
 | model_agree_40 / _10 (1 LSB) | - | model not built | pending |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (sign-off) | met |
 | flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (sign-off) | met |
 | flow_route_violations (0) | 0 | enc_flow (sign-off) | met |
-| core_pd_current (5 uA; the core's configuration) | 0.0070 / 0.0013 / 0.072 uA | core_pd, tt / ss_cold / ff_hot, schematic (sign-off of signoff/tusfold_core.toml) | met on the schematic; pending for the drawn core |
+| core_pd_current (5 uA; the core's configuration) | 0.0061 / 0.0011 / 0.067 uA | core_pd, tt / ss_cold / ff_hot, extracted core alone (sign-off of signoff/tusfold_core.toml) | met |
+| the core's layout (signoff/tusfold_core.toml) | 0 DRC errors, LVS match, 190,100 um^2, 15.3 pF of wiring; planted fault caught by LVS | drc, lvs, pex, faults (sign-off) | met |
 
 The project's own rows (signoff/tusfold.toml, not locked): the fine-crossing pattern after the best
-straight line, 0.11-0.17 LSB rms (limit 0.2) and 0.23-0.32 LSB peak (limit 0.35), with the ladder's gain
-error of 0.43-0.54% printed beside it (zcnom, each corner, both modes, sign-off); wake_wrong_codes 0 at
-every corner (sign-off); sine_error_40 1 LSB (tt, tau 6.7 ns, coarse latches 0.84 positions off at worst;
-sign-off); dc_mismatch_40 1 LSB in each of 3 samples (3 codes off by one in each; sign-off).
+straight line, 0.087-0.148 LSB rms (limit 0.2) and 0.200-0.304 LSB peak (limit 0.35) at 40 MS/s, 0.123-0.137
+and 0.256-0.263 at 10 MS/s, with the ladder's gain error printed beside it (zcnom, each corner, extracted
+core, sign-off); wake_wrong_codes 0 at every corner (sign-off); sine_error_40 1 LSB (tt, coarse latches 0.84 positions off
+at worst; sign-off);
+dc_mismatch_40 1 LSB in each of 3 samples (sign-off).
 
 Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`,
-schematic, `doc/records/skew_all.txt`): 1.31 / 1.56 / 1.65 positions at 40 MS/s and 4.13 / 4.75 / 3.34 at
+recorded on the schematic with estimated core wires before the core was drawn, `doc/records/skew_all.txt`): 1.31 / 1.56 / 1.65 positions at 40 MS/s and 4.13 / 4.75 / 3.34 at
 10 MS/s (tt / ss_cold / ff_hot) against +-2 for the margin; the 10 MS/s figures are a miss, listed in
 `signoff/pending` with three attempts in `doc/failures.md`. Recorded sines (every code against the input
 at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`doc/records/`). dc40 with
@@ -90,7 +96,10 @@ with its reason, are in `signoff/pending`.
 ![ramp at tt](doc/ramp_tt.png)
 ![fine crossing errors at tt, from the ideal places and from their best line](doc/zc_tt.png)
 
-The plots are made by `scripts/plots.py` from the sign-off run's ramp (tt) and zcnom (tt) run folders.
+![the drawn core](doc/core_layout.png)
+
+The plots are made by `scripts/plots.py` from the sign-off run's ramp (tt) and zcnom (tt) run folders; the
+layout's picture by `layout/core.py` (`make layout`).
 
 ## Where the design departs from the plan
 
@@ -104,6 +113,11 @@ The plots are made by `scripts/plots.py` from the sign-off run's ramp (tt) and z
   and gate area. The coarse latches read the input through an RC delay matched to it in each mode
   (`cdelay`), and the fine latches fire first, 0.6 ns before the coarse ones, so the coarse latches'
   kickback reaches no fine decision. At 10 MS/s this misses the skew margin (`doc/front_end.md`).
+- The core's columns are grouped by fold (P0..P7), not in reference order, so each P pair is a short local
+  track; the taps run the whole array instead (`doc/layout.md`).
+- A preamp tail is 25 fingers of w=1u l=4u (the bias unit's width at twice its length, 3.3 times the
+  area of 15 units, within -5/+14% of the intended current over corners and modes): the tails were the
+  largest share of zc_sigma, which the extracted core missed in one sample of 30 with 15 units.
 - Doppler halves every tail; every resistor-loaded stage switches more rppd into its loads (MODEB from
   the bias), and EF1 runs at a quarter of its current, so the folding signals keep their swing.
 - The encoder holds D at 0 for the first 4 samples after PD falls at 40 MS/s (2 at 10 MS/s).
@@ -114,8 +128,8 @@ Each change, with the run that showed its cause, is in `doc/failures.md` and `do
 
 ## Use
 
-Set-up and the main job (a full-scale ramp through the transistor converter at typical, encoder in
-the loop through ngspice's d_cosim):
+Set-up and the main job (a full-scale ramp through the transistor converter at typical, with the drawn
+core extracted, encoder in the loop through ngspice's d_cosim; it draws and extracts the core first):
 
     make ramp
 
@@ -123,14 +137,15 @@ The tests of the project's own code (measurements, encoder):
 
     make test
 
-Other targets: `make dc40 dc10 wake zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
+Other targets: `make layout` (the core's GDS in build/gds and `doc/core_layout.png`), `make extract` (Magic's
+extraction through `signoff extract` and its merge, `build/extracted/core.merged.spice`), `make dc40 dc10 wake zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
 the fine crossings against its mismatch-free twin), `make skew CORNER=all` (coarse/fine skew on a
 steady 4.9 MHz sine), `make mismatch-budget`, `make blocks` (every block bench at every corner),
 `make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
 (failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
 sine at 40 MS/s), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,
 seeds 1..10). Tools needed: ngspice 45 with the IHP
-SG13G2 models under `$PDK_ROOT`, Verilator, Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`),
+SG13G2 models and KLayout set-up under `$PDK_ROOT`, KLayout, Magic and netgen, Verilator, Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`),
 Python 3 with numpy, scipy and pytest, and the machine's `signoff` command.
 
 ## Sign-off

@@ -163,6 +163,40 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
 - **Bias mirror leg copied high.** Without a cascode the leg's drain sat 0.2-0.3 V above the diode's
   and DIBL made it copy 5-18% high (worst at ff_hot, MODE=0). Fix: a cascode biased from the pin.
 
+## Drawn core (layout/core.py)
+- **zc_sigma missed on the first extracted core.** With the tails as they were (15 units of w=1u l=2u)
+  the extracted core read 0.150-0.304 LSB over signoff's 30 samples (mean 0.223), one sample over the
+  0.3 row, where the schematic had given 0.162-0.271 with other draws (zc, tt, 30 samples; merged and
+  schematic devices are the same, so the draws, not the devices, differ). Cause: the tails were the
+  largest share (doc/mismatch_budget.md) and the row asks every sample, which left no margin. Fix: 3.3
+  times the tail area (next entry): 0.143-0.258 on the extracted core (zc, tt, 30 samples, mean 0.201).
+- **Tails of w=2u l=4u carried a quarter to a half more than intended.** The first fix kept the unit's W/L
+  at four times its area (15 fingers of w=2u l=4u): a finger carried 1.26 / 1.41 / 1.14 units' current at
+  tt / ss_cold / ff_hot at MODE=1 and 1.33 / 1.53 / 1.17 at MODE=0 (benches/blocks/tailunit.sp), and on
+  the extracted core power_10 read 2.558 mW (row 2.5) and zc_pattern_peak_10 0.378 LSB at ss_cold (row
+  0.35) (signoff run of signoff/tusfold.toml by hand; review R5-1 found the same by its own deck). Its
+  zc_sigma, 0.128-0.232, owed part of its gain to the extra current. Cause: the kit's narrow-width effect
+  (the first entry of "Bias unit and tails"), and a length effect. Fix: fingers of the unit's own width
+  at twice its length, 25 a tail (w=1u l=4u): 0.95-1.07 of the intended current at MODE=1 and 0.98-1.14
+  at MODE=0 (tailunit, three corners). Candidates by the same probe: w=1u l=3u (0.72-0.81 a finger,
+  only twice the area: zc 0.143-0.292 on the extracted core) and w=2u l=4u with 12 fingers (0.147-0.246,
+  but 1.14-1.53 units a finger across corners).
+- **The first extraction was slow to simulate.** Magic gives one instance a finger: 1980 MOS in the core,
+  and core_pd took 666 s a corner. Fix: scripts/merge_fingers.py merges each drawn device's fingers into
+  one instance (w summed, ng = fingers, the kit's model treats them alike; review R5-4 compared both
+  netlists at DC, within 8 uV at the P outputs): 242 instances, the same figures (core_pd 0.006142 against
+  0.006145 uA at tt), 88 s for the three corners.
+- **DRC of the first draws** (kit's KLayout deck): Act.b (two PD switches 0.09 um apart), M1.b (via pads on
+  gate bars 0.13 um from the strips; the gate's via now has a 0.26 um tall M1 pad), M3.b (a tie's vertical
+  beside a load's drop), LU.b (the REFB switch 30 um from a tie once the ladder moved down; a tie under
+  it), Slt.c.TM1 (supply straps over 30 um wide; two straps each), TV1.a (two TopVia1 overlapping on a
+  short drop). Each was mended in the script; the first LVS matched.
+- **VSS returned through 37 ohm** (review R5-3, hand estimate: a 1.2 um M4 track and M1 tie bars along
+  1.2 mm; 30 mV at the far end, and the P folds' levels moved by up to 1 LSB in the reviewer's deck with
+  that resistance added). Fix: VSS and VDDA each on two TopMetal1 straps (0.018 ohm a square) joined to the
+  tie bars and tracks along the whole array: about 0.7 ohm end to end, under 1 mV at 1.6 mA (hand
+  estimate; the extraction is capacitance only, so no run holds this).
+
 ## Benches
 - **The encoder's hold zeroed the start of every run.** D reads 0 for the first samples after PD falls,
   and also after power-up, so dc40 and dc10 read only zeros and the sine's joins compared held zeros

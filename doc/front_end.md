@@ -9,7 +9,7 @@ are tabled in `doc/mismatch_budget.md`.
 
 | stage | cell | what it does | levels (tt) |
 |---|---|---|---|
-| ladder, 23 tap preamps, 4 end cells, 8 P sums | core (ladder, preamp) | as planned; tails of 15 bias units (30 uA), input devices 84 um^2 | P: 0.99-1.09 V, +-0.09 V at the peaks |
+| ladder, 23 tap preamps, 4 end cells, 8 P sums | core (ladder, preamp) | as planned; tails of 25 fingers w=1u l=4u (30 uA; 15 bias units until the core was drawn, doc/layout.md), input devices 84 um^2 | P: 0.99-1.09 V, +-0.09 V at the peaks |
 | P amplifiers (8) | pamp | source-coupled pair, rppd loads: gain about 4, output common mode set by its own tail and loads | Q: 0.86-1.17 V, +-0.30 V |
 | first even-folding stage (4) | evenfold | weak-inversion max quad, 160 uA, 2.6 kohm loads; steers wholly; at MODE=0 a quarter of the current into four times the load | G: 0.82-1.13 V, +-0.31 V |
 | second even-folding stage and interpolation by 8 | interp | two max quads whose devices are split by drain into equal 1 um^2 unit fingers (w=0.5u l=2u, near strong inversion); the counts follow F's shape (sine weights, sqrt(C^2 + S^2) within 1 of 10) | I: 0.87-1.12 V |

@@ -10,6 +10,10 @@ crossing is compared with the same crossing of the netlist without mismatch. A c
 or moved beyond 8 LSB) enters as a shift of 8 LSB. The last rows check that the shares' variances add.
 The tables are pasted from the script's output; rerun it to renew them (about 15 CPU-minutes each).
 
+These tables are on the schematic before the core was drawn, with the preamp tails of 15 bias units (w=1u
+l=2u, m=15). The drawn core's tails are 25 fingers of w=1u l=4u (3.3 times the area), and the zc figures on
+the extracted core are in `doc/layout.md` and the README.
+
 The locked row asks every one of 30 samples to be at or under 0.3 LSB. Over 30 seeds the design as it
 stands gave 0.216 LSB rms and a worst seed of 0.272 (`scripts/mismatch_budget.py --groups all --seeds 30`,
 tt, MODE=1, schematic); the zc bench under signoff draws its own seeds.
