@@ -80,12 +80,13 @@ at worst; sign-off);
 dc_mismatch_40 1 LSB in each of 3 samples (sign-off).
 
 Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`,
-recorded on the schematic with estimated core wires before the core was drawn, `doc/records/skew_all.txt`): 1.31 / 1.56 / 1.65 positions at 40 MS/s and 4.13 / 4.75 / 3.34 at
+extracted core, `doc/records/skew_all.txt`): 1.27 / 1.58 / 1.69 positions at 40 MS/s and 4.02 / 4.49 / 3.54 at
 10 MS/s (tt / ss_cold / ff_hot) against +-2 for the margin; the 10 MS/s figures are a miss, listed in
 `signoff/pending` with three attempts in `doc/failures.md`. Recorded sines (every code against the input
 at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`doc/records/`). dc40 with
 mismatch over 10 seeds (`make dc40mm SAMPLES=10`): within 1 LSB in nine seeds, 17 LSB in one (x = 110.5, seed 9), listed. Crossed
-corners: `doc/crossed_corners.md`.
+corners: `doc/crossed_corners.md`. These three records are on the schematic with estimated core wires,
+before the core was drawn.
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
 seeds, worst 0.272, `scripts/mismatch_budget.py`, tt, before the last change of two interpolation

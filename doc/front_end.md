@@ -74,14 +74,15 @@ peaks, and the margin is missed (`signoff/pending`, skew-margin). Firing the coa
 MODE=0 through a delayed CLKF met it at two of the three corners (and with MOS capacitors at all three)
 but stopped ngspice in the converter; the attempts are in `doc/failures.md`.
 
-Skew on a steady sine (benches/blocks/skew.sp, scripts/skew.py, schematic, worst of either sign, in
-positions; `make skew CORNER=all`, `doc/records/skew_all.txt`):
+Skew on a steady sine (benches/blocks/skew.sp, scripts/skew.py, worst of either sign, in positions; `make
+skew CORNER=all`, `doc/records/skew_all.txt`), on the schematic with estimated core wires, then with the
+drawn core extracted:
 
-| corner | MODE=1 | MODE=0 |
-|---|---|---|
-| tt | 1.31 | 4.13 |
-| ss_cold | 1.56 | 4.75 |
-| ff_hot | 1.65 | 3.34 |
+| corner | MODE=1, schematic | MODE=0, schematic | MODE=1, extracted core | MODE=0, extracted core |
+|---|---|---|---|---|
+| tt | 1.31 | 4.13 | 1.27 | 4.02 |
+| ss_cold | 1.56 | 4.75 | 1.58 | 4.49 |
+| ff_hot | 1.65 | 3.34 | 1.69 | 3.54 |
 
 The skew measure pairs each fine event with its static crossing through the known input, so a skew
 beyond 8 positions is told as such (review R4-3). At the crossed corners see `doc/crossed_corners.md`.
