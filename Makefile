@@ -98,7 +98,7 @@ define record
 	  echo 'command: $(strip $(2))'; \
 	  echo "bench: $(1) (tusfold/bench.py)"; \
 	  echo "corner: $(CORNER)"; \
-	  echo "view: schematic (cells/*.sp), encoder RTL through d_cosim"; \
+	  echo "view: the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim"; \
 	  echo "source: commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells rtl tusfold 2>/dev/null || echo ', with changes in cells, rtl or tusfold not yet committed')"; \
 	  echo "date: $$(date -u +%Y-%m-%d)"; \
 	  if [ $$status = 0 ]; then echo "status: passed"; \
