@@ -83,10 +83,11 @@ Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make s
 extracted core, `doc/records/skew_all.txt`): 1.27 / 1.58 / 1.69 positions at 40 MS/s and 4.02 / 4.49 / 3.54 at
 10 MS/s (tt / ss_cold / ff_hot) against +-2 for the margin; the 10 MS/s figures are a miss, listed in
 `signoff/pending` with three attempts in `doc/failures.md`. Recorded sines (every code against the input
-at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`doc/records/`). dc40 with
-mismatch over 10 seeds (`make dc40mm SAMPLES=10`): within 1 LSB in nine seeds, 17 LSB in one (x = 110.5, seed 9), listed. Crossed
-corners: `doc/crossed_corners.md`. These three records are on the schematic with estimated core wires,
-before the core was drawn.
+at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`doc/records/`); crossed
+corners: `doc/crossed_corners.md`; these are on the schematic with estimated core wires, before the core was
+drawn. dc40 with mismatch over 10 seeds (`make dc40mm SAMPLES=10`, tt, extracted core): within 1 LSB in nine
+seeds, 31 LSB in one (x = 127.5, seed 9; the same seed was 17 LSB off on the schematic), listed in
+`signoff/pending`.
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
 seeds, worst 0.272, `scripts/mismatch_budget.py`, tt, before the last change of two interpolation
