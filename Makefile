@@ -11,6 +11,8 @@
 #                               doc/records/dc40mm_CORNER.txt
 #   make skew [CORNER=tt]       coarse/fine skew on a steady 4.9 MHz sine, both modes (scripts/skew.py; all for
 #                               every locked corner); recorded in doc/records/skew_CORNER.txt
+#   make clatch-offset [SAMPLES=30]  the coarse latch's offset over mismatch samples, alone (scripts/clatch_offset.py);
+#                               recorded in doc/records/clatch_offset_CORNER.txt
 #   make mismatch-budget        the front end's mismatch by block group (scripts/mismatch_budget.py, 6 seeds, tt)
 #   make sim-NAME [CORNER=tt]   block bench benches/blocks/NAME.sp at a corner (tt, ss_cold, ff_hot, all; a crossed
 #                               corner of tusfold/sim.py, or crossed for all of them)
@@ -35,7 +37,7 @@ ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm blocks signoff clean-cosim deps skew mismatch-budget
+.PHONY: clatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm blocks signoff clean-cosim deps skew mismatch-budget
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
@@ -125,6 +127,13 @@ dc40mm: cosim deps extract
 skew: deps extract
 	$(PYTHON) -m tusfold.sim --script scripts/skew.py --corner $(CORNER) --jobs 3 --out $(BUILD)/skew \
 		--record $(RECORDS)/skew_$(CORNER).txt
+
+clatch-offset: deps
+	@mkdir -p $(RECORDS)
+	{ echo "# $(RECORDS)/clatch_offset_$(CORNER).txt: written by 'make clatch-offset CORNER=$(CORNER) SAMPLES=$(SAMPLES)' (scripts/clatch_offset.py); do not edit"; \
+	  echo "view: schematic (cells/clatch.sp), one latch alone; source: commit $$(git rev-parse --short HEAD)"; \
+	  $(PYTHON) scripts/clatch_offset.py --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS); } > $(BUILD)/clatch_offset.txt
+	mv $(BUILD)/clatch_offset.txt $(RECORDS)/clatch_offset_$(CORNER).txt
 
 mismatch-budget: deps
 	$(PYTHON) scripts/mismatch_budget.py --seeds 6 --corner tt
