@@ -87,7 +87,9 @@ at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`
 corners: `doc/crossed_corners.md`; these are on the schematic with estimated core wires, before the core was
 drawn. dc40 with mismatch over 10 seeds (`make dc40mm SAMPLES=10`, tt, extracted core): within 1 LSB in nine
 seeds, 31 LSB in one (x = 127.5, seed 9; the same seed was 17 LSB off on the schematic), listed in
-`signoff/pending`.
+`signoff/pending`: the coarse latch's offset is 22 mV rms (2.8 positions, worst 49.5 mV over 30 samples,
+`make clatch-offset`, `doc/records/clatch_offset_tt.txt`, one latch alone, schematic), where its sizes
+assumed about 8 mV; the coarse latch is the next thing to mend.
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
 seeds, worst 0.272, `scripts/mismatch_budget.py`, tt, before the last change of two interpolation
@@ -142,7 +144,7 @@ The tests of the project's own code (measurements, encoder):
 Other targets: `make layout` (the core's GDS in build/gds and `doc/core_layout.png`), `make extract` (Magic's
 extraction through `signoff extract` and its merge, `build/extracted/core.merged.spice`), `make dc40 dc10 wake zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
 the fine crossings against its mismatch-free twin), `make skew CORNER=all` (coarse/fine skew on a
-steady 4.9 MHz sine), `make mismatch-budget`, `make blocks` (every block bench at every corner),
+steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse latch's offset over 30 mismatch samples, recorded), `make blocks` (every block bench at every corner),
 `make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
 (failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
 sine at 40 MS/s), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,

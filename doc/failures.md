@@ -59,6 +59,20 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
 - **Coarse latches wrong at the end taps with a light tap load.** Kickback dips the tap side (ladder,
   about 500 ohm) more than the input side (50 ohm). Fix: the taps carry their real preamp gate load
   (about 500 fF); the bench loads them so.
+- **The coarse latch's offset is 22 mV rms, not the 8 mV its sizes assumed.** dc40 with mismatch gave one
+  seed in ten a gross code (seed 9: 31 LSB at x = 127.5 on the extracted core, 17 LSB at x = 110.5 on the
+  schematic). The latch outputs of that sample (the dc40mm deck with the latches probed, by hand) show
+  coarse latch 8 (reference x = 120) deciding low with its delayed input 61 mV (7.8 positions) above the
+  reference, its OP node falling within 0.1 ns of CLKC at every input from -213 to +62 mV. The latch alone
+  over 30 mismatch samples (make clatch-offset, doc/records/clatch_offset_tt.txt, tt, schematic) gives an
+  offset of 21.95 mV rms (2.8 positions), worst 49.5 mV (6.3 positions), and a band of 12 mV in which it
+  alternates with its last decision (the mismatch-free latch too). With the skew (up to 1.7 positions at
+  MODE=1, 4.5 at MODE=0) a 2-3 sigma latch passes the encoder's -7/+9 window. Cause: not analysed in full;
+  precharging the input drains (XN, XP) to VDDA, which start at VDDA less the regenerating devices'
+  thresholds, changed nothing (21.6 mV rms over the same 30 seeds, one latch alone, by hand), so the
+  input pairs (0.52 um^2, about 11 mV for the two pairs by the kit's Pelgrom figures) and the regenerating
+  devices (0.13 um^2) are left. Not mended: the coarse latch needs larger devices or a preamplifier, and
+  its memory band a look; listed (dc40mm-long, skew-margin).
 
 ## Converter
 - **Wrong fine decision 0.3 LSB from an edge** (dc40, tt, x = 40.5: code 41). The coarse latches
