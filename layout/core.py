@@ -122,10 +122,9 @@ def pcell(kind, x, y, rot=0, **p):
 class Mos:
     """One PCell of nf fingers (wf um each, length l) at (x, y), bottom of the active area at y.
     Strips alternate s, d, s, ... from the left; the gate bar is poly across the finger tops with a contact per
-    finger under an M1 bar."""
+    finger under an M1 bar. The bulk is the kind's: the substrate (VSS) for nmos, the n-well for pmos."""
 
-    def __init__(self, kind, x, y, nf, wf, l, d, gate, s, b="VSS"):
-        self.kind, self.nf, self.wf, self.l = kind, nf, wf, l
+    def __init__(self, kind, x, y, nf, wf, l, d, gate, s):
         self.d, self.gnet, self.s = d, gate, s
         strips, polys, self.bbox = pcell(kind, x, y, w="%gu" % (nf * wf), l="%gu" % l, ng=str(nf))
         self.strips = [b_ for b_ in strips if b_.height() > 0.5 * wf]
@@ -157,13 +156,10 @@ class Mos:
     def strip_x(self, i):
         return self.strips[i].center().x
 
-    def to_rails(self, rails, skip=()):
+    def to_rails(self, rails):
         """Via1 from every strip to the M2 rail of its net (rails: net -> y inside the active area)."""
         for i, st in enumerate(self.strips):
-            n = self.net(i)
-            if n in skip:
-                continue
-            via(1, st.center().x, rails[n])
+            via(1, st.center().x, rails[self.net(i)])
 
     def strips_down(self, y_bar, nets):
         """M1 from the strips of the given nets down to an M1 bar whose top is at y_bar."""
@@ -171,9 +167,9 @@ class Mos:
             if self.net(i) in nets:
                 box("m1", st.left, y_bar - 0.1, st.right, self.y0 + 0.1)
 
-    def gate_up(self, y_rail, x=None):
-        """M1 from the gate bar up to an M2 rail at y_rail, via1 there."""
-        x = (self.gx0 + self.gx1) / 2 if x is None else x
+    def gate_up(self, y_rail):
+        """M1 from the middle of the gate bar up to an M2 rail at y_rail, via1 there."""
+        x = (self.gx0 + self.gx1) / 2
         box("m1", x - 0.15, self.y1 + 0.2, x + 0.15, y_rail)
         via(1, x, y_rail)
 
@@ -290,16 +286,11 @@ class Straps:
         return x
 
 
-def m3_drop(x, y_from, y_to, lo_from=2, lo_to=2):
-    """An M3 vertical from a rail at y_from (on metal lo_from) to one at y_to (metal lo_to)."""
-    vline("m3", x, min(y_from, y_to) - 0.2, max(y_from, y_to) + 0.2)
-    for y, lo in ((y_from, lo_from), (y_to, lo_to)):
-        if lo == 2:
-            via(2, x, y)
-        elif lo == 4:
-            via(3, x, y)
-        elif lo == 1:
-            stack(1, 3, x, y)
+def m3_drop(x, y_rail, y_track):
+    """An M3 vertical from an M2 rail at y_rail (via2) to an M4 bus track at y_track (via3)."""
+    vline("m3", x, min(y_rail, y_track) - 0.2, max(y_rail, y_track) + 0.2)
+    via(2, x, y_rail)
+    via(3, x, y_track)
 
 
 def draw_pair_row():
@@ -363,8 +354,8 @@ def draw_mirror(col, xa):
     """PMOS mirror of an end cell (w = 8 um, l = 1 um each): diode at xa, output 4 um to its right, n-well tie beside."""
     dn, pn = col["mirror"]
     y = Y_MIR
-    dio = Mos("pmos", xa, y, 1, 8.0, 1.0, dn, dn, "VDDA", "VDDA")
-    out = Mos("pmos", xa + 4.0, y, 1, 8.0, 1.0, pn, dn, "VDDA", "VDDA")
+    dio = Mos("pmos", xa, y, 1, 8.0, 1.0, dn, dn, "VDDA")
+    out = Mos("pmos", xa + 4.0, y, 1, 8.0, 1.0, pn, dn, "VDDA")
     tx, ty = ntap(xa + 7.5, y + 1.5)
     nwell_box(xa - 1.0, y - 1.0, xa + 9.5, y + 9.5)
     xdn, xpn, xvd = col["mir_x"]
@@ -430,7 +421,7 @@ def main():
             m.to_rails(rails)
             m.gate_up(grail[m.gnet])
         for n, y in list(grail.items()) + [(n, y) for n, y in rails.items() if bus_y(n) is not None]:
-            m3_drop(st.take(), y, bus_y(n), 2, 4)
+            m3_drop(st.take(), y, bus_y(n))
         # PD switches: drain strip up to the pair's source rail, source strip down to the tail rail, gate on PDB
         col["tail_x"], col["pdsw"] = {}, []
         for (src, tail, w) in col["pd"]:
@@ -458,8 +449,8 @@ def main():
             dn, pn = col["mirror"]
             vline("m3", xdn, y_dn - 0.2, rails[dn] + 0.2)
             via(2, xdn, rails[dn]); via(2, xdn, y_g); via(2, xdn, y_dn)
-            m3_drop(xpn, y_pn, bus_y(pn), 2, 4)
-            m3_drop(xvd, y_vd, TY["VDDA"], 2, 4)
+            m3_drop(xpn, y_pn, bus_y(pn))
+            m3_drop(xvd, y_vd, TY["VDDA"])
     # PDB: switches of 0.7 and 1.4 um have their gate bars at two heights, one M2 rail each
     pdb_rails = sorted({round(sw.gy, 3) for col in cols for sw in col["pdsw"]})
     for y in pdb_rails:
@@ -570,8 +561,7 @@ def draw_ladder(x_start, yo, x_pdb):
     ptap_bar(x_vss - 0.5, mb.x1, yo - 4.2)
     stack(1, 3, x_vss, yo - 3.95)
     vline("m3", x_vss, yo - 4.15, Y_T[-1] - 0.65)
-    for y in [Y_T[-1] - 0.85]:
-        stack(1, 3, x_vss, y)
+    stack(1, 3, x_vss, Y_T[-1] - 0.85)
     y_d, y_s = yo + 2.6, yo - 1.5
     mb.to_rails({"T0": y_d, "REFB": y_s})
     hline("m2", mb.x0, mb.x1, y_s)
@@ -617,7 +607,7 @@ def draw_ladder(x_start, yo, x_pdb):
             label(name, "m2", xs + 1.0, yo - 3.78)
     # REFT switch: PMOS 16 fingers of 10 um, l = 0.13 um, in its n-well with a tie to VDDA (M5 up to the track)
     xt = heads[23][1].right + 1.5
-    mt = Mos("pmos", xt, yo - 3.0, 16, 10.0, 0.13, "T22", "PD", "REFT", "VDDA")
+    mt = Mos("pmos", xt, yo - 3.0, 16, 10.0, 0.13, "T22", "PD", "REFT")
     mt.to_rails({"T22": y_d, "REFT": y_s})
     hline("m2", mt.x0, mt.x1, y_s)
     label("REFT", "m2", mt.x1 - 0.5, y_s)
@@ -657,7 +647,7 @@ def draw_loads(q, x0):
     xw = x0 + 8 * 9.0 + 1.0
     sws = []
     for j, h in enumerate((HP, HN)):
-        sw = Mos("pmos", xw + j * 2.0, yb, 1, 20.0, 0.13, h, "MODEB", "VDDA", "VDDA")
+        sw = Mos("pmos", xw + j * 2.0, yb, 1, 20.0, 0.13, h, "MODEB", "VDDA")
         for k, st_ in enumerate(sw.strips):
             n = sw.net(k)
             box("m1", st_.left, rb[n] - 0.1, st_.right, yb + 0.1)
