@@ -32,7 +32,6 @@ CLOCKS = 200
 def deck(corner_vdd):
     """The deck body (title first); the corner's header goes in after the title."""
     ramp_end = FIRST_EDGE + CLOCKS * PERIOD
-    samples = " ".join(f"{FIRST_EDGE + k * PERIOD + 12e-9:.4e}" for k in range(CLOCKS))
     return f"""* clatch offset: INP - INN ramped {START * 1e3:.1f} mV up by {STEP * 1e3:g} mV a clock, RP = RN = 0.8 V
 .include {ROOT}/cells/clatch.sp
 .options method=gear reltol=1e-4

@@ -4,52 +4,49 @@
     python3 scripts/net_caps.py NETLIST [NET ...]      prints 'NET C_fF' a line, largest first
     python3 scripts/net_caps.py NETLIST --to NET       the capacitance from NET to each other net, largest first
 
-Capacitor lines are 'Cname a b value' (value in farads, or with a SPICE suffix f p n u m). A capacitor
-line it cannot read, or a net asked for that no capacitor touches, is an error.
+Capacitor lines are 'Cname a b value' (value in farads, or with a SPICE suffix, read as
+scripts/merge_fingers.py reads them). A capacitor line it cannot read, or a net asked for that no capacitor
+touches, is an error.
 """
 
 import sys
+from pathlib import Path
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from merge_fingers import value  # noqa: E402  (the project's SPICE number reader, with its line in errors)
 
 
-def value(text):
-    t = text.lower()
-    for s, k in SUFFIX.items():
-        if t.endswith(s):
-            return float(t[:-1]) * k
-    return float(t)
+def capacitors(text):
+    """(net a, net b, farads) of every capacitor line; an unreadable one is an error naming its line."""
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        tok = line.split()
+        if not tok or tok[0][0] not in "cC":
+            continue
+        if len(tok) != 4:
+            raise ValueError("line %d: a capacitor needs two nets and a value: %s" % (n, line))
+        out.append((tok[1], tok[2], value(tok[3], n)))
+    if not out:
+        raise ValueError("no capacitor in the netlist")
+    return out
 
 
 def net_caps(text):
     """Returns {net: total capacitance in farads} over the capacitor lines of text."""
     caps = {}
-    for n, line in enumerate(text.splitlines(), 1):
-        tok = line.split()
-        if not tok or not tok[0][0] in "cC":
-            continue
-        if len(tok) != 4:
-            raise ValueError("line %d: a capacitor needs two nets and a value: %s" % (n, line))
-        try:
-            c = value(tok[3])
-        except ValueError:
-            raise ValueError("line %d: unreadable capacitance %r" % (n, tok[3])) from None
-        for net in {tok[1], tok[2]}:
+    for a, b, c in capacitors(text):
+        for net in {a, b}:
             caps[net] = caps.get(net, 0.0) + c
-    if not caps:
-        raise ValueError("no capacitor in the netlist")
     return caps
 
 
 def partners(text, net):
     """Returns {other net: capacitance in farads between net and it} (a capacitor from net to itself is left out)."""
     out = {}
-    net_caps(text)                      # the same checks on every capacitor line
-    for line in text.splitlines():
-        tok = line.split()
-        if tok and tok[0][0] in "cC" and net in tok[1:3] and tok[1] != tok[2]:
-            other = tok[2] if tok[1] == net else tok[1]
-            out[other] = out.get(other, 0.0) + value(tok[3])
+    for a, b, c in capacitors(text):
+        if net in (a, b) and a != b:
+            other = b if a == net else a
+            out[other] = out.get(other, 0.0) + c
     if not out:
         raise ValueError("no capacitor touches net %s" % net)
     return out
