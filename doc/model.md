@@ -1,0 +1,108 @@
+# The real-number model
+
+A real-number SystemVerilog model of the converter (`model/`, one module a block) whose parameters are
+fitted at the bench's corner and mode from block runs of the transistor circuit (`tusfold/fit.py`), with
+the project's encoder RTL (`rtl/tusfold_encoder.sv`) unchanged behind it. The model runs in Verilator
+(the model bench and the recorded sweeps) and in Icarus (the encoder's self-checking bench, enc_tb).
+
+## Equations
+
+Input position x (LSB) and differential input Vid = INP - INN = (x - 64) * 7.8125 mV. All levels below are
+differential voltages in volts; every stage ends in a first-order lag (its bandwidth).
+
+| block (module) | equation | parameters |
+|---|---|---|
+| ladder (`tusfold_m_ladder`) | tap difference D_k = T_k - T_(22-k), k = 0..22; coarse reference R_i = T(2+2i) - T(20-2i), i = 0..9 | `lad_d_k` (23), `cref_i` (10) |
+| preamp cell j (`tusfold_m_preamp`), 23 tap cells j = k and 4 end cells j = 23..26 | y_j = A_j tanh((Vid - D_ref(j) - o_j) / w_j) | `pre_a_j`, `pre_w_j`, `pre_o_j` |
+| P sum q (`tusfold_m_psum`), i = q + 3 = 0..7 | P_i = b_i + sum over the cells of fold i of s_j y_j, then lag tau_p | `psum_b_i`, `tau_p_ns` |
+| P amplifier (`tusfold_m_pamp`) | Q_i = a_i tanh((P_i - o_i) / v_i) + b_i, then lag tau_q | `pamp_a_i`, `pamp_o_i`, `pamp_v_i`, `pamp_b_i`, `tau_q_ns` |
+| EF1 e = 0..3 (G[e] is G_-1, G_0, G_1, G_2) (`tusfold_m_evenfold`) | G[e] = a_e E(Q_e - oa_e, Q_(e+4) - ob_e; v_e) + b_e, then lag tau_g | `ef1_a_e`, `ef1_oa_e`, `ef1_ob_e`, `ef1_v_e`, `ef1_b_e`, `tau_g_ns` |
+| EF2 and interpolation (`tusfold_m_interp`) | F_0 = E(G[0] - oa_0, G[2] - ob_0; v_0), that is EF(G_-1, G_1); F_1 = E(G[1] - oa_1, G[3] - ob_1; v_1), that is EF(G_0, G_2); I_k = c_k F_0 + s_k F_1 + b_k, k = 0..15, then lag tau_i | `ef2_oa_f`, `ef2_ob_f`, `ef2_v_f` (f = 0, 1), `int_c_k`, `int_s_k`, `int_b_k`, `tau_i_ns` |
+| fine latch k (`tusfold_m_latch`) | at the rising edge of CLKF: Q_k = 1 when I_k > th, th = `fl_up_k` if Q_k was 0, `fl_dn_k` if it was 1 | `fl_up_k`, `fl_dn_k` |
+| coarse delay (`tusfold_m_lag`) | Vc = Vid through a lag tau_c | `tau_c_ns` |
+| coarse latch i (`tusfold_m_latch`) | at the rising edge of CLKC: C_i = 1 when Vc - R_i > th, th = `cl_up_i` or `cl_dn_i` as above | `cl_up_i`, `cl_dn_i` |
+| clock generator (`tusfold_m_clkgen`) | CLKF = CLK delayed by `clkf_ns`, CLKC = CLK delayed by `clkc_ns`, both held low while PD = 1 or EN = 0 | `clkf_ns`, `clkc_ns` |
+| encoder | `rtl/tusfold_encoder.sv` as it is | - |
+
+E is the even-folding cell's law, a max quad in weak inversion: E(a, b; v) = (cosh(a/v) - cosh(b/v)) /
+(cosh(a/v) + cosh(b/v)), positive where |a| > |b|; the model and its twin evaluate it as
+tanh((a + b)/2v) tanh((a - b)/2v), the same law without the overflow of cosh. The interpolation weights c_k,
+s_k carry no unit; the fine thresholds are in the unit of I_k (volts).
+
+The lag of time constant tau updates at every model step dt as y <- u + (y - u) exp(-dt / tau), the input
+held over the step; a stage reads the lag's value of the step before, so on a ramp a lag delays by
+dt / (1 - exp(-dt / tau)): dt at tau = 0 (no lag beyond the step) and about tau + dt/2 for tau much larger
+than dt. The fit runs this discrete chain at the file's dt_ps, so the taus it writes hold the step's own delay,
+and the model refuses a file fitted for another step. Until its first step each lag sits at its input. In
+power-down (PD = 1) the lags take no step: the model has no wake-up, which the transistor wake bench holds.
+
+Reference points: Vid is the bench's source voltage, before the 50 ohm of the input pins (the taus hold the
+pins' RC); clkf_ns and clkc_ns run from the CLK source's 50% crossing to CLKF's and CLKC's crossings of half
+VDDA. A latch decides Q = 1 when its input exceeds its threshold, the input being I_k for a fine latch and
+Vc - R_i for a coarse one. A coarse latch's thresholds come out with dn above up (a memory band of about
+20 mV at tt, in which it alternates with its last decision), which the two-threshold rule reproduces.
+
+Cells and folds (the core's wiring, `cells/core.sp`): tap cell k (crossing at p = -24 + 8k) feeds P sum
+k mod 8 with sign (-1)^(k div 8) and compares Vid with D_k; end cells j = 23, 24, 25, 26 cross near x =
+-40, -32, 160, 168 with references D_0, D_0, D_22, D_22 and feed P6 (sign -1), P7 (-1), P7 (+1), P0 (-1).
+
+## The parameter file
+
+Plain text, one parameter a line as `name value` (value a real number, in volts unless the name ends in
+`_ns` or `_ps`), `#` starts a comment line. It also holds `mode` (1 or 0), `dt_ps` (the step the taus were
+fitted for) and a comment naming the corner and the runs it came from. Every parameter named in the table
+must be there: a module that does not find its parameter stops the simulation with an error.
+
+## The fit (tusfold/fit.py)
+
+Block runs of the transistor circuit at the bench's corner and mode, through the same header and cells as the
+sign-off's benches (the drawn core extracted, the other blocks' schematics), at most three ngspice runs side by
+side:
+
+| run | what | gives |
+|---|---|---|
+| a | DC sweep of the front end tusfold_fe, x = -16..144 in 0.25 LSB, every node of the chain | the static blocks, each fitted by least squares on its own input and output |
+| b | the front end, its outputs loaded by the 16 fine latches (clock low), on a 1.97 LSB/ns ramp from rest (the peak slope of a full-scale 4.9 MHz sine) | tau_p, tau_q, tau_g, tau_i, stage by stage: the model's discrete chain on the same ramp crosses zero as late as the transistors' stage |
+| c | cdelay loaded by the 10 coarse latches (clock low), the same ramp | tau_c |
+| d | clkgen loaded by the 16 fine and 10 coarse latches, CLK behind 50 ohm with 100 ps edges | clkf_ns, clkc_ns |
+| e | each of the 26 latches in a deck of its own, clocked at the mode's rate, its input set before each trial by a large forcing input | each latch's up and dn thresholds by successive approximation, to 0.5 mV |
+
+End cells show only their tails in run a's range, so their amplitude and width are tied to their fold's tap
+cells and only their offset is fitted. Where the interpolator fitted on the transistors' G leaves the chain's
+fine crossings more than 0.1 LSB rms from the transistors' (0.18 LSB at MODE=0, tt and ss_cold), its weights
+are fitted again on the G that the chain itself computes from x. With a mismatch header each block run has the
+sample's mismatch, and each latch deck its own seed (101 x the header's seed + the instance), so that every
+latch has a draw of its own. Every run that fails, a measure that did not run, a fit that does not converge or
+a crossing that is lost stops the fit.
+
+The fit prints how well the model follows the transistors: the chain's fine zero crossings against run a's
+(fit_zc_rms_lsb, fit_zc_peak_lsb) and the fine path's delay on run b's ramp (fine_delay_ns against
+model_fine_delay_ns). By hand (python3 -m tusfold.fit --corner C --mode M, extracted core, the other blocks
+schematic):
+
+| corner, MODE | zc rms / peak (LSB) | tau_p / tau_q / tau_g / tau_i / tau_c (ns) | clkf / clkc (ns) | fine path, transistors / model (ns) |
+|---|---|---|---|---|
+| tt, 1 | 0.053 / 0.105 | 2.66 / 0.72 / 2.21 / 0.93 / 7.46 | 0.285 / 0.888 | 6.344 / 6.342 |
+| tt, 0 | 0.043 / 0.117 | 4.41 / 1.26 / 5.22 / 1.02 / 10.58 | 0.285 / 0.888 | 10.62 / 10.62 |
+| ss_cold, 1 | 0.014 / 0.051 | 2.90 / 0.77 / 2.33 / 1.16 / 8.70 | 0.385 / 1.213 | 6.871 / 6.870 |
+| ss_cold, 0 | 0.016 / 0.059 | 4.72 / 1.40 / 6.04 / 1.45 / 12.70 | 0.385 / 1.211 | 11.75 / 11.75 |
+| ff_hot, 1 | 0.031 / 0.071 | 2.43 / 0.71 / 2.03 / 0.71 / 6.32 | 0.221 / 0.673 | 5.776 / 5.774 |
+| ff_hot, 0 | 0.080 / 0.187 | 4.08 / 1.17 / 4.12 / 0.84 / 8.68 | 0.221 / 0.673 | 9.418 / 9.413 |
+
+A first-order lag a stage cannot follow the transistors' delay along the ramp, which moves by 5.9-6.6 ns at
+tt, MODE=1: the rms difference at the interpolator's outputs is 0.16-0.41 ns over the corners and modes (at
+1.97 LSB/ns, 0.3-0.8 LSB at the sine's steepest, where the coarse window takes it). The fit costs 141-207
+CPU-seconds a corner and mode, most of it the 26 latch decks.
+
+## Where it runs
+
+- `model` (sign-off bench): the fit at the corner (MODE=1), then 1040 samples of a coherent -0.5 dBFS sine
+  near 4.9 MHz; model.sndr_db over the last 1024 by tusfold/measure.py; beside it the same record with every
+  lag and clock delay at zero (sndr_static_db) and from the ideal quantiser (sndr_ideal_db).
+- `dc40`, `dc10`: the fit at the corner and mode, and the model on the same 16-input staircase:
+  model_diff_lsb, the worst |model code - transistor code|.
+- `sine` (and `make sine`, `make sine10`): the model on the transistors' sine, model_diff_lsb.
+- `enc_tb`: the model with model/params_tt.txt (make model-params) drives the encoder RTL in Icarus.
+- `make model-linearity`, `model-spectrum`, `model-sweep`, `model-mismatch`: recorded runs
+  (scripts/model_records.py, doc/records/).
+
