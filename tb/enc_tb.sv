@@ -21,6 +21,13 @@
 // both modes. MODE also moves in standby within the hold, and after it (every en = 0 clock of the sweep).
 // Reset test: rst, en, mode, f and c start unknown; rst rises before any clock edge; from then on every
 // check counts the unknown (x or z) bits of d. The bench prints failures and unknown_outputs.
+// Around the model: beside the sequence above, the real-number model (model/, doc/model.md; its parameters from
+// +params=FILE, the fit at tt and MODE = 1 in model/params_tt.txt) drives its own copy of the encoder RTL at
+// 40 MS/s through a rising and a falling ramp of 1 LSB a sample over x = -6..133, the 16 DC inputs of the dc
+// benches (3 samples each, the last 2 read) and a full-scale 4.9 MHz sine (64 samples). Its first 4 codes after
+// PD falls must read 0; each DC code must lie within 1 LSB of floor(x); each code of a ramp or the sine within
+// 1 LSB of floor(x(t_k - tau)), with tau the one delay of 0..12 ns, 0.1 ns apart, that makes that stimulus's
+// worst error least (the model's own delay). Every code read counts toward failures and unknown_outputs.
 `timescale 1ns/1ps
 
 module enc_tb;
@@ -242,6 +249,132 @@ module enc_tb;
         cycle(2 * 40 + 1, 0, 1'b1, 1'b1, 1'b1, 1'b0);
     endtask
 
+    // ------------------------------------------------------------------------------ around the model
+    localparam real MPERIOD = 25.0;          // 40 MS/s
+    localparam real MT0 = 5.0;               // the model's CLK rises at MT0 + k MPERIOD (sample k)
+    localparam real MDT = 0.02;              // the model's step (ns): the parameter file's dt_ps
+    localparam int  RAMP = 140;              // samples a ramp
+    localparam int  DC_AT = 2 * RAMP;        // first sample of the DC inputs
+    localparam int  DC_EACH = 3;
+    localparam int  SINE_AT = DC_AT + 16 * DC_EACH;
+    localparam int  SINE_LEN = 64;
+    localparam int  MSAMPLES = SINE_AT + SINE_LEN;
+    localparam real SINE_F = 4.9e-3;         // cycles a ns
+    localparam real PI = 3.14159265358979323846;
+
+    real        mvinp = 0.8;
+    real        mvinn = 0.8;
+    logic       mclk = 1'b0;
+    logic       mpd;
+    logic [6:0] md;
+    logic       model_done = 1'b0;
+    integer     mcodes [0:MSAMPLES - 1];
+
+    tusfold_model #(.DT_PS(MDT * 1000.0)) model (.vinp(mvinp), .vinn(mvinn), .clk(mclk), .en(1'b1), .pd(mpd),
+                                                 .mode(1'b1), .d(md));
+
+    // x(t) of the model's stimulus, t in ns; s counts samples (sample k at s = k).
+    function automatic real dc_input(input integer i);
+        dc_input = 8 * i + i / 2 + 0.5;      // the dc benches' 16 inputs
+    endfunction
+
+    function automatic real stim(input real t);
+        real s;
+        integer i;
+        s = (t - MT0) / MPERIOD;
+        if (s < RAMP) stim = -6.0 + s;
+        else if (s < DC_AT) stim = 133.0 - (s - RAMP);
+        else if (s < SINE_AT - 0.6) begin
+            i = $rtoi((s - DC_AT + 0.6) / DC_EACH);   // each input reached 0.6 of a period before its 3 samples
+            stim = dc_input(i > 15 ? 15 : i);
+        end else stim = 64.0 + 63.5 * $cos(2 * PI * SINE_F * (t - (MT0 + (SINE_AT - 0.6) * MPERIOD)));
+    endfunction
+
+    function automatic integer ideal(input real x);
+        ideal = (x < 0.0) ? 0 : (x >= 127.0) ? 127 : $rtoi($floor(x));
+    endfunction
+
+    // Worst |code - ideal code of x(t_k - tau)| over samples from..to, at the delay tau of 0..12 ns that makes it least.
+    task automatic delayed_check(input string what, input integer from, input integer to);
+        integer best, worst, err, bad;
+        real    tau, best_tau;
+        best = 1000;
+        best_tau = 0.0;
+        for (int n = 0; n <= 120; n++) begin
+            tau = 0.1 * n;
+            worst = 0;
+            for (int k = from; k <= to; k++) begin
+                err = mcodes[k] - ideal(stim(MT0 + k * MPERIOD - tau));
+                if (err < 0) err = -err;
+                if (err > worst) worst = err;
+            end
+            if (worst < best) begin
+                best = worst;
+                best_tau = tau;
+            end
+        end
+        bad = 0;
+        for (int k = from; k <= to; k++) begin
+            err = mcodes[k] - ideal(stim(MT0 + k * MPERIOD - best_tau));
+            if (err > 1 || err < -1) begin
+                bad++;
+                if (bad <= 5) $display("model %s: sample %0d reads %0d, x(t - %.1f ns) = %.2f", what, k, mcodes[k], best_tau,
+                                       stim(MT0 + k * MPERIOD - best_tau));
+            end
+        end
+        failures += bad;
+        $display("enc_tb: model %s: worst error %0d LSB with the model's delay %.1f ns (samples %0d..%0d)", what, best,
+                 best_tau, from, to);
+    endtask
+
+    initial begin : around_the_model
+        integer err, held;
+        #0 mpd = 1'b1;
+        #1 mpd = 1'b0;
+        #(MT0 - 1.0);
+        // The stimulus on the model's step grid, the model's clock, and its codes read half a period after edge k + 1.
+        fork
+            forever begin
+                mvinp = 0.8 + (stim($realtime) - 64.0) * 7.8125e-3 / 2;
+                mvinn = 0.8 - (stim($realtime) - 64.0) * 7.8125e-3 / 2;
+                #(MDT);
+            end
+            forever begin
+                mclk = 1'b1;
+                #(MPERIOD / 2) mclk = 1'b0;
+                #(MPERIOD / 2);
+            end
+            for (int k = 0; k < MSAMPLES; k++) begin
+                #(MPERIOD * (k == 0 ? 1.5 : 1.0));
+                for (int b = 0; b < 7; b++)
+                    if (md[b] !== 1'b0 && md[b] !== 1'b1) unknown_outputs++;
+                mcodes[k] = md;
+            end
+        join_any
+        disable fork;
+        mpd = 1'b1;                        // the model's steps stop in power-down
+        held = 0;
+        for (int k = 0; k < 4; k++)
+            if (mcodes[k] == 0) held++;
+            else begin
+                failures++;
+                $display("model: held sample %0d reads %0d, not 0", k, mcodes[k]);
+            end
+        delayed_check("rising ramp", 6, RAMP - 1);
+        delayed_check("falling ramp", RAMP + 2, DC_AT - 1);
+        for (int i = 0; i < 16; i++)
+            for (int r = 1; r < DC_EACH; r++) begin
+                err = mcodes[DC_AT + DC_EACH * i + r] - ideal(dc_input(i));
+                if (err > 1 || err < -1) begin
+                    failures++;
+                    $display("model DC: x = %.1f reads %0d", dc_input(i), mcodes[DC_AT + DC_EACH * i + r]);
+                end
+            end
+        delayed_check("4.9 MHz sine", SINE_AT + 1, MSAMPLES - 1);
+        $display("enc_tb: model: %0d samples, %0d held zeros, 16 DC inputs", MSAMPLES, held);
+        model_done = 1'b1;
+    end
+
     integer n;
 
     initial begin
@@ -324,6 +457,7 @@ module enc_tb;
         cycle(2 * 69 + 1, 0, 1'b1, 1'b1, 1'b1, 1'b0);
         cycle(2 * 70 + 1, 0, 1'b1, 1'b1, 1'b1, 1'b0);
 
+        wait (model_done);
         // A bench that ran short has not checked what it claims.
         if (clocks != 10 + 17 * 184 + (17 * 184 + 2) / 5 + 9 + 2 * (8 + 9 + 12) + 7 + 9 + 7) begin
             failures++;
