@@ -65,6 +65,25 @@ def test_worst_dc_error_refuses_length_mismatch():
         measure.worst_dc_error([1.5, 2.5], [1])
 
 
+def test_worst_code_diff_picks_the_larger_in_either_order():
+    reference = [10, 20, 30, 40]
+    assert measure.worst_code_diff([10, 22, 29, 40], reference) == (2, 1)   # +2 before a -1
+    assert measure.worst_code_diff([11, 20, 27, 40], reference) == (3, 2)   # -3 after a +1
+    assert measure.worst_code_diff([10, 20, 30, 43], reference) == (3, 3)   # the last one
+    assert measure.worst_code_diff(reference, reference) == (0, 0)
+
+
+def test_worst_code_diff_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        measure.worst_code_diff([1, 2, 3], [1, 2])          # lengths differ
+    with pytest.raises(ValueError):
+        measure.worst_code_diff([1, 2, 128], [1, 2, 3])     # not a code
+    with pytest.raises(ValueError):
+        measure.worst_code_diff(None, [1])
+    with pytest.raises(ValueError):
+        measure.worst_code_diff([1.5], [1])
+
+
 def test_code_edges_of_ideal_ramp_sit_at_integers():
     x, codes = ideal_ramp(step=0.05, start=0.025)
     edges = measure.code_edges(x, codes)
@@ -132,6 +151,24 @@ def test_sndr_refuses_incoherent_records(cycles):
     codes, _ = ideal_sine(60)
     with pytest.raises(ValueError):
         measure.sndr_db(codes, cycles)
+
+
+def test_sfdr_sees_a_known_third_harmonic():
+    n, cycles = 4096, 401
+    k = np.arange(n)
+    for spur in (0.5, 2.0):    # a smaller and a larger third harmonic, in LSB
+        wave = 64 + 50 * np.sin(2 * np.pi * cycles * k / n) + spur * np.sin(2 * np.pi * 3 * cycles * k / n)
+        codes = np.clip(np.round(wave), 0, 127).astype(int)
+        # 50 LSB against the spur: 20 log10(50 / spur), the quantisation's own spurs lie lower
+        assert measure.sfdr_db(codes, cycles) == pytest.approx(20 * np.log10(50 / spur), abs=1.5)
+
+
+def test_sfdr_refuses_incoherent_records():
+    codes, _ = ideal_sine(60)
+    with pytest.raises(ValueError):
+        measure.sfdr_db(codes, 512)
+    with pytest.raises(ValueError):
+        measure.sfdr_db(None, 5)
 
 
 def test_coherent_cycles_is_odd():

@@ -25,6 +25,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -229,9 +230,13 @@ WRITE = "wrdata pins.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)"
 LATCHES = " ".join([f"v(xdut.f{k})" for k in range(16)] + [f"v(xdut.c{i})" for i in range(10)])
 
 
+PRINTING = threading.Lock()     # figures from a bench and its model's fit, printed from two threads
+
+
 def figures(**values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    with PRINTING:
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}", flush=True)
 
 
 # ---------------------------------------------------------------------------------------------- ramp
@@ -267,6 +272,16 @@ def ramp(setting):
 
 # ------------------------------------------------------------------------------------------------ dc
 
+def staircase_points(inputs, first_read, period):
+    """(time, x) corners of a staircase that holds inputs[0] from the start and reaches inputs[i] DC_STEP of a
+    period before DC_SETTLE samples that precede its first read, first_read[i]."""
+    points = [(0.0, inputs[0])]
+    for level in range(1, len(inputs)):
+        step = T_PRE + (first_read[level] - DC_SETTLE - DC_STEP) * period
+        points += [(step, inputs[level - 1]), (step + 100e-12, inputs[level])]
+    return points
+
+
 def staircase(setting, mode, name, reads, segments):
     """The 16 DC inputs as staircases, `segments` runs side by side, each holding its share of the inputs
     in turn. A run starts on its first input, whose codes are read after the encoder's held samples; each
@@ -282,10 +297,7 @@ def staircase(setting, mode, name, reads, segments):
 
     def one(index):
         inputs = DC_INPUTS[index * per:(index + 1) * per]
-        points = [(0.0, inputs[0])]
-        for level in range(1, per):
-            step = T_PRE + (first_read[level] - DC_SETTLE - DC_STEP) * period
-            points += [(step, inputs[level - 1]), (step + 100e-12, inputs[level])]
+        points = staircase_points(inputs, first_read, period)
         pwl = [" ".join(f"{t:.6g} {x_volts(x)[side]:.6f}" for t, x in points) for side in (0, 1)]
         body = sources(setting, mode, f"pwl({pwl[0]})", f"pwl({pwl[1]})")
         body += (f"{line}\n.control\nrun\n{WRITE}\n"
@@ -316,10 +328,18 @@ def staircase(setting, mode, name, reads, segments):
 
 def dc(setting, mode):
     """16 DC inputs, DC_READS codes each, in DC_SEGMENTS staircases side by side: worst |code - ideal| over
-    all codes read, and the power."""
-    x, codes, power = staircase(setting, mode, f"dc{RATE[mode]}", DC_READS, DC_SEGMENTS)
-    worst, where = measure.worst_dc_error(x, codes)
-    figures(worst_err_lsb=worst, worst_at_x=x[where], power_mw=1e3 * power)
+    all codes read, and the power; then the model, fitted at this corner and mode, on the same inputs:
+    worst |model code - transistor code| over the same reads."""
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:     # the model's block runs beside the staircases
+        model_job = pool.submit(model_staircase, setting, mode, DC_READS)
+        x, codes, power = staircase(setting, mode, f"dc{RATE[mode]}", DC_READS, DC_SEGMENTS)
+        worst, where = measure.worst_dc_error(x, codes)
+        figures(worst_err_lsb=worst, worst_at_x=x[where], power_mw=1e3 * power)
+        model_x, model_codes = model_job.result()
+    if not np.array_equal(model_x, x):
+        raise ValueError("the model's staircase holds other inputs than the transistors'")
+    diff, where = measure.worst_code_diff(model_codes, codes)
+    figures(model_diff_lsb=diff, model_diff_at_x=x[where], model_worst_err_lsb=measure.worst_dc_error(x, model_codes)[0])
 
 
 def dc_mismatch(setting):
@@ -450,6 +470,80 @@ def sine(setting, mode):
     figures(worst_err_lsb=worst, tau_ns=tau * 1e9, coarse_err_pos=float(np.max(np.abs(coarse))),
             coarse_err_low_pos=float(np.min(coarse)), coarse_err_high_pos=float(np.max(coarse)),
             join_misses=joins, samples=codes.size)
+    # The model fitted at this corner and mode on the same sine: model sample j is global sample j - SINE_RUNIN.
+    from . import model
+    params = model_fit(setting, mode)
+    stimulus = model.Sine(SINE_CENTRE, SINE_AMPLITUDE, SINE_FREQ, SINE_PHASE - 2 * np.pi * SINE_FREQ * SINE_RUNIN * period)
+    model_codes = model_run(setting, mode, params, SINE_RUNIN + codes.size, stimulus)[SINE_RUNIN:]
+    model_tau, model_worst = measure.sine_fit(model_codes, times, sine_x, SINE_TAUS[mode])
+    diff, where = measure.worst_code_diff(model_codes, codes)
+    np.savetxt(setting.folder / f"sine{RATE[mode]}_model.txt", np.column_stack([times * 1e9, codes, model_codes]),
+               fmt=["%.3f", "%d", "%d"], header="t_k (ns), transistor code, model code (the same input)")
+    figures(model_diff_lsb=diff, model_diff_at_ns=times[where] * 1e9, model_worst_err_lsb=model_worst,
+            model_tau_ns=model_tau * 1e9)
+
+
+# --------------------------------------------------------------------------------------------- model
+# The real-number model (model/, doc/model.md) with its parameters fitted at the bench's corner and mode from
+# block runs of the transistor circuit (tusfold/fit.py), run in Verilator. fit and model are imported where
+# they are used: fit builds its block runs on this module's Setting and sweeps.
+
+MODEL_SAMPLES, MODEL_RUNIN = 1024, 16   # the SNDR record; samples before it (the encoder's held zeros, lags settling)
+MODEL_FIN, MODEL_DBFS = 4.9e6, -0.5     # Hz (the coherent bin nearest it), dBFS
+
+
+def model_fit(setting, mode):
+    """Block runs at this corner and mode, the fit, and its parameter file in the run folder: the file's path."""
+    from . import fit, model
+    params = fit.fit(setting, mode)
+    path = setting.folder / f"model{RATE[mode]}_{setting.tag}params.txt"
+    model.write_params(params, path, f"fitted by tusfold/fit.py at corner {setting.corner}, MODE={mode}")
+    return path
+
+
+def model_run(setting, mode, params, samples, stimulus):
+    """The model's codes of samples 0..samples-1 (sample k taken at clock edge k), built once a run folder in
+    its subfolder model/ (Verilator), each run in a folder of its own there."""
+    from . import model
+    return model.run(params, setting.folder / "model", mode=mode, samples=samples, period=PERIOD[mode] * 1e9,
+                     stimulus=stimulus)
+
+
+def model_staircase(setting, mode, reads):
+    """The 16 DC inputs through the model fitted at this corner and mode, one staircase with the transistor
+    staircases' timing, `reads` codes each: (the input of each code read, the codes), in DC_INPUTS order."""
+    from . import model
+    params = model_fit(setting, mode)
+    period = PERIOD[mode]
+    first_read = ENCODER_HOLD + np.arange(len(DC_INPUTS)) * (DC_SETTLE + reads)
+    read = (first_read[:, None] + np.arange(reads)[None, :]).ravel()
+    points = [(t * 1e9, x) for t, x in staircase_points(DC_INPUTS, first_read, period)]
+    codes = model_run(setting, mode, params, int(read[-1]) + 1, model.Pwl(points))
+    return np.repeat(DC_INPUTS, reads), codes[read]
+
+
+def model_sine(setting):
+    """SNDR of the model fitted at this corner (MODE=1, 40 MS/s): a coherent -0.5 dBFS sine near 4.9 MHz,
+    MODEL_SAMPLES samples after MODEL_RUNIN, by measure.sndr_db. Beside it, the same record from the model with
+    its lags and clock delays at zero (the static errors alone) and from the ideal quantiser."""
+    from . import model
+    period = PERIOD[1]
+    cycles = measure.coherent_cycles(MODEL_SAMPLES, 1 / period, MODEL_FIN)
+    fin = cycles / (MODEL_SAMPLES * period)
+    amplitude = 64 * 10 ** (MODEL_DBFS / 20)
+    stimulus = model.Sine(64.0, amplitude, fin, 0.0)
+    params = model_fit(setting, 1)
+    total = MODEL_RUNIN + MODEL_SAMPLES
+    codes = model_run(setting, 1, params, total, stimulus)[MODEL_RUNIN:]
+    static = model.read_params(params)
+    static.update({name: 0.0 for name in static if name.startswith("tau_") or name in ("clkf_ns", "clkc_ns")})
+    static_codes = model_run(setting, 1, static, total, stimulus)[MODEL_RUNIN:]
+    ideal = measure.ideal_code(64 + amplitude * np.sin(2 * np.pi * fin * period * np.arange(MODEL_RUNIN, total)))
+    np.savetxt(setting.folder / "model_sine_codes.txt", np.column_stack([np.arange(MODEL_SAMPLES), codes, static_codes, ideal]),
+               fmt="%d", header="sample, model code, model code without lags and clock delays, ideal code")
+    sndr = measure.sndr_db(codes, cycles)
+    figures(sndr_db=sndr, enob_bits=(sndr - 1.76) / 6.02, sndr_static_db=measure.sndr_db(static_codes, cycles),
+            sndr_ideal_db=measure.sndr_db(ideal, cycles), fin_mhz=fin / 1e6, samples=MODEL_SAMPLES)
 
 
 # ------------------------------------------------------------------------------------------------ zc
@@ -535,7 +629,7 @@ def zcnom(setting):
 
 
 BENCHES = {"ramp": ramp, "dc40": lambda s: dc(s, 1), "dc10": lambda s: dc(s, 0), "dc40mm": dc_mismatch,
-           "wake": wake, "sine": lambda s: sine(s, 1), "sine10": lambda s: sine(s, 0), "zc": zc, "zcnom": zcnom}
+           "wake": wake, "sine": lambda s: sine(s, 1), "sine10": lambda s: sine(s, 0), "zc": zc, "zcnom": zcnom, "model": model_sine}
 MISMATCH = {"zc", "dc40mm"}    # run by hand with the corner's _mismatch libraries and --seed
 
 

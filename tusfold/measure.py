@@ -84,6 +84,15 @@ def worst_dc_error(x, codes):
     return int(errors[index]), index
 
 
+def worst_code_diff(codes, reference):
+    """(worst |codes - reference|, the index where it is, the first on a tie) of two records of the same inputs."""
+    codes = _array(codes, "codes", integer=True)
+    reference = _array(reference, "reference codes", integer=True, length=codes.size)
+    diff = np.abs(codes - reference)
+    index = int(np.argmax(diff))
+    return int(diff[index]), index
+
+
 def code_edges(x, codes):
     """The input positions of the edges k-1 -> k (k = 1..127) along a rising ramp.
 
@@ -132,6 +141,23 @@ def sndr_db(codes, cycles):
     if rest <= 0:
         return math.inf
     return 10 * math.log10(signal / rest)
+
+
+def sfdr_db(codes, cycles):
+    """SFDR in dB of a coherently sampled sine (as sndr_db): the signal bin against the largest other bin but DC,
+    up to Nyquist."""
+    codes = _array(codes, "codes", integer=True)
+    n = codes.size
+    if n < 16 or not isinstance(cycles, (int, np.integer)) or not 0 < cycles < n / 2 or math.gcd(int(cycles), n) != 1:
+        raise ValueError("a coherent record needs at least 16 samples and a whole number of cycles below n/2, coprime with n")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = spectrum[cycles]
+    spurs = np.delete(spectrum[1:], cycles - 1)
+    if signal <= 0:
+        raise ValueError("the record holds no signal at its test frequency")
+    if spurs.max() <= 0:
+        return math.inf
+    return 10 * math.log10(signal / spurs.max())
 
 
 def coherent_cycles(samples, fs, fin):
