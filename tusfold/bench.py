@@ -152,6 +152,19 @@ LATCH_STATE = ".ic " + " ".join([f"v(xdut.f{k})=0 v(xdut.fb{k})={{vdd}}" for k i
                                 + [f"v(xdut.c{i})=0 v(xdut.cb{i})={{vdd}}" for i in range(10)]) + "\n"
 
 
+# REFT and REFB each behind 25 ohm with 10 nF at the pin, IBIAS 10 uA with 1 Mohm and 2 pF (the architecture's bench sources)
+REFERENCES = f"""vreft reft_s 0 {REFT}
+rreft reft_s reft 25
+creft reft 0 10n
+vrefb refb_s 0 {REFB}
+rrefb refb_s refb 25
+crefb refb 0 10n
+iibias 0 ibias 10u
+ribias ibias 0 1meg
+cibias ibias 0 2p
+"""
+
+
 def sources(setting, mode, inp, inn, pd="0", en=None):
     """The bench's sources around the macro; inp and inn are the ideal sources' values (DC, PWL or SIN)."""
     period = PERIOD[mode]
@@ -164,16 +177,7 @@ vinp inp_s 0 {inp}
 rinp inp_s inp 50
 vinn inn_s 0 {inn}
 rinn inn_s inn 50
-vreft reft_s 0 {REFT}
-rreft reft_s reft 25
-creft reft 0 10n
-vrefb refb_s 0 {REFB}
-rrefb refb_s refb 25
-crefb refb 0 10n
-iibias 0 ibias 10u
-ribias ibias 0 1meg
-cibias ibias 0 2p
-vclk clk_s 0 pulse(0 {vddd} {T_PRE} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
+{REFERENCES}vclk clk_s 0 pulse(0 {vddd} {T_PRE} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
 rclk clk_s clk 50
 vpd pd_s 0 {pd}
 rpd pd_s pd 50
@@ -519,7 +523,10 @@ def model_staircase(setting, mode, reads):
     read = (first_read[:, None] + np.arange(reads)[None, :]).ravel()
     points = [(t * 1e9, x) for t, x in staircase_points(DC_INPUTS, first_read, period)]
     codes = model_run(setting, mode, params, int(read[-1]) + 1, model.Pwl(points))
-    return np.repeat(DC_INPUTS, reads), codes[read]
+    x = np.repeat(DC_INPUTS, reads)
+    np.savetxt(setting.folder / f"model_dc{RATE[mode]}_{setting.tag}codes.txt", np.column_stack([x, codes[read]]),
+               fmt=["%.2f", "%d"], header="x, model code")
+    return x, codes[read]
 
 
 def model_sine(setting):

@@ -52,10 +52,10 @@ SAR_EDGE = 100e-12             # rise and fall of the register windows
 # run e's tolerances: reltol 1e-4, since at the default 1e-3 a lone flatch's decisions on a +-2 mV ramp came
 # out all 0 (tt), at 1e-4 where 10 ps steps put them. abstol 10 pA and vntol 3 uV beside it gave the same
 # thresholds and took a coarse latch's deck at MODE=0 from 10 s (8 Newton iterations a time point) to 4 s (tt);
-# a deck that stops on a time step too small with them is run again with reltol alone (counted in latch_retries):
+# a deck that stops on a time step too small with them is run again with reltol alone (counted in run_retries):
 # abstol 100 pA stopped one so at ss_cold
 LATCH_OPTIONS = (".options reltol=1e-4 abstol=1e-11 vntol=3e-6", ".options reltol=1e-4")
-RETRIES = []                   # the run e decks run again with LATCH_OPTIONS[1]
+RETRIES = []                   # the run d and run e decks run again with LATCH_OPTIONS[1]
 CLK_EDGES = 4                  # run d: CLK edges; the first is not measured
 # The interpolator's output resistance (cells/interp.sp: rppd w=1u l=60u a node, the Doppler half in series
 # at MODE=0) stands between each fine latch's input source and the latch in run e, with the 15 fF wire.
@@ -101,16 +101,7 @@ vvdda vdda 0 {{vdd}}
 {inputs}
 rinp inp_s inp 50
 rinn inn_s inn 50
-vreft reft_s 0 {REFT}
-rreft reft_s reft 25
-creft reft 0 10n
-vrefb refb_s 0 {REFB}
-rrefb refb_s refb 25
-crefb refb 0 10n
-iibias 0 ibias 10u
-ribias ibias 0 1meg
-cibias ibias 0 2p
-vpd pd 0 0
+{bench.REFERENCES}vpd pd 0 0
 vmode mode_s 0 {setting.vddd * mode}
 rmode mode_s mode 50
 xfe vdda 0 inp inn reft refb ibias pd mode {outputs} {references} tusfold_fe
@@ -269,7 +260,16 @@ wrdata clk.txt v(clk_s) v(clkf) v(clkc)
 .endc
 """
     name = f"fit_clkgen{bench.RATE[mode]}"
-    timed_run(setting, name, f"fit run d: clkgen with its latch loads, MODE={mode}", body)
+    title = f"fit run d: clkgen with its latch loads, MODE={mode}"
+    try:
+        timed_run(setting, name, title, body)
+    except sim.SimError as error:
+        # with a mismatch header (tt, seed 2) the deck stopped on a time step too small at the CLK pin; it
+        # runs again with reltol 1e-4, as run e's decks do (counted in run_retries)
+        if "Timestep too small" not in str(error):
+            raise
+        RETRIES.append(name)
+        timed_run(setting, name, title, body.replace("\n.tran", f"\n{LATCH_OPTIONS[1]}\n.tran", 1))
     t, columns = bench.read_columns(setting.folder / name / "clk.txt", 3, "the clocks")
     return clock_delays(t, columns[:, 0], columns[:, 1], columns[:, 2], setting.vddd, setting.vdd, CLK_EDGES)
 
@@ -936,7 +936,7 @@ def fit_with_figures(setting, mode, dt_ps=DT_PS):
             raise FitError(f"run {run} left no time")
         figures[f"cpu_s_{run}"] = float(sum(cpu for cpu, _ in times))
         figures[f"wall_s_{run}"] = float(max(wall for _, wall in times)) if run != "e" else float(sum(w for _, w in times))
-    figures["latch_retries"] = len(RETRIES)
+    figures["run_retries"] = len(RETRIES)
     figures["cpu_s_ngspice"] = float(sum(cpu for cpu, _ in TIMES.values()))
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_s_all"] = float(sum(u.ru_utime + u.ru_stime for u in usage)) - cpu_began

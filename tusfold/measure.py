@@ -123,21 +123,26 @@ def dnl_inl(edges):
     return dnl, inl
 
 
+def _coherent_spectrum(codes, cycles):
+    """(power spectrum from DC to Nyquist, the signal bin's power) of a coherently sampled sine."""
+    codes = _array(codes, "codes", integer=True)
+    n = codes.size
+    if n < 16 or not isinstance(cycles, (int, np.integer)) or not 0 < cycles < n / 2 or math.gcd(int(cycles), n) != 1:
+        raise ValueError("a coherent record needs at least 16 samples and a whole number of cycles below n/2, coprime with n")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    if spectrum[cycles] <= 0:
+        raise ValueError("the record holds no signal at its test frequency")
+    return spectrum, spectrum[cycles]
+
+
 def sndr_db(codes, cycles):
     """SNDR in dB of a coherently sampled sine: `cycles` periods in len(codes) samples (coprime).
 
     Signal is the FFT bin `cycles` (no window: coherent sampling leaves no leakage); noise and
     distortion are every other bin but DC, up to Nyquist.
     """
-    codes = _array(codes, "codes", integer=True)
-    n = codes.size
-    if n < 16 or not isinstance(cycles, (int, np.integer)) or not 0 < cycles < n / 2 or math.gcd(int(cycles), n) != 1:
-        raise ValueError("a coherent record needs at least 16 samples and a whole number of cycles below n/2, coprime with n")
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    signal = spectrum[cycles]
+    spectrum, signal = _coherent_spectrum(codes, cycles)
     rest = spectrum[1:].sum() - signal
-    if signal <= 0:
-        raise ValueError("the record holds no signal at its test frequency")
     if rest <= 0:
         return math.inf
     return 10 * math.log10(signal / rest)
@@ -146,15 +151,8 @@ def sndr_db(codes, cycles):
 def sfdr_db(codes, cycles):
     """SFDR in dB of a coherently sampled sine (as sndr_db): the signal bin against the largest other bin but DC,
     up to Nyquist."""
-    codes = _array(codes, "codes", integer=True)
-    n = codes.size
-    if n < 16 or not isinstance(cycles, (int, np.integer)) or not 0 < cycles < n / 2 or math.gcd(int(cycles), n) != 1:
-        raise ValueError("a coherent record needs at least 16 samples and a whole number of cycles below n/2, coprime with n")
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    signal = spectrum[cycles]
+    spectrum, signal = _coherent_spectrum(codes, cycles)
     spurs = np.delete(spectrum[1:], cycles - 1)
-    if signal <= 0:
-        raise ValueError("the record holds no signal at its test frequency")
     if spurs.max() <= 0:
         return math.inf
     return 10 * math.log10(signal / spurs.max())
