@@ -10,7 +10,8 @@ latches firing first through a delayed CLKF) was reviewed the same way: R4-1 to 
 withdrawn (``doc/failures.md``, Coarse and fine timing), and the rows say what holds for the design as built. The drawn
 core (``doc/layout.md``: the layout, the merged extraction, the columns grouped by fold, the tails' new geometry) was
 reviewed by one reviewer who had no part in it, given the specification and the changed plan: R5-1 to R5-8; L-1
-is the planted layout fault. Each finding below
+is the planted layout fault. The real-number model and its fit (``doc/model.md``) brought M-1 to M-4, found while
+building and running them; F-1 and F-2 are the planted circuit faults. Each finding below
 has its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Pending" names the row of ``signoff/pending`` under which a part that is not built yet stands.
 
@@ -56,8 +57,9 @@ has its failing case, its severity, the fix or the reason for none, and the test
        bit-sync window at 40 MS/s (6.9 positions at tt for a full-scale 4.9 MHz input: no margin yet);
        in Doppler the fine path takes 3.66 ns, 8.4 positions: outside the window (pending).
      - ``benches/blocks/finepath.sp`` (fine path delay, both modes), ``benches/blocks/clkgen.sp``
-       (CLKC after CLKF); dc10 row. The 4.9 MHz sine case at both speeds and the model's 10 MS/s
-       SNDR are pending (``case-sine-skew``, ``model``).
+       (CLKC after CLKF); dc10 row; the 4.9 MHz sine at both speeds with the model's codes beside the
+       transistors' (``make sine CORNER=ss_cold``, ``make sine10``, sine row at tt); the model's SNDR at
+       10 MS/s (``make model-sweep``); the skew itself is ``skew-margin`` in ``signoff/pending``.
    * - DR-6
      - Long devices leak more in this kit: off tails leak about 5 uA at ff_hot.
      - serious
@@ -73,7 +75,8 @@ has its failing case, its severity, the fix or the reason for none, and the test
      - No SNDR budget: static errors alone gave 39.7-39.9 dB.
      - serious
      - SNDR budget of 0.35 LSB rms beside quantisation, test tone at -0.5 dBFS.
-     - sndr row: pending (``model``); ``tusfold/measure.py`` and its tests hold the SNDR measure.
+     - sndr row (model bench at every corner; it prints the SNDR without lags and clock delays and the
+       ideal quantiser's beside it); ``tusfold/measure.py`` and its tests hold the SNDR measure.
    * - DR-9
      - An interpolator of mirrors could not hold power, matching and bandwidth together.
      - serious
@@ -91,7 +94,8 @@ has its failing case, its severity, the fix or the reason for none, and the test
      - MODE flipped while running leaves codes invalid with no row noticing.
      - minor
      - MODE changes only in power-down or standby; codes valid 500 ns after.
-     - Not covered yet: the mode-change bench case is pending with the datasheet (``datasheet``).
+     - The datasheet states the rule (``doc/datasheet.md``, modes and timing); the encoder's bench moves MODE
+       in standby and power-down. No transistor run changes MODE: ``mode-change`` in ``signoff/pending``.
    * - DR-12
      - Without a reset the encoder's output stays unknown after power-up in power-down.
      - serious
@@ -108,7 +112,7 @@ has its failing case, its severity, the fix or the reason for none, and the test
      - REFT present before VDDA forward-biases the REFT switch's well.
      - minor
      - VDDA before REFT in the datasheet's sequence.
-     - Pending with the datasheet (``datasheet``).
+     - ``doc/datasheet.md`` (power-up: VDDA before REFT).
    * - R2-1
      - Doppler cuts tail currents with loads kept by I*R, but core, evenfold and interp have no MODE
        pin, so their loads stay fixed: swings fall and RC delays stay while CLKF moves to 8.7 ns,
@@ -137,7 +141,9 @@ has its failing case, its severity, the fix or the reason for none, and the test
      - serious
      - Put the clock delays, per corner and mode, into the model, and compare a full-scale 4.9 MHz
        transistor run with the model at both speeds.
-     - Pending: ``model``, ``case-sine-skew``.
+     - The model's clkf_ns and clkc_ns come from a clkgen block run at the corner (``tusfold/fit.py``);
+       model_diff_lsb of the sine bench (tt, CI), ``make sine CORNER=ss_cold`` and ``make sine10``
+       (M-2).
    * - R2-4
      - Evenly spaced DC inputs (8 LSB apart) test one interpolation phase only.
      - serious
@@ -357,3 +363,49 @@ After the first cut, and the matching redesign
      - planted
      - -
      - ``signoff/tusfold_core.toml`` [[fault]] tap13_via: LVS fails on the patched copy (caught).
+   * - M-1
+     - Each block fitted alone on its own nodes left the model's fine crossings 0.18 LSB rms from the
+       transistors' at MODE=0 (tt, ss_cold): EF1's weak-inversion law does not follow its quad's squarer
+       steering there, and the interpolator's weights read a G that the chain does not give.
+     - serious (model)
+     - The interpolator's weights are fitted again on the chain's own G where the chain is more than 0.1
+       LSB rms off: 0.014-0.080 LSB rms at every corner and mode.
+     - fit_zc_rms_lsb and fit_zc_peak_lsb, printed by every fit (model, dc40, dc10, sine benches).
+   * - M-2
+     - One first-order lag a stage has one delay, where the transistors' fine path takes 5.9-6.6 ns along a
+       1.97 LSB/ns ramp (tt, MODE=1): 0.16-0.41 ns rms apart at the interpolator over the corners and modes
+       (lag_spread_i_ns); on a full-scale 4.9 MHz sine the transistors' path is 0.15-0.55 ns slower than on
+       the ramp. The model's codes differ from the transistors' by up to 2 LSB at the sine's steepest: at 2 of
+       32 samples at 40 MS/s (ss_cold, recorded), at 1 of 32 at 10 MS/s (tt, recorded), 2 LSB at 40 MS/s, tt
+       (sine bench, sign-off).
+     - minor
+     - None: the DC rows and the SNDR hold it; the sine's comparison is recorded (case-sine-skew) and the
+       model's SNDR is not taken for the transistors' at 10 MS/s.
+     - model_diff_lsb of ``make sine10``, ``make sine CORNER=ss_cold`` and the CI sine row's bench;
+       ``doc/model.md``.
+   * - M-3
+     - The model has no wake-up: it takes no step in power-down and starts settled.
+     - minor
+     - None; wake_time, pd_current and wake_wrong_codes stay on the transistors (wake bench).
+     - wake bench; ``doc/model.md``.
+   * - M-4
+     - The coarse latch alternates with its last decision inside a band of about 20 mV (dn threshold above
+       up), which a single offset would not hold (DR-22).
+     - serious (model)
+     - Each latch has an up and a dn threshold from its own block run; the model decides by its last
+       decision.
+     - The fit's latch runs (cl_hyst_max_mv); the model's tests (up and dn picked by the last decision).
+   * - F-1
+     - Planted circuit fault: the interpolation weights of j = 6 typed as those of j = 2
+       (``tests/faults/interp_weight_swap.patch``, cells/interp.sp regenerated): outputs 6 and 14 cross near
+       positions 2 and 10.
+     - planted
+     - -
+     - ``signoff/tusfold.toml`` [[fault]] interp_weight_swap: the model's fit reads the moved outputs from its
+       block run and sndr fails (29.0 dB at tt by hand).
+   * - F-2
+     - Planted circuit fault: one P amplifier load typed 24 um long against its partner's 27
+       (``tests/faults/pamp_load_length.patch``): an offset on every Q moves the fine crossings off their line.
+     - planted
+     - -
+     - ``signoff/tusfold.toml`` [[fault]] pamp_load_length: zc_pattern_peak_40 fails (0.60 LSB at tt by hand).

@@ -36,7 +36,8 @@ and near-zero power-down (PD), conversion enable (EN). Input 1 Vpp differential 
 Files: `cells/` (one block a file: `core.sp` with `ladder.sp` and `preamp.sp`, `pamp.sp`, `evenfold.sp`,
 `interp.sp` (written by `scripts/gen_interp.py`), `flatch.sp`, `clatch.sp`, `cdelay.sp`, `bias.sp`,
 `clkgen.sp`, and the top netlist `tusfold.sp`),
-`layout/core.py` (the drawn core, klayout.db), `rtl/` (encoder), `tusfold/` (benches and measurements), `benches/blocks/` (block benches),
+`layout/core.py` (the drawn core, klayout.db), `rtl/` (encoder), `model/` (the real-number SystemVerilog model,
+`doc/model.md`), `tusfold/` (benches, measurements, the model's fit `fit.py` and runner `model.py`), `benches/blocks/` (block benches),
 `tb/`, `scripts/`, `flow/` (encoder bench and flow), `signoff/` (sign-off configuration, locked
 limits, open items), `doc/` (design review, design failures, the front end's redesign in
 `doc/front_end.md`, its mismatch budget by block in `doc/mismatch_budget.md`, crossed corners, the drawn
@@ -44,13 +45,16 @@ core in `doc/layout.md`).
 
 ## Results
 
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row with its limit, typical and worst figure,
+margin and run, with the pins, modes, timing and plots (written by `scripts/datasheet.py` from the sign-off run).
+
 The core (ladder, preamps, P loads) is drawn (`layout/core.py`, `doc/layout.md`) and every converter bench
 simulates it extracted (Magic's capacitance, each device's fingers merged into one instance); every other
 analog block is its transistor schematic, and the encoder runs in the loop through d_cosim. Each figure
 names the run that made it: "sign-off" is a bench of `signoff run` on the design as it stands (the last
 whole run of `signoff run signoff/tusfold.toml` and `signoff/tusfold_core.toml`; CI runs the same on a
-clean clone; verdict SIGNOFF OPEN for tusfold, every failing row on `signoff/pending`, and SIGNOFF PASS for
-tusfold_core); other runs are the project's benches by hand or its recorded make targets. Corners: tt
+clean clone; verdict SIGNOFF PASS for both; the project's own open items, under keys without a colon, stay
+on `signoff/pending`); other runs are the project's benches by hand or its recorded make targets. Corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, res/cap wcs), ff_hot (ff, 1.26 V, 70 C, res/cap bcs). "Extracted
 core" below means the drawn core extracted with the schematics of the other blocks.
 
@@ -64,8 +68,8 @@ core" below means the drawn core extracted with the schematics of the other bloc
 | power_40 (7 mW) | 4.55 mW | dc40, tt, extracted core (sign-off) | met |
 | power_10 (2.5 mW) | 2.26 mW | dc10, tt, extracted core (sign-off) | met |
 | zc_sigma (0.3 LSB) | 0.143-0.258 LSB in 30 samples (mean 0.201), no crossing lost | zc, tt, 30 samples, extracted core (sign-off) | met |
-| sndr (40 dB; stretch 42 dB) | - | model not built | pending |
-| model_agree_40 / _10 (1 LSB) | - | model not built | pending |
+| sndr (40 dB; stretch 42 dB) | 42.87 / 42.41 / 42.61 dB (coherent -0.5 dBFS 4.88 MHz sine, 1024 samples); 42.91 / 42.70 / 42.45 dB with every lag and clock delay at zero | model, tt / ss_cold / ff_hot, fitted at the corner from block runs of the extracted core and the other blocks' schematics (sign-off) | met, stretch met |
+| model_agree_40 / _10 (1 LSB) | 0 / 0 / 1 LSB at 40 MS/s, 0 / 0 / 1 LSB at 10 MS/s | dc40, dc10, tt / ss_cold / ff_hot, model against the extracted core on the same 16 inputs (sign-off) | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (sign-off) | met |
 | flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (sign-off) | met |
 | flow_route_violations (0) | 0 | enc_flow (sign-off) | met |
@@ -83,13 +87,21 @@ Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make s
 extracted core, `doc/records/skew_all.txt`): 1.27 / 1.58 / 1.69 positions at 40 MS/s and 4.02 / 4.49 / 3.54 at
 10 MS/s (tt / ss_cold / ff_hot) against +-2 for the margin; the 10 MS/s figures are a miss, listed in
 `signoff/pending` with three attempts in `doc/failures.md`. Recorded sines (every code against the input
-at one sampling instant): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt (`doc/records/`); crossed
-corners: `doc/crossed_corners.md`; these are on the schematic with estimated core wires, before the core was
-drawn. dc40 with mismatch over 10 seeds (`make dc40mm SAMPLES=10`, tt, extracted core): within 1 LSB in nine
+at one sampling instant, extracted core, the model's codes beside the transistors'): 1 LSB at 40 MS/s at
+ss_cold, 2 LSB at 10 MS/s at tt; the model within 2 LSB of the transistors on both (`doc/records/sine_ss_cold.txt`,
+`doc/records/sine10_tt.txt`, `doc/model.md`); crossed corners: `doc/crossed_corners.md` (schematic with
+estimated core wires, before the core was drawn). dc40 with mismatch over 10 seeds (`make dc40mm SAMPLES=10`, tt, extracted core): within 1 LSB in nine
 seeds, 31 LSB in one (x = 127.5, seed 9; the same seed was 17 LSB off on the schematic), listed in
 `signoff/pending`: the coarse latch's offset is 22 mV rms (2.8 positions, worst 49.5 mV over 30 samples,
 `make clatch-offset`, `doc/records/clatch_offset_tt.txt`, one latch alone, schematic), where its sizes
 assumed about 8 mV; the coarse latch is the next thing to mend.
+
+Through the model fitted at tt (recorded, `doc/records/model-*_tt.txt`, view model): DNL 0.125 LSB and INL
+0.59 LSB at worst at 40 MS/s (0.125 and 0.53 at 10 MS/s) from a ramp of 1/16 LSB a sample, all 128 codes; 8192
+samples near 4.9 MHz at 40 MS/s: SNDR 42.82 dB, SFDR 53.70 dB; SNDR against input frequency 42.99 / 43.01 /
+42.87 / 41.95 / 39.93 / 32.73 / 12.36 dB at 1 / 2.5 / 4.9 / 7.5 / 10 / 15 / 19.9 MHz at 40 MS/s, and 43.18 /
+43.15 / 42.82 / 40.13 dB at 0.5 / 1 / 2.5 / 4.9 MHz at 10 MS/s: towards Nyquist the coarse and fine paths read
+different instants (no track-and-hold). SNDR over mismatch seeds: `doc/records/model-mismatch_tt.txt`.
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
 seeds, worst 0.272, `scripts/mismatch_budget.py`, tt, before the last change of two interpolation
@@ -147,10 +159,15 @@ the fine crossings against its mismatch-free twin), `make skew CORNER=all` (coar
 steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse latch's offset over 30 mismatch samples, recorded), `make blocks` (every block bench at every corner),
 `make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
 (failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
-sine at 40 MS/s), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,
-seeds 1..10). Tools needed: ngspice 45 with the IHP
+sine at 40 MS/s, the model's codes beside the transistors'), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,
+seeds 1..10), and through the model fitted at the corner (`scripts/model_records.py`): `make model-linearity`
+(DNL and INL from a ramp of 1/16 LSB a sample, both speeds), `make model-spectrum` (8192 samples near 4.9 MHz),
+`make model-sweep` (SNDR against input frequency up to Nyquist, both speeds), `make model-mismatch SAMPLES=10`
+(SNDR near 4.9 MHz at both speeds over mismatch seeds). `make model-params` fits the model at tt into
+`model/params_tt.txt`, which the encoder's bench (enc_tb) runs; `python3 -m tusfold.fit --corner C --mode M` fits
+it by hand. Tools needed: ngspice 45 with the IHP
 SG13G2 models and KLayout set-up under `$PDK_ROOT`, KLayout, Magic and netgen, Verilator, Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`),
-Python 3 with numpy, scipy and pytest, and the machine's `signoff` command.
+Python 3 with numpy, scipy, matplotlib and pytest, and the machine's `signoff` command.
 
 ## Sign-off
 

@@ -296,3 +296,26 @@ window less 2 of margin and about 3 for the coarse latches' offset). The design 
 - **vlnggen names the library after the first *.v source** and exits 0 when the build fails. Fix: the
   Makefile copies the SystemVerilog sources as .v, passes +systemverilogext+v and checks that the
   library exists.
+
+## Real-number model and its fit
+- **Block fits alone left the model's fine crossings 0.18 LSB rms off at MODE=0.** Fitting the interpolator on
+  the transistors' G, with EF1 fitted on its own, left the chain's crossings 0.182 LSB rms from the
+  transistors' at tt and 0.181 at ss_cold, MODE=0 (python3 -m tusfold.fit, extracted core). Cause: EF1's law E
+  (a weak-inversion max quad) does not follow the quad's squarer steering at MODE=0 (fit_ef1_rms_mv 6.4 mV), and
+  the interpolator's weights then read a G that the chain does not give. Fix: where the chain is more than
+  0.1 LSB rms off, the interpolator's weights are fitted again on the G that the chain computes: 0.043 and
+  0.016 LSB rms.
+- **Slow ramps were too dear for the latch thresholds.** 26 latches in one deck cost 1.5-2 CPU-s a clock;
+  +-15 / +-30 mV ramps at 0.5 mV took 120-240 clocks, 3-6 CPU-minutes a fit (first cut of the fit, tt). Fix:
+  each latch in a deck of its own, its up and dn thresholds found by successive approximation with a forcing
+  input before each trial (7 and 9 steps): 80-130 CPU-s for all 26.
+- **A lone fine latch decided wrong at ngspice's default tolerance.** At reltol 1e-3 a flatch on a +-2 mV ramp
+  decided 0 throughout (tt). Fix: reltol 1e-4 in the latch decks; a deck that stops on "timestep too small"
+  with the tighter abstol runs again with reltol alone (once in six fits, tt MODE=0).
+- **Verilator missed a clock edge in the model's bench.** In Verilator 5.046 a process that waited for a
+  rising clock edge and then a delay ending exactly on the falling edge made the encoder miss that falling
+  edge: every code stayed at sample 0's (Icarus was right). Fix: the model's bench reads D by waiting for the
+  falling edge itself.
+- **The clock generator's block run stopped with mismatch.** With the mismatch libraries (tt, seed 2) run d
+  stopped on "timestep too small" at the CLK pin (make model-mismatch, its first try). Fix: run d runs again
+  with reltol 1e-4, as the latch decks do (run_retries counts it); the same seed then fitted.

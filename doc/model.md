@@ -106,3 +106,17 @@ CPU-seconds a corner and mode, most of it the 26 latch decks.
 - `make model-linearity`, `model-spectrum`, `model-sweep`, `model-mismatch`: recorded runs
   (scripts/model_records.py, doc/records/).
 
+## Against the transistors
+
+| run (bench, corner) | transistors | model | worst \|model - transistors\| |
+|---|---|---|---|
+| dc40, tt / ss_cold / ff_hot (sign-off) | 0 / 0 / 0 LSB from ideal | 0 / 0 / 1 LSB from ideal | 0 / 0 / 1 LSB (ff_hot: x = 8.5, where a transistor crossing lies about 0.5 LSB from its ideal place) |
+| dc10, tt / ss_cold / ff_hot (sign-off) | 0 / 0 / 0 LSB | 0 / 0 / 1 LSB | 0 / 0 / 1 LSB (ff_hot: x = 8.5) |
+| sine, 4.9 MHz full scale, 40 MS/s, ss_cold (make sine CORNER=ss_cold, doc/records/sine_ss_cold.txt) | worst 1 LSB at a delay of 7.10 ns | worst 1 LSB at 6.55 ns | 2 LSB at 2 of 32 samples, 1 LSB at 20 |
+| sine, 4.9 MHz full scale, 40 MS/s, tt (sine bench, sign-off) | worst 1 LSB at 6.70 ns | worst 1 LSB at 6.20 ns | 2 LSB |
+| sine, 4.9 MHz full scale, 10 MS/s, tt (make sine10, doc/records/sine10_tt.txt) | worst 2 LSB at 10.65 ns | worst 1 LSB at 10.50 ns | 2 LSB at 1 of 32 samples, 1 LSB at 21 |
+
+On the sine the transistors' fine path is 0.15-0.55 ns slower than on the fit's ramp from rest, which the
+model's fixed lags do not follow (doc/design_review.rst, M-2); at the sine's steepest (1.97 LSB/ns) that is
+up to 1.1 LSB, and the codes there differ by 1-2 LSB. The DC rows hold the model within 1 LSB at every corner.
+
