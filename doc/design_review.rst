@@ -10,7 +10,7 @@ latches firing first through a delayed CLKF) was reviewed the same way: R4-1 to 
 withdrawn (``doc/failures.md``, Coarse and fine timing), and the rows say what holds for the design as built. The drawn
 core (``doc/layout.md``: the layout, the merged extraction, the columns grouped by fold, the tails' new geometry) was
 reviewed by one reviewer who had no part in it, given the specification and the changed plan: R5-1 to R5-8; L-1
-is the planted layout fault. The real-number model and its fit (``doc/model.md``) brought M-1 to M-4, found while
+is the planted layout fault. The real-number model and its fit (``doc/model.md``) brought M-1 to M-5, found while
 building and running them; F-1 and F-2 are the planted circuit faults. Each finding below
 has its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Pending" names the row of ``signoff/pending`` under which a part that is not built yet stands.
@@ -395,6 +395,16 @@ After the first cut, and the matching redesign
      - Each latch has an up and a dn threshold from its own block run; the model decides by its last
        decision.
      - The fit's latch runs (cl_hyst_max_mv); the model's tests (up and dn picked by the last decision).
+   * - M-5
+     - The model over mismatch seeds 1..4 (make model-mismatch, tt; seed 5's block runs stopped) reads 36.56-39.26 dB at 40 MS/s and 23.73-35.89
+       dB at 10 MS/s: the fine latches' offsets, 10.9 mV rms from the fit's latch runs, where the sizes assumed about
+       4 mV, cost about 4.5 dB at 40 MS/s (seed 2: 36.62 dB, 41.16 with the fine thresholds at zero); at 10 MS/s
+       the coarse latches' offsets and the skew come first (seed 1: 23.73 dB, 34.04 with the coarse thresholds at
+       zero). The sndr row is judged without mismatch and is met.
+     - serious
+     - Not mended: the fine latch needs a larger regenerating pair or gain ahead of it (as DR-22 for the coarse
+       latch); listed in ``signoff/pending`` (sndr-mismatch).
+     - ``make model-mismatch`` (recorded); the model's latch thresholds from the fit's runs.
    * - F-1
      - Planted circuit fault: the interpolation weights of j = 6 typed as those of j = 2
        (``tests/faults/interp_weight_swap.patch``, cells/interp.sp regenerated): outputs 6 and 14 cross near

@@ -615,8 +615,9 @@ def modes_section(notes):
   read the codes half a period after that edge.
 - Wake: at MODE=1 the first code shows at the 6th rising edge after PD falls (137.5 ns after a release
   mid-period at 40 MS/s), at MODE=0 at the 4th (350 ns at 10 MS/s).{wake_text}
-- Mode change: MODE may change only in power-down or standby; the design holds codes valid 500 ns after the change.
-  No run in this datasheet shows a mode change.
+- Mode change: MODE may change only in power-down or standby, with codes taken as valid from 500 ns after the
+  change (the bias settles the tails within 2% in 176-204 ns after a MODE change in standby, benches/blocks/bias.sp,
+  schematic). No converter run shows a mode change (signoff/pending, mode-change).
 - Power-up: bring VDDA up before REFT.
 - Power-down current: the pd_current row counts VDDA alone; the IBIAS pin's 10 uA flows in power-down beside it
   (it comes from the bias source), and the core_pd_current row counts the drawn core's VDDA, REFT and REFB together.

@@ -88,23 +88,31 @@ def sweep(setting):
 
 
 def mismatch(corner, samples, out):
-    """SNDR near 4.9 MHz at both speeds, the model fitted from block runs with mismatch seeds 1..samples."""
-    worst = {1: None, 0: None}
-    below = {1: 0, 0: 0}
+    """SNDR near 4.9 MHz at both speeds, the model fitted from block runs with mismatch seeds 1..samples. A seed
+    whose block runs or model run fail is printed as failed and the others go on; the record then fails."""
+    sndrs = {1: [], 0: []}
+    failed = []
     for seed in range(1, samples + 1):
         setting = bench.Setting(corner, out, mismatch=True, seed=seed)
-        for mode in (1, 0):
-            params = bench.model_fit(setting, mode)
-            rate = bench.RATE[mode]
-            codes, cycles, _ = sine_record(setting, mode, params, SWEEP_SAMPLES, 4.9e6)
-            sndr = measure.sndr_db(codes, cycles)
-            bench.figures(**{f"seed{seed}_sndr_db_{rate}": sndr})
-            worst[mode] = sndr if worst[mode] is None else min(worst[mode], sndr)
-            below[mode] += sndr < 40
+        try:
+            for mode in (1, 0):
+                params = bench.model_fit(setting, mode)
+                codes, cycles, _ = sine_record(setting, mode, params, SWEEP_SAMPLES, 4.9e6)
+                sndr = measure.sndr_db(codes, cycles)
+                bench.figures(**{f"seed{seed}_sndr_db_{bench.RATE[mode]}": sndr})
+                sndrs[mode].append(sndr)
+        except (bench.sim.SimError, ValueError, RuntimeError) as error:
+            print(f"seed {seed} failed: {error}", file=sys.stderr)
+            bench.figures(**{f"seed{seed}_failed": 1})
+            failed.append(seed)
     for mode in (1, 0):
         rate = bench.RATE[mode]
-        bench.figures(**{f"worst_sndr_db_{rate}": worst[mode], f"below_40db_{rate}": below[mode]})
-    bench.figures(samples=samples)
+        if sndrs[mode]:
+            bench.figures(**{f"worst_sndr_db_{rate}": min(sndrs[mode]), f"below_40db_{rate}": sum(v < 40 for v in sndrs[mode]),
+                             f"samples_{rate}": len(sndrs[mode])})
+    bench.figures(seeds=samples, failed_seeds=len(failed))
+    if failed:
+        raise RuntimeError(f"mismatch: seeds {failed} did not run to their end")
 
 
 def main(argv=None):

@@ -101,7 +101,10 @@ Through the model fitted at tt (recorded, `doc/records/model-*_tt.txt`, view mod
 samples near 4.9 MHz at 40 MS/s: SNDR 42.82 dB, SFDR 53.70 dB; SNDR against input frequency 42.99 / 43.01 /
 42.87 / 41.95 / 39.93 / 32.73 / 12.36 dB at 1 / 2.5 / 4.9 / 7.5 / 10 / 15 / 19.9 MHz at 40 MS/s, and 43.18 /
 43.15 / 42.82 / 40.13 dB at 0.5 / 1 / 2.5 / 4.9 MHz at 10 MS/s: towards Nyquist the coarse and fine paths read
-different instants (no track-and-hold). SNDR over mismatch seeds: `doc/records/model-mismatch_tt.txt`.
+different instants (no track-and-hold). With mismatch (`make model-mismatch`, seeds 1..4, the fifth seed's block
+runs stopped): 36.56-39.26 dB at 40 MS/s and 23.73-35.89 dB at 10 MS/s, below 40 dB in every seed: the fine
+latches' offsets (10.9 mV rms in the fit's latch runs, where about 4 mV was assumed) and, at 10 MS/s, the coarse
+latches' offsets and skew; listed in `signoff/pending` (sndr-mismatch).
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
 seeds, worst 0.272, `scripts/mismatch_budget.py`, tt, before the last change of two interpolation

@@ -319,3 +319,14 @@ window less 2 of margin and about 3 for the coarse latches' offset). The design 
 - **The clock generator's block run stopped with mismatch.** With the mismatch libraries (tt, seed 2) run d
   stopped on "timestep too small" at the CLK pin (make model-mismatch, its first try). Fix: run d runs again
   with reltol 1e-4, as the latch decks do (run_retries counts it); the same seed then fitted.
+- **With mismatch the model's SNDR falls below 40 dB.** make model-mismatch (tt, 4.9 MHz, -0.5 dBFS, seeds
+  1..4; seed 5's block runs stopped, doc/records/model-mismatch_tt.txt) reads 36.56-39.26 dB at 40 MS/s and 23.73-35.89 dB at 10 MS/s, where the mismatch-free model reads 42.87
+  and 40.13 dB. Cause at 40 MS/s: the fine latches' offsets, 10.9 mV rms over the 64 latches of the 4 seeds (the fit's
+  latch runs), where flatch.sp's sizes assumed about 4 mV (its input pair alone); setting the fitted fine
+  thresholds to zero gives 41.16 dB instead of 36.62 in seed 2 (model by hand). At 10 MS/s the coarse latches'
+  offsets come first (seed 1: 23.73 dB, 34.04 with the coarse thresholds at zero, 37.88 with both at zero; DR-22
+  and DR-23). Not mended: listed in signoff/pending (sndr-mismatch).
+- **A coarse latch deck of the fit stopped at seed 5.** In make model-mismatch, seed 5's coarse latch 4 deck
+  (MODE=1) stopped on "timestep too small" with both of the fit's option sets, which ended the record after
+  seed 4. Not mended in the fit; scripts/model_records.py now prints such a seed as failed and goes on with the
+  others (the record still fails).
