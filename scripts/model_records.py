@@ -21,8 +21,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tusfold import bench, measure, model  # noqa: E402
 
-FS = {1: 40e6, 0: 10e6}
-DBFS = -0.5
 RAMP_PER_CODE = 16                        # samples a code on the slow ramp: 1/16 LSB a sample
 SPECTRUM_SAMPLES, SWEEP_SAMPLES, RUNIN = 8192, 1024, 16
 SWEEP_MHZ = {1: [1.0, 2.5, 4.9, 7.5, 10.0, 15.0, 19.9], 0: [0.5, 1.0, 2.5, 4.9]}
@@ -30,10 +28,10 @@ SWEEP_MHZ = {1: [1.0, 2.5, 4.9, 7.5, 10.0, 15.0, 19.9], 0: [0.5, 1.0, 2.5, 4.9]}
 
 def sine_record(setting, mode, params, samples, fin):
     """(codes, cycles, fin) of a coherent -0.5 dBFS sine near fin through the model, after RUNIN samples."""
-    fs = FS[mode]
+    fs = 1 / bench.PERIOD[mode]
     cycles = measure.coherent_cycles(samples, fs, fin)
     fin = cycles * fs / samples
-    stimulus = model.Sine(64.0, 64 * 10 ** (DBFS / 20), fin, 0.0)
+    stimulus = model.Sine(64.0, 64 * 10 ** (bench.MODEL_DBFS / 20), fin, 0.0)
     codes = bench.model_run(setting, mode, params, RUNIN + samples, stimulus)[RUNIN:]
     return codes, cycles, fin
 
