@@ -21,6 +21,8 @@ ideal at the corner's voltages.
 
 import argparse
 import concurrent.futures
+import hashlib
+import json
 import math
 import os
 import re
@@ -43,17 +45,20 @@ REFT, REFB = 1.14375, 0.45625
 T_PRE = 5e-9          # quiet time before the first clock edge
 PERIOD = {1: 25e-9, 0: 100e-9}
 RATE = {1: 40, 0: 10}  # MS/s, the suffix of figures that come in both modes
-# The encoder holds D at 0 for the first ENCODER_HOLD samples after PD falls, and so after the start of
-# every run: each run begins with that many samples whose codes are not read (a segment's run-in holds them
-# and then the JOIN samples that are compared with the segment before).
-ENCODER_HOLD, JOIN = 4, 2
+# The encoder holds D at 0 for the first ENCODER_HOLDS[mode] samples after PD falls (rtl/tusfold_encoder.sv),
+# and so after the start of every run: each run begins with that many samples whose codes are not read (a
+# segment's run-in holds them and then the JOIN samples that are compared with the segment before).
+ENCODER_HOLDS = {1: 4, 0: 2}
+ENCODER_HOLD, JOIN = ENCODER_HOLDS[1], 2
 DC_INPUTS = [8 * i + i // 2 + 0.5 for i in range(16)]   # every fine position once, spread over the range
-DC_READS, DC_SEGMENTS = 3, 4       # dc40, dc10: codes read for each input; staircases run side by side
+DC_READS, DC_SEGMENTS = 3, 2       # dc40, dc10: codes read for each input; staircases run side by side
 DC_MM_READS = 1                    # dc40mm: one code for each input, one run a sample
-# A staircase steps to its next input DC_STEP of a period before a sample whose code is not read: the front
-# end took about 20 ns to settle an 8.5 LSB step (a step deck on tusfold_fe, tt, schematic), so the reads
-# start 1.6 periods after the step.
-DC_STEP, DC_SETTLE = 0.6, 1
+# A staircase steps to its next input DC_STEP[mode] of a period before its first read, with DC_SETTLE[mode]
+# samples between that are not read. MODE=1: the front end took about 20 ns to settle an 8.5 LSB step (a step
+# deck on tusfold_fe, tt, schematic), so the step comes 1.6 periods (40 ns) before the first read. MODE=0: the
+# step comes 15 ns after the last read of the input before (the fine path reads the input about 10.6 ns late,
+# fit at tt) and 85 ns before the next read, over 8 of the largest lag (tau_p 4.4 ns, tau_g 5.2 ns, tt fit).
+DC_STEP, DC_SETTLE = {1: 0.6, 0: 0.85}, {1: 1, 0: 0}
 RAMP_CLOCKS, RAMP_SEGMENTS, RAMP_RUNIN = 256, 8, ENCODER_HOLD + JOIN
 ZC_STEP, ZC_FROM, ZC_TO = 0.25, -16.0, 144.0    # a crossing at 0 or 128 moved by the whole window stays in
 # The run reads codes up to edge WAKE_RELEASE_EDGE + WAKE_AFTER: a first settled code shown up to 500 ns after
@@ -276,12 +281,20 @@ def ramp(setting):
 
 # ------------------------------------------------------------------------------------------------ dc
 
-def staircase_points(inputs, first_read, period):
-    """(time, x) corners of a staircase that holds inputs[0] from the start and reaches inputs[i] DC_STEP of a
-    period before DC_SETTLE samples that precede its first read, first_read[i]."""
+def staircase_reads(mode, inputs, reads):
+    """The samples read of a staircase of `inputs` inputs at MODE = mode: each input's first read, and every
+    read in order."""
+    first_read = ENCODER_HOLDS[mode] + np.arange(inputs) * (DC_SETTLE[mode] + reads)
+    return first_read, (first_read[:, None] + np.arange(reads)[None, :]).ravel()
+
+
+def staircase_points(mode, inputs, first_read):
+    """(time, x) corners of a staircase at MODE = mode that holds inputs[0] from the start and reaches inputs[i]
+    DC_STEP[mode] of a period before the DC_SETTLE[mode] samples that precede its first read, first_read[i]."""
+    period = PERIOD[mode]
     points = [(0.0, inputs[0])]
     for level in range(1, len(inputs)):
-        step = T_PRE + (first_read[level] - DC_SETTLE - DC_STEP) * period
+        step = T_PRE + (first_read[level] - DC_SETTLE[mode] - DC_STEP[mode]) * period
         points += [(step, inputs[level - 1]), (step + 100e-12, inputs[level])]
     return points
 
@@ -293,15 +306,14 @@ def staircase(setting, mode, name, reads, segments):
     is read `reads` times. Returns the input of each code read, the codes, and the power from VDDA plus
     what REFT and REFB deliver to the ladder, averaged over whole periods, equally long for each input."""
     period, per = PERIOD[mode], len(DC_INPUTS) // segments
-    first_read = ENCODER_HOLD + np.arange(per) * (DC_SETTLE + reads)      # each input's first sample read
-    read = (first_read[:, None] + np.arange(reads)[None, :]).ravel()
+    first_read, read = staircase_reads(mode, per, reads)
     edges = int(read[-1]) + 1
     line, stop = tran(period, edges + 1)
-    start, end = T_PRE + (ENCODER_HOLD - DC_SETTLE) * period, T_PRE + edges * period
+    start, end = T_PRE + (first_read[0] - DC_SETTLE[mode]) * period, T_PRE + edges * period
 
     def one(index):
         inputs = DC_INPUTS[index * per:(index + 1) * per]
-        points = staircase_points(inputs, first_read, period)
+        points = staircase_points(mode, inputs, first_read)
         pwl = [" ".join(f"{t:.6g} {x_volts(x)[side]:.6f}" for t, x in points) for side in (0, 1)]
         body = sources(setting, mode, f"pwl({pwl[0]})", f"pwl({pwl[1]})")
         body += (f"{line}\n.control\nrun\n{WRITE}\n"
@@ -496,21 +508,62 @@ MODEL_SAMPLES, MODEL_RUNIN = 1024, 16   # the SNDR record; samples before it (th
 MODEL_FIN, MODEL_DBFS = 4.9e6, -0.5     # Hz (the coherent bin nearest it), dBFS
 
 
+def shared_folder(setting):
+    """The folder that the benches of one sign-off run share: signoff's output folder (build/signoff/NAME, or a
+    fault's run folder), which signoff empties before each run; SIGNOFF_DIR is its spec/BENCH/CORNER. By hand
+    (or in any other layout) the bench's own folder, shared with no other bench."""
+    folder = setting.folder
+    if setting.signoff and len(folder.parents) > 2 and folder.parents[1].name == "spec":
+        return folder.parents[2] / "shared"
+    return folder
+
+
+def netlist_key(setting, header, what):
+    """What a run shared between benches depends on: `what` (the run and its mode), the header, the cells'
+    netlist and the top netlist without their comment lines (signoff's netlist names its bench in its first
+    line), and the code that writes and reads the run."""
+    digest = hashlib.sha256(what.encode())
+    for text in (header, setting.netlist.read_text(), (ROOT / "cells" / "tusfold.sp").read_text()):
+        digest.update("".join(line for line in text.splitlines(keepends=True)
+                              if line.strip() and not line.startswith("*")).encode())
+    for source in ("fit.py", "model_eq.py", "bench.py", "sim.py", "measure.py"):
+        digest.update((ROOT / "tusfold" / source).read_bytes())
+    return digest.hexdigest()[:16]
+
+
 def model_fit(setting, mode):
-    """Block runs at this corner and mode, the fit, and its parameter file in the run folder: the file's path."""
+    """Block runs at this corner and mode, the fit, and its parameter file in the run folder: the file's path.
+    Benches of one sign-off run that need the same fit (the model, dc40 and sine at tt, MODE=1) share it: the
+    first runs it in its own folder and leaves the parameters and the fit's figures in the shared folder; the
+    others wait for it, take them, and print the same figures with fit_shared = 1."""
     from . import fit, model
-    params = fit.fit(setting, mode)
     path = setting.folder / f"model{RATE[mode]}_{setting.tag}params.txt"
-    model.write_params(params, path, f"fitted by tusfold/fit.py at corner {setting.corner}, MODE={mode}")
+    note = f"fitted by tusfold/fit.py at corner {setting.corner}, MODE={mode}"
+    shared = shared_folder(setting)
+    if shared == setting.folder:
+        model.write_params(fit.fit(setting, mode), path, note)
+        return path
+    key = shared / "fits" / netlist_key(setting, setting.header, f"fit, MODE={mode}")
+    with model.locked(key.with_suffix(".lock")):
+        stored, figures_file = key.with_suffix(".params"), key.with_suffix(".json")
+        if stored.exists() and figures_file.exists():
+            figures(**json.loads(figures_file.read_text()), fit_shared=1)
+            path.write_text(stored.read_text())
+            return path
+        params, found = fit.fit_with_figures(setting, mode)
+        figures(**found, fit_shared=0)
+        model.write_params(params, path, note)
+        stored.write_text(path.read_text())
+        figures_file.write_text(json.dumps(found))
     return path
 
 
 def model_run(setting, mode, params, samples, stimulus):
-    """The model's codes of samples 0..samples-1 (sample k taken at clock edge k), built once a run folder in
-    its subfolder model/ (Verilator), each run in a folder of its own there."""
+    """The model's codes of samples 0..samples-1 (sample k taken at clock edge k), built once for the benches
+    of a sign-off run in the shared folder's model/ (Verilator), each run in a folder of its own there."""
     from . import model
-    return model.run(params, setting.folder / "model", mode=mode, samples=samples, period=PERIOD[mode] * 1e9,
-                     stimulus=stimulus)
+    return model.run(params, shared_folder(setting) / "model", mode=mode, samples=samples,
+                     period=PERIOD[mode] * 1e9, stimulus=stimulus)
 
 
 def model_staircase(setting, mode, reads):
@@ -518,10 +571,8 @@ def model_staircase(setting, mode, reads):
     staircases' timing, `reads` codes each: (the input of each code read, the codes), in DC_INPUTS order."""
     from . import model
     params = model_fit(setting, mode)
-    period = PERIOD[mode]
-    first_read = ENCODER_HOLD + np.arange(len(DC_INPUTS)) * (DC_SETTLE + reads)
-    read = (first_read[:, None] + np.arange(reads)[None, :]).ravel()
-    points = [(t * 1e9, x) for t, x in staircase_points(DC_INPUTS, first_read, period)]
+    first_read, read = staircase_reads(mode, len(DC_INPUTS), reads)
+    points = [(t * 1e9, x) for t, x in staircase_points(mode, DC_INPUTS, first_read)]
     codes = model_run(setting, mode, params, int(read[-1]) + 1, model.Pwl(points))
     x = np.repeat(DC_INPUTS, reads)
     np.savetxt(setting.folder / f"model_dc{RATE[mode]}_{setting.tag}codes.txt", np.column_stack([x, codes[read]]),
@@ -591,14 +642,36 @@ wrdata zc.txt {' '.join(f'z{k}' for k in range(16))}
     return x, outputs
 
 
+def nominal_sweep(setting, mode):
+    """fe_sweep without mismatch at MODE = mode, in the folder nominalRATE. The benches of one sign-off run share
+    it (zc's 30 samples and zcnom at the same corner): the first runs it in its own folder and leaves (x,
+    outputs) in the shared folder; the others wait and take it."""
+    header, name = setting.plain_header(), f"nominal{RATE[mode]}"
+    shared = shared_folder(setting)
+    if shared == setting.folder:
+        return fe_sweep(setting, name, header, mode)
+    from . import model
+    # the samples' plain headers differ only in their seed, which draws nothing without the _mismatch libraries
+    unseeded = re.sub(r"^\s*\.options?\s+seed\s*=\s*\d+\s*$", "", header, flags=re.M | re.I)
+    key = shared / "sweeps" / netlist_key(setting, unseeded, f"sweep without mismatch, MODE={mode}")
+    with model.locked(key.with_suffix(".lock")):
+        stored = key.with_suffix(".npz")
+        if stored.exists():
+            with np.load(stored) as data:
+                return data["x"], data["outputs"]
+        x, outputs = fe_sweep(setting, name, header, mode)
+        np.savez(stored, x=x, outputs=outputs)
+        return x, outputs
+
+
 def zc(setting):
     """Fine zero crossings at the interpolator outputs from DC sweeps of the analog front end (MODE=1),
     with this sample's mismatch and again without mismatch (the same netlist with the corner's libraries
     without their _mismatch sections, in a folder of its own); prints the standard deviation over all
     crossings of their shifts in LSB. A crossing that vanishes or leaves its window (8 LSB about the
     mismatch-free crossing) is counted in lost_crossings and enters the sigma as a shift of the window."""
-    runs = side_by_side(lambda job: fe_sweep(setting, job[0], job[1], 1),
-                        [("mismatch", setting.header), ("nominal", setting.plain_header())], 2)
+    runs = side_by_side(lambda job: job(), [lambda: fe_sweep(setting, "mismatch", setting.header, 1),
+                                            lambda: nominal_sweep(setting, 1)], 2)
     (x, with_mismatch), (x0, without) = runs
     nominal, slopes = measure.crossings(x0, without)
     moved, _ = measure.crossings(x, with_mismatch, centres=nominal, slopes=slopes)
@@ -621,8 +694,7 @@ def zcnom(setting):
     at MODE=1 and MODE=0: rms and peak over the 129 crossings of (crossing - k - 16 m) in LSB, and the
     fold and interpolation pattern about the crossings' best straight line (rms, peak) with that line's
     gain error and offset (the ladder's share, held by its own budget)."""
-    header = setting.plain_header()
-    runs = side_by_side(lambda mode: fe_sweep(setting, f"nominal{RATE[mode]}", header, mode), [1, 0], 2)
+    runs = side_by_side(lambda mode: nominal_sweep(setting, mode), [1, 0], 2)
     for mode, (x, outputs) in zip([1, 0], runs):
         found = measure.crossings(x, outputs)[0]
         rms, peak, lost = measure.crossing_pattern(found)

@@ -12,7 +12,9 @@ write_params; ideal_params(mode) is the design's intended set.
 Hazard: the step is compiled in (the model's DT_PS); a parameter set must carry the same dt_ps and mode as the run.
 """
 
+import contextlib
 import dataclasses
+import fcntl
 import hashlib
 import math
 import re
@@ -174,6 +176,24 @@ def build(folder, simulator="verilator", dt_ps=20.0, quick=False):
     quick = bool(quick) and simulator == "verilator"
     out = Path(folder) / f"{simulator}_dt{_step_tag(dt_ps)}{'_quick' if quick else ''}"
     cmd, exe, run_cmd = _command(simulator, dt_ps, out, quick)
+    with locked(out.parent / f"{out.name}.lock"):     # benches that share a folder build it once
+        return _build(cmd, exe, run_cmd, out, simulator)
+
+
+@contextlib.contextmanager
+def locked(path):
+    """An exclusive lock on the file `path` (made if missing) for the duration: other processes wait."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def _build(cmd, exe, run_cmd, out, simulator):
     digest = _digest(cmd)
     stamp = out / "stamp"
     if exe.exists() and stamp.exists() and stamp.read_text() == digest:
