@@ -7,6 +7,9 @@
 #   make zc [CORNER=tt] [SEED=1]    fine-crossing sigma: one mismatch sample against its mismatch-free twin
 #   make sine [CORNER=tt]       4.9 MHz full-scale sine at 40 MS/s; recorded in doc/records/sine_CORNER.txt
 #   make sine10 [CORNER=tt]     the same at 10 MS/s (MODE=0); recorded in doc/records/sine10_CORNER.txt
+#   make mode-change [CORNER=tt|all]   MODE changed in standby (both ways) and in power-down (1 to 0), codes valid
+#                               500 ns after (tusfold/mode_change.py); recorded in doc/records/mode_change_CORNER.txt
+#                               (all: each locked corner recorded in its own)
 #   make dc40mm [SAMPLES=10]    the 16 DC inputs at 40 MS/s with mismatch, seeds 1..SAMPLES; recorded in
 #                               doc/records/dc40mm_CORNER.txt
 #   make skew [CORNER=tt]       coarse/fine skew on a steady 4.9 MHz sine, both modes (scripts/skew.py; all for
@@ -40,7 +43,7 @@ ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm blocks signoff clean-cosim deps skew mismatch-budget
+.PHONY: model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
@@ -94,14 +97,15 @@ zc: cosim deps extract
 # Recorded runs (too long for CI, or at a corner CI does not run them at): $(call record,NAME,COMMAND[,FIGURE[,VIEW]])
 # runs COMMAND, keeps its whole output in build/records/NAME_CORNER.log and writes $(RECORDS)/NAME_CORNER.txt
 # with the bench, corner, view, source, status and figures (a failure too), and FIGURE's largest value over
-# the seeds where COMMAND runs several; the target fails with the run.
+# the seeds where COMMAND runs several; the target fails with the run. SOURCE ($(5)) names the bench's file where it
+# is neither tusfold/bench.py nor scripts/model_records.py.
 define record
 	@mkdir -p $(RECORDS) $(BUILD)/records
 	@log=$(BUILD)/records/$(1)_$(CORNER).log; out=$(RECORDS)/$(1)_$(CORNER).txt; status=0; \
 	( $(2) ) > $$log 2>&1 || status=$$?; \
-	{ echo "# $$out: written by 'make $(1) CORNER=$(CORNER)' (Makefile); do not edit"; \
+	{ echo "# $$out: written by 'make $@ CORNER=$(CORNER)' (Makefile); do not edit"; \
 	  echo 'command: $(strip $(2))'; \
-	  echo "bench: $(1) ($(if $(4),scripts/model_records.py,tusfold/bench.py))"; \
+	  echo "bench: $(1) ($(if $(5),$(5),$(if $(4),scripts/model_records.py,tusfold/bench.py)))"; \
 	  echo "corner: $(CORNER)"; \
 	  echo "view: $(if $(4),$(4),the drawn core extracted (build/extracted/core.merged.spice)$(COMMA) the other blocks schematic (cells/*.sp)$(COMMA) encoder RTL through d_cosim)"; \
 	  echo "source: commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells rtl tusfold model 2>/dev/null || echo ', with changes in cells, rtl, tusfold or model not yet committed')"; \
@@ -138,6 +142,16 @@ sine: cosim deps extract
 
 sine10: cosim deps extract
 	$(call record,sine10,$(PYTHON) -m tusfold.bench sine10 --corner $(CORNER))
+
+# MODE changed while the converter is stopped (tusfold/mode_change.py): three runs side by side; CORNER=all records
+# each locked corner in turn.
+mode-change: cosim deps extract
+ifeq ($(CORNER),all)
+	@st=0; for c in $$($(PYTHON) -c 'from tusfold import sim; print(" ".join(sim.corners()))'); do \
+	  $(MAKE) --no-print-directory mode-change CORNER=$$c || st=1; done; exit $$st
+else
+	$(call record,mode_change,$(PYTHON) -m tusfold.mode_change --corner $(CORNER),,,tusfold/mode_change.py)
+endif
 
 dc40mm: cosim deps extract
 	$(call record,dc40mm,st=0; for s in $$(seq 1 $(SAMPLES)); do echo "seed = $$s"; $(PYTHON) -m tusfold.bench dc40mm --corner $(CORNER) --seed $$s || st=1; done; exit $$st,worst_err_lsb)

@@ -88,14 +88,24 @@ has its failing case, its severity, the fix or the reason for none, and the test
      - One 264-clock ramp of about 800 devices takes 36-46 minutes, the critical path of CI.
      - serious
      - Ramp in 8 segments of 32 clocks run side by side (4-clock run-in, codes checked across the
-       joins); dc at 3 clocks an input.
-     - ``.ci/run`` prints each bench's wall time and its own.
+       joins); dc at 3 clocks an input. With the model's fits CI took 61 minutes and 6.3 core-hours: the
+       benches of one sign-off run now share what they would each run alike (``bench.shared_folder``): one fit
+       a corner and mode (dc40, model and sine at tt took three), one Verilator build, one mismatch-free
+       twin for zc's 30 samples and zcnom; dc runs 2 staircases of 8 inputs (4 before), and dc10 steps 85 ns
+       before its next read with no unread sample and reads after the encoder's 2 held samples (4 before).
+       By hand (signoff sim, tt): dc40 and model 1432 CPU-s together, 2026 before.
+     - ``.ci/run`` prints each bench's wall time and its own CPU time; ``tests/test_bench_shared.py``.
    * - DR-11
      - MODE flipped while running leaves codes invalid with no row noticing.
      - minor
      - MODE changes only in power-down or standby; codes valid 500 ns after.
      - The datasheet states the rule (``doc/datasheet.md``, modes and timing); the encoder's bench moves MODE
-       in standby and power-down. No transistor run changes MODE: ``mode-change`` in ``signoff/pending``.
+       in standby and power-down. ``make mode-change CORNER=tt|ss_cold|ff_hot`` (``tusfold/mode_change.py``,
+       extracted core, ``doc/records/mode_change_*.txt``): MODE changed in standby (1 to 0, 0 to 1) and in
+       power-down (1 to 0) at x = 90.5, EN or PD back 93.75 ns after the change; every code from then on is the
+       ideal 90 (valid 25 / 6.25 ns after EN rises in standby, 325 ns after PD falls, the encoder's hold), no
+       code wrong after 500 ns. The P nodes' common mode moved 67-137 mV in standby, not the 0.7-0.9 V of a
+       change while running (P nodes probed in the same runs). One input, one resume phase, no mismatch.
    * - DR-12
      - Without a reset the encoder's output stays unknown after power-up in power-down.
      - serious

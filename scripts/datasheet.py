@@ -617,7 +617,9 @@ def modes_section(notes):
   mid-period at 40 MS/s), at MODE=0 at the 4th (350 ns at 10 MS/s).{wake_text}
 - Mode change: MODE may change only in power-down or standby, with codes taken as valid from 500 ns after the
   change (the bias settles the tails within 2% in 176-204 ns after a MODE change in standby, benches/blocks/bias.sp,
-  schematic). No converter run shows a mode change (signoff/pending, mode-change).
+  schematic). make mode-change (tusfold/mode_change.py, extracted core, tt, ss_cold and ff_hot, doc/records/mode_change_*.txt)
+  changes MODE in standby (1 to 0 and 0 to 1) and in power-down (1 to 0) at x = 90.5 and resumes 93.75 ns later: every
+  code after the resumption reads the ideal 90, apart from the encoder's held zeros after a power-down.
 - Power-up: bring VDDA up before REFT.
 - Power-down current: the pd_current row counts VDDA alone; the IBIAS pin's 10 uA flows in power-down beside it
   (it comes from the bias source), and the core_pd_current row counts the drawn core's VDDA, REFT and REFB together.

@@ -1,5 +1,5 @@
 """Measurements of the converter's benches: code edges, DNL/INL, DC error, ramp joins, SNDR, fine zero
-crossings, wake-up and the sine's delay and coarse errors.
+crossings, wake-up, the codes after a mode change and the sine's delay and coarse errors.
 
 Positions are in LSB: x = 64 + Vid / 7.8125 mV, full scale x = 0..128, and the ideal code of an input
 x is floor(x) clamped to 0..127, so the ideal edge between code k-1 and code k lies at x = k.
@@ -353,6 +353,47 @@ def wake(codes, shown_at, release, hold_end, ideal, tail=4):
     figures["wrong_codes"] = int(np.sum(off & after & ~excused))
     figures["t_wake"] = float(shown_at[first] - release)
     return figures
+
+
+# ----------------------------------------------------------------------------------- mode change
+
+def valid_after(codes, shown_at, start, ideal, limit=500e-9, tail=4):
+    """Figures of the codes shown after the converter resumes at `start` (EN rises, or PD falls, after a
+    mode change), judged against `ideal`, the ideal code of the input.
+
+    codes[i] is shown on D from time shown_at[i] (rising); codes shown before `start` are not judged. A code
+    more than 1 LSB from `ideal` is off. At least `tail` codes must be shown at or after start + limit, else
+    the record is too short to judge the limit (ValueError). Returns a dict: t_valid (from `start` to the
+    first code after which every code is within 1 LSB of `ideal`; nan if the last code is off),
+    wrong_after_limit (off codes shown at or after start + limit: the datasheet's rule allows none),
+    off_before_limit (off codes shown from `start` up to start + limit), worst_err_after_limit (largest
+    |code - ideal| shown at or after start + limit) and settled_err_lsb (|last code - ideal|).
+    """
+    codes = _array(codes, "codes", integer=True)
+    shown_at = _array(shown_at, "times", length=codes.size)
+    if np.any(np.diff(shown_at) <= 0):
+        raise ValueError("the codes' times must rise")
+    if not np.isfinite(start) or not (np.isfinite(limit) and limit > 0):
+        raise ValueError("the start must be a time and the limit a positive time")
+    if not isinstance(ideal, (int, np.integer)) or not 0 <= ideal < CODES:
+        raise ValueError(f"the ideal code must be a code 0..{CODES - 1}")
+    if not isinstance(tail, (int, np.integer)) or tail < 1:
+        raise ValueError("the tail must be a whole number of codes, at least 1")
+    after = shown_at >= start
+    late = shown_at >= start + limit
+    if late.sum() < tail:
+        raise ValueError(f"{int(late.sum())} codes are shown {limit * 1e9:.0f} ns after the start, where {tail} are needed")
+    error = np.abs(codes - int(ideal))
+    off = error > 1
+    bad = np.nonzero(off & after)[0]
+    if bad.size and bad[-1] == codes.size - 1:
+        t_valid = math.nan
+    else:
+        first = bad[-1] + 1 if bad.size else int(np.argmax(after))
+        t_valid = float(shown_at[first] - start)
+    return {"t_valid": t_valid, "wrong_after_limit": int(np.sum(off & late)),
+            "off_before_limit": int(np.sum(off & after & ~late)), "worst_err_after_limit": int(error[late].max()),
+            "settled_err_lsb": int(error[-1])}
 
 
 # ------------------------------------------------------------------------------------------ sine
