@@ -86,23 +86,28 @@ def sweep(setting):
 
 
 def mismatch(corner, samples, out):
-    """SNDR near 4.9 MHz at both speeds, the model fitted from block runs with mismatch seeds 1..samples. A seed
-    whose block runs or model run fail is printed as failed and the others go on; the record then fails."""
-    sndrs = {1: [], 0: []}
+    """SNDR near 4.9 MHz at both speeds, the model fitted from block runs with mismatch seeds 1..samples, two seeds
+    side by side, each in a folder of its own (out/seedN). A seed whose block runs or model run fail is printed as
+    failed and the others go on; the record then fails."""
+    sndrs = {1: {}, 0: {}}
     failed = []
-    for seed in range(1, samples + 1):
-        setting = bench.Setting(corner, out, mismatch=True, seed=seed)
+
+    def one(seed):
+        setting = bench.Setting(corner, Path(out) / f"seed{seed}", mismatch=True, seed=seed)
         try:
             for mode in (1, 0):
                 params = bench.model_fit(setting, mode)
                 codes, cycles, _ = sine_record(setting, mode, params, SWEEP_SAMPLES, 4.9e6)
                 sndr = measure.sndr_db(codes, cycles)
                 bench.figures(**{f"seed{seed}_sndr_db_{bench.RATE[mode]}": sndr})
-                sndrs[mode].append(sndr)
+                sndrs[mode][seed] = sndr
         except (bench.sim.SimError, ValueError, RuntimeError) as error:
             print(f"seed {seed} failed: {error}", file=sys.stderr)
             bench.figures(**{f"seed{seed}_failed": 1})
             failed.append(seed)
+
+    bench.side_by_side(one, list(range(1, samples + 1)), 2)
+    sndrs = {mode: [found[seed] for seed in sorted(found)] for mode, found in sndrs.items()}
     for mode in (1, 0):
         rate = bench.RATE[mode]
         if sndrs[mode]:
@@ -110,7 +115,7 @@ def mismatch(corner, samples, out):
                              f"samples_{rate}": len(sndrs[mode])})
     bench.figures(seeds=samples, failed_seeds=len(failed))
     if failed:
-        raise RuntimeError(f"mismatch: seeds {failed} did not run to their end")
+        raise RuntimeError(f"mismatch: seeds {sorted(failed)} did not run to their end")
 
 
 def main(argv=None):

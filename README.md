@@ -159,7 +159,7 @@ The tests of the project's own code (measurements, encoder):
 Other targets: `make layout` (the core's GDS in build/gds and `doc/core_layout.png`), `make extract` (Magic's
 extraction through `signoff extract` and its merge, `build/extracted/core.merged.spice`), `make dc40 dc10 wake zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
 the fine crossings against its mismatch-free twin), `make skew CORNER=all` (coarse/fine skew on a
-steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse latch's offset over 30 mismatch samples, recorded), `make blocks` (every block bench at every corner),
+steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse latch's offset over 30 mismatch samples, recorded), `make flatch-offset` (the fine latch's offset and memory band over 30 mismatch samples, driven as at MODE=1, recorded), `make blocks` (every block bench at every corner),
 `make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
 (failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
 sine at 40 MS/s, the model's codes beside the transistors'), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,

@@ -330,3 +330,27 @@ window less 2 of margin and about 3 for the coarse latches' offset). The design 
   (MODE=1) stopped on "timestep too small" with both of the fit's option sets, which ended the record after
   seed 4. Not mended in the fit; scripts/model_records.py now prints such a seed as failed and goes on with the
   others (the record still fails).
+
+## Fine latch (cells/flatch.sp)
+- **The fine latch's offset was 9.6 mV rms, not the 4 mV its sizes assumed.** make flatch-offset with the sizes
+  before (input pair 4u/0.5u, regenerating NMOS and PMOS 2u/0.13u, tail switch 4u/0.13u; tt, 30 samples): 9.63 mV
+  rms, worst 27.75 mV, memory band up to 0.5 mV. Cause (first-order sensitivities to each device's Vth, L and W
+  times the kit's mismatch, a deck by hand, tt): the tail switch pulls the pair's sources near ground, so the
+  input pair runs at a large overdrive, goes into triode as XN/XP fall and gains little over the regenerating
+  NMOS, whose Vth moved the threshold 0.93 mV a mV: 7.3 mV a device at 0.26 um^2, against 3.2 mV for an input
+  device (11.6 mV estimated in all). Fix: the last entry.
+- **Larger regenerating pairs alone left it near 8 mV.** With the 4u/0.13u tail (sensitivity deck by hand, tt):
+  4u/0.5u NMOS and PMOS, 8.1 mV estimated; the same with an 8u/0.5u input pair 7.7 mV, with 16u/0.5u 6.9 mV;
+  4u/1u NMOS 9.6 mV. A larger or longer regenerating NMOS takes a larger share of the integration, its Vth moving
+  the threshold 1.5 to 2.5 mV a mV, so its area bought little. Cause: the input pair in triode, as above. Fix:
+  a tail that limits the current (the last entry).
+- **A weak tail alone was slow and lightened CLKF.** Tail 1u/0.52u with a 16u/0.5u input pair and 4u/0.5u
+  regenerating pairs: 3.3 mV estimated (by hand, tt), but CLK 50% to Q 50% for +-0.5 mV took 1.94 ns at ss_cold
+  and the clock load fell to 8.0 fF a latch from 10.8 (benches/blocks/latch.sp with the candidate cell, by hand).
+  Fix: 0.26u long regenerating pairs (1.64 ns), then a 1.25u/0.52u tail with 1.25u precharge devices and 8u NMOS
+  (1.49 ns, 10.2 fF at ss_cold; 2.96 mV estimated); make flatch-offset (tt, 30 samples) gives 2.62 mV rms, worst
+  7.0 mV, band at most 0.25 mV.
+- **The fine latch's offset deck stopped on a time step too small.** Mismatch sample 4 (tt, the sizes before,
+  scripts/latch_offset.py --latch fine) stopped at node inp with reltol 1e-4 alone. Fix: reltol 1e-4 with abstol
+  10 pA and vntol 3 uV, as the fit's latch runs (the sample then ran: -6.625 mV); a deck that stops so runs again
+  with a 0.5 ns largest step (reruns = 0 in the 30-sample runs with the sizes before and after).
