@@ -13,6 +13,8 @@ Makefile's model-* targets record them in doc/records/. A run that fails stops t
 """
 
 import argparse
+import concurrent.futures
+import multiprocessing
 import sys
 from pathlib import Path
 
@@ -85,29 +87,33 @@ def sweep(setting):
                              f"sfdr_db_{rate}_{tag(mhz)}mhz": measure.sfdr_db(codes, cycles)})
 
 
+def mismatch_seed(corner, out, seed):
+    """One seed of the mismatch record in its own folder (out/seedN): ({mode: SNDR}, None), or what it got
+    and the error that stopped it."""
+    setting = bench.Setting(corner, Path(out) / f"seed{seed}", mismatch=True, seed=seed)
+    found = {}
+    try:
+        for mode in (1, 0):
+            params = bench.model_fit(setting, mode)
+            codes, cycles, _ = sine_record(setting, mode, params, SWEEP_SAMPLES, 4.9e6)
+            found[mode] = measure.sndr_db(codes, cycles)
+            bench.figures(**{f"seed{seed}_sndr_db_{bench.RATE[mode]}": found[mode]})
+    except (bench.sim.SimError, ValueError, RuntimeError) as error:
+        print(f"seed {seed} failed: {error}", file=sys.stderr, flush=True)
+        bench.figures(**{f"seed{seed}_failed": 1})
+        return found, str(error)
+    return found, None
+
+
 def mismatch(corner, samples, out):
     """SNDR near 4.9 MHz at both speeds, the model fitted from block runs with mismatch seeds 1..samples, two seeds
-    side by side, each in a folder of its own (out/seedN). A seed whose block runs or model run fail is printed as
-    failed and the others go on; the record then fails."""
-    sndrs = {1: {}, 0: {}}
-    failed = []
-
-    def one(seed):
-        setting = bench.Setting(corner, Path(out) / f"seed{seed}", mismatch=True, seed=seed)
-        try:
-            for mode in (1, 0):
-                params = bench.model_fit(setting, mode)
-                codes, cycles, _ = sine_record(setting, mode, params, SWEEP_SAMPLES, 4.9e6)
-                sndr = measure.sndr_db(codes, cycles)
-                bench.figures(**{f"seed{seed}_sndr_db_{bench.RATE[mode]}": sndr})
-                sndrs[mode][seed] = sndr
-        except (bench.sim.SimError, ValueError, RuntimeError) as error:
-            print(f"seed {seed} failed: {error}", file=sys.stderr)
-            bench.figures(**{f"seed{seed}_failed": 1})
-            failed.append(seed)
-
-    bench.side_by_side(one, list(range(1, samples + 1)), 2)
-    sndrs = {mode: [found[seed] for seed in sorted(found)] for mode, found in sndrs.items()}
+    at a time, each in a process and a folder of its own (the fit keeps its run times in module state). A seed
+    whose block runs or model run fail is printed as failed and the others go on; the record then fails."""
+    seeds = list(range(1, samples + 1))
+    with concurrent.futures.ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("fork")) as pool:
+        results = list(pool.map(mismatch_seed, [corner] * samples, [out] * samples, seeds))
+    sndrs = {mode: [found[mode] for found, _ in results if mode in found] for mode in (1, 0)}
+    failed = [seed for seed, (_, error) in zip(seeds, results) if error]
     for mode in (1, 0):
         rate = bench.RATE[mode]
         if sndrs[mode]:

@@ -41,39 +41,40 @@ iibias 0 ibias 10u
 ribias ibias 0 1meg
 cibias ibias 0 2p
 xfe vdda 0 inp inn reft refb ibias pd mode i0p i0n i1p i1n i2p i2n i3p i3n i4p i4n i5p i5n i6p i6n i7p i7n i8p i8n i9p i9n i10p i10n i11p i11n i12p i12n i13p i13n i14p i14n i15p i15n r0p r0n r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n r8p r8n r9p r9n tusfold_fe
-* each output loaded by a fine latch input (about 10 fF) beside the top netlist's wire load
-c0p i0p 0 10f
-c0n i0n 0 10f
-c1p i1p 0 10f
-c1n i1n 0 10f
-c2p i2p 0 10f
-c2n i2n 0 10f
-c3p i3p 0 10f
-c3n i3n 0 10f
-c4p i4p 0 10f
-c4n i4n 0 10f
-c5p i5p 0 10f
-c5n i5n 0 10f
-c6p i6p 0 10f
-c6n i6n 0 10f
-c7p i7p 0 10f
-c7n i7n 0 10f
-c8p i8p 0 10f
-c8n i8n 0 10f
-c9p i9p 0 10f
-c9n i9n 0 10f
-c10p i10p 0 10f
-c10n i10n 0 10f
-c11p i11p 0 10f
-c11n i11n 0 10f
-c12p i12p 0 10f
-c12n i12n 0 10f
-c13p i13p 0 10f
-c13n i13n 0 10f
-c14p i14p 0 10f
-c14n i14n 0 10f
-c15p i15p 0 10f
-c15n i15n 0 10f
+* each output loaded by a fine latch's input as it samples: 19 fF with CLK low (104 fF while it evaluates, which
+* the node leaves within the low half period; cells/flatch.sp), beside the top netlist's wire load
+c0p i0p 0 19f
+c0n i0n 0 19f
+c1p i1p 0 19f
+c1n i1n 0 19f
+c2p i2p 0 19f
+c2n i2n 0 19f
+c3p i3p 0 19f
+c3n i3n 0 19f
+c4p i4p 0 19f
+c4n i4n 0 19f
+c5p i5p 0 19f
+c5n i5n 0 19f
+c6p i6p 0 19f
+c6n i6n 0 19f
+c7p i7p 0 19f
+c7n i7n 0 19f
+c8p i8p 0 19f
+c8n i8n 0 19f
+c9p i9p 0 19f
+c9n i9n 0 19f
+c10p i10p 0 19f
+c10n i10n 0 19f
+c11p i11p 0 19f
+c11n i11n 0 19f
+c12p i12p 0 19f
+c12n i12n 0 19f
+c13p i13p 0 19f
+c13n i13n 0 19f
+c14p i14p 0 19f
+c14n i14n 0 19f
+c15p i15p 0 19f
+c15n i15n 0 19f
 * the coarse delay line with its ten latches (clock low: reset) and their reference straps
 xcdl inp inn inpd innd mode vdda 0 cdelay
 xcl0 inpd innd r0p r0n 0 q0 qb0 vdda 0 clatch
