@@ -330,6 +330,11 @@ window less 2 of margin and about 3 for the coarse latches' offset). The design 
   (MODE=1) stopped on "timestep too small" with both of the fit's option sets, which ended the record after
   seed 4. Not mended in the fit; scripts/model_records.py now prints such a seed as failed and goes on with the
   others (the record still fails).
+- **Two seeds of the mismatch record, run side by side in threads, stopped each other.** make model-mismatch with
+  two seeds at a time in one process: seeds 4 and 7 stopped with "run a left no time" and "run d left no time".
+  Cause: the fit keeps its runs' times in module state (fit.TIMES, cleared when a fit starts), so one seed's fit
+  cleared the other's. Fix: each seed runs in a process of its own (scripts/model_records.py); the record ran
+  again whole.
 
 ## Fine latch (cells/flatch.sp)
 - **The fine latch's offset was 9.6 mV rms, not the 4 mV its sizes assumed.** make flatch-offset with the sizes
