@@ -93,7 +93,9 @@ has its failing case, its severity, the fix or the reason for none, and the test
        a corner and mode (dc40, model and sine at tt took three), one Verilator build, one mismatch-free
        twin for zc's 30 samples and zcnom; dc runs 2 staircases of 8 inputs (4 before), and dc10 steps 85 ns
        before its next read with no unread sample and reads after the encoder's 2 held samples (4 before).
-       By hand (signoff sim, tt): dc40 and model 1432 CPU-s together, 2026 before.
+       By hand (signoff sim, tt): dc40 and model 1432 CPU-s together, 2026 before. CI on a clean clone: 3229 s
+       and 5.4 core-hours, then 2888 s with both configurations at once; the 30-minute aim is not met
+       (``signoff/pending``, ci-time).
      - ``.ci/run`` prints each bench's wall time and its own CPU time; ``tests/test_bench_shared.py``.
    * - DR-11
      - MODE flipped while running leaves codes invalid with no row noticing.
@@ -412,9 +414,16 @@ After the first cut, and the matching redesign
        the coarse latches' offsets and the skew come first (seed 1: 23.73 dB, 34.04 with the coarse thresholds at
        zero). The sndr row is judged without mismatch and is met.
      - serious
-     - Not mended: the fine latch needs a larger regenerating pair or gain ahead of it (as DR-22 for the coarse
-       latch); listed in ``signoff/pending`` (sndr-mismatch).
-     - ``make model-mismatch`` (recorded); the model's latch thresholds from the fit's runs.
+     - The fine latch (cells/flatch.sp) has a current-limiting tail (1.25u/0.52u), so its 16u/0.5u input pair
+       gains over the 8u/0.26u and 3u/0.26u regenerating pairs: 2.62 mV rms over 30 samples, worst 7.0 mV,
+       band at most 0.25 mV (``make flatch-offset``, tt, schematic; 9.63 mV with the sizes before). Its input
+       load rose to 19 fF (104 fF while it evaluates), which slows the fine path by 0.22 ns at MODE=1 and
+       0.34 ns at MODE=0 (the fit's fine delay, tt, sign-off) and moves the skew (``make skew CORNER=all``: 1.37-1.88
+       positions at MODE=1, 3.86-4.80 at MODE=0). ``make model-mismatch SAMPLES=10`` (tt; seeds 5 and 6
+       stopped in the coarse latch runs): 40.87-42.05 dB at 40 MS/s, none below 40; 22.44-38.82 dB at 10 MS/s,
+       all below 40, where the coarse path comes first (DR-22, DR-23; ``signoff/pending``, sndr-mismatch).
+     - ``make flatch-offset``, ``make model-mismatch`` (recorded); the model's latch thresholds from the
+       fit's runs.
    * - F-1
      - Planted circuit fault: the interpolation weights of j = 6 typed as those of j = 2
        (``tests/faults/interp_weight_swap.patch``, cells/interp.sp regenerated): outputs 6 and 14 cross near

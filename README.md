@@ -64,11 +64,11 @@ core" below means the drawn core extracted with the schematics of the other bloc
 | dc_error_40 (+-1.5 LSB) | 0 LSB at each corner | dc40, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
 | dc_error_10 (+-1.5 LSB) | 0 LSB at each corner | dc10, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
 | wake_time (500 ns; stretch 250 ns) | 145 / 136.25 / 136.25 ns (4 held samples; three releases at tt, one elsewhere) | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
-| pd_current (5 uA) | 0.033 / 0.006 / 0.65 uA | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
-| power_40 (7 mW) | 4.55 mW | dc40, tt, extracted core (sign-off) | met |
-| power_10 (2.5 mW) | 2.26 mW | dc10, tt, extracted core (sign-off) | met |
+| pd_current (5 uA) | 0.036 / 0.006 / 0.71 uA | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
+| power_40 (7 mW) | 4.68 mW | dc40, tt, extracted core (sign-off) | met |
+| power_10 (2.5 mW) | 2.29 mW | dc10, tt, extracted core (sign-off) | met |
 | zc_sigma (0.3 LSB) | 0.143-0.258 LSB in 30 samples (mean 0.201), no crossing lost | zc, tt, 30 samples, extracted core (sign-off) | met |
-| sndr (40 dB; stretch 42 dB) | 42.87 / 42.41 / 42.61 dB (coherent -0.5 dBFS 4.88 MHz sine, 1024 samples); 42.91 / 42.70 / 42.45 dB with every lag and clock delay at zero | model, tt / ss_cold / ff_hot, fitted at the corner from block runs of the extracted core and the other blocks' schematics (sign-off) | met, stretch met |
+| sndr (40 dB; stretch 42 dB) | 42.77 / 42.35 / 42.55 dB (coherent -0.5 dBFS 4.88 MHz sine, 1024 samples) | model, tt / ss_cold / ff_hot, fitted at the corner from block runs of the extracted core and the other blocks' schematics (sign-off) | met, stretch met |
 | model_agree_40 / _10 (1 LSB) | 0 / 0 / 1 LSB at 40 MS/s, 0 / 0 / 1 LSB at 10 MS/s | dc40, dc10, tt / ss_cold / ff_hot, model against the extracted core on the same 16 inputs (sign-off) | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (sign-off) | met |
 | flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (sign-off) | met |
@@ -101,10 +101,11 @@ Through the model fitted at tt (recorded, `doc/records/model-*_tt.txt`, view mod
 samples near 4.9 MHz at 40 MS/s: SNDR 42.82 dB, SFDR 53.70 dB; SNDR against input frequency 42.99 / 43.01 /
 42.87 / 41.95 / 39.93 / 32.73 / 12.36 dB at 1 / 2.5 / 4.9 / 7.5 / 10 / 15 / 19.9 MHz at 40 MS/s, and 43.18 /
 43.15 / 42.82 / 40.13 dB at 0.5 / 1 / 2.5 / 4.9 MHz at 10 MS/s: towards Nyquist the coarse and fine paths read
-different instants (no track-and-hold). With mismatch (`make model-mismatch`, seeds 1..4, the fifth seed's block
-runs stopped): 36.56-39.26 dB at 40 MS/s and 23.73-35.89 dB at 10 MS/s, below 40 dB in every seed: the fine
-latches' offsets (10.9 mV rms in the fit's latch runs, where about 4 mV was assumed) and, at 10 MS/s, the coarse
-latches' offsets and skew; listed in `signoff/pending` (sndr-mismatch).
+different instants (no track-and-hold); these three records were made before the fine latch was resized. With
+mismatch (`make model-mismatch SAMPLES=10`, tt, the resized fine latch; seeds 5 and 6 stopped in the fit's coarse
+latch runs): 40.87-42.05 dB at 40 MS/s, none of 8 seeds below 40 dB (36.56-39.26 dB over seeds 1..4 with the
+fine latch before, 9.63 mV rms against 2.62 now, `make flatch-offset`); 22.44-38.82 dB at 10 MS/s, all below
+40 dB: the coarse latches' offsets and skew; listed in `signoff/pending` (sndr-mismatch).
 
 Other figures: the front end's mismatch by block group in `doc/mismatch_budget.md` (0.216 LSB rms over 30
 seeds, worst 0.272, `scripts/mismatch_budget.py`, tt, before the last change of two interpolation
