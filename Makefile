@@ -10,12 +10,14 @@
 #   make mode-change [CORNER=tt|all]   MODE changed in standby (both ways) and in power-down (1 to 0), codes valid
 #                               500 ns after (tusfold/mode_change.py); recorded in doc/records/mode_change_CORNER.txt
 #                               (all: each locked corner recorded in its own)
-#   make dc40mm [SAMPLES=10]    the 16 DC inputs at 40 MS/s with mismatch, seeds 1..SAMPLES; recorded in
+#   make wake-bias [CORNER=tt|all]   PD released with the IBIAS source switched off with it and left on, both modes
+#                               (tusfold/wake_bias.py); recorded in doc/records/wake_bias_CORNER.txt
+#   make dc40mm [SAMPLES=10] [JOBS=2]   the 16 DC inputs at 40 MS/s with mismatch, seeds 1..SAMPLES, JOBS at a time; in
 #                               doc/records/dc40mm_CORNER.txt
 #   make skew [CORNER=tt]       coarse/fine skew on a steady 4.9 MHz sine, both modes (scripts/skew.py; all for
 #                               every locked corner); recorded in doc/records/skew_CORNER.txt
-#   make clatch-offset [SAMPLES=30]  the coarse latch's offset over mismatch samples, alone (scripts/latch_offset.py);
-#                               recorded in doc/records/clatch_offset_CORNER.txt
+#   make clatch-offset [SAMPLES=30]  the coarse path's offset and memory band over mismatch samples (one coarse preamp
+#                               into its latch, scripts/latch_offset.py); recorded in doc/records/clatch_offset_CORNER.txt
 #   make flatch-offset [SAMPLES=30]  the fine latch's offset and memory band over mismatch samples, alone, driven as
 #                               at MODE=1 (scripts/latch_offset.py); recorded in doc/records/flatch_offset_CORNER.txt
 #   make model-linearity | model-spectrum | model-sweep | model-mismatch [CORNER=tt] [SAMPLES=10]   records through the
@@ -45,7 +47,7 @@ ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset flatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget
+.PHONY: model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset flatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget wake-bias
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
@@ -100,7 +102,8 @@ zc: cosim deps extract
 # runs COMMAND, keeps its whole output in build/records/NAME_CORNER.log and writes $(RECORDS)/NAME_CORNER.txt
 # with the bench, corner, view, source, status and figures (a failure too), and FIGURE's largest value over
 # the seeds where COMMAND runs several; the target fails with the run. SOURCE ($(5)) names the bench's file where it
-# is neither tusfold/bench.py nor scripts/model_records.py.
+# is neither tusfold/bench.py nor scripts/model_records.py. The source line names the commit, and says so when files
+# under cells, rtl, tusfold or model differ from it or are not in it.
 define record
 	@mkdir -p $(RECORDS) $(BUILD)/records
 	@log=$(BUILD)/records/$(1)_$(CORNER).log; out=$(RECORDS)/$(1)_$(CORNER).txt; status=0; \
@@ -110,7 +113,7 @@ define record
 	  echo "bench: $(1) ($(if $(5),$(5),$(if $(4),scripts/model_records.py,tusfold/bench.py)))"; \
 	  echo "corner: $(CORNER)"; \
 	  echo "view: $(if $(4),$(4),the drawn core extracted (build/extracted/core.merged.spice)$(COMMA) the other blocks schematic (cells/*.sp)$(COMMA) encoder RTL through d_cosim)"; \
-	  echo "source: commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells rtl tusfold model 2>/dev/null || echo ', with changes in cells, rtl, tusfold or model not yet committed')"; \
+	  echo "source: commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$({ git status --porcelain -- cells rtl tusfold model 2>/dev/null || echo unknown; } | grep -q . && echo ', with changes in cells, rtl, tusfold or model not yet committed')"; \
 	  echo "date: $$(date -u +%Y-%m-%d)"; \
 	  if [ $$status = 0 ]; then echo "status: passed"; \
 	  else echo "status: FAILED (exit $$status): $$(grep -h ' failed' $$log | tail -1)"; fi; \
@@ -155,8 +158,19 @@ else
 	$(call record,mode_change,$(PYTHON) -m tusfold.mode_change --corner $(CORNER),,,tusfold/mode_change.py)
 endif
 
+# The wake with the IBIAS source switched off together with PD, and left on, at 40 and 10 MS/s (tusfold/wake_bias.py):
+# four runs, JOBS at a time; CORNER=all records each locked corner in turn.
+wake-bias: cosim deps extract
+ifeq ($(CORNER),all)
+	@st=0; for c in $$($(PYTHON) -c 'from tusfold import sim; print(" ".join(sim.corners()))'); do \
+	  $(MAKE) --no-print-directory wake-bias CORNER=$$c || st=1; done; exit $$st
+else
+	$(call record,wake_bias,$(PYTHON) -m tusfold.wake_bias --corner $(CORNER) --jobs $(JOBS),,,tusfold/wake_bias.py)
+endif
+
+# The seeds run JOBS at a time, each in its own folder (scripts/seeds.sh); the record holds them in the order of the seeds.
 dc40mm: cosim deps extract
-	$(call record,dc40mm,st=0; for s in $$(seq 1 $(SAMPLES)); do echo "seed = $$s"; $(PYTHON) -m tusfold.bench dc40mm --corner $(CORNER) --seed $$s || st=1; done; exit $$st,worst_err_lsb)
+	$(call record,dc40mm,PYTHON=$(PYTHON) scripts/seeds.sh dc40mm $(CORNER) $(SAMPLES) $(JOBS),worst_err_lsb)
 
 # Coarse/fine skew through tusfold.sim, which writes every run's status and figures to a record; CORNER=all runs
 # the three locked corners, three at a time.
@@ -164,23 +178,22 @@ skew: deps extract
 	$(PYTHON) -m tusfold.sim --script scripts/skew.py --corner $(CORNER) --jobs 3 --out $(BUILD)/skew \
 		--record $(RECORDS)/skew_$(CORNER).txt
 
-clatch-offset: SAMPLES = 30
-clatch-offset: deps
+# The latches' records, 30 samples unless SAMPLES is given: clatch (the coarse path as built, a coarse preamp into its
+# latch) and flatch (the fine latch alone); the view line says when a cell or the script differs from the commit it
+# names.
+LATCH_KIND_clatch := coarse
+LATCH_KIND_flatch := fine
+LATCH_VIEW_clatch := cells/cpre.sp into cells/flatch.sp, with cells/bias.sp: one coarse preamp and its latch alone
+LATCH_VIEW_flatch := cells/flatch.sp: one latch alone
+LATCH_FILES_clatch := cells/cpre.sp cells/flatch.sp cells/bias.sp scripts/latch_offset.py
+LATCH_FILES_flatch := cells/flatch.sp scripts/latch_offset.py
+clatch-offset flatch-offset: SAMPLES = 30
+clatch-offset flatch-offset: %-offset: deps
 	@mkdir -p $(RECORDS)
-	{ echo "# $(RECORDS)/clatch_offset_$(CORNER).txt: written by 'make clatch-offset CORNER=$(CORNER) SAMPLES=$(SAMPLES)' (scripts/latch_offset.py --latch coarse); do not edit"; \
-	  echo "view: schematic (cells/clatch.sp), one latch alone; source: commit $$(git rev-parse --short HEAD)"; \
-	  $(PYTHON) scripts/latch_offset.py --latch coarse --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS); } > $(BUILD)/clatch_offset.txt
-	mv $(BUILD)/clatch_offset.txt $(RECORDS)/clatch_offset_$(CORNER).txt
-
-# The fine latch's record: 30 samples unless SAMPLES is given; the view line says when the cell or the script
-# differs from the commit it names.
-flatch-offset: SAMPLES = 30
-flatch-offset: deps
-	@mkdir -p $(RECORDS)
-	{ echo "# $(RECORDS)/flatch_offset_$(CORNER).txt: written by 'make flatch-offset CORNER=$(CORNER) SAMPLES=$(SAMPLES)' (scripts/latch_offset.py --latch fine); do not edit"; \
-	  echo "view: schematic (cells/flatch.sp), one latch alone; source: commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- cells/flatch.sp scripts/latch_offset.py | grep -q . && echo ' with cells/flatch.sp or scripts/latch_offset.py changed in the work tree')"; \
-	  $(PYTHON) scripts/latch_offset.py --latch fine --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS); } > $(BUILD)/flatch_offset.txt
-	mv $(BUILD)/flatch_offset.txt $(RECORDS)/flatch_offset_$(CORNER).txt
+	{ echo "# $(RECORDS)/$*_offset_$(CORNER).txt: written by 'make $@ CORNER=$(CORNER) SAMPLES=$(SAMPLES)' (scripts/latch_offset.py --latch $(LATCH_KIND_$*)); do not edit"; \
+	  echo "view: schematic ($(LATCH_VIEW_$*)); source: commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- $(LATCH_FILES_$*) | grep -q . && echo ' with $(LATCH_FILES_$*) changed in the work tree or not in it')"; \
+	  $(PYTHON) scripts/latch_offset.py --latch $(LATCH_KIND_$*) --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS); } > $(BUILD)/$*_offset.txt
+	mv $(BUILD)/$*_offset.txt $(RECORDS)/$*_offset_$(CORNER).txt
 
 mismatch-budget: deps
 	$(PYTHON) scripts/mismatch_budget.py --seeds 6 --corner tt

@@ -19,7 +19,7 @@
 * Tail: 80 bias units, 160 uA at MODE=1; at MODE=0 half of them are switched out and the bias halves the
 * rest, 40 uA, while a second rppd of three times the load in series quadruples each load (Doppler power).
 .subckt evenfold AP AN BP BN OUTP OUTN VB PDB MODEB VDDA VSS
-XMA1 OUTN AP S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device; W/L=120 keeps 80 uA near weak inversion (0.7 uA a square) for the most steering from small inputs; L=0.5u for a low threshold, L=0.5u for a low threshold
+XMA1 OUTN AP S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device; W/L=120 keeps 80 uA near weak inversion (0.7 uA a square) for the most steering from small inputs; L=0.5u for a low threshold
 XMA2 OUTN AN S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device, same as XMA1 so the cell is even in A
 XMB1 OUTP BP S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device, same as XMA1 so |A| and |B| are weighed alike
 XMB2 OUTP BN S VSS sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ quad device, same as XMA1

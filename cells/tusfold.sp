@@ -10,7 +10,7 @@
 * The cells come from cells/NAME.sp (signoff supplies them); this file only wires them, with
 * estimated wire loads (cparasitic) on the long nets until the core is drawn.
 
-.subckt tusfold_fe VDDA VSS INP INN REFT REFB IBIAS PD MODE I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N
+.subckt tusfold_fe VDDA VSS INP INN REFT REFB IBIAS PD MODE I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N CO0P CO0N CO1P CO1N CO2P CO2N CO3P CO3N CO4P CO4N CO5P CO5N CO6P CO6N CO7P CO7N CO8P CO8N CO9P CO9N
 xbias IBIAS MODE PD PDB MODEB VB VDDA VSS bias
 xcore INP INN REFT REFB PD PDB MODEB VB P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N VDDA VSS core
 * P amplifiers: Q_q = gain of about 4 on P_q with the common mode regenerated
@@ -29,7 +29,19 @@ xef1_g1 Q2P Q2N Q6P Q6N G1P G1N VB PDB MODEB VDDA VSS evenfold
 xef1_g2 Q3P Q3N Q7P Q7N G2P G2N VB PDB MODEB VDDA VSS evenfold
 * EF2 and the current-mode interpolation by 8
 xinterp GM1P GM1N G0P G0N G1P G1N G2P G2N I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N VB PDB MODEB VDDA VSS interp
-* estimated wire loads: inputs run past 27 preamps and 10 coarse latches; Q and G nets cross the block;
+* coarse path: the input through the delay line, and a preamp on each coarse reference (CO_i = cpre(Vid - R_i))
+xcdl INP INN INPD INND MODE VDDA VSS cdelay
+xcp0 INPD INND R0P R0N CO0P CO0N VB PDB MODEB VDDA VSS cpre
+xcp1 INPD INND R1P R1N CO1P CO1N VB PDB MODEB VDDA VSS cpre
+xcp2 INPD INND R2P R2N CO2P CO2N VB PDB MODEB VDDA VSS cpre
+xcp3 INPD INND R3P R3N CO3P CO3N VB PDB MODEB VDDA VSS cpre
+xcp4 INPD INND R4P R4N CO4P CO4N VB PDB MODEB VDDA VSS cpre
+xcp5 INPD INND R5P R5N CO5P CO5N VB PDB MODEB VDDA VSS cpre
+xcp6 INPD INND R6P R6N CO6P CO6N VB PDB MODEB VDDA VSS cpre
+xcp7 INPD INND R7P R7N CO7P CO7N VB PDB MODEB VDDA VSS cpre
+xcp8 INPD INND R8P R8N CO8P CO8N VB PDB MODEB VDDA VSS cpre
+xcp9 INPD INND R9P R9N CO9P CO9N VB PDB MODEB VDDA VSS cpre
+* estimated wire loads: inputs run past 27 preamps and the coarse delay line; Q and G nets cross the block;
 * PDB, VB and MODEB run to every tail and switch of the front end
 xcw_inp INP VSS cparasitic c=150f
 xcw_inn INN VSS cparasitic c=150f
@@ -92,41 +104,6 @@ xcw_i14p I14P VSS cparasitic c=15f
 xcw_i14n I14N VSS cparasitic c=15f
 xcw_i15p I15P VSS cparasitic c=15f
 xcw_i15n I15N VSS cparasitic c=15f
-.ends tusfold_fe
-
-.subckt tusfold VDDA VDDD VSS INP INN REFT REFB IBIAS CLK PD EN MODE D6 D5 D4 D3 D2 D1 D0
-xfe VDDA VSS INP INN REFT REFB IBIAS PD MODE I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N R8P R8N R9P R9N tusfold_fe
-xclk CLK EN PD MODE CLKF CLKC VDDA VSS clkgen
-xfl0 I0P I0N CLKF F0 FB0 VDDA VSS flatch
-xfl1 I1P I1N CLKF F1 FB1 VDDA VSS flatch
-xfl2 I2P I2N CLKF F2 FB2 VDDA VSS flatch
-xfl3 I3P I3N CLKF F3 FB3 VDDA VSS flatch
-xfl4 I4P I4N CLKF F4 FB4 VDDA VSS flatch
-xfl5 I5P I5N CLKF F5 FB5 VDDA VSS flatch
-xfl6 I6P I6N CLKF F6 FB6 VDDA VSS flatch
-xfl7 I7P I7N CLKF F7 FB7 VDDA VSS flatch
-xfl8 I8P I8N CLKF F8 FB8 VDDA VSS flatch
-xfl9 I9P I9N CLKF F9 FB9 VDDA VSS flatch
-xfl10 I10P I10N CLKF F10 FB10 VDDA VSS flatch
-xfl11 I11P I11N CLKF F11 FB11 VDDA VSS flatch
-xfl12 I12P I12N CLKF F12 FB12 VDDA VSS flatch
-xfl13 I13P I13N CLKF F13 FB13 VDDA VSS flatch
-xfl14 I14P I14N CLKF F14 FB14 VDDA VSS flatch
-xfl15 I15P I15N CLKF F15 FB15 VDDA VSS flatch
-xcl0 INPD INND R0P R0N CLKC C0 CB0 VDDA VSS clatch
-xcl1 INPD INND R1P R1N CLKC C1 CB1 VDDA VSS clatch
-xcl2 INPD INND R2P R2N CLKC C2 CB2 VDDA VSS clatch
-xcl3 INPD INND R3P R3N CLKC C3 CB3 VDDA VSS clatch
-xcl4 INPD INND R4P R4N CLKC C4 CB4 VDDA VSS clatch
-xcl5 INPD INND R5P R5N CLKC C5 CB5 VDDA VSS clatch
-xcl6 INPD INND R6P R6N CLKC C6 CB6 VDDA VSS clatch
-xcl7 INPD INND R7P R7N CLKC C7 CB7 VDDA VSS clatch
-xcl8 INPD INND R8P R8N CLKC C8 CB8 VDDA VSS clatch
-xcl9 INPD INND R9P R9N CLKC C9 CB9 VDDA VSS clatch
-* the coarse latches read the input through a delay matched to the fine path
-xcdl INP INN INPD INND MODE VDDA VSS cdelay
-xcw_clkf CLKF VSS cparasitic c=100f
-xcw_clkc CLKC VSS cparasitic c=80f
 xcw_r0p R0P VSS cparasitic c=20f
 xcw_r0n R0N VSS cparasitic c=20f
 xcw_r1p R1P VSS cparasitic c=20f
@@ -147,6 +124,61 @@ xcw_r8p R8P VSS cparasitic c=20f
 xcw_r8n R8N VSS cparasitic c=20f
 xcw_r9p R9P VSS cparasitic c=20f
 xcw_r9n R9N VSS cparasitic c=20f
+xcw_inpd INPD VSS cparasitic c=150f
+xcw_innd INND VSS cparasitic c=150f
+xcw_co0p CO0P VSS cparasitic c=20f
+xcw_co0n CO0N VSS cparasitic c=20f
+xcw_co1p CO1P VSS cparasitic c=20f
+xcw_co1n CO1N VSS cparasitic c=20f
+xcw_co2p CO2P VSS cparasitic c=20f
+xcw_co2n CO2N VSS cparasitic c=20f
+xcw_co3p CO3P VSS cparasitic c=20f
+xcw_co3n CO3N VSS cparasitic c=20f
+xcw_co4p CO4P VSS cparasitic c=20f
+xcw_co4n CO4N VSS cparasitic c=20f
+xcw_co5p CO5P VSS cparasitic c=20f
+xcw_co5n CO5N VSS cparasitic c=20f
+xcw_co6p CO6P VSS cparasitic c=20f
+xcw_co6n CO6N VSS cparasitic c=20f
+xcw_co7p CO7P VSS cparasitic c=20f
+xcw_co7n CO7N VSS cparasitic c=20f
+xcw_co8p CO8P VSS cparasitic c=20f
+xcw_co8n CO8N VSS cparasitic c=20f
+xcw_co9p CO9P VSS cparasitic c=20f
+xcw_co9n CO9N VSS cparasitic c=20f
+.ends tusfold_fe
+
+.subckt tusfold VDDA VDDD VSS INP INN REFT REFB IBIAS CLK PD EN MODE D6 D5 D4 D3 D2 D1 D0
+xfe VDDA VSS INP INN REFT REFB IBIAS PD MODE I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N I9P I9N I10P I10N I11P I11N I12P I12N I13P I13N I14P I14N I15P I15N CO0P CO0N CO1P CO1N CO2P CO2N CO3P CO3N CO4P CO4N CO5P CO5N CO6P CO6N CO7P CO7N CO8P CO8N CO9P CO9N tusfold_fe
+xclk CLK EN PD MODE CLKF CLKC VDDA VSS clkgen
+xfl0 I0P I0N CLKF F0 FB0 VDDA VSS flatch
+xfl1 I1P I1N CLKF F1 FB1 VDDA VSS flatch
+xfl2 I2P I2N CLKF F2 FB2 VDDA VSS flatch
+xfl3 I3P I3N CLKF F3 FB3 VDDA VSS flatch
+xfl4 I4P I4N CLKF F4 FB4 VDDA VSS flatch
+xfl5 I5P I5N CLKF F5 FB5 VDDA VSS flatch
+xfl6 I6P I6N CLKF F6 FB6 VDDA VSS flatch
+xfl7 I7P I7N CLKF F7 FB7 VDDA VSS flatch
+xfl8 I8P I8N CLKF F8 FB8 VDDA VSS flatch
+xfl9 I9P I9N CLKF F9 FB9 VDDA VSS flatch
+xfl10 I10P I10N CLKF F10 FB10 VDDA VSS flatch
+xfl11 I11P I11N CLKF F11 FB11 VDDA VSS flatch
+xfl12 I12P I12N CLKF F12 FB12 VDDA VSS flatch
+xfl13 I13P I13N CLKF F13 FB13 VDDA VSS flatch
+xfl14 I14P I14N CLKF F14 FB14 VDDA VSS flatch
+xfl15 I15P I15N CLKF F15 FB15 VDDA VSS flatch
+xcl0 CO0P CO0N CLKC C0 CB0 VDDA VSS flatch
+xcl1 CO1P CO1N CLKC C1 CB1 VDDA VSS flatch
+xcl2 CO2P CO2N CLKC C2 CB2 VDDA VSS flatch
+xcl3 CO3P CO3N CLKC C3 CB3 VDDA VSS flatch
+xcl4 CO4P CO4N CLKC C4 CB4 VDDA VSS flatch
+xcl5 CO5P CO5N CLKC C5 CB5 VDDA VSS flatch
+xcl6 CO6P CO6N CLKC C6 CB6 VDDA VSS flatch
+xcl7 CO7P CO7N CLKC C7 CB7 VDDA VSS flatch
+xcl8 CO8P CO8N CLKC C8 CB8 VDDA VSS flatch
+xcl9 CO9P CO9N CLKC C9 CB9 VDDA VSS flatch
+xcw_clkf CLKF VSS cparasitic c=100f
+xcw_clkc CLKC VSS cparasitic c=80f
 xcw_f0 F0 VSS cparasitic c=20f
 xcw_f1 F1 VSS cparasitic c=20f
 xcw_f2 F2 VSS cparasitic c=20f

@@ -561,6 +561,36 @@ def records_section(folder, out):
     return lines
 
 
+WAKE_CASES = [("40", "on", "40 MS/s", "on"), ("40", "off", "40 MS/s", "off with PD"),
+              ("10", "on", "10 MS/s", "on"), ("10", "off", "10 MS/s", "off with PD")]
+
+
+def power_down_section(folder, out):
+    """The power-down currents of both pins and the wake times with the IBIAS source left on and switched off together
+    with PD, from the wake_bias records (make wake-bias, tusfold/wake_bias.py), one corner a record."""
+    paths = sorted(folder.glob("wake_bias_*.txt"))
+    if not paths:
+        raise DatasheetError(f"{folder}: no wake_bias record (make wake-bias) for the power-down currents and wake times")
+    lines = ["| Record | Corner | Speed | IBIAS source | VDDA in power-down (uA) | IBIAS pin in power-down (uA) "
+             "| Wake (ns) | Codes off after the hold |", "|---|---|---|---|---|---|---|---|"]
+    for path in paths:
+        record = read_record(path)
+        figures = dict(record["figures"])
+        link = f"[{path.name}]({os.path.relpath(path, out)})"
+        for rate, source, speed, shown in WAKE_CASES:
+            names = [f"{name}_{rate}_{source}" for name in ("i_pd_ua", "i_ibias_pd_ua", "t_wake_ns", "wrong_codes")]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise DatasheetError(f"{path}: the record holds no {', '.join(missing)}")
+            try:
+                vdda, pin, wake, wrong = (float(figures[name]) for name in names)
+            except ValueError:
+                raise DatasheetError(f"{path}: a figure of {speed}, source {source}, is not a number") from None
+            lines.append("| " + " | ".join([link, record.get("corner", "-"), speed, shown, f"{vdda:.3g}",
+                                            f"{max(pin, 0.0):.3g}", f"{wake:.4g}", f"{wrong:.0f}"]) + " |")
+    return lines
+
+
 # ------------------------------------------------------------------------------------------------ text
 
 def modified(path):
@@ -608,7 +638,7 @@ def modes_section(notes):
 | B-mode | PD=0, EN=1, MODE=1 | 40 MS/s (CLK 40 MHz), full bias |
 | Doppler | PD=0, EN=1, MODE=0 | 10 MS/s (CLK 10 MHz); every tail current halves and each resistor-loaded stage doubles its load, so levels and swings hold |
 | standby | PD=0, EN=0 | bias on, latch clocks stopped, D holds its last code |
-| power-down | PD=1 | tails cut, the ladder open at both ends (REFT and REFB deliver no current), encoder cleared: D = 0; the bias voltage is held on the IBIAS diode, so the IBIAS pin still takes its 10 uA |
+| power-down | PD=1 | tails cut, the ladder open at both ends (REFT and REFB deliver no current), encoder cleared: D = 0; the bias voltage is held on the IBIAS diode while the bias source stays on (below) |
 | wake | PD 1 -> 0 | D held at 0 for the first {bench.ENCODER_HOLD} samples after PD falls at MODE=1, the first 2 at MODE=0; then codes |
 
 - Latency: sample k is taken at rising CLK edge k (with EN=1) and shows on D from rising edge k+1; the benches
@@ -621,9 +651,15 @@ def modes_section(notes):
   changes MODE in standby (1 to 0 and 0 to 1) and in power-down (1 to 0) at x = 90.5 and resumes 93.75 ns later: every
   code after the resumption reads the ideal 90, apart from the encoder's held zeros after a power-down.
 - Power-up: bring VDDA up before REFT.
-- Power-down current: the pd_current row counts VDDA alone; the IBIAS pin's 10 uA flows in power-down beside it
-  (it comes from the bias source), and the core_pd_current row counts the drawn core's VDDA, REFT and REFB together.
-  {notes["wake_held"]}
+- Power-down current: the pd_current row counts VDDA alone, and the core_pd_current row the drawn core's VDDA, REFT and
+  REFB together. The IBIAS pin takes the bias source's current in power-down too (the bias voltage is held on the IBIAS
+  diode), unless the source is switched off together with PD; the wake then starts with the bias voltage at 0 and
+  takes longer. Both pins' currents in power-down and the wake in both cases, at both speeds (make wake-bias,
+  tusfold/wake_bias.py, x = 90.5, the drawn core extracted, the other blocks schematic; the 40 MS/s run with the
+  source on is the wake bench's deck; IBIAS pin current: the source's 10 uA less what its 1 Mohm shunt takes):
+
+{chr(10).join(notes['power_down'])}
+
 - Over-range: an input beyond full scale (|Vid| up to 0.6 V) gives 0 or 127 by design; no row holds it."""
 
 
@@ -793,10 +829,7 @@ def build(args):
     notes = {}
     if t_wake:
         notes["t_wake"] = f"{t_wake[0]:.4g} ns at tt (worst of the releases; wake bench, tt, extracted core)"
-    ibias = [path.name for path in sorted(records_folder.glob("*.txt")) if "ibias" in path.name.lower()]
-    notes["wake_held"] = (f"A wake with the IBIAS source switched off together with PD is recorded in {', '.join(ibias)}."
-                          if ibias else "No recorded run gives the wake time with the IBIAS source switched off "
-                                        "together with PD; this datasheet gives none.")
+    notes["power_down"] = power_down_section(records_folder, out)
     return write_datasheet(configs, verdicts, plots, args, records, notes)
 
 

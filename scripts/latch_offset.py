@@ -1,12 +1,15 @@
-"""Input-referred offset of a latch over mismatch samples, one latch alone: the coarse latch (cells/clatch.sp)
-or the fine latch (cells/flatch.sp).
+"""Input-referred offset over mismatch samples of one comparator alone: the coarse path as built (a coarse preamp,
+cells/cpre.sp, into a latch, cells/flatch.sp) or the fine latch (cells/flatch.sp).
 
     python3 scripts/latch_offset.py --latch coarse|fine [--corner tt] [--samples 30] [--jobs 3] [--out FOLDER]
 
 Each sample is one ngspice run with the corner's _mismatch libraries and .option seed=N (N = 1..samples);
 sample 0 is the mismatch-free twin. The latch is clocked at 40 MHz (0..vdd, 100 ps edges), reltol 1e-4
-(the fine latch's tolerances: FINE_OPTIONS).
-coarse: RP = RN = 0.8 V, INP and INN about 0.8 V, INP - INN ramped from -100.5 mV up by 1 mV a clock (200 clocks).
+with tight abstol and vntol (OPTIONS).
+coarse: the preamp on coarse reference 4 (RP = T(56) = 0.76875 V, RN = T(72) = 0.83125 V, so r = -62.5 mV, behind
+500 ohm), INP and INN about 0.8 V behind the delay line's through arms (rppd w=1u l=6u), the bias cell (cells/bias.sp,
+10 uA into IBIAS, MODE=1) for VB, PDB and MODEB, 20 fF of wire on each preamp output; INP - INN - r ramped from
+-40 mV up to +40 mV by 0.25 mV a clock (321 clocks) and back down the same steps.
 fine: INP and INN driven as the interpolator drives them at MODE=1 (common mode 1.0 V behind rppd w=1u l=60u,
 15 fF on each input), INP - INN ramped from -40 mV up to +40 mV by 0.25 mV a clock (321 clocks) and back down
 the same steps, so that a memory of the last decision shows whichever way it leans.
@@ -14,8 +17,8 @@ Q is read 12 ns after each rising edge. The band runs from the lowest input that
 the highest input that decided 0 (zero for a clean flip; an alternation near the threshold or a down threshold
 below the up one widens it), and the offset is its middle. Prints offset_mv_N and band_mv_N for every sample,
 then nominal_mv and nominal_band_mv (the mismatch-free twin), widest_band_mv, mean_mv, sigma_mv (over samples
-1..N, about the mean) and worst_mv (largest |offset|); for the fine latch also reruns (samples run again
-with FINE_OPTIONS[1] after a time step too small).
+1..N, about the mean), worst_mv (largest |offset|) and reruns (samples run again with OPTIONS[1] after a
+time step too small).
 A sample whose latch does not flip within each ramp (0 at its low end, 1 at its high end), or a run that fails,
 is an error.
 """
@@ -55,34 +58,38 @@ class Ramp:
         return self.clocks * (2 if self.both_ways else 1)
 
 
-RAMPS = {"coarse": Ramp(-0.1005, 0.001, 200, False, 1),
+RAMPS = {"coarse": Ramp(-0.040, 0.00025, 321, True, 3),
          "fine": Ramp(-0.040, 0.00025, 321, True, 3)}
-# The fine latch's tolerances: with reltol 1e-4 alone, mismatch sample 4 (tt, cells/flatch.sp as of commit
+# The tolerances, first set by the fine latch: with reltol 1e-4 alone, mismatch sample 4 (tt, cells/flatch.sp as of commit
 # 40e781c) stopped on a time step too small at node inp; reltol 1e-4 with abstol 10 pA and vntol 3 uV (as
 # tusfold/fit.py's latch runs) ran it, and so did a 0.5 ns largest step, both giving -6.625 mV. A run that
 # stops so with the first set runs again with the second (counted as reruns).
-FINE_OPTIONS = ((".options method=gear reltol=1e-4 abstol=1e-11 vntol=3e-6", ""),
-                (".options method=gear reltol=1e-4", " 0 0.5n"))
-RERUNS = []             # the fine samples run again with FINE_OPTIONS[1]
+OPTIONS = ((".options method=gear reltol=1e-4 abstol=1e-11 vntol=3e-6", ""),
+           (".options method=gear reltol=1e-4", " 0 0.5n"))
+RERUNS = []             # the samples run again with OPTIONS[1]
 
 
-def coarse_deck(corner_vdd, ramp):
-    """The coarse latch's deck body (title first); the corner's header goes in after the title."""
-    start, step, clocks = ramp.start, ramp.step, ramp.clocks
-    ramp_end = FIRST_EDGE + clocks * PERIOD
-    return f"""* clatch offset: INP - INN ramped {start * 1e3:.1f} mV up by {step * 1e3:g} mV a clock, RP = RN = 0.8 V
-.include {ROOT}/cells/clatch.sp
-.options method=gear reltol=1e-4
+COARSE_REF = (0.76875, 0.83125)     # coarse reference 4: RP = T(56), RN = T(72) (V)
+
+
+def ramp_pwl(ramp, offset=0.0):
+    """PWL points (s, V) of a source that passes through offset + the ramp's value at each rising edge (linear
+    between the edges, flat at the top)."""
+    values = offset + ramp.inputs()
+    last = FIRST_EDGE + (len(values) - 1) * PERIOD
+    corners = [(0.0, values[0]), (FIRST_EDGE, values[0]), (FIRST_EDGE + (ramp.clocks - 1) * PERIOD, values[ramp.clocks - 1])]
+    if ramp.both_ways:
+        corners += [(FIRST_EDGE + ramp.clocks * PERIOD, values[ramp.clocks]), (last, values[-1])]
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in corners), last
+
+
+def clocked(corner_vdd, stop, options, tail=""):
+    """The clock, the options and the .control part that both decks share."""
+    return f"""{options}
 vdd vdd 0 {corner_vdd}
 vclk clk 0 pulse(0 {corner_vdd} {FIRST_EDGE - 0.05e-9:.4e} 100p 100p 12.4n 25n)
-vin vin 0 pwl(0 {start} {FIRST_EDGE - 0.5e-9:.4e} {start} {ramp_end - 0.5e-9:.4e} {start + clocks * step})
-einp inp cm vin 0 0.5
-einn inn cm vin 0 -0.5
-vcm cm 0 0.8
-vrp rp 0 0.8
-vrn rn 0 0.8
-x1 inp inn rp rn clk q qb vdd 0 clatch
-.tran 0.1n {ramp_end + 5e-9:.4e}
+.ic v(q)=0 v(qb)={corner_vdd}
+.tran 0.1n {stop:.4e}{tail}
 .control
 set num_threads=1
 run
@@ -92,21 +99,46 @@ wrdata decisions.txt v(q)
 """
 
 
-def fine_deck(corner_vdd, ramp, options=FINE_OPTIONS[0]):
+def coarse_deck(corner_vdd, ramp, options=OPTIONS[0]):
+    """The coarse path's deck body (title first): a coarse preamp on reference 4 into a latch, INP - INN passing
+    through r + the ramp's value at each rising edge; the corner's header goes in after the title."""
+    rp, rn = COARSE_REF
+    pwl, last = ramp_pwl(ramp, rp - rn)
+    return f"""* coarse path offset: preamp and latch, INP - INN - r ramped {ramp.start * 1e3:.1f} mV up by {ramp.step * 1e3:g} mV a clock and back
+.include {ROOT}/cells/cpre.sp
+.include {ROOT}/cells/flatch.sp
+.include {ROOT}/cells/bias.sp
+vmode mode 0 {corner_vdd}
+vpd pd 0 0
+iibias 0 ibias 10u
+ribias ibias 0 1meg
+xb ibias mode pd pdb modeb vb vdd 0 bias
+vin vin 0 pwl({pwl})
+esp sp cm vin 0 0.5
+esn sn cm vin 0 -0.5
+vcm cm 0 0.8
+xrp sp inp 0 rppd w=1u l=6u
+xrn sn inn 0 rppd w=1u l=6u
+xcwp inp 0 cparasitic c=150f
+xcwn inn 0 cparasitic c=150f
+vrp srp 0 {rp}
+vrn srn 0 {rn}
+rrp srp rp 500
+rrn srn rn 500
+xp inp inn rp rn op on vb pdb modeb vdd 0 cpre
+xcop op 0 cparasitic c=20f
+xcon on 0 cparasitic c=20f
+x1 op on clk q qb vdd 0 flatch
+{clocked(corner_vdd, last + 15e-9, options[0], options[1])}"""
+
+
+def fine_deck(corner_vdd, ramp, options=OPTIONS[0]):
     """The fine latch's deck body (title first): INP - INN passes through the ramp's value at each rising edge
     (linear between, flat at the top), behind the interpolator's output resistance at MODE=1. options: the
     .options line and what follows .tran's stop time (a largest step)"""
-    values = ramp.inputs()
-    last = FIRST_EDGE + (len(values) - 1) * PERIOD
-    corners = [(0.0, values[0]), (FIRST_EDGE, values[0]), (FIRST_EDGE + (ramp.clocks - 1) * PERIOD, values[ramp.clocks - 1])]
-    if ramp.both_ways:
-        corners += [(FIRST_EDGE + ramp.clocks * PERIOD, values[ramp.clocks]), (last, values[-1])]
-    pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in corners)
+    pwl, last = ramp_pwl(ramp)
     return f"""* flatch offset: INP - INN ramped {ramp.start * 1e3:.1f} mV up by {ramp.step * 1e3:g} mV a clock{' and back' if ramp.both_ways else ''}, 1.0 V common mode behind rppd 1u/60u
 .include {ROOT}/cells/flatch.sp
-{options[0]}
-vdd vdd 0 {corner_vdd}
-vclk clk 0 pulse(0 {corner_vdd} {FIRST_EDGE - 0.05e-9:.4e} 100p 100p 12.4n 25n)
 vin vin 0 pwl({pwl})
 esp sp cm vin 0 0.5
 esn sn cm vin 0 -0.5
@@ -116,15 +148,7 @@ xrn sn inn 0 rppd w=1u l=60u
 xcp inp 0 cparasitic c=15f
 xcn inn 0 cparasitic c=15f
 x1 inp inn clk q qb vdd 0 flatch
-.ic v(q)=0 v(qb)={corner_vdd}
-.tran 0.1n {last + 15e-9:.4e}{options[1]}
-.control
-set num_threads=1
-run
-wrdata decisions.txt v(q)
-.endc
-.end
-"""
+{clocked(corner_vdd, last + 15e-9, options[0], options[1])}"""
 
 
 def decisions(t, q, vdd, clocks):
@@ -170,16 +194,14 @@ def one(latch, corner, seed, out):
     ramp = RAMPS[latch]
     head = sim.header(corner, mismatch=seed > 0) + (f".option seed={seed}\n" if seed > 0 else "")
     folder = Path(out) / f"{corner}_s{seed}"
-    if latch == "coarse":
-        sim.run(coarse_deck(entry["vdd"], ramp), folder, head)
-    else:
-        try:
-            sim.run(fine_deck(entry["vdd"], ramp, FINE_OPTIONS[0]), folder, head)
-        except sim.SimError as error:
-            if "Timestep too small" not in str(error):
-                raise
-            RERUNS.append(seed)
-            sim.run(fine_deck(entry["vdd"], ramp, FINE_OPTIONS[1]), folder, head)
+    deck = coarse_deck if latch == "coarse" else fine_deck
+    try:
+        sim.run(deck(entry["vdd"], ramp, OPTIONS[0]), folder, head)
+    except sim.SimError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        RERUNS.append(seed)
+        sim.run(deck(entry["vdd"], ramp, OPTIONS[1]), folder, head)
     data = np.loadtxt(folder / "decisions.txt", ndmin=2)
     if data.shape[1] < 2:
         raise ValueError(f"{folder}: decisions.txt holds no waveform")
@@ -217,8 +239,7 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         found = dict(zip(seeds, pool.map(lambda s: one(args.latch, args.corner, s, out), seeds)))
     print("\n".join(report(found, RAMPS[args.latch].digits)))
-    if args.latch == "fine":
-        print(f"reruns = {len(RERUNS)}")
+    print(f"reruns = {len(RERUNS)}")
 
 
 if __name__ == "__main__":

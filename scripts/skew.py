@@ -37,6 +37,18 @@ def static_crossings(path):
     return found
 
 
+def coarse_reading(static_path, tran_path, t):
+    """The position that the coarse preamps show at each time t (tusfold.measure.coarse_position), from the
+    deck's sweep and transient of their ten outputs (wrdata: x - 64 or time, then each output after its own copy of
+    the scale)."""
+    static, tran = np.loadtxt(static_path), np.loadtxt(tran_path)
+    if static.ndim != 2 or tran.ndim != 2 or static.shape[1] != 20 or tran.shape[1] != 20:
+        raise ValueError(f"{static_path.name} and {tran_path.name} must hold ten outputs each")
+    if tran.shape[0] != len(t) or not np.allclose(tran[:, 0], t):
+        raise ValueError(f"{tran_path.name} does not hold the fine outputs' times")
+    return measure.coarse_position(static[:, 0] + 64, static[:, 1::2], tran[:, 1::2])
+
+
 def one(corner, out):
     folder = Path(out) / f"skew-{corner}"
     log = sim.run(DECK.read_text(), folder, sim.header(corner))
@@ -47,7 +59,8 @@ def one(corner, out):
         if clk is None:
             raise sim.SimError(f"{corner}: the clock measure of MODE={mode} did not run")
         tran = np.loadtxt(folder / f"tran{mode}.txt")
-        t, fine, coarse = tran[:, 0], tran[:, 1:7:2], tran[:, 7]
+        t, fine = tran[:, 0], tran[:, 1:7:2]
+        coarse = coarse_reading(folder / f"cstatic{mode}.txt", folder / f"ctran{mode}.txt", t)
         hi, lo, events = measure.coarse_fine_skew(t, fine, static_crossings(folder / f"static{mode}.txt"),
                                                   coarse, clk * 1e-9, T_START, source=source)
         figures.update({f"skew_hi_m{mode}": hi, f"skew_lo_m{mode}": lo, f"events_m{mode}": events,

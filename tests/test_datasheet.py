@@ -283,3 +283,30 @@ def test_a_record_without_a_view_fails(tmp_path, capsys):
     path = root / "records" / "offset_tt.txt"
     path.write_text(path.read_text().replace("view:", "seen:"))
     assert ds.main(argv) == 1 and "offset_tt.txt: the record names no view" in capsys.readouterr().err
+
+
+def test_power_down_table_gives_both_pins_and_both_wakes(tmp_path):
+    root, out, argv, _ = make_runs(tmp_path)
+    assert ds.main(argv) == 0
+    text = (out / "datasheet.md").read_text()
+    line = next(line for line in text.splitlines() if "| 40 MS/s | off with PD |" in line)
+    assert "| tt |" in line and "| 0.0357 | 0 | 261.2 | 5 |" in line      # a pin current of -87 pA shows as 0
+    line = next(line for line in text.splitlines() if "| 10 MS/s | on |" in line)
+    assert "| 0.0211 | 9.44 | 345 | 0 |" in line
+    assert next(line for line in text.splitlines() if "| 10 MS/s | off with PD |" in line).endswith("| 355 | 1 |")
+
+
+@pytest.mark.parametrize("edit", ["drop", "garble", "remove"])
+def test_power_down_table_fails_without_its_record(tmp_path, capsys, edit):
+    root, out, argv, _ = make_runs(tmp_path)
+    path = root / "records" / "wake_bias_tt.txt"
+    if edit == "remove":
+        path.unlink()
+        message = "no wake_bias record"
+    elif edit == "drop":
+        path.write_text(path.read_text().replace("t_wake_ns_10_off = 355\n", ""))
+        message = "holds no t_wake_ns_10_off"
+    else:
+        path.write_text(path.read_text().replace("i_pd_ua_40_off = 0.0357", "i_pd_ua_40_off = n/a"))
+        message = "is not a number"
+    assert ds.main(argv) == 1 and message in capsys.readouterr().err

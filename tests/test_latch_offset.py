@@ -1,5 +1,5 @@
 """scripts/latch_offset.py: decisions read from a waveform and the offset and band from a decision sequence,
-for the coarse latch's up ramp and the fine latch's up-and-down ramp."""
+for the coarse path's and the fine latch's up-and-down ramps, and the coarse deck."""
 
 import importlib.util
 import pathlib
@@ -15,37 +15,52 @@ spec.loader.exec_module(lo)
 COARSE, FINE = lo.RAMPS["coarse"], lo.RAMPS["fine"]
 
 
-def bits_flipping_at(k):
-    return [0] * k + [1] * (COARSE.clocks - k)
-
-
-def fine_bits(up_mv, down_mv=None):
-    """A fine latch that decides 1 at inputs >= up_mv on the way up and >= down_mv on the way down."""
+def ramp_bits(ramp, up_mv, down_mv=None):
+    """A comparator that decides 1 at inputs >= up_mv on the way up and >= down_mv on the way down."""
     down_mv = up_mv if down_mv is None else down_mv
-    inputs = FINE.inputs() * 1e3
-    threshold = np.where(np.arange(len(inputs)) < FINE.clocks, up_mv, down_mv)
+    inputs = ramp.inputs() * 1e3
+    threshold = np.where(np.arange(len(inputs)) < ramp.clocks, up_mv, down_mv)
     return (inputs >= threshold - 1e-9).astype(int)
 
 
-# coarse latch: its output as recorded before (1 mV steps from -100.5 mV, up only)
-
-def test_offset_at_known_clock():
-    # clock 100 is START + 100 mV = -0.5 mV; clock 131 is +30.5 mV; clock 50 is -50.5 mV
-    assert lo.offset_mv(bits_flipping_at(100), COARSE) == pytest.approx((-0.5, 0.0))
-    assert lo.offset_mv(bits_flipping_at(131), COARSE) == pytest.approx((30.5, 0.0))
-    assert lo.offset_mv(bits_flipping_at(50), COARSE) == pytest.approx((-50.5, 0.0))
+def fine_bits(up_mv, down_mv=None):
+    return ramp_bits(FINE, up_mv, down_mv)
 
 
-def test_an_alternating_band_gives_its_middle_and_width():
-    bits = bits_flipping_at(60)
-    bits[70] = 0                       # decided 0 again: the band runs from clock 60 to clock 71
-    bits[64] = 0
-    offset, band = lo.offset_mv(bits, COARSE)
-    assert offset == pytest.approx(COARSE.start * 1e3 + 65.5)
-    assert band == pytest.approx(11.0)
+# coarse path (preamp and latch): INP - INN - r in 0.25 mV steps from -40 mV up to +40 mV and back down
+
+def test_coarse_ramp_spans_the_budget_and_more():
+    # the budget is 7.8 mV rms; the ramp must hold about 5 sigma of it either way, in steps of a thirtieth of it
+    inputs = COARSE.inputs()
+    assert inputs.min() <= -0.039 and inputs.max() >= 0.039 and COARSE.step <= 0.26e-3
+    assert COARSE.both_ways
 
 
-@pytest.mark.parametrize("bits", [[0] * COARSE.clocks, [1] * (COARSE.clocks - 1) + [0], [], [1] * COARSE.clocks])
+def test_coarse_offset_at_known_clocks():
+    # clock k up is -40 + 0.25 k mV: a flip at clock 172 is +3.0 mV, at clock 100 -15.0 mV
+    for k, mv in ((172, 3.0), (100, -15.0)):
+        bits = ramp_bits(COARSE, mv)
+        assert bits[:COARSE.clocks].argmax() == k
+        assert lo.offset_mv(bits, COARSE) == pytest.approx((mv, 0.0))
+
+
+def test_coarse_memory_band_in_both_orders():
+    # up at +2 mV, down at -1 mV: band 3 mV about +0.5; the other order (a down threshold above the up one) gives
+    # the same band
+    assert lo.offset_mv(ramp_bits(COARSE, 2.0, -1.0), COARSE) == pytest.approx((0.5, 3.0))
+    assert lo.offset_mv(ramp_bits(COARSE, -1.0, 2.0), COARSE) == pytest.approx((0.5, 3.0))
+
+
+def test_coarse_deck_holds_the_path_as_built():
+    deck = lo.coarse_deck(1.2, COARSE)
+    assert "cells/cpre.sp" in deck and "cells/flatch.sp" in deck and "clatch" not in deck
+    # the ramp rides on r = RP - RN: at the first edge INP - INN = r - 40 mV
+    rp, rn = lo.COARSE_REF
+    points = deck.split("vin vin 0 pwl(")[1].split(")")[0].split()
+    assert float(points[1]) == pytest.approx(rp - rn - 0.040)
+
+
+@pytest.mark.parametrize("bits", [[0] * (2 * COARSE.clocks), [1] * (2 * COARSE.clocks), [], [0, 1] * COARSE.clocks])
 def test_no_decision_fails(bits):
     with pytest.raises(ValueError):
         lo.offset_mv(bits, COARSE)
@@ -99,7 +114,7 @@ def test_fine_no_flip_or_garbled_fails(bits):
 
 
 def test_decisions_from_waveform_and_short_run():
-    clocks = COARSE.clocks
+    clocks = COARSE.total()
     t = np.linspace(0, lo.FIRST_EDGE + clocks * lo.PERIOD, 20001)
     flip = lo.FIRST_EDGE + 80 * lo.PERIOD + 5e-9      # Q rises 5 ns after clock 80's edge
     q = np.where(t > flip, 1.2, 0.0)

@@ -85,3 +85,49 @@ def test_missing_or_garbled_input_fails():
         measure.coarse_fine_skew(t, np.full_like(fine, np.nan), [[64.0]], x_at(t), 0.6e-9, 100e-9)
     with pytest.raises(ValueError):          # no crossing after t_start
         measure.coarse_fine_skew(t, fine, [[64.0]], x_at(t), 0.6e-9, 500e-9)
+
+
+# --- the position the coarse preamps read (tusfold.measure.coarse_position)
+
+def preamp_sweep(references, gain=0.02, width=6.0):
+    """Static outputs of tanh preamps crossing at `references` over x = -16..144."""
+    x = np.arange(-16.0, 144.001, 0.1)
+    return x, np.column_stack([gain * width * np.tanh((x - r) / width) for r in references])
+
+
+def test_coarse_position_reads_the_input_back_through_the_nearest_preamp():
+    refs = -8.0 + 16.0 * np.arange(10)
+    x, static = preamp_sweep(refs)
+    truth = np.array([0.5, 7.9, 16.0, 63.3, 100.2, 127.5])
+    outputs = np.column_stack([0.02 * 6.0 * np.tanh((truth - r) / 6.0) for r in refs])
+    assert np.allclose(measure.coarse_position(x, static, outputs), truth, atol=0.02)
+
+
+def test_coarse_position_follows_an_offset_preamp_and_not_its_neighbour():
+    refs = -8.0 + 16.0 * np.arange(10)
+    x, static = preamp_sweep(refs)
+    # preamp 4 (reference 56) reads 3 positions high in the transient: the input looks 3 lower near 56
+    outputs = np.column_stack([0.02 * 6.0 * np.tanh((55.0 - r - (3.0 if k == 4 else 0.0)) / 6.0)
+                               for k, r in enumerate(refs)])
+    assert measure.coarse_position(x, static, outputs)[0] == pytest.approx(52.0, abs=0.02)
+
+
+def test_coarse_position_refuses_bad_input():
+    x, static = preamp_sweep([0.0, 16.0])
+    good = static[:3]
+    with pytest.raises(ValueError):
+        measure.coarse_position(x, static[:, :1], good[:, :1])          # a single preamp
+    with pytest.raises(ValueError):
+        measure.coarse_position(x, static, good[:, :1])                 # columns differ
+    with pytest.raises(ValueError):
+        measure.coarse_position(x, -static, good)                       # falling curves
+    with pytest.raises(ValueError):
+        measure.coarse_position(x[::-1], static, good)                  # x falling
+    bad = good.copy()
+    bad[1, 0] = np.nan
+    with pytest.raises(ValueError):
+        measure.coarse_position(x, static, bad)
+    with pytest.raises(ValueError):
+        measure.coarse_position(x, static, np.array([[1.0, 1.0]]))      # beyond both curves
+    with pytest.raises(ValueError):
+        measure.coarse_position(None, static, good)

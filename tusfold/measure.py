@@ -1,5 +1,5 @@
 """Measurements of the converter's benches: code edges, DNL/INL, DC error, ramp joins, SNDR, fine zero
-crossings, wake-up, the codes after a mode change and the sine's delay and coarse errors.
+crossings, wake-up, the codes after a mode change, the sine's delay and coarse errors, and what the coarse preamps read.
 
 Positions are in LSB: x = 64 + Vid / 7.8125 mV, full scale x = 0..128, and the ideal code of an input
 x is floor(x) clamped to 0..127, so the ideal edge between code k-1 and code k lies at x = k.
@@ -456,6 +456,48 @@ def coarse_errors(counts, x):
     error[up] = COARSE_REFS[counts[up] - 1] - x[up]        # x + e must pass reference count-1
     error[down] = COARSE_REFS[counts[down]] - x[down]      # x + e must stay at or below reference count
     return error
+
+
+def coarse_position(x, static, outputs):
+    """The input position that the coarse preamps read at each time: for each row of outputs (one differential
+    output a coarse preamp, in the order of their references), the output nearest balance, read back through its
+    own static curve.
+
+    x: the positions of a DC sweep; static: the preamps' outputs over that sweep (points x preamps), each rising
+    through zero once; outputs: the same preamps' outputs in a transient (times x preamps). A preamp's curve is
+    inverted only over the rising stretch about its crossing, and a reading outside that stretch fails.
+    """
+    x = _array(x, "x")
+    static = np.asarray(static, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if static.ndim != 2 or static.shape[0] != x.size or static.shape[1] < 2 or not np.all(np.isfinite(static)):
+        raise ValueError("static must hold one finite column a preamp, a row for each position x")
+    if outputs.ndim != 2 or outputs.shape[1] != static.shape[1] or outputs.shape[0] == 0 \
+            or not np.all(np.isfinite(outputs)):
+        raise ValueError(f"outputs must hold {static.shape[1]} finite columns, a row for each time")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x must rise from point to point")
+    stretches = []
+    for k, curve in enumerate(static.T):
+        at = np.nonzero((curve[:-1] < 0) & (curve[1:] >= 0))[0]
+        if at.size != 1 or np.any((curve[:-1] >= 0) & (curve[1:] < 0)):
+            raise ValueError(f"preamp {k}: its static output does not rise through zero exactly once")
+        rising = np.diff(curve) > 0
+        lo = hi = at[0]
+        while lo > 0 and rising[lo - 1]:
+            lo -= 1
+        while hi < rising.size - 1 and rising[hi + 1]:
+            hi += 1
+        stretches.append((curve[lo:hi + 2], x[lo:hi + 2]))
+    nearest = np.argmin(np.abs(outputs), axis=1)
+    position = np.empty(outputs.shape[0])
+    for row, k in enumerate(nearest):
+        curve, xs = stretches[k]
+        level = outputs[row, k]
+        if not curve[0] <= level <= curve[-1]:
+            raise ValueError(f"time {row}: preamp {k} reads {level:.4g}, outside its static curve's rising stretch")
+        position[row] = np.interp(level, curve, xs)
+    return position
 
 
 def coarse_fine_skew(t, fine, static, coarse, t_clk, t_start, source=None, lags=np.arange(0, 30.001, 0.05) * 1e-9):

@@ -1,0 +1,213 @@
+"""Wake from power-down with the IBIAS source switched off together with PD, and with it left on, at both speeds:
+four transistor runs of the whole converter at one DC input (bench.WAKE_X, ideal code 90), PD released PHASE of
+a period before a rising edge, as the wake bench's release at the other corners (bench.wake, bench.WAKE_PHASES_CORNER).
+
+Cases: MODE=1 at 40 MS/s and MODE=0 at 10 MS/s (bench.PERIOD), each with the bias source on throughout (as the wake
+bench) and switched off with PD: no current into the IBIAS pin while PD=1 and the source's 10 uA switched on at the
+release with the same 100 ps edge (mode_change.step_pwl); the bench's 1 Mohm and 2 pF stay at the pin throughout.
+The run starts in power-down, so the operating point with the source off is the power-down state without bias
+current (pin, X and VB near 0 V) and VB comes up from there. The IBIAS pin is fed through a 0 V source (vibias)
+whose current is the pin's. Figures per case (name_RATE_on, name_RATE_off): t_wake_ns and wrong_codes (measure.wake,
+as the wake bench), settled_err_lsb, code_in_pd_max, i_pd_ua (VDDA in power-down, four whole periods before the
+release, as the wake bench), i_ibias_pd_ua (into the IBIAS pin over the same periods), v_ibias_pd_mv and vb_pd_mv
+(the pin and VB in power-down), vb_end_mv (VB at the last code read), cpu_s (ngspice's analysis time); then
+t_wake_ns, the worst of the four. A case whose wake is longer than LIMIT (500 ns: the specification's row at
+40 MS/s, the same for 10 MS/s as a recorded case), whose codes do not settle within 1 LSB of the input's code, or
+whose pin current shows the source not as planned, fails the run, after every figure has been printed.
+Run by hand: python3 -m tusfold.wake_bias --corner tt (the runs go to build/bench/CORNER/wake_bias_*).
+
+Hazard: the MODE=1 source-on case is the wake bench's mid-period run with the pin's 0 V source added and the codes
+read up to HORIZON (1000 ns) after the release, not 500 ns; the signed-off wake figures remain the wake bench's
+(three releases at tt). The wake time counts only while the run reads codes: a wake beyond HORIZON fails as codes
+that do not settle, with no t_wake_ns.
+"""
+
+import argparse
+import math
+import re
+import sys
+import time
+
+import numpy as np
+
+from . import bench, measure, mode_change, sim
+
+PHASE = bench.WAKE_PHASES_CORNER[0]   # PD released this share of a period before rising edge RELEASE_EDGES[mode]
+# The rising edge before which PD is released: MODE=1 as the wake bench; MODE=0 leaves the four whole periods of
+# power-down that the VDDA current is averaged over after the bench's first edge.
+RELEASE_EDGES = {1: bench.WAKE_RELEASE_EDGE, 0: 5}
+LIMIT = 500e-9          # the wake limit, both speeds
+HORIZON = 1000e-9       # a first settled code shown up to this long after the release is followed by WAKE_TAIL - 1 more
+PD_PERIODS = 4          # whole periods of power-down the currents are averaged over, ending 0.2 period before the release
+PIN_OFF_UA = 1e-3       # with the source off, at most this current into the pin in power-down (1 nA)
+PIN_ON_UA = 1.0         # with the source on (in power-down when left on, at the last code in both), at least this
+# name: (MODE, the source switched off with PD)
+CASES = {f"{bench.RATE[mode]}_{state}": (mode, state == "off") for mode in (1, 0) for state in ("on", "off")}
+PROBES = "v(pd) v(ibias) i(vibias) v(xdut.xfe.vb)"
+NEEDED = ("i_pd_ua", "i_ibias_pd_ua", "v_ibias_pd_mv", "vb_pd_mv", "vb_end_mv", "i_ibias_end_ua")
+
+
+def plan(mode, horizon=HORIZON):
+    """The run's timeline at MODE = mode: period, release (PD falls; the source switches on), edges (clock edges whose
+    codes are read; D shows sample k's code from edge k + 1, at shown_at[k], and is read at read_at[k]), hold_end
+    (the encoder's held zeros are shown before it), window (from, to: PD_PERIODS whole periods of power-down),
+    stop and tran (the .tran line)."""
+    if mode not in RELEASE_EDGES:
+        raise ValueError(f"no MODE {mode!r}: 1 (40 MS/s) or 0 (10 MS/s)")
+    if not (isinstance(horizon, (int, float)) and math.isfinite(horizon) and horizon > 0):
+        raise ValueError("the horizon must be a positive time")
+    period, release_edge = bench.PERIOD[mode], RELEASE_EDGES[mode]
+    release = bench.T_PRE + (release_edge - PHASE) * period
+    # the last code shown up to `horizon` after the release is shown after edge release_edge + last - 1 ...
+    last = math.floor(horizon / period - PHASE + 1e-9)
+    edges = release_edge + last + bench.WAKE_TAIL - 1      # ... and WAKE_TAIL - 1 codes follow it
+    line, stop = bench.tran(period, edges + 1)
+    window = (release - (PD_PERIODS + 0.2) * period, release - 0.2 * period)
+    if window[0] < bench.T_PRE:
+        raise ValueError(f"MODE={mode}: the power-down window starts before the first clock edge")
+    return {"period": period, "release": release, "edges": edges,
+            "shown_at": bench.T_PRE + (np.arange(edges) + 1) * period, "read_at": bench.read_times(period, 0, edges),
+            "hold_end": bench.T_PRE + (release_edge + bench.ENCODER_HOLDS[mode] + 0.5) * period,
+            "window": window, "stop": stop, "tran": line}
+
+
+def bias_sources(body, release, switched):
+    """The bench's sources `body` (bench.sources) with the macro's IBIAS pin fed through a 0 V source vibias from the
+    bench's node ibias (i(vibias) is the current into the pin) and, if `switched`, the IBIAS source off (0 A) until
+    `release` and on at its own value from then, with a 100 ps edge. The 1 Mohm and 2 pF stay on node ibias."""
+    source = re.compile(r"^(iibias 0 ibias) (\S+)$", re.M)
+    found = source.findall(body)
+    if len(found) != 1:
+        raise sim.SimError("the bench's sources hold no single IBIAS source 'iibias 0 ibias VALUE'")
+    value = found[0][1]
+    if not re.fullmatch(r"[0-9.]+[a-z]*", value, re.I):
+        raise sim.SimError(f"the IBIAS source's value {value!r} is not a DC current")
+    if not (isinstance(release, (int, float)) and math.isfinite(release) and release > 0):
+        raise ValueError("the release must be a positive time")
+    duts = re.findall(r"^xdut .*$", body, re.M)
+    if len(duts) != 1 or duts[0].split().count("ibias") != 1:
+        raise sim.SimError("the bench's sources hold no single macro instance with one ibias pin")
+    dut = " ".join("ibias_pin" if node == "ibias" else node for node in duts[0].split())
+    body = body.replace(duts[0], f"vibias ibias ibias_pin 0\n{dut}")
+    if switched:
+        body = source.sub(lambda match: f"{match.group(1)} {mode_change.step_pwl(release, 0, value)}", body)
+    return body
+
+
+def deck_body(setting, mode, switched, timeline):
+    """The run's sources, analysis and measures (after the deck's header, cells and top netlist)."""
+    p, n = bench.x_volts(bench.WAKE_X)
+    release, (start, end) = timeline["release"], timeline["window"]
+    body = bench.sources(setting, mode, f"{p:.6f}", f"{n:.6f}", pd=mode_change.step_pwl(release, setting.vddd, 0))
+    body = bias_sources(body, release, switched)
+    span = f"from={start:.6g} to={end:.6g}"
+    last = timeline["read_at"][-1]
+    return (body + f"{timeline['tran']}\n.control\nrun\n{bench.WRITE}\nwrdata probes.txt {PROBES}\n"
+            f"meas tran i_pd avg i(vvdda) {span}\nmeas tran i_pin avg i(vibias) {span}\n"
+            f"meas tran v_pin avg v(ibias) {span}\nmeas tran vb_pd avg v(xdut.xfe.vb) {span}\n"
+            f"meas tran vb_end find v(xdut.xfe.vb) at={last:.6g}\nmeas tran i_pin_end find i(vibias) at={last:.6g}\n"
+            "let i_pd_ua = -1e6 * i_pd\nlet i_ibias_pd_ua = 1e6 * i_pin\nlet v_ibias_pd_mv = 1e3 * v_pin\n"
+            "let vb_pd_mv = 1e3 * vb_pd\nlet vb_end_mv = 1e3 * vb_end\nlet i_ibias_end_ua = 1e6 * i_pin_end\n"
+            + "".join(f"print {name}\n" for name in NEEDED) + "rusage time\n.endc\n")
+
+
+def case_figures(codes, timeline, values, cpu, switched, ideal):
+    """(figures, failures) of one case from the codes read (one a planned edge), the measures printed by the deck
+    (values: {name: number}, NEEDED all there) and the analysis time `cpu` (s). A missing measure or analysis time
+    is an error (sim.SimError); a wake that does not settle, or takes longer than LIMIT, and a pin current that
+    shows the source not as planned are failures."""
+    missing = [name for name in NEEDED if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise sim.SimError(f"the deck printed no {', '.join(missing)}")
+    if cpu is None or not math.isfinite(cpu) or cpu <= 0:
+        raise sim.SimError("the deck printed no analysis time")
+    figures = {name: values[name] for name in NEEDED if name != "i_ibias_end_ua"}
+    failures = []
+    pin = values["i_ibias_pd_ua"]
+    if switched and abs(pin) > PIN_OFF_UA:
+        failures.append(f"the source is off in power-down, yet {pin:.4g} uA flows into the IBIAS pin")
+    if not switched and pin < PIN_ON_UA:
+        failures.append(f"the source is on in power-down, yet only {pin:.4g} uA flows into the IBIAS pin")
+    if values["i_ibias_end_ua"] < PIN_ON_UA:
+        failures.append(f"{values['i_ibias_end_ua']:.4g} uA flows into the IBIAS pin at the last code: the source is not on")
+    try:
+        result = measure.wake(codes, timeline["shown_at"], timeline["release"], timeline["hold_end"], ideal,
+                              bench.WAKE_TAIL)
+    except measure.WakeError as error:
+        result = error.figures
+        failures.append(str(error))
+    figures.update(settled_err_lsb=result["settled_err_lsb"], code_in_pd_max=result["code_in_pd_max"])
+    if "t_wake" in result:
+        figures.update(t_wake_ns=1e9 * result["t_wake"], wrong_codes=result["wrong_codes"],
+                       wake_by_500ns=int(result["t_wake"] <= LIMIT))
+        if result["t_wake"] > LIMIT:
+            failures.append(f"the wake takes {1e9 * result['t_wake']:.1f} ns, over the {1e9 * LIMIT:.0f} ns limit")
+    figures["cpu_s"] = cpu
+    return figures, failures
+
+
+def one(setting, case):
+    """One case's run: (figures, failures)."""
+    mode, switched = CASES[case]
+    timeline = plan(mode)
+    ideal = int(measure.ideal_code([bench.WAKE_X])[0])
+    name = f"wake_bias_{case}"
+    title = (f"wake at MODE={mode}, PD released {PHASE} of a period before an edge, IBIAS source "
+             + ("switched off with PD" if switched else "on throughout") + f", x = {bench.WAKE_X}")
+    log = setting.run(name, setting.deck(title, deck_body(setting, mode, switched, timeline)))
+    codes = bench.codes_at(setting.folder / name / "pins.txt", timeline["read_at"], setting.vdd)
+    np.savetxt(setting.folder / name / "codes.txt", np.column_stack([timeline["shown_at"] * 1e9, codes]),
+               fmt=["%.3f", "%d"], header=f"time D shows the code (ns), code; PD released at "
+                                          f"{timeline['release'] * 1e9:.3f} ns; IBIAS source "
+                                          + ("switched on then" if switched else "on throughout"))
+    cpu = mode_change.ANALYSIS.findall(log)
+    return case_figures(codes, timeline, sim.values(log), float(cpu[-1]) if cpu else None, switched, ideal)
+
+
+def report(runs):
+    """Print each case's figures with its name, then the worst wake of the four; a ValueError naming every failure."""
+    if set(runs) != set(CASES):
+        raise ValueError(f"the cases run are {sorted(runs)}, not {sorted(CASES)}")
+    failed = []
+    for case in CASES:
+        figures, messages = runs[case]
+        bench.figures(**{f"{name}_{case}": value for name, value in figures.items()})
+        failed += [f"{case}: {message}" for message in messages]
+    if failed:
+        raise ValueError("; ".join(failed))
+    bench.figures(t_wake_ns=max(runs[case][0]["t_wake_ns"] for case in CASES))
+
+
+def wake_bias(setting, jobs=2):
+    """The four cases, `jobs` runs at a time (the 40 MS/s runs, the longer, first)."""
+    def guarded(case):
+        try:
+            return one(setting, case)
+        except (sim.SimError, ValueError) as error:
+            return {}, [str(error)]
+
+    cases = list(CASES)
+    report(dict(zip(cases, bench.side_by_side(guarded, cases, jobs))))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=None, help="run folder (default build/bench/CORNER)")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at a time, one ngspice thread each (default 2)")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    setting = bench.Setting(args.corner, args.out)
+    began = time.monotonic()
+    try:
+        wake_bias(setting, args.jobs)
+    except (sim.SimError, ValueError) as error:
+        print(f"wake_bias failed: {error}", file=sys.stderr)
+        return 1
+    print(f"wake_bias at {setting.corner}: {time.monotonic() - began:.0f} s wall", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,9 @@ are tabled in `doc/mismatch_budget.md`.
 | P amplifiers (8) | pamp | source-coupled pair, rppd loads: gain about 4, output common mode set by its own tail and loads | Q: 0.86-1.17 V, +-0.30 V |
 | first even-folding stage (4) | evenfold | weak-inversion max quad, 160 uA, 2.6 kohm loads; steers wholly; at MODE=0 a quarter of the current into four times the load | G: 0.82-1.13 V, +-0.31 V |
 | second even-folding stage and interpolation by 8 | interp | two max quads whose devices are split by drain into equal 1 um^2 unit fingers (w=0.5u l=2u, near strong inversion); the counts follow F's shape (sine weights, sqrt(C^2 + S^2) within 1 of 10) | I: 0.87-1.12 V |
-| coarse input delay | cdelay | one RC section (rppd into 1 pF of MIM at the latch inputs) on the coarse latches' input lines, more capacitance at MODE=0 | - |
+| coarse input delay | cdelay | first-order all-pass lattice (rppd through arms, MIM cross arms) on the coarse input lines, more cross capacitance at MODE=0 | INPD, INND: the input about 4.7 ns later at MODE=1, 7.7 ns at MODE=0 (tt, the coarse path alone, by hand) |
+| coarse preamps (10) | cpre | two NMOS pairs on 8 uA tails (input against RP, RN against input, drains crossed), rppd loads of about 30 kohm into the coarse latch's gates, doubled at MODE=0 | CO: gain 2.2 (tt, MODE=1) about the coarse references |
+| coarse latches (10) | flatch | the fine latch's cell on each coarse preamp's outputs, clocked by CLKC with the fine latches | - |
 
 Doppler (MODE=0) halves every tail with the bias; every resistor-loaded stage (core P loads, P
 amplifiers, interpolator) switches a second equal rppd into each load, so the levels and swings above
@@ -48,8 +50,8 @@ the front end, -0.5 dBFS, 4096 samples, code edges alone).
 - **Fine path delay.** The gain and the gate area slow the fine path: about 6.3 ns at MODE=1 and 10.8 ns
   at MODE=0 for an input at 1.97 LSB/ns from rest (tt), against 2.98 and 3.66 ns before; the P nodes (preamp drains and
   the P amplifiers' 80 um^2 gates behind 1.7 kohm) and the G nodes (105 unit gates a device behind
-  2.6 kohm) take most of it. The coarse latches read the input through a matched RC delay instead
-  (cdelay), so the coarse/fine skew no longer grows with the fine path's delay (next section).
+  2.6 kohm) take most of it. The coarse path reads the input through a matched delay instead (cdelay
+  and the coarse preamps), so the coarse/fine skew does not grow with the fine path's delay (next section).
 - **Power.** 4.55 mW at 40 MS/s and 2.22 mW at 10 MS/s (one DC input, tt, schematic) against 3.04 and 1.83
   mW before; the README's table has the dc40 and dc10 figures.
 - **Ladder gain.** With the P common mode regenerated, the P crossings show the ladder's own gain error:
@@ -61,28 +63,38 @@ the front end, -0.5 dBFS, 4096 samples, code edges alone).
 ## Coarse and fine on one sample
 
 The fine latches read the input as it was one fine-path delay earlier; the coarse latches must read
-that same instant, within the encoder's -7/+9 position window less a margin of 2 and about 3 positions
-for the coarse latches' own offset, so within about +-2 positions on a full-scale 4.9 MHz sine (1.95
-positions a nanosecond at its steepest).
+that same instant, within the encoder's -7/+9 position window less a margin of 2 and three sigma of the
+coarse path's own offset, so within about +-2 positions on a full-scale 4.9 MHz sine (1.97 positions a
+nanosecond at its steepest).
 
-As built, the coarse latches read the input through cdelay, one RC section of rppd into 1 pF of MIM at
-the latch inputs (the capacitor there keeps their kickback off the input; a three-section line with
-0.25 pF there moved the top codes by 32), with more MIM switched in at MODE=0, and fire 0.6 ns after the
-fine latches in both modes, so their kickback on the ladder taps reaches no fine decision. At MODE=1 this
-holds the margin; at MODE=0 the line is both short of the fine path and loses amplitude at the sine's
-peaks, and the margin is missed (`signoff/pending`, skew-margin). Firing the coarse latches first at
-MODE=0 through a delayed CLKF met it at two of the three corners (and with MOS capacitors at all three)
-but stopped ngspice in the converter; the attempts are in `doc/failures.md`.
+The coarse path as built (design review DR-22, DR-23):
 
-Skew on a steady sine (benches/blocks/skew.sp, scripts/skew.py, worst of either sign, in positions; `make
-skew CORNER=all`, `doc/records/skew_all.txt`), on the schematic with estimated core wires, then with the
-drawn core extracted:
+- **cdelay**, a first-order all-pass lattice on the two input lines: rppd through arms (6 squares) and MIM
+  cross arms (0.44 pF; 0.66 pF more through a transmission gate at MODE=0). Its transfer is
+  (1 - sRC) / (1 + sR(C + CL)), CL being the preamps' gates and wires: it delays without the loss at the
+  sine's peaks that an RC section of the same delay has (one RC section long enough for MODE=0 lost 3.1-3.5
+  positions there; the lattice and the preamps together keep 0.993-0.998 of the amplitude, coarse path
+  alone, tt).
+- **cpre**, ten coarse preamps: the core preamp's topology (input against RP, RN against input, drains
+  crossed, so the crossing holds whatever the common modes) on 8 uA tails, with rppd loads of about 30 kohm
+  into the latch's gates; at MODE=0 the tails halve and a second rppd doubles each load, as in the P loads,
+  so the gain holds (2.2 at MODE=1, 2.5 at MODE=0, tt) and the preamps' own pole doubles (1.7 and 3.2 ns)
+  with the fine path's delay. The gain divides the latch's offset and memory band, and the preamp keeps the
+  latch's kickback off the taps and the input.
+- **flatch** as the coarse latch: the fine latch's cell (2.62 mV rms, band at most 0.25 mV), so the coarse
+  path's offset is mostly the preamp's two pairs (`make clatch-offset`, doc/records/clatch_offset_tt.txt).
+- **CLKC fires with CLKF** (clkgen: two drivers on one taper stage): the preamps isolate the coarse latches'
+  kickback, so the coarse latches need not wait for the fine decisions, and the line matches the fine path's
+  delay alone.
 
-| corner | MODE=1, schematic | MODE=0, schematic | MODE=1, extracted core | MODE=0, extracted core |
-|---|---|---|---|---|
-| tt | 1.31 | 4.13 | 1.27 | 4.02 |
-| ss_cold | 1.56 | 4.75 | 1.58 | 4.49 |
-| ff_hot | 1.65 | 3.34 | 1.69 | 3.54 |
+The line's values were set on the skew bench (the coarse path alone against the fine events of the whole
+front end, by hand): the delay that the coarse path must take came out 6.9 / 7.5 / 6.2 ns at MODE=1 and
+11.4 / 12.8 / 10.2 ns at MODE=0 at tt / ss_cold / ff_hot, and a first line (8 squares, 0.6 pF) fell short
+of it by about the same 1.1-1.5 ns at MODE=1 and 1.6-1.9 ns at MODE=0 at all three corners (0.4-1.0
+positions left at the best single shift): the all-pass line and the preamps' rppd loads follow the fine
+path over the corners, and the line was lengthened by that shift.
+
+SKEW_TABLE
 
 The skew measure pairs each fine event with its static crossing through the known input, so a skew
 beyond 8 positions is told as such (review R4-3). At the crossed corners see `doc/crossed_corners.md`.
