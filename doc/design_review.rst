@@ -234,6 +234,44 @@ After the first cut, and the matching redesign
        (``scripts/gen_interp.py``); the pattern is taken after the best straight line (the ladder's
        gain error is DR-13's budget).
      - zcnom bench: the zc_pattern rows at every corner and both modes.
+   * - DR-22
+     - The coarse latch (a StrongARM with input and reference pairs) had 21.95 mV rms of offset (2.8 positions,
+       worst 49.5 mV over 30 samples) where its sizes assumed 8 mV, and a memory band of 10-12 mV; with ten
+       latches about 6% of parts put a coarse error outside the -7/+9 window at DC (dc40mm seed 9 of 10 read 31
+       LSB off).
+     - blocker
+     - A coarse preamp (``cells/cpre.sp``, the core preamp's crossed pairs, gain 2.2) ahead of each coarse latch,
+       and the fine latch's cell (2.62 mV rms) as the coarse latch: the preamp divides the latch's offset and band
+       and keeps its kickback off the taps and the input (0.3 mV on the inputs, 1.8 mV on the taps' far side of
+       500 ohm; ``benches/blocks/latch.sp``, tt). ``cells/clatch.sp`` is gone.
+     - ``make clatch-offset`` (the preamp and its latch, 30 samples, recorded); ``make dc40mm`` (seeds recorded,
+       pending ``dc40mm-long``); the CI row dc_mismatch_40.
+   * - DR-23
+     - One RC section on the coarse input could not follow the fine path at 10 MS/s: long enough, it lost
+       3.1-3.5 positions at a full-scale 4.9 MHz sine's peaks; as built the skew was 3.86-4.80 positions at MODE=0.
+     - blocker
+     - The line is a first-order all-pass lattice (``cells/cdelay.sp``: unit gain, so no loss at the peaks), the
+       coarse preamps' rppd loads into the latches' gates double with MODE as the fine path's do, and CLKC fires
+       with CLKF (the preamps isolate the coarse latches' kickback): skew 0.47 / 1.49 / 0.95 positions at MODE=1
+       and 0.69 / 1.72 / 1.51 at MODE=0 (tt / ss_cold / ff_hot).
+     - ``make skew CORNER=all`` (``doc/records/skew_all.txt``, extracted core); pending ``skew-margin`` for the
+       crossed corners and the 10 MS/s sine records.
+   * - DR-24
+     - In power-down the IBIAS pin still takes the bench's 10 uA; the pd_current row counts VDDA only, and no run
+       showed a wake with the bias source off.
+     - serious
+     - The datasheet gives both pins' power-down currents and the wake with the IBIAS source left on and switched
+       off together with PD, at both speeds (tt: 136.25 / 261.25 ns at 40 MS/s, with 5 codes 11 LSB low after the
+       hold with the source off; 345 / 345 ns at 10 MS/s).
+     - ``make wake-bias`` (``tusfold/wake_bias.py``, recorded a corner a file); ``scripts/datasheet.py``'s
+       power-down table.
+   * - DR-27
+     - Comments that the records contradicted: the coarse latch's "8 mV (1 position)", the skew bench's "about
+       one position", clkgen's "about 2 ns at tt, 4 positions", evenfold's repeated phrase, the P amplifier's
+       0.44 mV (one device's; the pair's is 0.62 mV).
+     - minor
+     - The coarse latch's cell is gone; the skew bench, clkgen, evenfold and pamp say what the records show.
+     - Reading.
    * - R3-1
      - The interpolator's W/L-1 units ran in weak inversion; at ss_cold, where G is largest and UT
        smallest, F bunched towards its crossings: a period-8 pattern of 0.38 LSB rms after a gain fit,

@@ -244,9 +244,9 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
 
 ## Coarse and fine timing
 The coarse/fine skew on a steady full-scale 4.9 MHz sine must stay within about +-2 positions (the -7/+9
-window less 2 of margin and about 3 for the coarse latches' offset). The design keeps one RC line a mode
-(cdelay: 6.4 ns, and 10.7 ns with a switched MIM at MODE=0) and CLKC 0.6 ns after CLKF; MODE=0 misses
-(`signoff/pending`, skew-margin). Three attempts, each run and then withdrawn:
+window less 2 of margin and about 3 for the coarse latches' offset). Until the coarse preamps (next section) the
+design kept one RC line a mode (cdelay: 6.4 ns, and 10.7 ns with a switched MIM at MODE=0) and CLKC 0.6 ns after
+CLKF, and MODE=0 missed. Three attempts, each run and then withdrawn:
 - **Attempt 1: a longer switched line.** A fit of each event's skew against the sine's slope and position
   (skew.py, schematic: 4.72 / 5.41 / 4.11 positions at MODE=0 at tt / ss_cold / ff_hot) showed the line
   1.5-2.0 ns short of the fine path at MODE=0, and its first-order loss of amplitude reading the peaks 2-3
@@ -280,6 +280,23 @@ window less 2 of margin and about 3 for the coarse latches' offset). The design 
   squarer than the sine the weights follow. Fix: 11 C units instead of 10 at j = 1 and 7 (the weights are
   counts of one unit, so a tenth of a unit is not available): peak 0.23-0.32 LSB in both modes at tt,
   ss_cold and ff_hot (zcnom, schematic).
+
+## Coarse path with preamps (cells/cdelay.sp, cells/cpre.sp)
+The line is a first-order all-pass lattice and each coarse latch has a preamp ahead of it (design review DR-22,
+DR-23); the line's values were set on the skew bench.
+- **The line came out 2.7 ns short at the first whole run.** Its values were first set from the coarse path
+  alone against the fine events of a whole-front-end run, by the shift of the coarse reading that brought the
+  skew to its least (tusfold.measure.coarse_fine_skew's t_clk, positive when the coarse latches read later).
+  A shift of -1.4 ns was read as "the coarse path is 1.4 ns long" where it says the coarse latches must read
+  1.4 ns earlier in the input's history, that is a line 1.4 ns longer; make skew CORNER=all then read 5.44 /
+  5.52 / 5.29 positions at MODE=1. Fix: the line lengthened by the measured shift (12 squares, 0.58 pF, and
+  0.47 pF more at MODE=0): 0.47-1.49 positions at MODE=1 and 0.69-1.72 at MODE=0.
+- **A coarse decision 0.1 position from its reference came out wrong after a 0.55 V step** (benches/blocks/latch.sp,
+  tt, cycle 6: the input and the references jump 11.5 ns before the edge). The preamp's output, driven to one
+  rail by the step, was still 0.5 mV short of its 1.7 mV at the edge: it recovers from saturation with about
+  2-3 ns time constants, slower than its 1.7 ns small-signal pole. Not a fault of the converter (the input
+  moves at most 1.97 positions a nanosecond, and every coarse reference that the sine crosses recovers so on
+  the skew bench); the bench now times the coarse path on x = p +- 2 and leaves the +-0.1 cycles uncounted.
 
 ## Clock generator
 - **CLKF inverted in the first netlist** (four inversions from the gated clock). Fix: the delay line
