@@ -374,7 +374,10 @@ After the first cut, and the matching redesign
        (reviewer's deck, tt).
      - serious
      - VSS and VDDA on TopMetal1 straps along the array (about 0.7 ohm end to end by hand).
-     - Not simulated: the extraction is capacitance only; pending ``supply-ir``.
+     - ``make supply-ir`` (``doc/records/supply_ir_tt.txt``, ``_ss_cold``, ``_ff_hot``; core extracted with
+       VSS and VDDA resistance, MODE=1): VSS within 0.044 mV along the array, 13.2-13.4 mV above the pin
+       (the pin's M4 feed); P crossings moved at most 0.016 LSB, fine crossings 0.082 LSB. Pending
+       ``supply-feed`` (the core's current and P swing fed at the pins) and ``wire-r`` (the other nets).
    * - R5-4
      - Does the finger merge change what is simulated? Merged against Magic's netlist (2096 instances),
        tt, four DC inputs: P outputs within 8 uV, core current within 0.15 uA.

@@ -164,7 +164,7 @@ steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse l
 `make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
 (failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
 sine at 40 MS/s, the model's codes beside the transistors'), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,
-seeds 1..10), `make mode-change CORNER=all` (MODE changed in standby both ways and in power-down, codes checked from the resumption on), and through the model fitted at the corner (`scripts/model_records.py`): `make model-linearity`
+seeds 1..10), `make mode-change CORNER=all` (MODE changed in standby both ways and in power-down, codes checked from the resumption on), `make supply-ir` (the core on Magic's resistance extraction, its supplies' alone and every net's, against the capacitance-only core: supply drop and crossing shifts at MODE=1; outside CI, about 16 CPU-minutes of extraction once and 11-21 a corner), and through the model fitted at the corner (`scripts/model_records.py`): `make model-linearity`
 (DNL and INL from a ramp of 1/16 LSB a sample, both speeds), `make model-spectrum` (8192 samples near 4.9 MHz),
 `make model-sweep` (SNDR against input frequency up to Nyquist, both speeds), `make model-mismatch SAMPLES=10`
 (SNDR near 4.9 MHz at both speeds over mismatch seeds). `make model-params` fits the model at tt into

@@ -209,7 +209,30 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
   1.2 mm; 30 mV at the far end, and the P folds' levels moved by up to 1 LSB in the reviewer's deck with
   that resistance added). Fix: VSS and VDDA each on two TopMetal1 straps (0.018 ohm a square) joined to the
   tie bars and tracks along the whole array: about 0.7 ohm end to end, under 1 mV at 1.6 mA (hand
-  estimate; the extraction is capacitance only, so no run holds this).
+  estimate; `make supply-ir` now holds it: next entries).
+- **The core's operating point on its whole resistance extraction did not finish** (`supply-ir`, attempt 1:
+  signoff extract with parasitics = "rc", about 30,000 resistors and 2604 fingers, which no longer merge
+  since each finger's source sits on its own VSS sub-node; stopped by hand after 31 CPU-minutes). Cause,
+  as far as found: ngspice's default solver (attempt 1's deck was not kept). On the netlist of attempt 2
+  the same operating point took 141.7 s without `.options klu` and 11.5 s with it (core alone, tt, x = 64).
+  Fix: every deck of `make supply-ir` sets `klu`, as tusfold/bench.py's do. Attempt 2 keeps the resistance
+  of VSS and VDDA alone (scripts/supply_rc.py shorts every other net's): 12 s an operating point, about
+  2.5 CPU-minutes for the front end's DC sweep. Attempt 3, the whole extraction with `klu`: 80 s an
+  operating point, about 13 CPU-minutes for the sweep. Both are in doc/records/supply_ir_*.txt; Magic's
+  extraction itself takes about 16 CPU-minutes.
+- **13 mV of supply drop from the pins, where the hand estimate gave under 1 mV** (make supply-ir, tt /
+  ss_cold / ff_hot, MODE=1, core extracted with VSS and VDDA resistance). Along the array the straps
+  hold VSS within 0.044 mV, as estimated; but the pins are labels on the M4 tracks at the array's left end,
+  and VSS reaches the first column through 95 um of 1.2 um M4 (6.9 ohm in Magic's network) and VDDA its
+  straps through one single-cut stack (via4 and TopVia1, 11.2 ohm) every 20 um, which the estimate left
+  out. Fed at the pins, the devices sit 13.2-13.4 mV above VSS and up to 12.2 mV below VDDA, the tails
+  lose 12-14% of their current (1569 against 1810 uA at tt) and the P sums 11-13% of their swing; the fine
+  crossings move at most 0.082 LSB. Fix: none yet (`supply-feed` in signoff/pending).
+- **Wire resistance on the other nets moves the crossings more than the supplies'** (make supply-ir, the
+  whole rc extraction): the fine crossings up to 0.219 / 0.181 / 0.264 LSB at tt / ss_cold / ff_hot against
+  the capacitance-only core. By hand at tt, keeping one group of nets beside the supplies: the P nets 0.222
+  LSB, the ladder's 0.165 LSB (a straight line, about 0.16% less span), the pairs' source nets no more than
+  the supplies. Cause on the P nets not analysed; fix: none yet (`wire-r` in signoff/pending).
 
 ## Benches
 - **The encoder's hold zeroed the start of every run.** D reads 0 for the first samples after PD falls,

@@ -40,9 +40,19 @@ tracks over the whole array (each tap feeds preamps in two folds); a tap is a DC
 its capacitance is to its neighbouring taps, which move with it.
 
 The supplies were first a 1.2 um M4 track each with the M1 tie bars: about 37 ohm from end to end by hand
-(review R5-3). Each is now two TopMetal1 straps of 16 um (0.018 ohm a square): about 0.7 ohm, under 1 mV
-at the core's 1.6 mA (hand estimate from the kit's sheet resistances; the extraction holds capacitance
-only, so no run holds the supply drop: `supply-ir` in `signoff/pending`).
+(review R5-3). Each is now two TopMetal1 straps of 16 um (0.018 ohm a square): about 0.7 ohm end to end
+by hand. `make supply-ir` runs the core on Magic's resistance extraction with the wire resistance of VSS
+and VDDA kept and every other net's shorted (`scripts/supply_rc.py`, `scripts/supply_ir.py`; MODE=1,
+`doc/records/supply_ir_tt.txt`, `_ss_cold`, `_ff_hot`). Along the array the straps hold VSS within
+0.044 mV over every device, but the pins are labels on the M4 tracks at the array's left end and reach
+the straps through M4 and single-cut via stacks (VSS: 95 um of 1.2 um M4 to the first column, 6.9 ohm;
+VDDA: an 11.2 ohm stack every 20 um), which the estimate left out: fed at the pins, the devices sit
+13.2-13.4 mV above VSS and up to 12.2 mV below VDDA, the tails (mirrored from the bias outside the core)
+lose 12-14% of their current and the P sums 11-13% of their swing. The P sums' zero crossings move at
+most 0.016 LSB and the fine crossings 0.077 / 0.038 / 0.082 LSB at tt / ss_cold / ff_hot (front-end DC
+sweep against the capacitance-only core), under 0.1 LSB: the supply drop no longer holds an open item.
+The current and swing that the other records (capacitance only) do not hold are `supply-feed` in
+`signoff/pending`; the resistance of the other nets moves the crossings further (`wire-r`).
 
 ## Matching
 
