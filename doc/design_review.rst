@@ -11,7 +11,10 @@ withdrawn (``doc/failures.md``, Coarse and fine timing), and the rows say what h
 core (``doc/layout.md``: the layout, the merged extraction, the columns grouped by fold, the tails' new geometry) was
 reviewed by one reviewer who had no part in it, given the specification and the changed plan: R5-1 to R5-8; L-1
 is the planted layout fault. The real-number model and its fit (``doc/model.md``) brought M-1 to M-5, found while
-building and running them; F-1 and F-2 are the planted circuit faults. Each finding below
+building and running them; F-1 and F-2 are the planted circuit faults. The plan's review of the drawn design brought
+DR-22 to DR-27; the coarse path that answers DR-22 and DR-23 (``doc/front_end.md``: an all-pass line, a preamp ahead
+of each coarse latch, the fine latch's cell as the coarse latch, CLKC with CLKF) was reviewed by one reviewer who had
+no part in it, given the specification and the changed plan: C-1 onwards. Each finding below
 has its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 "Pending" names the row of ``signoff/pending`` under which a part that is not built yet stands.
 

@@ -1,6 +1,7 @@
 // tusfold_m_latch: latch K of kind PREFIX ("fl" fine, "cl" coarse), at each rising edge of clk Q = 1 when u > th,
 // th = PREFIX_up_K when Q was 0 and PREFIX_dn_K when Q was 1 (the latch's memory); Q holds until the next edge.
-// Q starts at 0 (the first decision compares with up).
+// Q starts at 0 (the first decision compares with up). u is I_k for a fine latch and the coarse preamp's output
+// referred to the input, CO_i / g_i, for a coarse one (the thresholds in the same terms).
 `timescale 1ns/1fs
 module tusfold_m_latch #(
     parameter      PREFIX = "fl",

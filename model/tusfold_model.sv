@@ -1,6 +1,7 @@
 // tusfold_model: the converter as a real-number model, Vid = vinp - vinn through ladder, 27 preamp cells, 8 P sums,
-// 8 P amplifiers, 4 EF1, EF2 and interpolation, 16 fine latches on CLKF, the coarse delay and 10 coarse latches on
-// CLKC, and the encoder RTL (rtl/tusfold_encoder.sv, unchanged) on CLK with rst = PD (doc/model.md).
+// 8 P amplifiers, 4 EF1, EF2 and interpolation, 16 fine latches on CLKF, the coarse path (the delay line, 10 coarse
+// preamps and their 10 latches on CLKC), and the encoder RTL (rtl/tusfold_encoder.sv, unchanged) on CLK with
+// rst = PD (doc/model.md).
 // Parameters come from the file of +params=FILE (tusfold_m_pkg); its dt_ps must equal DT_PS, the step of the
 // tick that drives every lag (the taus were fitted for it).
 // Hazard: the file's analog parameters belong to one mode; a sample taken at the other MODE is warned of once.
@@ -55,12 +56,11 @@ module tusfold_model #(
         #(DT_PS * 1.0e-3) tick = ~tick;
     end
 
-    real dt_file, mode_file, tau_c_ns;
+    real dt_file, mode_file;
     initial begin
         load();
         dt_file = param("dt_ps");
         mode_file = param("mode");
-        tau_c_ns = nonnegative("tau_c_ns");
         if (dt_file > DT_PS * (1.0 + 1.0e-9) || dt_file < DT_PS * (1.0 - 1.0e-9))
             $fatal(1, "tusfold_model: the parameter file's dt_ps = %g but the model steps %g ps (DT_PS)", dt_file, DT_PS);
         if (mode_file != 0.0 && mode_file != 1.0) $fatal(1, "tusfold_model: parameter mode = %g, not 1 or 0", mode_file);
@@ -185,14 +185,16 @@ module tusfold_model #(
         tusfold_m_latch #(.PREFIX("fl"), .K(k)) u_latch (.clk(clkf), .u(ik[k]), .q(f[k]));
     end
 
-    // Coarse path: Vc = Vid through the coarse delay, latch i decides on Vc - R_i.
-    real vc;
-    tusfold_m_lag #(.DT_PS(DT_PS)) u_cdelay (.tick(tick), .u(vid), .tau_ns(tau_c_ns), .y(vc));
+    // Coarse path: Vd = Vid through the delay line; preamp i compares Vd with R_i, and latch i decides on its
+    // output referred to the input, CO_i / g_i.
+    real vd;
+    tusfold_m_cdelay #(.DT_PS(DT_PS)) u_cdelay (.tick(tick), .vid(vid), .vd(vd));
 
+    real co [0:9];
     logic [9:0] c;
     for (genvar i = 0; i < 10; i++) begin : g_coarse
         real u;
-        assign u = vc - rref[i];
+        tusfold_m_cpre #(.I(i), .DT_PS(DT_PS)) u_cpre (.tick(tick), .vd(vd), .rref(rref[i]), .co(co[i]), .u(u));
         tusfold_m_latch #(.PREFIX("cl"), .K(i)) u_latch (.clk(clkc), .u(u), .q(c[i]));
     end
 

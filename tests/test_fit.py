@@ -26,14 +26,16 @@ def synthetic_params(seed=0):
               "int_c": 0.6 * np.cos(np.pi * np.arange(16) / 16), "int_s": 0.6 * np.sin(np.pi * np.arange(16) / 16),
               "int_b": 1e-3 * rng.standard_normal(16),
               "fl_up": 1e-3 * rng.standard_normal(16), "fl_dn": 1e-3 * rng.standard_normal(16),
-              "cl_up": 5e-3 * rng.standard_normal(10), "cl_dn": 5e-3 * rng.standard_normal(10)}
+              "cp_a": 0.5 + 0.005 * rng.standard_normal(10), "cp_g": 2.2 + 0.02 * rng.standard_normal(10),
+              "cp_o": 1e-3 * rng.standard_normal(10),
+              "cl_up": 2e-3 * rng.standard_normal(10), "cl_dn": 2e-3 * rng.standard_normal(10)}
     params = fit.flat(groups)
     # each P sum centred over the range (the end cells' saturated share taken out), then a little offset
     inside = np.arange(0, 128.001, 0.5)
     centre = -np.mean(model_eq.stage_p(model_eq.vid_of(inside), params), axis=0) + 0.2e-3 * rng.standard_normal(8)
     params.update(fit.flat({"psum_b": centre}))
-    params.update({"tau_p_ns": 2.7, "tau_q_ns": 0.7, "tau_g_ns": 2.2, "tau_i_ns": 0.9, "tau_c_ns": 6.9,
-                   "clkf_ns": 0.29, "clkc_ns": 0.89})
+    params.update({"tau_p_ns": 2.7, "tau_q_ns": 0.7, "tau_g_ns": 2.2, "tau_i_ns": 0.9, "tau_cd_ns": 1.6, "cd_k": 0.55,
+                   "tau_cp_ns": 1.7, "clkf_ns": 0.29, "clkc_ns": 0.30})
     return params
 
 
@@ -45,7 +47,7 @@ X = np.arange(-16, 144.001, 0.25)
 def test_every_parameter_named_once():
     names = model_eq.names()
     assert len(names) == len(set(names))
-    assert len(names) == 23 + 10 + 3 * 27 + 8 + 4 * 8 + 5 * 4 + 3 * 2 + 3 * 16 + 2 * 16 + 2 * 10 + 7
+    assert len(names) == 23 + 10 + 3 * 27 + 8 + 4 * 8 + 5 * 4 + 3 * 2 + 3 * 16 + 2 * 16 + 3 * 10 + 2 * 10 + 9
     assert set(synthetic_params()) == set(names)
 
 
@@ -221,11 +223,14 @@ def test_static_fit_recovers_the_chain():
     taps = 0.8 + model_eq.vector(params, "lad_d") / 2
     sweep = {"vid": chain["vid"], "taps": np.tile(taps, (X.size, 1)),
              "r": np.tile(model_eq.vector(params, "cref"), (X.size, 1)),
-             "p": chain["p"], "q": chain["q"], "g": chain["g"], "i": chain["i"]}
+             "p": chain["p"], "q": chain["q"], "g": chain["g"], "i": chain["i"],
+             "co": model_eq.cpre_static(chain["vid"], params)}
     found, figures = fit.static_fit(X, sweep)
     assert figures["fit_zc_rms_lsb"] < 0.01 and figures["fit_interp_steps"] == 0
-    for name in ("pamp_v_3", "ef1_v_2", "ef2_v_1", "int_s_4"):
+    for name in ("pamp_v_3", "ef1_v_2", "ef2_v_1", "int_s_4", "cp_a_7", "cp_g_2"):
         assert found[name] == pytest.approx(params[name], rel=1e-3)
+    assert found["cp_o_5"] == pytest.approx(params["cp_o_5"], abs=2e-6)
+    assert figures["fit_cpre_rms_mv"] < 1e-3
 
 
 # ------------------------------------------------------------------------------------------ lags
@@ -257,17 +262,133 @@ def test_lag_fit_fails_when_the_transistor_leads():
         fit.fit_lags(truth, X, model_eq.static_chain(X, truth)["i"], t, signals, 10e-12)
 
 
-def test_coarse_delay_tau():
-    dt = 10e-12
-    _, stop = fit.ramp_points(fit.CDELAY_TAIL)
-    t = np.arange(0, stop, 1e-12)
+# ------------------------------------------------------------------------------------ coarse path
+
+def test_cdelay_line_dips_by_k_then_follows_with_its_delay():
+    dt, tau = 10e-12, 1.5e-9
+    step = (np.arange(5000) >= 10).astype(float)
+    for k in (0.55, 1.0):
+        vd = model_eq.cdelay(step, dt, tau, k)
+        assert vd[9] == 0 and vd[10] == pytest.approx(-k)                 # the cross arms' share, of opposite sign
+        assert vd[-1] == pytest.approx(1.0, abs=1e-9)                     # unit gain at DC
+        ramp = np.arange(4000) * dt
+        lagged = model_eq.cdelay(ramp, dt, tau, k)
+        assert (ramp - lagged)[-1] == pytest.approx((1 + k) * dt / (1 - np.exp(-dt / tau)), rel=1e-6)
+        assert fit.line_delay(dt, tau, k) == pytest.approx((1 + k) * dt / (1 - np.exp(-dt / tau)))
+
+
+def coarse_ramp(truth, dt):
+    """The coarse path of `truth` on run c's ramp at step dt: (t, Vid at the source, the line's output, the preamps'
+    outputs)."""
+    _, stop = fit.ramp_points(fit.COARSE_TAIL)
+    t = np.arange(0, stop, dt)
     vid = model_eq.vid_of(fit.ramp_x(t))
-    levels = (-8.0 + 16.0 * np.arange(10) - 64.0) * LSB
-    for tau in (6.9e-9, 10.5e-9):
-        vc = model_eq.lag(vid, 1e-12, tau)
-        assert fit.fit_tau_c(t, vid, vc, dt, levels) == pytest.approx((tau - (dt - 1e-12) / 2) * 1e9, abs=2e-3)
+    path = model_eq.coarse_path(vid, dt, truth)
+    return t, vid, path["vd"], path["co"]
+
+
+@pytest.mark.parametrize("tau_cd, k", [(1.6, 0.55), (2.8, 0.0), (1.1, 1.0)])
+def test_cdelay_fit_recovers_tau_and_k(tau_cd, k):
+    truth = dict(synthetic_params(), tau_cd_ns=tau_cd, cd_k=k)
+    dt_true, dt = 2e-12, 20e-12
+    t, vid, vd, _ = coarse_ramp(truth, dt_true)
+    tau, k_found, rms = fit.fit_cdelay(t, vid, vd, dt)
+    # on a ramp tau and k trade against each other about the delay (1 + k) tau, which the fit holds to a ps (the
+    # model at its step dt, the stand-in at dt_true); k shows in the dip at the ramp's start
+    assert fit.line_delay(dt, tau * 1e-9, k_found) == pytest.approx(fit.line_delay(dt_true, tau_cd * 1e-9, k), abs=1e-12)
+    assert k_found == pytest.approx(k, abs=0.02)
+    assert tau == pytest.approx(tau_cd, rel=0.02)
+    assert rms < 0.1e-3
+
+
+def test_cdelay_fit_refuses_missing_garbled_or_stuck_input():
+    truth = synthetic_params()
+    t, vid, vd, _ = coarse_ramp(truth, 10e-12)
     with pytest.raises(fit.FitError):
-        fit.fit_tau_c(t, vid, np.zeros_like(vid), dt, levels)          # the line's output never moves
+        fit.fit_cdelay(t, vid, np.zeros_like(vd), 20e-12)          # the line's output never moves
+    with pytest.raises(fit.FitError):
+        fit.fit_cdelay(t, vid, 0.95 * vd, 20e-12)                  # a DC gain of 0.95: 33 mV short at the top
+    garbled = vd.copy()
+    garbled[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_cdelay(t, vid, garbled, 20e-12)
+    with pytest.raises(fit.FitError):
+        fit.fit_cdelay(t[:-2000], vid[:-2000], vd[:-2000], 20e-12)   # the run stops early
+    with pytest.raises(fit.FitError):
+        fit.fit_cdelay(t, vid, None, 20e-12)
+
+
+def preamp_curve(vid, a=0.5, g=2.2, crossing=12.3e-3):
+    return a * np.tanh(g * (vid - crossing) / a)
+
+
+def test_preamp_curve_gives_its_crossing_and_gain():
+    vid = model_eq.vid_of(X)
+    for a, g, crossing in ((0.5, 2.2, 12.3e-3), (0.3, 4.4, -40e-3)):
+        (c, g_found, a_found), rms = fit.fit_cpre_curve(vid, preamp_curve(vid, a, g, crossing), "test")
+        assert c == pytest.approx(crossing, abs=5e-6)
+        assert g_found == pytest.approx(g, rel=3e-3)
+        assert a_found == pytest.approx(a, rel=3e-3)
+        assert rms < 0.1e-3
+    # the offset is the crossing less the reference
+    refs = (-8.0 + 16.0 * np.arange(10) - 64.0) * LSB
+    curves = np.column_stack([preamp_curve(vid, crossing=r + 1e-3 * (i - 4)) for i, r in enumerate(refs)])
+    found, _ = fit.fit_cpre(vid, curves, refs)
+    assert found["cp_o"] == pytest.approx(1e-3 * (np.arange(10) - 4), abs=5e-6)
+
+
+def test_preamp_curve_refuses_falling_missing_or_garbled_output():
+    vid = model_eq.vid_of(X)
+    with pytest.raises(fit.FitError):
+        fit.fit_cpre_curve(vid, -preamp_curve(vid), "falling")
+    with pytest.raises(fit.FitError):
+        fit.fit_cpre_curve(vid, np.abs(preamp_curve(vid)) + 1e-3, "no crossing")
+    with pytest.raises(fit.FitError):
+        fit.fit_cpre_curve(vid, np.cos(vid * 20), "several crossings")
+    garbled = preamp_curve(vid)
+    garbled[10] = np.inf
+    with pytest.raises(fit.FitError):
+        fit.fit_cpre_curve(vid, garbled, "garbled")
+    with pytest.raises(fit.FitError):
+        fit.fit_cpre_curve(vid, None, "missing")
+    with pytest.raises(fit.FitError):
+        fit.fit_cpre(vid, np.zeros((vid.size, 9)), np.zeros(10))     # a preamp missing
+
+
+def test_coarse_timing_recovers_the_preamps_pole():
+    truth = dict(synthetic_params(8), tau_cd_ns=1.6, cd_k=0.55, tau_cp_ns=1.7)
+    dt_true, dt = 2e-12, 20e-12
+    t, _, _, co = coarse_ramp(truth, dt_true)
+    static = model_eq.cpre_static(model_eq.vid_of(X), truth)
+    tau_cd = truth["tau_cd_ns"] - (dt - dt_true) / 2e-9            # the line as its fit at dt gives it
+    tau_cp, lags, delay_tr, delay_model = fit.fit_coarse_timing(X, static, t, co, tau_cd, 0.55, dt)
+    assert tau_cp == pytest.approx(1.7 - (dt - dt_true) / 2e-9, abs=5e-3)
+    assert np.max(np.abs(lags)) < 5e-12 and lags.size == 10
+    assert delay_tr == pytest.approx(delay_model, abs=5e-3)
+    assert delay_tr == pytest.approx(1.55 * 1.601 + 1.701, abs=0.1)    # the line's delay and about the pole
+    # a line already later than the transistors' whole path leaves no pole to fit
+    with pytest.raises(fit.FitError):
+        fit.fit_coarse_timing(X, static, t, co, 4.0, 0.55, dt)
+
+
+def test_coarse_thresholds_about_the_preamps_own_crossing_in_both_orders():
+    u = np.arange(-64e-3, 64.0001e-3, 0.1e-3)
+    out = 2.3 * (u - 3e-3)                                          # the deck's preamp crosses at u = +3 mV
+    assert fit.coarse_thresholds(u, out, 5e-3, 1e-3, "test") == pytest.approx((2e-3, -2e-3), abs=1e-9)
+    assert fit.coarse_thresholds(u, out, 1e-3, 5e-3, "test") == pytest.approx((-2e-3, 2e-3), abs=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.coarse_thresholds(u, -out, 5e-3, 1e-3, "falling")
+    with pytest.raises(fit.FitError):
+        fit.coarse_thresholds(u, out + 1.0, 5e-3, 1e-3, "no crossing")
+
+
+def test_worst_of_either_sign_in_both_orders():
+    assert fit.worst_abs([1e-3, -3e-3, 2e-3]) == pytest.approx(3e-3)
+    assert fit.worst_abs([-1e-3, 3e-3, -2e-3]) == pytest.approx(3e-3)
+    assert fit.worst_abs([2e-3, -1e-3]) == pytest.approx(2e-3) and fit.worst_abs([-1e-3, 2e-3]) == pytest.approx(2e-3)
+    for bad in ([], [np.nan, 1.0], None):
+        with pytest.raises(fit.FitError):
+            fit.worst_abs(bad)
 
 
 # --------------------------------------------------------------------------------------- clocks
@@ -310,6 +431,17 @@ def sar_record(up, dn, span=32e-3, bits=7):
 def test_thresholds_recovered_in_both_orders(up, dn):
     found = fit.sar_thresholds(sar_record(up, dn), 32e-3, 7)
     assert found == pytest.approx((up, dn), abs=32e-3 / 2 ** 7 + 1e-12)
+
+
+def test_coarse_search_holds_five_sigma_of_the_budget():
+    # the coarse path's budget is 7.8 mV rms referred to the input: draws of +-39 mV come back within the step
+    span, bits = fit.SAR_RANGE["coarse"], fit.SAR_BITS["coarse"]
+    assert 2 * span / 2 ** bits <= 0.5e-3
+    for up, dn in ((39e-3, -39.2e-3), (-39.2e-3, 39e-3), (3.3e-3, -0.4e-3)):
+        found = fit.sar_thresholds(sar_record(up, dn, span, bits), span, bits)
+        assert found == pytest.approx((up, dn), abs=span / 2 ** bits + 1e-12)
+    with pytest.raises(fit.FitError):
+        fit.sar_thresholds(sar_record(70e-3, 0.0, span, bits), span, bits)
 
 
 def test_thresholds_outside_the_search_fail():

@@ -5,7 +5,8 @@ With the design's intended parameters (tusfold.model.ideal_params: no offsets, n
 reads m, a slow ramp reads every code once in order, and the encoder holds the first 4 codes (2 at MODE = 0)
 at 0. A coarse reference moved 12 positions up reads wrong exactly where the coarse error leaves the encoder's
 -7..+9 window; one interpolation output with its two weights swapped crosses 4 LSB late and the codes move
-exactly where its fine bit is then wrong. A missing or garbled parameter stops the model; the runner refuses
+exactly where its fine bit is then wrong; the coarse line (its tau and high-frequency share k) and the coarse
+preamps' pole each make a wrong code after a step exactly where the coarse decision is then late. A missing or garbled parameter stops the model; the runner refuses
 garbled files and output. The step is 250 ps here (the lags at zero each add that step, 1 ns on the fine
 path; the input is a staircase of that step).
 """
@@ -78,6 +79,24 @@ def test_coarse_reference_moved_beyond_the_window(folder):
     assert list(run_levels(folder, params, m + 0.5)) == list(m)
 
 
+@pytest.mark.parametrize("what", ["offset", "threshold"])
+def test_coarse_preamp_offset_and_latch_threshold_referred_to_the_input(folder, what):
+    # Preamp 4's offset 12 positions up, or latch 4's thresholds where its preamp's output referred to the input,
+    # (a/g) tanh(g (Vd - R_4) / a), stands 12 positions above R_4 (12.8 mV beyond 12 LSB with a/g = 217 mV): the
+    # same wrong codes as the reference moved 12 positions. 6 positions: none. A latch comparing CO itself (2.3 times
+    # larger) with these thresholds would flip 5.3 positions up, inside the window.
+    m = np.arange(50, 76)
+    params = model.ideal_params(1, DT)
+    width = params["cp_a_4"] / params["cp_g_4"]
+    for shift, wrong in ((12, [63, 64, 65, 66, 67]), (6, [])):
+        if what == "offset":
+            params["cp_o_4"] = shift * LSB
+        else:
+            params["cl_up_4"] = params["cl_dn_4"] = width * np.tanh(shift * LSB / width)
+        codes = run_levels(folder, params, m + 0.5)
+        assert list(m[codes != m]) == wrong
+
+
 def test_swapped_interpolation_weight_moves_codes(folder):
     # Output 2 with (c, s) = (sin, cos)(pi 2/16) crosses at 6 + 16 j instead of 2 + 16 j: f[2] is wrong for
     # x mod 16 in (2, 6).
@@ -91,8 +110,7 @@ def test_swapped_interpolation_weight_moves_codes(folder):
 
 def test_latches_sample_at_the_delayed_rising_edge(folder):
     # The input sits at a_k for a quarter period either side of edge k and at 100.5 in between. Latches that fire
-    # 0.3 / 0.9 ns after the rising edge read a_k; with both delays at 8 ns (past the quarter period) they read
-    # 100.5.
+    # 0.3 ns after the rising edge read a_k; with both delays at 8 ns (past the quarter period) they read 100.5.
     a = np.array([10.5, 30.5, 50.5, 70.5, 90.5, 120.5])
     period = PERIOD[1]
     levels = [64.5] * HOLD[1] + list(a)
@@ -120,16 +138,21 @@ def test_latch_memory_picks_its_threshold(folder):
     assert all(code != 40 for code in codes[1::2])
 
 
-@pytest.mark.parametrize("tau_c, right", [(3.5, True), (6.0, False)])
-def test_coarse_delay_lags_the_coarse_decision(folder, tau_c, right):
-    # A step from x = 20.5 to 100.5 10 ns before edge 6: at CLKC (0.9 ns after the edge) the coarse delay has
-    # brought Vc to 100.5 - 80 exp(-10.9 ns / tau_c), a coarse error of -3.6 positions for tau_c = 3.5 ns (inside the
-    # encoder's -7 limit: code 100) and -13.0 for 6 ns (beyond it: a wrong code); the fine path has no lag.
+@pytest.mark.parametrize("tau_cd, k, tau_cp, right", [(2.0, 1.0, 0.0, True), (4.5, 0.2, 0.0, True),
+                                                     (4.5, 1.0, 0.0, False), (0.0, 1.0, 4.0, True),
+                                                     (0.0, 1.0, 20.0, False)])
+def test_coarse_path_lags_the_coarse_decision(folder, tau_cd, k, tau_cp, right):
+    # A step from x = 20.5 to 100.5 10 ns before edge 6; the fine path has no lag, and coarse latch 6 (reference 88)
+    # must read 1 at CLKC (0.3 ns after the edge) for code 100: a count one lower is a coarse error beyond the
+    # encoder's window. The line alone brings Vd to 100.5 - 80 (1 + k) exp(-10.3 ns / tau_cd): 99.6 for 2 ns and
+    # k = 1, 90.8 for 4.5 ns and k = 0.2 (right), 84.3 for 4.5 ns and k = 1 (wrong). The preamps alone (swing
+    # 0.5 V, gain 2.3: 27.8 positions referred to the input) take preamp 6 from -0.985 to +0.421 of its swing,
+    # through zero 1.21 tau_cp after the step: 4.8 ns for 4 ns (right), 24 ns for 20 ns (wrong).
     period = PERIOD[1]
     step = 5.0 + 6 * period - 10.0
     stimulus = model.Pwl(((step, 20.5), (step, 100.5)))
     params = model.ideal_params(1, DT)
-    params["tau_c_ns"] = tau_c
+    params.update(tau_cd_ns=tau_cd, cd_k=k, tau_cp_ns=tau_cp)
     codes = model.run(params, folder, 1, 8, period, stimulus, simulator="icarus", dt_ps=DT)
     assert codes[5] == 20 and codes[7] == 100
     assert (codes[6] == 100) == right
@@ -138,10 +161,14 @@ def test_coarse_delay_lags_the_coarse_decision(folder, tau_c, right):
 def test_verilator_agrees_with_icarus(folder):
     # Lags, clock delays, preamp offsets and latch memories all in play, a full-scale sine: the same codes.
     params = model.ideal_params(1, DT)
-    params.update(tau_p_ns=1.0, tau_q_ns=0.5, tau_g_ns=0.6, tau_i_ns=0.3, tau_c_ns=2.0, clkf_ns=0.31, clkc_ns=0.93)
+    params.update(tau_p_ns=1.0, tau_q_ns=0.5, tau_g_ns=0.6, tau_i_ns=0.3, tau_cd_ns=1.2, cd_k=0.55, tau_cp_ns=1.5,
+                  clkf_ns=0.31, clkc_ns=0.33)
     rng = np.random.default_rng(1)
     for j in range(27):
         params[f"pre_o_{j}"] += 2e-3 * rng.standard_normal()
+    for i in range(10):
+        params[f"cp_o_{i}"] += 3e-3 * rng.standard_normal()
+        params[f"cl_up_{i}"], params[f"cl_dn_{i}"] = 2e-3, -1e-3
     for k in range(16):
         params[f"fl_up_{k}"], params[f"fl_dn_{k}"] = 0.01, -0.01
     stimulus = model.Sine(64.0, 63.0, 4.9e6, 0.3)
@@ -175,7 +202,7 @@ def test_parameter_file_round_trip_and_repeats(tmp_path):
     model.write_params(params, path, "ideal\nmode 0")
     assert model.read_params(path) == params
     assert path.read_text().startswith("# ideal\n# mode 0\n")
-    assert set(params) == set(model.names()) and len(model.names()) == 289
+    assert set(params) == set(model.names()) and len(model.names()) == 321
     path.write_text(path.read_text() + "pre_a_3 0.02\n")
     with pytest.raises(ValueError, match="repeats parameter pre_a_3"):
         model.read_params(path)

@@ -7,13 +7,18 @@ fit(setting, mode) gives the parameters as a dict and prints the figures; fit_wi
 
 Runs (plain ngspice decks around cells/tusfold.sp, one ngspice thread each, at most 3 side by side):
   a. DC sweep of the front end tusfold_fe from x = -16 to 144 in 0.25 LSB: Vid, the 23 ladder taps, the coarse
-     references, P, Q, G and the interpolator outputs I (the static blocks are fitted on it, block by block);
+     references (internal nodes), P, Q, G, the interpolator outputs I and the coarse preamps' outputs CO (the
+     static blocks are fitted on it, block by block);
   b. the front end (its outputs loaded by the 16 fine latches, clock low) on a 1.97 LSB/ns ramp from rest
      from x = -20 to 148: the lags tau_p, tau_q, tau_g, tau_i, stage by stage;
-  c. cdelay loaded by the 10 coarse latches (clock low) on the same ramp: tau_c;
-  d. clkgen loaded by 16 fine and 10 coarse latches: clkf_ns and clkc_ns;
-  e. each of the 16 fine and 10 coarse latches in a deck of its own, clocked at the mode's rate: its up and dn
-     thresholds by successive approximation (with a mismatch header each instance has its own draw).
+  c. the coarse path as tusfold_fe wires it (cdelay, the ten coarse preamps on their references, the bias cell),
+     the preamps' outputs loaded by the ten coarse latches (clock low): a DC sweep, then the same ramp: the line's
+     tau_cd and cd_k, then the preamps' pole tau_cp;
+  d. clkgen loaded by 26 latches (16 fine, 10 coarse): clkf_ns and clkc_ns;
+  e. each of the 16 fine latches, and each coarse preamp with its latch, in a deck of its own, clocked at the
+     mode's rate: the up and dn thresholds by successive approximation (with a mismatch header each instance has
+     its own draw); a coarse deck first sweeps its preamp, and its thresholds are referred to the input about
+     that preamp's own crossing.
 Under signoff the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (tusfold.bench.Setting); by
 hand from the corner and the cells as signoff/tusfold.toml lists them (the core extracted: make extract).
 Hazard: a run that fails, a measure that is missing, a fit that does not converge or a crossing that is lost
@@ -36,18 +41,23 @@ from .bench import CM, LSB, REFB, REFT
 X_FROM, X_TO, X_STEP = bench.ZC_FROM, bench.ZC_TO, bench.ZC_STEP     # run a, LSB
 SLOPE = 1.97e9                 # LSB/s: the peak slope of a full-scale 4.9 MHz sine (runs b and c)
 RAMP_FROM, RAMP_TO, RAMP_HOLD, RAMP_TAIL = -20.0, 148.0, 2e-9, 10e-9
-CDELAY_TAIL = 25e-9           # run c holds the top longer: its lag of about 7-11 ns reaches the top reference there
+COARSE_TAIL = 25e-9           # run c holds the top longer: the coarse path's delay (about 6-13 ns) reaches the top reference there
+COARSE_REF_OHM = 500.0        # runs c and e: each coarse reference's source behind this (a ladder tap's few kohm in parallel
+                              # with its decoupling; as scripts/latch_offset.py)
 RANGE = (0.0, 128.0)           # crossings whose static position lies here set the lags
 TMAX = 100e-12                 # largest time step of the ramps (50 ps moved the fine crossings by 1 ps on average)
 TAU_STEPS = np.array([0.25, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12]) * 1e-9   # the lag fits' brackets
 DT_PS = 20.0                   # the model's step by default (tusfold/model.py builds the model for 20 ps)
 REF_TOLERANCE = 0.5e-3         # run a: the references R_i must equal their tap differences within this (V)
 # run e: each latch's thresholds by successive approximation, SAR_BITS steps of 4 clocks; the search's half
-# range a kind (V), wide enough for mismatch (the coarse latch's offset is about 22 mV rms,
-# doc/records/clatch_offset_tt.txt), and the input that forces a decision before each trial
-SAR_BITS = {"fine": 7, "coarse": 9}      # each threshold found within an interval of 0.5 mV, given as its middle
-SAR_RANGE = {"fine": 32e-3, "coarse": 128e-3}
-SAR_FORCE = {"fine": 64e-3, "coarse": 256e-3}
+# range a kind (V), wide enough for mismatch, and the input that forces a decision before each trial. The fine
+# latch's offset is 2.6 mV rms (doc/records/flatch_offset_tt.txt). The coarse path (preamp and latch) is budgeted
+# at 7.8 mV rms referred to the input (about 3-4 mV expected with the preamp's gain of 2.2-2.5 ahead of the fine
+# latch's cell): +-64 mV holds 8 sigma of the budget, where the former coarse latch alone (22 mV rms) needed +-128 mV.
+SAR_BITS = {"fine": 7, "coarse": 8}      # each threshold found within an interval of 0.5 mV, given as its middle
+SAR_RANGE = {"fine": 32e-3, "coarse": 64e-3}
+SAR_FORCE = {"fine": 64e-3, "coarse": 128e-3}
+COARSE_SWEEP_STEP = 0.1e-3               # run e: the coarse deck's sweep of its preamp (V)
 SAR_EDGE = 100e-12             # rise and fall of the register windows
 # run e's tolerances: reltol 1e-4, since at the default 1e-3 a lone flatch's decisions on a +-2 mV ramp came
 # out all 0 (tt), at 1e-4 where 10 ps steps put them. abstol 10 pA and vntol 3 uV beside it gave the same
@@ -73,29 +83,31 @@ def fe_nodes():
     """(name, ngspice vector) of the nodes written by runs a and b."""
     nodes = [("inp", "v(inp)"), ("inn", "v(inn)"), ("inp_s", "v(inp_s)"), ("inn_s", "v(inn_s)")]
     nodes += [(f"t{k}", f"v(xfe.xcore.t{k})") for k in range(23)]
-    nodes += [(f"r{i}{s}", f"v(r{i}{s})") for i in range(10) for s in "pn"]
+    nodes += [(f"r{i}{s}", f"v(xfe.r{i}{s})") for i in range(10) for s in "pn"]
     nodes += [(f"p{i}{s}", f"v(xfe.p{i}{s})") for i in range(8) for s in "pn"]
     nodes += [(f"q{i}{s}", f"v(xfe.q{i}{s})") for i in range(8) for s in "pn"]
     nodes += [(f"g{e}{s}", f"v(xfe.{n}{s})") for e, n in enumerate(GS) for s in "pn"]
     nodes += [(f"i{k}{s}", f"v(i{k}{s})") for k in range(16) for s in "pn"]
+    nodes += [(f"co{i}{s}", f"v(co{i}{s})") for i in range(10) for s in "pn"]
     return nodes
 
 
 def fe_signals(columns):
-    """{name: column} of the front-end nodes, with the differences Vid, D (taps), R, P, Q, G and I."""
+    """{name: column} of the front-end nodes, with the differences Vid, D (taps), R, P, Q, G, I and CO."""
     names = [name for name, _ in fe_nodes()]
     node = dict(zip(names, np.asarray(columns, dtype=float).T))
     diff = lambda prefix, count: np.stack([node[f"{prefix}{n}p"] - node[f"{prefix}{n}n"] for n in range(count)], 1)
     return {"vid": node["inp"] - node["inn"], "vid_s": node["inp_s"] - node["inn_s"],
             "taps": np.stack([node[f"t{k}"] for k in range(23)], 1), "r": diff("r", 10), "p": diff("p", 8),
-            "q": diff("q", 8), "g": diff("g", 4), "i": diff("i", 16),
+            "r_levels": np.stack([np.stack([node[f"r{i}p"], node[f"r{i}n"]], 1) for i in range(10)], 1),
+            "q": diff("q", 8), "g": diff("g", 4), "i": diff("i", 16), "co": diff("co", 10),
             "i_cm": np.stack([(node[f"i{k}p"] + node[f"i{k}n"]) / 2 for k in range(16)], 1)}
 
 
 def fe_body(setting, mode, inputs, analysis, write, loads):
     """The front end with the bench's sources; `inputs` are the lines that drive inp_s and inn_s."""
     outputs = " ".join(f"i{k}p i{k}n" for k in range(16))
-    references = " ".join(f"r{i}p r{i}n" for i in range(10))
+    coarse = " ".join(f"co{i}p co{i}n" for i in range(10))
     text = f"""
 vvdda vdda 0 {{vdd}}
 {inputs}
@@ -104,7 +116,7 @@ rinn inn_s inn 50
 {bench.REFERENCES}vpd pd 0 0
 vmode mode_s 0 {setting.vddd * mode}
 rmode mode_s mode 50
-xfe vdda 0 inp inn reft refb ibias pd mode {outputs} {references} tusfold_fe
+xfe vdda 0 inp inn reft refb ibias pd mode {outputs} {coarse} tusfold_fe
 """
     if loads:   # the 16 fine latches on the outputs, clock low (reset), as in the converter
         text += "".join(f"xfl{k} i{k}p i{k}n 0 fq{k} fqb{k} vdda 0 flatch\n" for k in range(16))
@@ -177,49 +189,77 @@ def run_ramp(setting, mode):
     return t, fe_signals(columns)
 
 
-def clatch_loads(inputs, refs, clock, prefix):
-    """The 10 coarse latches on inputs (inp, inn), references refs[i] = (rp, rn) and clock node."""
-    return "".join(f"x{prefix}{i} {inputs[0]} {inputs[1]} {refs[i][0]} {refs[i][1]} {clock} {prefix}q{i} {prefix}qb{i} "
-                   f"vdda 0 clatch\n" for i in range(10))
-
-
-def reference_sources(cref, prefix="ref"):
-    """Each coarse reference R_i as two ideal sources about 0.8 V behind 50 ohm; returns (lines, [(rp, rn)])."""
-    lines, refs = "", []
-    for i, r in enumerate(cref):
-        for side, sign in (("p", 1), ("n", -1)):
+def coarse_references(levels, prefix="ref"):
+    """Each coarse reference as tusfold_fe wires it: RP_i and RN_i, (rp, rn) a pair in `levels` (V), each an ideal
+    source behind COARSE_REF_OHM with the top netlist's 20 fF of wire; returns (lines, [(rp node, rn node)])."""
+    lines, nodes = "", []
+    for i, pair in enumerate(levels):
+        for side, level in zip("pn", pair):
             node = f"{prefix}{i}{side}"
-            lines += f"v{node} {node}_s 0 {CM + sign * r / 2:.6f}\nr{node} {node}_s {node} 50\n"
-        refs.append((f"{prefix}{i}p", f"{prefix}{i}n"))
-    return lines, refs
+            lines += (f"v{node} {node}_s 0 {level:.6f}\nr{node} {node}_s {node} {COARSE_REF_OHM:g}\n"
+                      f"xcw_{node} {node} 0 cparasitic c=20f\n")
+        nodes.append((f"{prefix}{i}p", f"{prefix}{i}n"))
+    return lines, nodes
 
 
-def run_cdelay(setting, mode, cref):
-    """Run c: cdelay loaded by the 10 coarse latches (clock low, references at cref), on the ramp.
-    Returns (t, Vid at the sources, INPD - INND)."""
-    inputs, stop = ramp_sources(CDELAY_TAIL)
-    lines, refs = reference_sources(cref)
+def ideal_reference_levels():
+    """(RP_i, RN_i) of the ideal ladder: taps T(2+2i) and T(20-2i), about the common mode."""
+    r = (-8.0 + 16.0 * np.arange(10) - 64.0) * LSB
+    return [(CM + v / 2, CM - v / 2) for v in r]
+
+
+def bias_lines(setting, mode):
+    """The bias cell as tusfold_fe wires it, IBIAS from the bench's source: VB, PDB and MODEB for the coarse preamps."""
+    return (f"vmode mode_s 0 {setting.vddd * mode}\nrmode mode_s mode 50\nvpd pd 0 0\n"
+            "iibias 0 ibias 10u\nribias ibias 0 1meg\ncibias ibias 0 2p\n"
+            "xbias ibias mode pd pdb modeb vb vdda 0 bias\n")
+
+
+def run_coarse(setting, mode):
+    """Run c: the coarse path as tusfold_fe wires it (cdelay on the inputs behind 50 ohm, the ten coarse preamps on
+    the ideal ladder's references, the bias cell, the top netlist's wires), each preamp's output loaded by a
+    coarse latch (clock low: reset). A DC sweep of x over run a's range, then the ramp of run b held COARSE_TAIL
+    at the top. Returns (x, the preamps' static outputs (points x 10), t, Vid at the sources, INPD - INND, the
+    preamps' outputs on the ramp (times x 10))."""
+    points, stop = ramp_points(COARSE_TAIL)
+    pwl = " ".join(f"{t:.6g} {x - 64:.6f}" for t, x in points)
+    lines, refs = coarse_references(ideal_reference_levels())
+    preamps = "".join(f"xcp{i} inpd innd {rp} {rn} co{i}p co{i}n vb pdb modeb vdda 0 cpre\n"
+                      f"xcw_co{i}p co{i}p 0 cparasitic c=20f\nxcw_co{i}n co{i}n 0 cparasitic c=20f\n"
+                      f"xcl{i} co{i}p co{i}n 0 clq{i} clqb{i} vdda 0 flatch\n" for i, (rp, rn) in enumerate(refs))
+    outputs = " ".join(f"v(co{i}p)-v(co{i}n)" for i in range(10))
     body = f"""
 vvdda vdda 0 {{vdd}}
-{inputs}
+vcm cm 0 {CM}
+vx xv 0 pwl({pwl})
+einp inp_s cm xv 0 {LSB / 2}
+einn inn_s cm xv 0 {-LSB / 2}
 rinp inp_s inp 50
 rinn inn_s inn 50
-vmode mode_s 0 {setting.vddd * mode}
-rmode mode_s mode 50
-xcdl inp inn inpd innd mode vdda 0 cdelay
-{lines}{clatch_loads(('inpd', 'innd'), refs, '0', 'cl')}.ic {' '.join(f'v(clq{i})=0 v(clqb{i})={{vdd}}' for i in range(10))}
-.tran 10p {stop:.6g} 0 {TMAX:.3g}
+xcw_inp inp 0 cparasitic c=150f
+xcw_inn inn 0 cparasitic c=150f
+{bias_lines(setting, mode)}xcdl inp inn inpd innd mode vdda 0 cdelay
+xcw_inpd inpd 0 cparasitic c=150f
+xcw_innd innd 0 cparasitic c=150f
+{lines}{preamps}.ic {' '.join(f'v(clq{i})=0 v(clqb{i})={{vdd}}' for i in range(10))}
 .control
-run
-wrdata cdelay.txt v(inp_s)-v(inn_s) v(inpd)-v(innd)
+dc vx {X_FROM - 64:.2f} {X_TO - 64:.2f} {X_STEP}
+wrdata cstatic.txt {outputs}
+tran 10p {stop:.6g} 0 {TMAX:.3g}
+wrdata coarse.txt v(inp_s)-v(inn_s) v(inpd)-v(innd) {outputs}
 .endc
 """
-    name = f"fit_cdelay{bench.RATE[mode]}"
-    timed_run(setting, name, f"fit run c: cdelay and the coarse latches' inputs on the ramp, MODE={mode}", body)
-    t, columns = bench.read_columns(setting.folder / name / "cdelay.txt", 2, "the coarse delay")
+    name = f"fit_cpath{bench.RATE[mode]}"
+    timed_run(setting, name, f"fit run c: the coarse path (cdelay, ten coarse preamps, their latches) on the ramp, "
+              f"MODE={mode}", body)
+    sweep, static = bench.read_columns(setting.folder / name / "cstatic.txt", 10, "the coarse preamps' sweep")
+    x = sweep + 64
+    if x[0] > X_FROM + 1e-6 or x[-1] < X_TO - 1e-6 or np.any(np.diff(x) <= 0):
+        raise FitError(f"{name}: the sweep covers {x[0]:.2f}..{x[-1]:.2f}, not {X_FROM}..{X_TO}")
+    t, columns = bench.read_columns(setting.folder / name / "coarse.txt", 12, "the coarse path on the ramp")
     if t[-1] < stop * 0.999:
         raise FitError(f"{name}: the run ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
-    return t, columns[:, 0], columns[:, 1]
+    return x, static, t, columns[:, 0], columns[:, 1], columns[:, 2:]
 
 
 def clock_source(name, node, setting, period, first):
@@ -228,13 +268,13 @@ def clock_source(name, node, setting, period, first):
 
 
 def run_clkgen(setting, mode):
-    """Run d: clkgen loaded by the 16 fine and 10 coarse latches (inputs held apart), CLK 0..vddd behind 50 ohm
-    with 100 ps edges. Returns (clkf_ns, clkc_ns): from the CLK source's 50% rising crossing to CLKF's and
-    CLKC's (half VDDA), the mean over the edges after the first."""
+    """Run d: clkgen loaded by its 26 latches (cells/flatch.sp: 16 on CLKF, 10 on CLKC, inputs held apart) and the
+    top netlist's wires, CLK 0..vddd behind 50 ohm with 100 ps edges. Returns (clkf_ns, clkc_ns): from the CLK
+    source's 50% rising crossing to CLKF's and CLKC's (half VDDA), the mean over the edges after the first."""
     period = bench.PERIOD[mode]
     stop = bench.T_PRE + (CLK_EDGES - 0.4) * period
-    lines, refs = reference_sources([0.0] * 10)
     fine = "".join(f"xfl{k} fp fn clkf fq{k} fqb{k} vdda 0 flatch\n" for k in range(16))
+    coarse = "".join(f"xcl{i} cp cn clkc clq{i} clqb{i} vdda 0 flatch\n" for i in range(10))
     held = ".ic " + " ".join([f"v(fq{k})=0 v(fqb{k})={{vdd}}" for k in range(16)]
                              + [f"v(clq{i})=0 v(clqb{i})={{vdd}}" for i in range(10)])
     body = f"""
@@ -250,9 +290,9 @@ xcw_clkf clkf 0 cparasitic c=100f
 xcw_clkc clkc 0 cparasitic c=80f
 vfp fp 0 1.01
 vfn fn 0 0.99
-vcp cp 0 0.81
-vcn cn 0 0.79
-{lines}{fine}{clatch_loads(('cp', 'cn'), refs, 'clkc', 'cl')}{held}
+vcp cp 0 0.97
+vcn cn 0 0.95
+{fine}{coarse}{held}
 .tran 10p {stop:.6g} 0 {period / 100:.3g}
 .control
 run
@@ -276,11 +316,15 @@ wrdata clk.txt v(clk_s) v(clkf) v(clkc)
 
 def run_latch(setting, mode, kind, n, level):
     """Run e, one latch a deck: fine latch n (its input at the common mode `level`, behind the interpolator's
-    output resistance) or coarse latch n (inputs about 0.8 V, its references at R_n = `level`), clocked at the
-    mode's rate by an ideal-edged source behind 50 ohm, finds its up and dn thresholds by successive
-    approximation (sar_windows, sar_thresholds). Returns (up, dn) in V. One latch a deck: 10 coarse latches
-    in one deck took 72 s of CPU, one alone 2 s (tt), each deck's time steps serving only its own latch.
-    With mismatch each deck runs at a seed of its own, derived from the header's (instance_header)."""
+    output resistance), or coarse preamp n into its latch (cells/cpre.sp into cells/flatch.sp, the bias cell for
+    its VB, PDB and MODEB, its inputs about 0.8 V behind the delay line's through arms, its references at
+    `level` = (RP_n, RN_n) behind COARSE_REF_OHM, the top netlist's wires), clocked at the mode's rate by an
+    ideal-edged source behind 50 ohm, finds the up and dn thresholds by successive approximation (sar_windows,
+    sar_thresholds). Returns (up, dn) in V: for a fine latch of its input; for the coarse path of Vid referred
+    to its preamp's own crossing, which a DC sweep of the same deck (the same mismatch draw) finds first
+    (coarse_thresholds). One latch a deck: 10 coarse latches in one deck took 72 s of CPU, one alone 2 s (tt),
+    each deck's time steps serving only its own latch. With mismatch each deck runs at a seed of its own,
+    derived from the header's (instance_header)."""
     period = bench.PERIOD[mode]
     span, force = SAR_RANGE[kind], SAR_FORCE[kind]
     bits = SAR_BITS[kind]
@@ -310,16 +354,26 @@ def run_latch(setting, mode, kind, n, level):
                  f"xrp sp ip 0 {load}\nxrn sn in 0 {load}\n"
                  f"xcwp ip 0 cparasitic c=15f\nxcwn in 0 cparasitic c=15f\n"
                  f"xl ip in clk q qb vdda 0 flatch\n")
+        sweep = ""
     else:
-        text += (f"bp sp 0 v={CM}+0.5*({level:.6f}+v(u))\nbn sn 0 v={CM}-0.5*({level:.6f}+v(u))\n"
-                 f"rp sp ip 50\nrn sn in 50\n"
-                 f"vrp rps 0 {CM + level / 2:.6f}\nrrp rps rp 50\nvrn rns 0 {CM - level / 2:.6f}\nrrn rns rn 50\n"
-                 f"xl ip in rp rn clk q qb vdda 0 clatch\n")
+        # u rides on RP - RN; the DC sweep moves the input by dcx about it (u is 0 in DC: its selectors and
+        # registers start at 0)
+        r = level[0] - level[1]
+        lines, ((rp, rn),) = coarse_references([level])
+        text += (bias_lines(setting, mode) + "vdcx dcx 0 0\n"
+                 f"bp sp 0 v={CM}+0.5*({r:.6f}+v(u)+v(dcx))\nbn sn 0 v={CM}-0.5*({r:.6f}+v(u)+v(dcx))\n"
+                 "xrp sp ip 0 rppd w=1u l=6u\nxrn sn in 0 rppd w=1u l=6u\n"
+                 "xcwp ip 0 cparasitic c=150f\nxcwn in 0 cparasitic c=150f\n"
+                 f"{lines}xp ip in {rp} {rn} op on vb pdb modeb vdda 0 cpre\n"
+                 "xcwop op 0 cparasitic c=20f\nxcwon on 0 cparasitic c=20f\n"
+                 "xl op on clk q qb vdda 0 flatch\n")
+        sweep = f"dc vdcx {-span:.6g} {span:.6g} {COARSE_SWEEP_STEP:.6g}\nwrdata preamp.txt v(op)-v(on)\n"
     text += ".ic v(q)=0 v(qb)={vdd} v(up)=0 v(dn)=0\n"
-    text += (f"OPTIONS\n.tran 100p {stop:.6g} 0 {min(2e-9, period / 12):.3g}\n.control\nrun\n"
+    text += (f"OPTIONS\n.control\n{sweep}tran 100p {stop:.6g} 0 {min(2e-9, period / 12):.3g}\n"
              "wrdata latch.txt v(q) v(up) v(dn)\n.endc\n")
     name = f"fit_{kind}{n}_{bench.RATE[mode]}"
-    title = f"fit run e: {kind} latch {n}'s thresholds by successive approximation, MODE={mode}"
+    title = (f"fit run e: {kind} latch {n}'s thresholds by successive approximation"
+             f"{' (its preamp swept first)' if kind == 'coarse' else ''}, MODE={mode}")
     header = instance_header(setting, 1 + n + (16 if kind == "coarse" else 0))
     try:
         timed_run(setting, name, title, text.replace("OPTIONS", LATCH_OPTIONS[0]), header=header)
@@ -341,7 +395,19 @@ def run_latch(setting, mode, kind, n, level):
     if np.max(np.abs(registers - (up, dn))) > span / 2 ** (bits + 1):
         raise FitError(f"{name}: the registers end at {registers * 1e3} mV, not at {np.array([up, dn]) * 1e3} mV "
                        "that the decisions give")
-    return up, dn
+    if kind == "fine":
+        return up, dn
+    u, out = bench.read_columns(setting.folder / name / "preamp.txt", 1, "the preamp's sweep")
+    return coarse_thresholds(u, out[:, 0], up, dn, f"{name}: the preamp's sweep")
+
+
+def coarse_thresholds(u, out, up, dn, what):
+    """(up, dn) of a coarse deck referred to its preamp's crossing: the search's thresholds (of u = Vid - (RP - RN))
+    less the u at which the preamp's swept output out(u) rises through zero (preamp_crossing). Near the crossing
+    the preamp's output divided by its gain is Vid less the crossing, which the model's coarse latch compares with
+    these thresholds."""
+    crossing = preamp_crossing(u, out, what)
+    return up - crossing, dn - crossing
 
 
 SEED = re.compile(r"^(\s*\.options?\s+seed\s*=\s*)(\d+)", re.M | re.I)
@@ -403,6 +469,12 @@ def sar_thresholds(decisions, span, bits):
 
 
 # ---------------------------------------------------------------------------------- measurements
+
+def worst_abs(values):
+    """The largest |value| (a figure's worst, of either sign); empty or not finite is an error."""
+    values = _finite(values, "the values whose worst is picked")
+    return float(np.max(np.abs(values)))
+
 
 def rising_crossings(t, v, level):
     """Times at which v rises through level (linear interpolation between points)."""
@@ -514,6 +586,59 @@ def fit_ladder(taps, refs):
     if np.any(np.abs(off) > REF_TOLERANCE):
         raise FitError(f"a coarse reference differs from its taps by {1e3 * off[np.argmax(np.abs(off))]:.2f} mV")
     return d, cref
+
+
+COARSE_SLOPE_SPAN = 2 * LSB    # a coarse preamp's gain: the slope at its crossing of a cubic through its points this near it
+COARSE_WINDOW = 16 * LSB       # a coarse preamp's residual: rms over the points this near its crossing (the encoder's window)
+
+
+def preamp_crossing(x, y, what):
+    """The x at which y(x) rises through zero, linearly interpolated: it must do so exactly once and never fall
+    through zero."""
+    x = _finite(x, f"{what}: the input", (None,))
+    y = _finite(y, f"{what}: the output", (x.size,))
+    if x.size < 3 or np.any(np.diff(x) <= 0):
+        raise FitError(f"{what}: the input must rise from point to point")
+    rising = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    falling = np.nonzero((y[:-1] >= 0) & (y[1:] < 0))[0]
+    if rising.size != 1 or falling.size:
+        raise FitError(f"{what}: the output rises through zero {rising.size} times and falls {falling.size} times, "
+                       "not once and never")
+    n = rising[0]
+    return float(x[n] - y[n] * (x[n + 1] - x[n]) / (y[n + 1] - y[n]))
+
+
+def fit_cpre_curve(vid, co, what):
+    """(crossing, g, a) of one coarse preamp's static output CO(Vid) as CO = a tanh(g (Vid - crossing) / a): the
+    crossing where CO rises through zero (preamp_crossing), g the slope there of a cubic through the points
+    within COARSE_SLOPE_SPAN of it, a by least squares over every point; and the rms residual referred to the
+    input (V), over the points within COARSE_WINDOW of the crossing."""
+    vid = _finite(vid, f"{what}: Vid", (None,))
+    co = _finite(co, f"{what}: the output", (vid.size,))
+    crossing = preamp_crossing(vid, co, what)
+    near = np.abs(vid - crossing) <= COARSE_SLOPE_SPAN
+    if near.sum() < 6:
+        raise FitError(f"{what}: fewer than 6 points within {COARSE_SLOPE_SPAN * 1e3:.1f} mV of the crossing")
+    g = float(np.polyfit(vid[near] - crossing, co[near], 3)[-2])     # the linear term beside the curvature
+    if not g > 0:
+        raise FitError(f"{what}: the output does not rise with the input at its crossing")
+    peak = float(np.max(np.abs(co)))
+    result = _solve(lambda t: t[0] * np.tanh(g * (vid - crossing) / t[0]) - co, [peak],
+                    ([0.5 * peak], [20 * peak]), what)
+    window = np.abs(vid - crossing) <= COARSE_WINDOW
+    return (crossing, g, float(result.x[0])), float(np.sqrt(np.mean(result.fun[window] ** 2))) / g
+
+
+def fit_cpre(vid, co, cref):
+    """cp_a, cp_g, cp_o (10 each) of the coarse preamps CO_i = a_i tanh(g_i (Vid - R_i - o_i) / a_i) from a DC
+    sweep (Vid, CO: points x 10) and the references R_i (cref): o_i is the crossing less R_i. Returns (params,
+    the rms residuals referred to the input (V), one a preamp)."""
+    vid = _finite(vid, "Vid", (None,))
+    co = _finite(co, "the coarse preamps' outputs", (vid.size, 10))
+    cref = _finite(cref, "the coarse references", (10,))
+    found = [fit_cpre_curve(vid, co[:, i], f"coarse preamp {i}") for i in range(10)]
+    crossing, g, a = (np.array([f[0][n] for f in found]) for n in range(3))
+    return {"cp_a": a, "cp_g": g, "cp_o": crossing - cref}, np.array([f[1] for f in found])
 
 
 # End cells: (cell, its crossing's offset from its reference tap in LSB) as cells/core.sp places them.
@@ -794,48 +919,78 @@ def fine_delay(x_time, t, outputs, x_sweep, i_sweep, guess):
     return float(np.mean(delays)) * 1e9
 
 
-def fit_tau_c(t, vid_source, vc, dt, levels):
-    """tau_c (ns): the lag at the model's step dt whose output crosses each level (V) as late as INPD - INND
-    does on the ramp of run c (t, vid_source the ramp's source, vc = INPD - INND), in the mean over the levels."""
-    t = _finite(t, "the coarse delay's times", (None,))
-    vc = _finite(vc, "INPD - INND", (t.size,))
-    vid_source = _finite(vid_source, "the coarse delay's input", (t.size,))
-    _, stop = ramp_points(CDELAY_TAIL)
+SETTLED = 2 * LSB              # run c: INPD - INND within this of the input at the end of the tail
+
+
+def fit_cdelay(t, vid_source, vd, dt):
+    """(tau_cd_ns, cd_k, rms residual (V)) of the coarse delay line: the model's line (model_eq.cdelay at the step
+    dt) on the ramp's source nearest, by least squares over the ramp and its tail, to INPD - INND of run c
+    (t, vid_source the ramp's source, vd = INPD - INND). The line must reach the source at the end of the tail
+    within SETTLED (it passes DC; at MODE=1 cells/cdelay.sp settles with a slow tail, 2 mV 25 ns after the ramp's
+    top at tt), or it is an error."""
+    t = _finite(t, "the coarse path's times", (None,))
+    vid_source = _finite(vid_source, "the coarse path's input", (t.size,))
+    vd = _finite(vd, "INPD - INND", (t.size,))
+    if np.any(np.diff(t) <= 0):
+        raise FitError("the coarse path's times must rise from point to point")
+    _, stop = ramp_points(COARSE_TAIL)
     if t[-1] < stop * 0.999:
-        raise FitError(f"the coarse delay's run ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+        raise FitError(f"the coarse path's run ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    if abs(vd[-1] - vid_source[-1]) > SETTLED:
+        raise FitError(f"INPD - INND ends {1e3 * (vd[-1] - vid_source[-1]):.1f} mV from the input: the line has not "
+                       "settled or does not pass DC")
     t_model = np.arange(0.0, stop, dt)
     vid = model_eq.vid_of(ramp_x(t_model))
+    target = np.interp(t_model, t, vd)
+    residual = lambda theta: model_eq.cdelay(vid, dt, theta[0] * 1e-9, theta[1]) - target
+    result = _solve(residual, [2.0, 0.5], ([0.0, 0.0], [40.0, 2.0]), "the coarse delay line")
+    return float(result.x[0]), float(result.x[1]), float(np.sqrt(np.mean(result.fun ** 2)))
 
-    def crossing_times(times, v):
+
+def line_delay(dt, tau, k):
+    """The model line's delay (s) on a ramp: (1 + k) times its lag's, dt / (1 - exp(-dt / tau)) (dt at tau = 0)."""
+    return (1.0 + k) * (dt / (1.0 - np.exp(-dt / tau)) if tau > 0 else dt)
+
+
+def fit_coarse_timing(x_static, co_static, t_tr, co_tr, tau_cd_ns, cd_k, dt):
+    """tau_cp (ns) of the coarse preamps' pole on run c's ramp, and the crossing lags at it. The model's line (tau_cd,
+    cd_k) on the ramp's source, then each preamp's static curve fitted on run c's own sweep (x_static,
+    co_static), then a lag tau_cp shared by the ten, crosses zero as late as the transistors' outputs co_tr (t_tr)
+    in the mean over the ten preamps (fit_lag). Returns (tau_cp_ns, the lags transistor - model (s) of each
+    preamp's crossing, the transistors' coarse path delay and the model's (ns): from the ramp's passing each
+    static crossing to the output's crossing, in the mean over the ten)."""
+    co_static = _finite(co_static, "the coarse preamps' sweep", (None, 10))
+    x_static = _finite(x_static, "the coarse preamps' sweep positions", (co_static.shape[0],))
+    co_tr = _finite(co_tr, "the coarse preamps' outputs on the ramp", (None, 10))
+    t_tr = _finite(t_tr, "the coarse preamps' times", (co_tr.shape[0],))
+    curves, _ = fit_cpre(model_eq.vid_of(x_static), co_static, np.zeros(10))
+    a, g, crossing = curves["cp_a"], curves["cp_g"], curves["cp_o"]
+    _, stop = ramp_points(COARSE_TAIL)
+    t_model = np.arange(0.0, stop, dt)
+    vd = model_eq.cdelay(model_eq.vid_of(ramp_x(t_model)), dt, tau_cd_ns * 1e-9, cd_k)
+    x_time = lambda x: RAMP_HOLD + (np.asarray(x) - RAMP_FROM) / SLOPE
+    static = static_crossings(x_static, co_static, (RAMP_FROM, RAMP_TO))
+    if any(positions.size != 1 for positions, _ in static):
+        raise FitError("a coarse preamp does not cross zero exactly once within the ramp")
+    expected = line_delay(dt, tau_cd_ns * 1e-9, cd_k)
+    tau, _, co_model = fit_lag(vd, lambda u: model_eq.cpre(u, a, g, crossing, 0.0), static, x_time, t_model, dt,
+                               expected, t_tr, co_tr, "the coarse preamps' pole")
+    lags = matched_lags(static, x_time, t_model, co_model, expected + tau + dt, t_tr, co_tr, 6e-9)
+    delays = []
+    for times, outputs, guess in ((t_model, co_model, expected + tau + dt), (t_tr, co_tr, expected + tau + dt)):
         found = []
-        for level in levels:
-            c = rising_crossings(times, v, level)
-            if c.size == 0:
-                raise FitError(f"the coarse delay's output never reaches {level * 1e3:.1f} mV")
-            found.append(c[0])
-        return np.array(found)
-
-    target = crossing_times(t, vc) - crossing_times(t, vid_source) + crossing_times(t_model, vid)
-
-    def mean_lag(tau):
-        return float(np.mean(target - crossing_times(t_model, model_eq.lag(vid, dt, tau))))
-
-    low = 0.0
-    if mean_lag(low) < 0:
-        raise FitError("the coarse delay's output leads the model's input")
-    for high in np.concatenate([TAU_STEPS, [16e-9, 20e-9]]):
-        if mean_lag(high) < 0:
-            break
-        low = high
-    else:
-        raise FitError("the coarse delay lags more than a tau of 20 ns gives")
-    return optimize.brentq(mean_lag, low, high, xtol=1e-13) * 1e9
+        for n, (positions, signs) in enumerate(static):
+            crossings, directions = signal_crossings(times, outputs[:, n])
+            crossings = crossings[directions == signs[0]]
+            found.append(crossings[np.argmin(np.abs(crossings - x_time(positions[0]) - guess))] - x_time(positions[0]))
+        delays.append(float(np.mean(found)) * 1e9)
+    return tau * 1e9, lags, delays[1], delays[0]
 
 
 # ------------------------------------------------------------------------------------------ the fit
 
 # run -> the folders of its decks, for the time figures (e: the sum over its 26 decks, wall too)
-RUN_GROUPS = {"a": ("fit_dc",), "b": ("fit_ramp",), "c": ("fit_cdelay",), "d": ("fit_clkgen",),
+RUN_GROUPS = {"a": ("fit_dc",), "b": ("fit_ramp",), "c": ("fit_cpath",), "d": ("fit_clkgen",),
               "e": ("fit_fine", "fit_coarse")}
 ZC_TARGET = 0.1          # LSB rms of the end-to-end fine crossings beyond which the interpolation is refitted
 
@@ -848,17 +1003,21 @@ def output_common_modes(x, i_out, i_cm):
 
 
 def static_fit(x, sweep):
-    """Every static parameter from run a, block by block, then the end-to-end check of the fine crossings
-    (improved where it is off by more than ZC_TARGET rms). Returns (params, figures)."""
+    """Every static parameter from run a, block by block (the coarse preamps on Vid and the references R_i), then
+    the end-to-end check of the fine crossings (improved where it is off by more than ZC_TARGET rms). Returns
+    (params, figures)."""
     lad_d, cref = fit_ladder(sweep["taps"], sweep["r"])
     pre, p_rms = fit_psum(sweep["vid"], sweep["p"], lad_d)
     pamp, q_rms = fit_pamp(sweep["p"], sweep["q"])
     ef1, g_rms = fit_ef1(sweep["q"], sweep["g"])
     inter, i_rms = fit_interp(sweep["g"], sweep["i"])
-    params = flat({"lad_d": lad_d, "cref": cref, **pre, **pamp, **ef1, **inter})
+    cpre, cp_rms = fit_cpre(sweep["vid"], sweep["co"], cref)
+    params = flat({"lad_d": lad_d, "cref": cref, **pre, **pamp, **ef1, **inter, **cpre})
     reference = fine_crossings(x, sweep["i"])
     errors = chain_errors(x, params, reference)
-    figures = {"fit_psum_rms_mv": 1e3 * p_rms.max(), "fit_pamp_rms_mv": 1e3 * q_rms.max(),
+    figures = {"fit_cpre_rms_mv": 1e3 * cp_rms.max(), "fit_cpre_gain_min": float(cpre["cp_g"].min()),
+               "fit_cpre_offset_max_mv": 1e3 * float(np.max(np.abs(cpre["cp_o"]))),
+               "fit_psum_rms_mv": 1e3 * p_rms.max(), "fit_pamp_rms_mv": 1e3 * q_rms.max(),
                "fit_ef1_rms_mv": 1e3 * g_rms.max(), "fit_interp_rms_mv": 1e3 * i_rms,
                "fit_zc_block_rms_lsb": float(np.sqrt(np.mean(errors ** 2))), "fit_interp_steps": 0}
     if figures["fit_zc_block_rms_lsb"] > ZC_TARGET:
@@ -895,17 +1054,17 @@ def fit_with_figures(setting, mode, dt_ps=DT_PS):
                                                       resource.getrusage(resource.RUSAGE_CHILDREN)))
     TIMES.clear()
     RETRIES.clear()
-    ideal_refs = (-8.0 + 16.0 * np.arange(10) - 64.0) * LSB
     first = bench.side_by_side(lambda job: job(), [lambda: run_sweep(setting, mode),
-                                                   lambda: run_cdelay(setting, mode, ideal_refs),
+                                                   lambda: run_coarse(setting, mode),
                                                    lambda: run_clkgen(setting, mode)], 3)
-    (x, sweep), (t_c, vid_c, vc), (clkf_ns, clkc_ns) = first
+    (x, sweep), (x_c, co_c, t_c, vid_c, vd_c, co_c_ramp), (clkf_ns, clkc_ns) = first
     params, figures = static_fit(x, sweep)
-    cref = model_eq.vector(params, "cref")
     i_cm = output_common_modes(x, sweep["i"], sweep["i_cm"])
+    # each coarse deck's references at RP_i and RN_i as run a found them (the ladder's internal nodes)
+    levels = np.median(sweep["r_levels"], axis=0)
     jobs = [lambda: run_ramp(setting, mode)]
     jobs += [lambda k=k: run_latch(setting, mode, "fine", k, i_cm[k]) for k in range(16)]
-    jobs += [lambda i=i: run_latch(setting, mode, "coarse", i, cref[i]) for i in range(10)]
+    jobs += [lambda i=i: run_latch(setting, mode, "coarse", i, tuple(levels[i])) for i in range(10)]
     second = bench.side_by_side(lambda job: job(), jobs, 3)
     t_b, ramp = second[0]
     latches = {"fl_up": np.array([r[0] for r in second[1:17]]), "fl_dn": np.array([r[1] for r in second[1:17]]),
@@ -916,7 +1075,9 @@ def fit_with_figures(setting, mode, dt_ps=DT_PS):
             raise FitError(f"{what}: the input source is {off * 1e3:.3f} mV off the ramp")
     taus, spread, delay_tr, delay_model = fit_lags(params, x, sweep["i"], t_b, ramp, dt)
     params.update(taus)
-    params["tau_c_ns"] = fit_tau_c(t_c, vid_c, vc, dt, ideal_refs)
+    tau_cd, cd_k, cd_rms = fit_cdelay(t_c, vid_c, vd_c, dt)
+    tau_cp, coarse_lags, coarse_tr, coarse_model = fit_coarse_timing(x_c, co_c, t_c, co_c_ramp, tau_cd, cd_k, dt)
+    params.update({"tau_cd_ns": tau_cd, "cd_k": cd_k, "tau_cp_ns": tau_cp})
     params.update({"clkf_ns": clkf_ns, "clkc_ns": clkc_ns})
     params.update(flat(latches))
     missing = [name for name in model_eq.names() if name not in params]
@@ -924,12 +1085,17 @@ def fit_with_figures(setting, mode, dt_ps=DT_PS):
         raise FitError(f"the fit gave no {missing[0]}")
     params = {name: float(params[name]) for name in model_eq.names()}
     params.update({"mode": mode, "dt_ps": float(dt_ps)})
-    figures.update({name: params[name] for name in ("tau_p_ns", "tau_q_ns", "tau_g_ns", "tau_i_ns", "tau_c_ns",
-                                                    "clkf_ns", "clkc_ns")})
+    figures.update({name: params[name] for name in ("tau_p_ns", "tau_q_ns", "tau_g_ns", "tau_i_ns", "tau_cd_ns",
+                                                    "cd_k", "tau_cp_ns", "clkf_ns", "clkc_ns")})
+    figures.update({"fit_cdelay_rms_mv": 1e3 * cd_rms, "fit_cdelay_rms_ns": cd_rms / (SLOPE * LSB) * 1e9,
+                    "coarse_lag_rms_ns": 1e9 * float(np.sqrt(np.mean(coarse_lags ** 2))),
+                    "coarse_lag_peak_ns": 1e9 * worst_abs(coarse_lags),
+                    "coarse_delay_ns": coarse_tr, "model_coarse_delay_ns": coarse_model})
     figures.update({f"lag_spread_{n}_ns": 1e9 * v for n, v in spread.items()})
     figures.update({"fine_delay_ns": delay_tr, "model_fine_delay_ns": delay_model,
-                    "fl_hyst_max_mv": 1e3 * float(np.max(np.abs(latches["fl_up"] - latches["fl_dn"]))),
-                    "cl_hyst_max_mv": 1e3 * float(np.max(np.abs(latches["cl_up"] - latches["cl_dn"])))})
+                    "fl_hyst_max_mv": 1e3 * worst_abs(latches["fl_up"] - latches["fl_dn"]),
+                    "cl_hyst_max_mv": 1e3 * worst_abs(latches["cl_up"] - latches["cl_dn"]),
+                    "cl_offset_max_mv": 1e3 * worst_abs((latches["cl_up"] + latches["cl_dn"]) / 2)})
     for run, prefixes in RUN_GROUPS.items():
         times = [value for name, value in TIMES.items() if name.startswith(prefixes)]
         if not times:
@@ -954,9 +1120,10 @@ def write_params(path, params, corner, mode, runs):
 
 RUNS = ["a: DC sweep of tusfold_fe, x = -16..144 in 0.25 LSB",
         "b: tusfold_fe with the 16 fine latches (clock low) on a 1.97 LSB/ns ramp from rest, x = -20..148",
-        "c: cdelay with the 10 coarse latches (clock low) on the same ramp",
-        "d: clkgen with 16 fine and 10 coarse latches, CLK behind 50 ohm, 100 ps edges",
-        "e: the 16 fine and the 10 coarse latches' up and dn thresholds by successive approximation"]
+        "c: cdelay and the 10 coarse preamps with their latches (clock low): a DC sweep, then the same ramp",
+        "d: clkgen with 26 latches (16 fine, 10 coarse), CLK behind 50 ohm, 100 ps edges",
+        "e: the 16 fine latches' and the 10 coarse preamps' with their latches up and dn thresholds by successive "
+        "approximation (the coarse ones referred to the input)"]
 
 
 def main(argv=None):

@@ -32,7 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / name for name in (
     "tusfold_m_pkg.sv", "tusfold_m_lag.sv", "tusfold_m_ladder.sv", "tusfold_m_preamp.sv", "tusfold_m_psum.sv",
     "tusfold_m_pamp.sv", "tusfold_m_evenfold.sv", "tusfold_m_interp.sv", "tusfold_m_latch.sv",
-    "tusfold_m_clkgen.sv", "tusfold_model.sv", "tusfold_model_tb.sv")] + [ROOT / "rtl" / "tusfold_encoder.sv"]
+    "tusfold_m_cdelay.sv", "tusfold_m_cpre.sv", "tusfold_m_clkgen.sv", "tusfold_model.sv", "tusfold_model_tb.sv")] + [ROOT / "rtl" / "tusfold_encoder.sv"]
 TOP = "tusfold_model_tb"
 SIMULATORS = ("verilator", "icarus")
 LSB_V = 7.8125e-3
@@ -72,7 +72,8 @@ def ideal_params(mode, dt_ps=20.0):
     """The design's intended parameters at MODE = mode: ladder taps at p_k = -24 + 8k (D_k = (p_k - 64) LSB),
     coarse references at -8 + 16i, preamps A = 30 mV and w = 40 mV, end cells 16 and 8 positions beyond the end
     taps, unit P amplifiers, EF1 and EF2 with v = 50 mV, sine interpolation weights (scripts/gen_interp.py's signs),
-    latches without offset or memory, clkf 0.3 ns and clkc 0.9 ns, and no lags."""
+    the coarse line an all-pass (cd_k = 1), coarse preamps of gain 2.3 and swing 0.5 V without offset, latches without
+    offset or memory, CLKF and CLKC together 0.3 ns after CLK, and no lags."""
     if mode not in (0, 1):
         raise ValueError(f"mode {mode!r}: 1 or 0")
     p = {"mode": float(mode), "dt_ps": float(dt_ps)}
@@ -111,12 +112,16 @@ def ideal_params(mode, dt_ps=20.0):
     for k in range(16):
         p[f"fl_up_{k}"] = 0.0
         p[f"fl_dn_{k}"] = 0.0
-    p["tau_c_ns"] = 0.0
+    p["tau_cd_ns"] = 0.0
+    p["cd_k"] = 1.0
+    for i in range(10):
+        p.update({f"cp_a_{i}": 0.5, f"cp_g_{i}": 2.3, f"cp_o_{i}": 0.0})
+    p["tau_cp_ns"] = 0.0
     for i in range(10):
         p[f"cl_up_{i}"] = 0.0
         p[f"cl_dn_{i}"] = 0.0
     p["clkf_ns"] = 0.3
-    p["clkc_ns"] = 0.9
+    p["clkc_ns"] = 0.3
     return {name: p[name] for name in names()}
 
 

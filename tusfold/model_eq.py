@@ -24,29 +24,24 @@ SIGN_OF = np.array([c[1] for c in CELLS], dtype=float)
 REF_OF = np.array([c[2] for c in CELLS])
 # EF1 e = 0..3 (G_-1, G_0, G_1, G_2) reads Q_e (A) and Q_(e+4) (B); EF2 f = 0, 1 reads G[f] (A) and G[f+2] (B).
 
-SCALARS = ["tau_p_ns", "tau_q_ns", "tau_g_ns", "tau_i_ns", "tau_c_ns", "clkf_ns", "clkc_ns"]
+SCALARS = ["tau_p_ns", "tau_q_ns", "tau_g_ns", "tau_i_ns", "tau_cd_ns", "cd_k", "tau_cp_ns", "clkf_ns", "clkc_ns"]
 VECTORS = {"lad_d": TAPS, "cref": CREFS, "pre_a": PREAMPS, "pre_w": PREAMPS, "pre_o": PREAMPS, "psum_b": FOLDS,
            "pamp_a": FOLDS, "pamp_o": FOLDS, "pamp_v": FOLDS, "pamp_b": FOLDS,
            "ef1_a": EF1S, "ef1_oa": EF1S, "ef1_ob": EF1S, "ef1_v": EF1S, "ef1_b": EF1S,
            "ef2_oa": 2, "ef2_ob": 2, "ef2_v": 2, "int_c": OUTPUTS, "int_s": OUTPUTS, "int_b": OUTPUTS,
-           "fl_up": OUTPUTS, "fl_dn": OUTPUTS, "cl_up": CREFS, "cl_dn": CREFS}
+           "fl_up": OUTPUTS, "fl_dn": OUTPUTS, "cp_a": CREFS, "cp_g": CREFS, "cp_o": CREFS,
+           "cl_up": CREFS, "cl_dn": CREFS}
+# The scalars that follow a vector in the file's order: each stage's lag after its last block's vector, the
+# coarse delay line before the coarse preamps, the clocks last.
+AFTER = {"psum_b": ["tau_p_ns"], "pamp_b": ["tau_q_ns"], "ef1_b": ["tau_g_ns"], "int_b": ["tau_i_ns"],
+         "fl_dn": ["tau_cd_ns", "cd_k"], "cp_o": ["tau_cp_ns"], "cl_dn": ["clkf_ns", "clkc_ns"]}
 
 
 def names():
     """Every parameter name of doc/model.md, in the file's order (mode and dt_ps apart)."""
     found = []
     for prefix, count in VECTORS.items():
-        found += [f"{prefix}_{n}" for n in range(count)]
-        if prefix == "psum_b":
-            found.append("tau_p_ns")
-        elif prefix == "pamp_b":
-            found.append("tau_q_ns")
-        elif prefix == "ef1_b":
-            found.append("tau_g_ns")
-        elif prefix == "int_b":
-            found += ["tau_i_ns", "tau_c_ns"]
-        elif prefix == "cl_dn":
-            found += ["clkf_ns", "clkc_ns"]
+        found += [f"{prefix}_{n}" for n in range(count)] + AFTER.get(prefix, [])
     return found
 
 
@@ -201,16 +196,42 @@ def chain(vid, dt, params, upto="i"):
     return out
 
 
-def coarse_input(vid, dt, params):
-    """Vc: the input through the coarse delay's lag tau_c."""
-    return lag(vid, dt, float(params["tau_c_ns"]) * 1e-9)
+def cdelay(vid, dt, tau, k):
+    """The coarse delay line, a first-order lattice (cells/cdelay.sp): Vd = (1 + k) lag_tau(Vid) - k Vid, that is
+    (1 - s k tau) / (1 + s tau) with tau = R (C + CL) and k = C / (C + CL): unit gain at DC, -k at high frequency,
+    a delay of (1 + k) tau on a ramp (k = 1: the all-pass 2 / (1 + s tau) - 1). vid along the first axis at the
+    step dt (s); tau in s."""
+    vid = np.asarray(vid, dtype=float)
+    return (1.0 + k) * lag(vid, dt, tau) - k * vid
+
+
+def cpre(vd, a, g, o, ref):
+    """The coarse preamps' static outputs CO_i = a_i tanh(g_i (Vd - R_i - o_i) / a_i) (last axis i): gain g_i at
+    the crossing Vd = R_i + o_i, swing +-a_i."""
+    vd = np.asarray(vd, dtype=float)[..., None]
+    return a * np.tanh(g * (vd - ref - o) / a)
+
+
+def cpre_static(vd, params):
+    """All ten coarse preamps' static outputs from the line's output Vd."""
+    return cpre(vd, vector(params, "cp_a"), vector(params, "cp_g"), vector(params, "cp_o"), vector(params, "cref"))
+
+
+def coarse_path(vid, dt, params):
+    """The coarse path over a time grid of step dt (s), vid[n] the input at t = n dt: {'vd': the line's output,
+    'co': the ten preamps' outputs (lagged by tau_cp), 'u': the same referred to the input, CO_i / g_i, which
+    the coarse latches compare with cl_up_i and cl_dn_i}."""
+    ns = 1e-9
+    vd = cdelay(vid, dt, float(params["tau_cd_ns"]) * ns, float(params["cd_k"]))
+    co = lag(cpre_static(vd, params), dt, float(params["tau_cp_ns"]) * ns)
+    return {"vd": vd, "co": co, "u": co / vector(params, "cp_g")}
 
 
 # ------------------------------------------------------------------------------------------ latches
 
 def latch(values, up, dn, state=0):
     """Decisions of latches at successive clock edges: values[n][k] is latch k's input (V) at edge n
-    (I_k for a fine latch, Vc - R_i for a coarse one). Latch k decides 1 when its input exceeds its threshold,
+    (I_k for a fine latch, CO_i / g_i for a coarse one, its preamp's output referred to the input). Latch k decides 1 when its input exceeds its threshold,
     up[k] while it holds 0 and dn[k] while it holds 1; `state` is what it holds before the first edge."""
     values = np.atleast_2d(np.asarray(values, dtype=float))
     up, dn = np.broadcast_to(up, values.shape[1:]), np.broadcast_to(dn, values.shape[1:])

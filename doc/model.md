@@ -19,8 +19,9 @@ differential voltages in volts; every stage ends in a first-order lag (its bandw
 | EF1 e = 0..3 (G[e] is G_-1, G_0, G_1, G_2) (`tusfold_m_evenfold`) | G[e] = a_e E(Q_e - oa_e, Q_(e+4) - ob_e; v_e) + b_e, then lag tau_g | `ef1_a_e`, `ef1_oa_e`, `ef1_ob_e`, `ef1_v_e`, `ef1_b_e`, `tau_g_ns` |
 | EF2 and interpolation (`tusfold_m_interp`) | F_0 = E(G[0] - oa_0, G[2] - ob_0; v_0), that is EF(G_-1, G_1); F_1 = E(G[1] - oa_1, G[3] - ob_1; v_1), that is EF(G_0, G_2); I_k = c_k F_0 + s_k F_1 + b_k, k = 0..15, then lag tau_i | `ef2_oa_f`, `ef2_ob_f`, `ef2_v_f` (f = 0, 1), `int_c_k`, `int_s_k`, `int_b_k`, `tau_i_ns` |
 | fine latch k (`tusfold_m_latch`) | at the rising edge of CLKF: Q_k = 1 when I_k > th, th = `fl_up_k` if Q_k was 0, `fl_dn_k` if it was 1 | `fl_up_k`, `fl_dn_k` |
-| coarse delay (`tusfold_m_lag`) | Vc = Vid through a lag tau_c | `tau_c_ns` |
-| coarse latch i (`tusfold_m_latch`) | at the rising edge of CLKC: C_i = 1 when Vc - R_i > th, th = `cl_up_i` or `cl_dn_i` as above | `cl_up_i`, `cl_dn_i` |
+| coarse delay line (`tusfold_m_cdelay`) | Vd = (1 + k) L(Vid) - k Vid, L a lag tau_cd: (1 - s k tau_cd) / (1 + s tau_cd), the lattice's (1 - s R C) / (1 + s R (C + CL)) with tau_cd = R (C + CL), k = C / (C + CL) | `tau_cd_ns`, `cd_k` |
+| coarse preamp i (`tusfold_m_cpre`) | CO_i = a_i tanh(g_i (Vd - R_i - o_i) / a_i), then lag tau_cp | `cp_a_i`, `cp_g_i`, `cp_o_i`, `tau_cp_ns` |
+| coarse latch i (`tusfold_m_latch`) | at the rising edge of CLKC: C_i = 1 when CO_i / g_i > th, th = `cl_up_i` or `cl_dn_i` as above (referred to the input) | `cl_up_i`, `cl_dn_i` |
 | clock generator (`tusfold_m_clkgen`) | CLKF = CLK delayed by `clkf_ns`, CLKC = CLK delayed by `clkc_ns`, both held low while PD = 1 or EN = 0 | `clkf_ns`, `clkc_ns` |
 | encoder | `rtl/tusfold_encoder.sv` as it is | - |
 
@@ -36,11 +37,21 @@ than dt. The fit runs this discrete chain at the file's dt_ps, so the taus it wr
 and the model refuses a file fitted for another step. Until its first step each lag sits at its input. In
 power-down (PD = 1) the lags take no step: the model has no wake-up, which the transistor wake bench holds.
 
+The coarse line's lag L is the same discrete lag and adds its step; the direct term -k Vid is Vid as it stands, so
+on a ramp the line delays by (1 + k) dt / (1 - exp(-dt / tau_cd)). k = 1 is the all-pass 2 / (1 + s tau) - 1;
+the ten preamps' gates (CL) make k less than 1 in the circuit. On a ramp tau_cd and k trade against each other
+about the line's delay (1 + k) tau_cd, and k shows only in the dip of Vd at the ramp's start (s tau_cd (k -
+ln(1 + k)) below its rest, s the ramp's slope).
+
 Reference points: Vid is the bench's source voltage, before the 50 ohm of the input pins (the taus hold the
 pins' RC); clkf_ns and clkc_ns run from the CLK source's 50% crossing to CLKF's and CLKC's crossings of half
-VDDA. A latch decides Q = 1 when its input exceeds its threshold, the input being I_k for a fine latch and
-Vc - R_i for a coarse one. A coarse latch's thresholds come out with dn above up (a memory band of about
-20 mV at tt, in which it alternates with its last decision), which the two-threshold rule reproduces.
+VDDA (cells/clkgen.sp drives both from one taper stage). A latch decides Q = 1 when its input exceeds its
+threshold, the input being I_k for a fine latch and CO_i / g_i for a coarse one: the preamp's output referred to
+the input, Vd - R_i - o_i near the crossing. A coarse threshold is the coarse preamp and its latch's together,
+referred to the input about the preamp's own crossing (run e), so the preamp's offset o_i (run a) is not counted
+twice. Where a latch's dn threshold lies above its up threshold it alternates with its last decision between
+them, and where up lies above dn it holds its last decision between them; the two-threshold rule reproduces
+both.
 
 Cells and folds (the core's wiring, `cells/core.sp`): tap cell k (crossing at p = -24 + 8k) feeds P sum
 k mod 8 with sign (-1)^(k div 8) and compares Vid with D_k; end cells j = 23, 24, 25, 26 cross near x =
@@ -61,11 +72,11 @@ side:
 
 | run | what | gives |
 |---|---|---|
-| a | DC sweep of the front end tusfold_fe, x = -16..144 in 0.25 LSB, every node of the chain | the static blocks, each fitted by least squares on its own input and output |
+| a | DC sweep of the front end tusfold_fe, x = -16..144 in 0.25 LSB, every node of the chain: the taps, the coarse references R_iP, R_iN (internal nodes), P, Q, G, I and the coarse preamps' outputs CO_i | the static blocks, each fitted by least squares on its own input and output; each coarse preamp's crossing (o_i = crossing - R_i), its gain g_i (the slope at the crossing of a cubic through the points within 2 LSB) and its swing a_i (least squares over the sweep) |
 | b | the front end, its outputs loaded by the 16 fine latches (clock low), on a 1.97 LSB/ns ramp from rest (the peak slope of a full-scale 4.9 MHz sine) | tau_p, tau_q, tau_g, tau_i, stage by stage: the model's discrete chain on the same ramp crosses zero as late as the transistors' stage |
-| c | cdelay loaded by the 10 coarse latches (clock low), the same ramp | tau_c |
-| d | clkgen loaded by the 16 fine and 10 coarse latches, CLK behind 50 ohm with 100 ps edges | clkf_ns, clkc_ns |
-| e | each of the 26 latches in a deck of its own, clocked at the mode's rate, its input set before each trial by a large forcing input | each latch's up and dn thresholds by successive approximation, to 0.5 mV |
+| c | the coarse path as tusfold_fe wires it: cdelay on the inputs (behind 50 ohm), the ten coarse preamps on the ideal ladder's references (each behind 500 ohm), the bias cell and the top netlist's wires, each preamp's output loaded by a coarse latch (clock low); a DC sweep, then the ramp of run b held 25 ns at the top | tau_cd and cd_k by least squares of the model's line on INPD - INND over the ramp; then tau_cp, one for the ten preamps: the model's line, the preamps' static curves from this run's sweep and the lag cross zero as late as the transistors' CO_i, in the mean over the ten |
+| d | clkgen loaded by its 26 latches (cells/flatch.sp: 16 on CLKF, 10 on CLKC) and the top netlist's wires, CLK behind 50 ohm with 100 ps edges | clkf_ns, clkc_ns |
+| e | each of the 16 fine latches, and each coarse preamp into its latch (with the bias cell, its inputs behind the line's through arms, its references at run a's R_iP, R_iN), in a deck of its own, clocked at the mode's rate, the input set before each trial by a large forcing input | each latch's up and dn thresholds by successive approximation, to 0.5 mV (fine: +-32 mV searched; coarse: +-64 mV, more than 8 sigma of the coarse path's budget of 7.8 mV rms); a coarse deck first sweeps its preamp's input (the same mismatch draw) and its thresholds are referred to that preamp's own crossing |
 
 End cells show only their tails in run a's range, so their amplitude and width are tied to their fold's tap
 cells and only their offset is fitted. Where the interpolator fitted on the transistors' G leaves the chain's
@@ -77,10 +88,39 @@ a crossing that is lost stops the fit.
 
 The fit prints how well the model follows the transistors: the chain's fine zero crossings against run a's
 (fit_zc_rms_lsb, fit_zc_peak_lsb) and the fine path's delay on run b's ramp (fine_delay_ns against
-model_fine_delay_ns). By hand (python3 -m tusfold.fit --corner C --mode M, extracted core, the other blocks
-schematic):
+model_fine_delay_ns); for the coarse path the preamps' static fit (fit_cpre_rms_mv: the worst preamp's rms
+residual referred to the input within 16 LSB of its crossing), the line's residual on run c's ramp
+(fit_cdelay_rms_mv, and fit_cdelay_rms_ns at the ramp's slope), the ten crossings' lags transistor - model at
+the fitted tau_cp (coarse_lag_rms_ns, coarse_lag_peak_ns) and the coarse path's delay from the ramp's passing
+each static crossing to the preamp's output crossing (coarse_delay_ns against model_coarse_delay_ns), the worst
+coarse threshold (cl_offset_max_mv, the middle of up and dn) and band (cl_hyst_max_mv).
 
-| corner, MODE | zc rms / peak (LSB) | tau_p / tau_q / tau_g / tau_i / tau_c (ns) | clkf / clkc (ns) | fine path, transistors / model (ns) |
+At tt with the coarse preamps (extracted core, the other blocks schematic; cells/cdelay.sp with 12-square through
+arms, 19.6 um cross arms and 17.6 um Doppler arms, as in the working tree): MODE=1 from make model-params
+(python3 -m tusfold.fit --corner tt --mode 1), MODE=0 from the fit of the dc10 sign-off bench (signoff sim
+signoff/tusfold.toml dc10 --corner tt); the fit at ss_cold and ff_hot not run with them:
+
+| MODE | zc rms / peak (LSB) | tau_p / tau_q / tau_g / tau_i (ns) | tau_cd (ns) / cd_k / tau_cp (ns) | line residual (mV, ns) | coarse lags rms / peak (ns) | coarse path, transistors / model (ns) | fine path, transistors / model (ns) | clkf / clkc (ns) | coarse thresholds: worst middle / band (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.053 / 0.105 | 2.84 / 0.72 / 2.19 / 1.19 | 3.94 / 0.29 / 1.55 | 4.31, 0.28 | 0.30 / 0.42 | 6.604 / 6.604 | 6.721 / 6.719 | 0.262 / 0.255 | 0.25 / 3.5 |
+| 0 | 0.043 / 0.117 | 4.71 / 1.26 / 5.19 / 1.42 | 4.73 / 0.66 / 3.13 | 0.92, 0.06 | 0.045 / 0.095 | 10.80 / 10.80 | 11.20 / 11.19 | 0.262 / 0.255 | 0.002 / 0.5 |
+
+The coarse preamps cross within 2 uV of their references (run a), gain 2.16-2.21 at MODE=1 and 2.42-2.50 at MODE=0,
+swing about +-0.5 V; the tanh leaves 1.44 / 1.38 mV rms referred to the input within 16 LSB of the crossing (MODE=1
+/ 0). At MODE=1 the line's delay moves with the input level along run c's ramp (4.5-4.8 ns up to x = 75, 5.6 ns at
+the top) and the line settles with a slow tail after it (5.5 mV 12 ns after the top, 2.1 mV after 25 ns), which a
+first-order line cannot follow (run c by hand on a copy of cdelay without its Doppler arms, whose inner nodes float at
+MODE=1, held 4.73 ns from x = 35 to 114, 4.84 ns at the top, and no tail): it leaves 4.3 mV rms on the ramp and crossing lags of -0.35..+0.42 ns over the ten
+preamps (at 1.97 LSB/ns, -0.7..+0.8 positions of coarse reading); at MODE=0 the lattice follows (0.9 mV rms, lags
+within 0.1 ns). The coarse path leads the fine path by 0.12 ns at MODE=1 and 0.40 ns at MODE=0 (both latch groups
+fire together). The coarse decks' up thresholds lie 1.25-1.75 mV above their dn thresholds at MODE=1 (a decision
+held over a band of 2.5-3.5 mV after a forcing input of +-128 mV), within the search's 0.5 mV step at MODE=0. Each
+fit took 366-396 CPU-seconds, 264-307 of them the 26 decks of run e.
+
+With the former coarse path (an RC line and a coarse latch on the references, CLKC 0.6 ns after CLKF; by hand,
+before the coarse preamps were built):
+
+| corner, MODE | zc rms / peak (LSB) | tau_p / tau_q / tau_g / tau_i / tau_c (RC line) (ns) | clkf / clkc (ns) | fine path, transistors / model (ns) |
 |---|---|---|---|---|
 | tt, 1 | 0.053 / 0.105 | 2.66 / 0.72 / 2.21 / 0.93 / 7.46 | 0.285 / 0.888 | 6.344 / 6.342 |
 | tt, 0 | 0.043 / 0.117 | 4.41 / 1.26 / 5.22 / 1.02 / 10.58 | 0.285 / 0.888 | 10.62 / 10.62 |
@@ -107,6 +147,18 @@ CPU-seconds a corner and mode, most of it the 26 latch decks.
   (scripts/model_records.py, doc/records/).
 
 ## Against the transistors
+
+With the coarse preamps, at tt (signoff sim signoff/tusfold.toml BENCH --corner tt, by hand: the drawn core
+extracted, the other blocks schematic, cells/cdelay.sp as in the fit's table above):
+
+| run (bench, corner) | transistors | model | worst \|model - transistors\| |
+|---|---|---|---|
+| model, tt | - | sndr_db 42.81 dB (42.91 without lags and clock delays, 43.51 from the ideal quantiser) | - |
+| dc40, tt | 0 LSB from ideal | 0 LSB from ideal | 0 LSB |
+| dc10, tt | 0 LSB from ideal | 0 LSB from ideal | 0 LSB |
+
+With the former coarse path (an RC line and the coarse latch on the references; the sign-off run of commit c9f984d
+and the records named):
 
 | run (bench, corner) | transistors | model | worst \|model - transistors\| |
 |---|---|---|---|
