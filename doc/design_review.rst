@@ -246,7 +246,8 @@ After the first cut, and the matching redesign
      - A coarse preamp (``cells/cpre.sp``, the core preamp's crossed pairs, gain 2.2) ahead of each coarse latch,
        and the fine latch's cell (2.62 mV rms) as the coarse latch: the preamp divides the latch's offset and band
        and keeps its kickback off the taps and the input (0.3 mV on the inputs, 1.8 mV on the taps' far side of
-       500 ohm; ``benches/blocks/latch.sp``, tt). ``cells/clatch.sp`` is gone.
+       500 ohm; ``benches/blocks/latch.sp``, tt). ``cells/clatch.sp`` is gone. The coarse path's offset: 4.54 mV rms
+       (0.58 position), worst 10.5 mV, band at most 0.25 mV over 30 samples (tt, schematic).
      - ``make clatch-offset`` (the preamp and its latch, 30 samples, recorded); ``make dc40mm`` (seeds recorded,
        pending ``dc40mm-long``); the CI row dc_mismatch_40.
    * - DR-23
