@@ -469,6 +469,33 @@ After the first cut, and the matching redesign
        all below 40, where the coarse path comes first (DR-22, DR-23; ``signoff/pending``, sndr-mismatch).
      - ``make flatch-offset``, ``make model-mismatch`` (recorded); the model's latch thresholds from the
        fit's runs.
+   * - C-1
+     - The model's fit did not follow the new coarse path: its decks still built the removed coarse latch cell and
+       read the preamps' outputs as the references, so the model, dc40 and dc10 benches stopped at every corner
+       (reviewer's runs of fit runs a, c and d, tt).
+     - blocker
+     - The fit's runs a, c, d and e and the model follow the circuit as built (``tusfold/fit.py``,
+       ``model/tusfold_m_cdelay.sv``, ``model/tusfold_m_cpre.sv``, ``doc/model.md``): sndr 42.81 dB, dc40 and dc10
+       0 LSB with model_diff 0 at tt (by hand).
+     - The model, dc40 and dc10 benches at every corner (CI).
+   * - C-2
+     - At the crossed corners the coarse path's delay follows the passives (the line is 74% of it) and the fine
+       path's the MOS corner: skew 3.03 positions at MODE=1 and 5.59 at MODE=0 at ff_hot_rcwcs, 4.11 at MODE=0 at
+       ss_cold_rcbcs, 2.08 at MODE=0 at ff_cold_high (reviewer's skew.py runs); with three sigma of the coarse
+       offset (0.52 position at ff_hot_rcwcs, 30 seeds of the preamps) ff_hot_rcwcs reaches -7.08, past the
+       window's -7 edge. No gross code was shown.
+     - serious
+     - Not yet mended: more of the delay in rppd-loaded gate capacitance (a gate-loaded stage, or gate area on the
+       preamps' outputs) and a shorter MIM line, retuned at tt.
+     - Pending ``skew-margin``; the skew at the crossed corners, recorded, once mended.
+   * - C-3
+     - Text behind the cells: the front end's note gave the line's first values, a placeholder stood for the skew
+       table, the coarse preamp's first device had no reason beside it, the offset deck's through arms were the
+       line's first 6 squares.
+     - minor
+     - The note, the cell and the deck give the line as built (12 squares); the coarse offset record was made with
+       6 squares in the deck's source arms, which set only the source impedance of a ramp of 25 ns steps.
+     - Reading.
    * - F-1
      - Planted circuit fault: the interpolation weights of j = 6 typed as those of j = 2
        (``tests/faults/interp_weight_swap.patch``, cells/interp.sp regenerated): outputs 6 and 14 cross near

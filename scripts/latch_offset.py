@@ -7,7 +7,7 @@ Each sample is one ngspice run with the corner's _mismatch libraries and .option
 sample 0 is the mismatch-free twin. The latch is clocked at 40 MHz (0..vdd, 100 ps edges), reltol 1e-4
 with tight abstol and vntol (OPTIONS).
 coarse: the preamp on coarse reference 4 (RP = T(56) = 0.76875 V, RN = T(72) = 0.83125 V, so r = -62.5 mV, behind
-500 ohm), INP and INN about 0.8 V behind the delay line's through arms (rppd w=1u l=6u), the bias cell (cells/bias.sp,
+500 ohm), INP and INN about 0.8 V behind the delay line's through arms (rppd w=1u l=12u), the bias cell (cells/bias.sp,
 10 uA into IBIAS, MODE=1) for VB, PDB and MODEB, 20 fF of wire on each preamp output; INP - INN - r ramped from
 -40 mV up to +40 mV by 0.25 mV a clock (321 clocks) and back down the same steps.
 fine: INP and INN driven as the interpolator drives them at MODE=1 (common mode 1.0 V behind rppd w=1u l=60u,
@@ -117,8 +117,8 @@ vin vin 0 pwl({pwl})
 esp sp cm vin 0 0.5
 esn sn cm vin 0 -0.5
 vcm cm 0 0.8
-xrp sp inp 0 rppd w=1u l=6u
-xrn sn inn 0 rppd w=1u l=6u
+xrp sp inp 0 rppd w=1u l=12u
+xrn sn inn 0 rppd w=1u l=12u
 xcwp inp 0 cparasitic c=150f
 xcwn inn 0 cparasitic c=150f
 vrp srp 0 {rp}

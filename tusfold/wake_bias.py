@@ -39,7 +39,8 @@ RELEASE_EDGES = {1: bench.WAKE_RELEASE_EDGE, 0: 5}
 LIMIT = 500e-9          # the wake limit, both speeds
 HORIZON = 1000e-9       # a first settled code shown up to this long after the release is followed by WAKE_TAIL - 1 more
 PD_PERIODS = 4          # whole periods of power-down the currents are averaged over, ending 0.2 period before the release
-PIN_OFF_UA = 1e-3       # with the source off, at most this current into the pin in power-down (1 nA)
+PIN_OFF_UA = 1e-2       # with the source off, at most this current either way at the pin in power-down (10 nA, 0.1% of the
+                        # source): junction leakage alone puts 1.4 nA out of the pin at ff_hot
 PIN_ON_UA = 1.0         # with the source on (in power-down when left on, at the last code in both), at least this
 # name: (MODE, the source switched off with PD)
 CASES = {f"{bench.RATE[mode]}_{state}": (mode, state == "off") for mode in (1, 0) for state in ("on", "off")}

@@ -21,12 +21,13 @@ and near-zero power-down (PD), conversion enable (EN). Input 1 Vpp differential 
            |   quad drains split into 1 um^2 units, sine-shaped counts = current-mode      |
            |   interpolation by 8] -> 16 outputs                                           |
            |      |                                                                        |
-           |  [16 fine StrongARM latches, CLKF]               [10 coarse latches, CLKC] <--+
-           +--[cdelay: RC delay matched to the fine path]-----> (input vs reference pairs)
+           |  [16 fine StrongARM latches, CLKF]   [10 coarse preamps: input vs reference] <--+
+           +--[cdelay: all-pass line, the fine path's delay]-->      | gain 2.2
+                  |                                    [10 coarse latches, CLKC]
                   | f[15:0] cyclic thermometer                     | c[9:0]
                   +--------------------+---------------------------+
                                        |
-   CLK,EN,PD,MODE -> [clkgen: CLKF, then CLKC 0.6 ns later]   [encoder (SystemVerilog): XOR/OR fine code,
+   CLK,EN,PD,MODE -> [clkgen: CLKF and CLKC together]          [encoder (SystemVerilog): XOR/OR fine code,
    IBIAS --------> [bias: VB, PDB, MODEB]                        bit-sync on the fine LSB, D register,
                                                                  D = 0 for the first samples after PD]
                                                                        |
@@ -34,7 +35,7 @@ and near-zero power-down (PD), conversion enable (EN). Input 1 Vpp differential 
 ```
 
 Files: `cells/` (one block a file: `core.sp` with `ladder.sp` and `preamp.sp`, `pamp.sp`, `evenfold.sp`,
-`interp.sp` (written by `scripts/gen_interp.py`), `flatch.sp`, `clatch.sp`, `cdelay.sp`, `bias.sp`,
+`interp.sp` (written by `scripts/gen_interp.py`), `flatch.sp` (fine and coarse latches), `cpre.sp`, `cdelay.sp`, `bias.sp`,
 `clkgen.sp`, and the top netlist `tusfold.sp`),
 `layout/core.py` (the drawn core, klayout.db), `rtl/` (encoder), `model/` (the real-number SystemVerilog model,
 `doc/model.md`), `tusfold/` (benches, measurements, the model's fit `fit.py` and runner `model.py`), `benches/blocks/` (block benches),
@@ -83,18 +84,21 @@ core, sign-off); wake_wrong_codes 0 at every corner (sign-off); sine_error_40 1 
 at worst; sign-off);
 dc_mismatch_40 1 LSB in each of 3 samples (sign-off).
 
-Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`,
-extracted core, `doc/records/skew_all.txt`): 1.27 / 1.58 / 1.69 positions at 40 MS/s and 4.02 / 4.49 / 3.54 at
-10 MS/s (tt / ss_cold / ff_hot) against +-2 for the margin; the 10 MS/s figures are a miss, listed in
-`signoff/pending` with three attempts in `doc/failures.md`. Recorded sines (every code against the input
-at one sampling instant, extracted core, the model's codes beside the transistors'): 1 LSB at 40 MS/s at
-ss_cold, 2 LSB at 10 MS/s at tt; the model within 2 LSB of the transistors on both (`doc/records/sine_ss_cold.txt`,
-`doc/records/sine10_tt.txt`, `doc/model.md`); crossed corners: `doc/crossed_corners.md` (schematic with
-estimated core wires, before the core was drawn). dc40 with mismatch over 10 seeds (`make dc40mm SAMPLES=10`, tt, extracted core): within 1 LSB in nine
-seeds, 31 LSB in one (x = 127.5, seed 9; the same seed was 17 LSB off on the schematic), listed in
-`signoff/pending`: the coarse latch's offset is 22 mV rms (2.8 positions, worst 49.5 mV over 30 samples,
-`make clatch-offset`, `doc/records/clatch_offset_tt.txt`, one latch alone, schematic), where its sizes
-assumed about 8 mV; the coarse latch is the next thing to mend.
+Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`, extracted core,
+`doc/records/skew_all.txt`): 0.46 / 1.47 / 0.95 positions at 40 MS/s and 0.69 / 1.72 / 1.51 at 10 MS/s (tt /
+ss_cold / ff_hot) against +-2, with the all-pass line and the coarse preamps (1.46-1.88 and 3.86-4.80 with the RC
+line before). The coarse path's offset, a preamp into its latch over 30 mismatch samples (`make clatch-offset`,
+tt, schematic): 4.54 mV rms (0.58 position), worst 10.5 mV, band at most 0.25 mV (21.95 mV rms, worst 49.5 mV and
+a 10-12 mV band for the coarse latch before it). Power-down with the IBIAS source switched off together with PD,
+and left on (`make wake-bias`, extracted core): the datasheet's power-down table. Still open (`signoff/pending`):
+the crossed corners and the 10 MS/s sine on this coarse path, and dc40 with mismatch over 30 seeds (the 10 seeds
+recorded, `doc/records/dc40mm_tt.txt`, were made with the coarse latch before: seed 9 read 31 LSB off).
+Recorded sines made before the coarse preamps (every code against the input at one sampling instant, extracted
+core, the model's codes beside the transistors'): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt
+(`doc/records/sine_ss_cold.txt`, `doc/records/sine10_tt.txt`); crossed corners: `doc/crossed_corners.md`
+(schematic with estimated core wires, before the core was drawn). The core's supply drop (`make supply-ir`,
+Magic's resistance extraction): 12-13 mV from the pins, and the fine crossings move at most 0.08 LSB with the
+supplies' resistance, 0.26 LSB with every net's (`signoff/pending`: supply-feed, wire-r).
 
 Through the model fitted at tt (recorded, `doc/records/model-*_tt.txt`, view model): DNL 0.125 LSB and INL
 0.59 LSB at worst at 40 MS/s (0.125 and 0.53 at 10 MS/s) from a ramp of 1/16 LSB a sample, all 128 codes; 8192
@@ -129,10 +133,12 @@ layout's picture by `layout/core.py` (`make layout`).
 - The second even-folding stage and the interpolation are one block (`interp`): headroom left no
   room for mirrors, so each quad device is split by its drain into equal 1 um^2 unit fingers whose
   counts follow F's sine shape.
-- The fine path is slower than planned (about 6 ns at 40 MS/s, 11 ns at 10 MS/s): matching took gain
-  and gate area. The coarse latches read the input through an RC delay matched to it in each mode
-  (`cdelay`), and the fine latches fire first, 0.6 ns before the coarse ones, so the coarse latches'
-  kickback reaches no fine decision. At 10 MS/s this misses the skew margin (`doc/front_end.md`).
+- The fine path is slower than planned (about 6.7 ns at 40 MS/s, 11.2 ns at 10 MS/s): matching took gain
+  and gate area. The coarse path matches it with an all-pass line (`cdelay`: unit gain, so no loss at the
+  sine's peaks) and a resistor-loaded preamp ahead of each coarse latch (`cpre`), whose loads double at
+  MODE=0 as the fine path's do; the preamp divides the coarse latch's offset and keeps its kickback off the
+  taps and the input, so both latch groups fire together and the coarse latch is the fine latch's cell
+  (`doc/front_end.md`).
 - The core's columns are grouped by fold (P0..P7), not in reference order, so each P pair is a short local
   track; the taps run the whole array instead (`doc/layout.md`).
 - A preamp tail is 25 fingers of w=1u l=4u (the bias unit's width at twice its length, 3.3 times the
@@ -160,11 +166,11 @@ The tests of the project's own code (measurements, encoder):
 Other targets: `make layout` (the core's GDS in build/gds and `doc/core_layout.png`), `make extract` (Magic's
 extraction through `signoff extract` and its merge, `build/extracted/core.merged.spice`), `make dc40 dc10 wake zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
 the fine crossings against its mismatch-free twin), `make skew CORNER=all` (coarse/fine skew on a
-steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse latch's offset over 30 mismatch samples, recorded), `make flatch-offset` (the fine latch's offset and memory band over 30 mismatch samples, driven as at MODE=1, recorded), `make blocks` (every block bench at every corner),
+steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse path's offset and memory band over 30 mismatch samples, a preamp into its latch, recorded), `make flatch-offset` (the fine latch's offset and memory band over 30 mismatch samples, driven as at MODE=1, recorded), `make blocks` (every block bench at every corner),
 `make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
 (failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
-sine at 40 MS/s, the model's codes beside the transistors'), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=10` (dc40 with mismatch,
-seeds 1..10), `make mode-change CORNER=all` (MODE changed in standby both ways and in power-down, codes checked from the resumption on), `make supply-ir` (the core on Magic's resistance extraction, its supplies' alone and every net's, against the capacitance-only core: supply drop and crossing shifts at MODE=1; outside CI, about 16 CPU-minutes of extraction once and 11-21 a corner), and through the model fitted at the corner (`scripts/model_records.py`): `make model-linearity`
+sine at 40 MS/s, the model's codes beside the transistors'), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=30 JOBS=4` (dc40 with mismatch,
+seeds 1..30, JOBS at a time), `make mode-change CORNER=all` (MODE changed in standby both ways and in power-down, codes checked from the resumption on), `make wake-bias CORNER=all` (PD released with the IBIAS source switched off with it and left on, both speeds), `make supply-ir` (the core on Magic's resistance extraction, its supplies' alone and every net's, against the capacitance-only core: supply drop and crossing shifts at MODE=1; outside CI, about 16 CPU-minutes of extraction once and 11-21 a corner), and through the model fitted at the corner (`scripts/model_records.py`): `make model-linearity`
 (DNL and INL from a ramp of 1/16 LSB a sample, both speeds), `make model-spectrum` (8192 samples near 4.9 MHz),
 `make model-sweep` (SNDR against input frequency up to Nyquist, both speeds), `make model-mismatch SAMPLES=10`
 (SNDR near 4.9 MHz at both speeds over mismatch seeds). `make model-params` fits the model at tt into

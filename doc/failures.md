@@ -265,6 +265,10 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
 - **ngspice's loop variable in a file name.** `wrdata static$m.txt` wrote a file named `static` in both
   modes (the second overwrote the first). Fix: the skew deck writes each mode's files by name.
 
+- **The wake with the IBIAS source off failed its own set-up check at ff_hot** (make wake-bias): the check that the
+  source is off allowed 1 nA at the pin, and junction leakage at 70 C puts 1.4 nA out of it (tt 0.09 nA). The
+  check tells a source that is off from one that is on (9.2-9.6 uA): it now allows 10 nA either way.
+
 ## Coarse and fine timing
 The coarse/fine skew on a steady full-scale 4.9 MHz sine must stay within about +-2 positions (the -7/+9
 window less 2 of margin and about 3 for the coarse latches' offset). Until the coarse preamps (next section) the
@@ -320,6 +324,13 @@ DR-23); the line's values were set on the skew bench.
   2-3 ns time constants, slower than its 1.7 ns small-signal pole. Not a fault of the converter (the input
   moves at most 1.97 positions a nanosecond, and every coarse reference that the sine crosses recovers so on
   the skew bench); the bench now times the coarse path on x = p +- 2 and leaves the +-0.1 cycles uncounted.
+
+- **The line follows the passives, the fine path the devices** (review C-2, scripts/skew.py at the crossed
+  corners by hand): with the devices and the passives crossed the skew reaches 3.03 positions at MODE=1 and 5.59
+  at MODE=0 (ff_hot_rcwcs) and 4.11 at MODE=0 (ss_cold_rcbcs); at the locked corners the two move together.
+  Cause: rppd and MIM set 74% of the coarse path's delay (the coarse path alone, AC, MODE=0), where the fine
+  path's is rppd into gate capacitance. Not yet mended (more of the delay in gate capacitance, a shorter line);
+  listed (skew-margin).
 
 ## Clock generator
 - **CLKF inverted in the first netlist** (four inversions from the gated clock). Fix: the delay line

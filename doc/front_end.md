@@ -69,12 +69,12 @@ nanosecond at its steepest).
 
 The coarse path as built (design review DR-22, DR-23):
 
-- **cdelay**, a first-order all-pass lattice on the two input lines: rppd through arms (6 squares) and MIM
-  cross arms (0.44 pF; 0.66 pF more through a transmission gate at MODE=0). Its transfer is
+- **cdelay**, a first-order all-pass lattice on the two input lines: rppd through arms (12 squares) and MIM
+  cross arms (0.58 pF; 0.47 pF more through a transmission gate at MODE=0, held shorted at MODE=1). Its transfer is
   (1 - sRC) / (1 + sR(C + CL)), CL being the preamps' gates and wires: it delays without the loss at the
   sine's peaks that an RC section of the same delay has (one RC section long enough for MODE=0 lost 3.1-3.5
-  positions there; the lattice and the preamps together keep 0.993-0.998 of the amplitude, coarse path
-  alone, tt).
+  positions there; the lattice and the preamps together keep 0.990-0.996 of the amplitude, coarse path
+  alone, tt, by hand).
 - **cpre**, ten coarse preamps: the core preamp's topology (input against RP, RN against input, drains
   crossed, so the crossing holds whatever the common modes) on 8 uA tails, with rppd loads of about 30 kohm
   into the latch's gates; at MODE=0 the tails halve and a second rppd doubles each load, as in the P loads,
@@ -94,7 +94,21 @@ of it by about the same 1.1-1.5 ns at MODE=1 and 1.6-1.9 ns at MODE=0 at all thr
 positions left at the best single shift): the all-pass line and the preamps' rppd loads follow the fine
 path over the corners, and the line was lengthened by that shift.
 
-SKEW_TABLE
+Skew on a steady sine (benches/blocks/skew.sp, scripts/skew.py, worst of either sign, in positions; `make
+skew CORNER=all`, `doc/records/skew_all.txt`, the drawn core extracted), with the RC line and CLKC 0.6 ns after CLKF
+before, and with the coarse path as built:
+
+| corner | MODE=1, RC line | MODE=0, RC line | MODE=1, as built | MODE=0, as built |
+|---|---|---|---|---|
+| tt | 1.46 | 4.30 | 0.46 | 0.69 |
+| ss_cold | 1.37 | 4.80 | 1.47 | 1.72 |
+| ff_hot | 1.88 | 3.86 | 0.95 | 1.51 |
+
+The coarse path's offset (a preamp into its latch, 30 mismatch samples, `make clatch-offset`, tt, schematic) is 4.54
+mV rms (0.58 position), worst 10.5 mV, with a memory band of at most 0.25 mV; the coarse latch before it had 21.95 mV
+rms, worst 49.5 mV, and a band of 10-12 mV. Three sigma of it (1.7 positions) and the worst skew (1.72) leave 3.6
+positions to the window's -7 edge. At the crossed corners the coarse path as built has not been run yet
+(`signoff/pending`, skew-margin).
 
 The skew measure pairs each fine event with its static crossing through the known input, so a skew
 beyond 8 positions is told as such (review R4-3). At the crossed corners see `doc/crossed_corners.md`.
