@@ -62,15 +62,15 @@ core" below means the drawn core extracted with the schematics of the other bloc
 | row (limit) | figure | run (bench, corner, view) | status |
 |---|---|---|---|
 | ramp_all_codes (128 codes), ramp_monotonic (0) | 128 codes, 0 backsteps | ramp, tt, extracted core (sign-off) | met |
-| dc_error_40 (+-1.5 LSB) | 0 LSB at each corner | dc40, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
-| dc_error_10 (+-1.5 LSB) | 0 LSB at each corner | dc10, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
+| dc_error_40 (+-1.5 LSB) | 0 / 0 / 1 LSB | dc40, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
+| dc_error_10 (+-1.5 LSB) | 0 / 0 / 1 LSB | dc10, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
 | wake_time (500 ns; stretch 250 ns) | 145 / 136.25 / 136.25 ns (4 held samples; three releases at tt, one elsewhere) | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
-| pd_current (5 uA) | 0.036 / 0.006 / 0.71 uA | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
-| power_40 (7 mW) | 4.68 mW | dc40, tt, extracted core (sign-off) | met |
-| power_10 (2.5 mW) | 2.29 mW | dc10, tt, extracted core (sign-off) | met |
+| pd_current (5 uA) | 0.038 / 0.006 / 0.77 uA | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
+| power_40 (7 mW) | 4.95 mW | dc40, tt, extracted core (sign-off) | met |
+| power_10 (2.5 mW) | 2.42 mW | dc10, tt, extracted core (sign-off) | met |
 | zc_sigma (0.3 LSB) | 0.143-0.258 LSB in 30 samples (mean 0.201), no crossing lost | zc, tt, 30 samples, extracted core (sign-off) | met |
-| sndr (40 dB; stretch 42 dB) | 42.77 / 42.35 / 42.55 dB (coherent -0.5 dBFS 4.88 MHz sine, 1024 samples) | model, tt / ss_cold / ff_hot, fitted at the corner from block runs of the extracted core and the other blocks' schematics (sign-off) | met, stretch met |
-| model_agree_40 / _10 (1 LSB) | 0 / 0 / 1 LSB at 40 MS/s, 0 / 0 / 1 LSB at 10 MS/s | dc40, dc10, tt / ss_cold / ff_hot, model against the extracted core on the same 16 inputs (sign-off) | met |
+| sndr (40 dB; stretch 42 dB) | 42.83 / 42.40 / 42.61 dB (coherent -0.5 dBFS 4.88 MHz sine, 1024 samples) | model, tt / ss_cold / ff_hot, fitted at the corner from block runs of the extracted core and the other blocks' schematics (sign-off) | met, stretch met |
+| model_agree_40 / _10 (1 LSB) | 0 LSB at every corner at both speeds | dc40, dc10, tt / ss_cold / ff_hot, model against the extracted core on the same 16 inputs (sign-off) | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (sign-off) | met |
 | flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (sign-off) | met |
 | flow_route_violations (0) | 0 | enc_flow (sign-off) | met |
@@ -80,19 +80,19 @@ core" below means the drawn core extracted with the schematics of the other bloc
 The project's own rows (signoff/tusfold.toml, not locked): the fine-crossing pattern after the best
 straight line, 0.087-0.148 LSB rms (limit 0.2) and 0.200-0.304 LSB peak (limit 0.35) at 40 MS/s, 0.123-0.137
 and 0.256-0.263 at 10 MS/s, with the ladder's gain error printed beside it (zcnom, each corner, extracted
-core, sign-off); wake_wrong_codes 0 at every corner (sign-off); sine_error_40 1 LSB (tt, coarse latches 0.84 positions off
-at worst; sign-off);
-dc_mismatch_40 1 LSB in each of 3 samples (sign-off).
+core, sign-off); wake_wrong_codes 0 at every corner (sign-off); sine_error_40 1 LSB (tt; sign-off);
+dc_mismatch_40 1 / 1 / 0 LSB in its 3 samples (sign-off).
 
 Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`, extracted core,
-`doc/records/skew_all.txt`): 0.46 / 1.47 / 0.95 positions at 40 MS/s and 0.69 / 1.72 / 1.51 at 10 MS/s (tt /
+`doc/records/skew_all.txt`): 0.47 / 1.49 / 0.95 positions at 40 MS/s and 0.68 / 1.73 / 1.50 at 10 MS/s (tt /
 ss_cold / ff_hot) against +-2, with the all-pass line and the coarse preamps (1.46-1.88 and 3.86-4.80 with the RC
 line before). The coarse path's offset, a preamp into its latch over 30 mismatch samples (`make clatch-offset`,
 tt, schematic): 4.54 mV rms (0.58 position), worst 10.5 mV, band at most 0.25 mV (21.95 mV rms, worst 49.5 mV and
 a 10-12 mV band for the coarse latch before it). Power-down with the IBIAS source switched off together with PD,
 and left on (`make wake-bias`, extracted core): the datasheet's power-down table. Still open (`signoff/pending`):
-the crossed corners and the 10 MS/s sine on this coarse path, and dc40 with mismatch over 30 seeds (the 10 seeds
-recorded, `doc/records/dc40mm_tt.txt`, were made with the coarse latch before: seed 9 read 31 LSB off).
+the skew at the crossed corners (up to 5.59 positions at ff_hot_rcwcs, review C-2) and the 10 MS/s sine on this
+coarse path, and dc40 with mismatch over 30 seeds: 4 seeds so far with the coarse preamps, 1 LSB worst
+(`make dc40mm SAMPLES=4`, `doc/records/dc40mm_tt.txt`; with the coarse latch before, seed 9 of 10 read 31 LSB off).
 Recorded sines made before the coarse preamps (every code against the input at one sampling instant, extracted
 core, the model's codes beside the transistors'): 1 LSB at 40 MS/s at ss_cold, 2 LSB at 10 MS/s at tt
 (`doc/records/sine_ss_cold.txt`, `doc/records/sine10_tt.txt`); crossed corners: `doc/crossed_corners.md`

@@ -100,13 +100,13 @@ before, and with the coarse path as built:
 
 | corner | MODE=1, RC line | MODE=0, RC line | MODE=1, as built | MODE=0, as built |
 |---|---|---|---|---|
-| tt | 1.46 | 4.30 | 0.46 | 0.69 |
-| ss_cold | 1.37 | 4.80 | 1.47 | 1.72 |
-| ff_hot | 1.88 | 3.86 | 0.95 | 1.51 |
+| tt | 1.46 | 4.30 | 0.47 | 0.68 |
+| ss_cold | 1.37 | 4.80 | 1.49 | 1.73 |
+| ff_hot | 1.88 | 3.86 | 0.95 | 1.50 |
 
 The coarse path's offset (a preamp into its latch, 30 mismatch samples, `make clatch-offset`, tt, schematic) is 4.54
 mV rms (0.58 position), worst 10.5 mV, with a memory band of at most 0.25 mV; the coarse latch before it had 21.95 mV
-rms, worst 49.5 mV, and a band of 10-12 mV. Three sigma of it (1.7 positions) and the worst skew (1.72) leave 3.6
+rms, worst 49.5 mV, and a band of 10-12 mV. Three sigma of it (1.7 positions) and the worst skew (1.73) leave 3.6
 positions to the window's -7 edge. At the crossed corners the coarse path as built has not been run yet
 (`signoff/pending`, skew-margin).
 
