@@ -703,8 +703,9 @@ def write_datasheet(configs, verdicts, plots, args, records, notes):
         "",
         "tusfold-adc is a 7-bit, 40 MS/s cascaded even-folding and interpolating ADC hard macro on IHP SG13G2 "
         "(sg13_lv devices, one 1.14-1.26 V supply, 0-70 C): an rppd reference ladder, a resistor-loaded preamp array, "
-        "two cascaded even-folding stages (fold rate 4), current-mode interpolation by 8, 16 fine and 10 coarse "
-        "dynamic latches and an XOR/OR encoder with bit-sync on the fine LSB. It runs at 40 MS/s for B-mode imaging "
+        "two cascaded even-folding stages (fold rate 4), current-mode interpolation by 8, 16 fine dynamic latches, "
+        "a coarse path of an all-pass line, 10 resistor-loaded preamps and 10 dynamic latches, "
+        "and an XOR/OR encoder with bit-sync on the fine LSB. It runs at 40 MS/s for B-mode imaging "
         "(MODE=1) and at 10 MS/s with reduced bias for Doppler (MODE=0), with power-down (PD), a fast wake from it "
         "and a conversion enable (EN).",
         "",
