@@ -174,7 +174,7 @@ Runs too long for the sign-off, or at corners or conditions that it does not run
 | [model-mismatch_tt.txt](records/model-mismatch_tt.txt) | model-mismatch (scripts/model_records.py) | tt | model (model/, doc/model.md) fitted at the corner from block runs of the drawn core extracted and the other blocks' schematics with the corner's mismatch | 2026-12-21 | FAILED (exit 1): mismatch failed: mismatch: seeds [5, 6] did not run to their end | fit_psum_rms_mv = 0.213853, fit_pamp_rms_mv = 0.503111, fit_ef1_rms_mv = 2.19814, fit_interp_rms_mv = 0.879013, fit_zc_block_rms_lsb = 0.0956796, fit_interp_steps = 0, fit_zc_rms_lsb = 0.0956796, fit_zc_peak_lsb = 0.236972; 610 more figures in the file |
 | [model-spectrum_tt.txt](records/model-spectrum_tt.txt) | model-spectrum (scripts/model_records.py) | tt | model (model/, doc/model.md) fitted at the corner from block runs of the drawn core extracted and the other blocks' schematics | 2026-12-21 | passed | fit_psum_rms_mv = 0.222733, fit_pamp_rms_mv = 0.547778, fit_ef1_rms_mv = 2.16416, fit_interp_rms_mv = 0.11793, fit_zc_block_rms_lsb = 0.053333, fit_interp_steps = 0, fit_zc_rms_lsb = 0.053333, fit_zc_peak_lsb = 0.104532; 34 more figures in the file |
 | [model-sweep_tt.txt](records/model-sweep_tt.txt) | model-sweep (scripts/model_records.py) | tt | model (model/, doc/model.md) fitted at the corner from block runs of the drawn core extracted and the other blocks' schematics | 2026-12-21 | passed | fit_psum_rms_mv = 0.222733, fit_pamp_rms_mv = 0.547778, fit_ef1_rms_mv = 2.16416, fit_interp_rms_mv = 0.11793, fit_zc_block_rms_lsb = 0.053333, fit_interp_steps = 0, fit_zc_rms_lsb = 0.053333, fit_zc_peak_lsb = 0.104532; 88 more figures in the file |
-| [sine10_tt.txt](records/sine10_tt.txt) | sine10 (tusfold/bench.py) | tt | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | worst_err_lsb = 2, tau_ns = 10.65, coarse_err_pos = 6.17193, coarse_err_low_pos = -6.17193, coarse_err_high_pos = 1.83902, join_misses = 0, samples = 32, fit_psum_rms_mv = 0.176868; 40 more figures in the file |
+| [sine10_tt.txt](records/sine10_tt.txt) | sine10 (tusfold/bench.py) | tt | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | worst_err_lsb = 2, tau_ns = 11.15, coarse_err_pos = 2.46855, coarse_err_low_pos = -2.46855, coarse_err_high_pos = 1.06227, join_misses = 0, samples = 32, fit_cpre_rms_mv = 1.3761; 52 more figures in the file |
 | [sine_ss_cold.txt](records/sine_ss_cold.txt) | sine (tusfold/bench.py) | ss_cold | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | worst_err_lsb = 1, tau_ns = 7.1, coarse_err_pos = 2.67354, coarse_err_low_pos = 0, coarse_err_high_pos = 2.67354, join_misses = 0, samples = 32, fit_psum_rms_mv = 0.299887; 40 more figures in the file |
 | [skew_all.txt](records/skew_all.txt) | skew_all | - | block benches (benches/blocks/*.sp) on the schematics (cells/*.sp) and, where a bench includes it, the drawn core extracted (build/extracted/core.merged.spice); not the model | 2026-12-21 | 3 of 3 runs ran to their end on one version of their sources | 24 figures in the file |
 | [supply_ir_ff_hot.txt](records/supply_ir_ff_hot.txt) | supply_ir (scripts/supply_ir.py) | ff_hot | the drawn core extracted with VSS and VDDA wire resistance (build/supply_ir/core.supply.spice) and with every net's (build/supply_ir/core.rc.spice), against it with capacitance only (build/extracted/core.merged.spice); the other blocks schematic (cells/*.sp) | 2026-12-21 | passed | fine_shift_max_lsb = 0.081882, p_shift_max_lsb = 0.0161933, vss_rise_max_mv_x64 = 13.2756, vdda_drop_max_mv_x64 = 12.081, vss_spread_mv_x64 = 0.0437634, i_core_rc_ua_x64 = 1567.02, i_core_c_ua_x64 = 1781.12, full_fine_shift_max_lsb = 0.263865; 24 more figures in the file |

@@ -318,6 +318,11 @@ DR-23); the line's values were set on the skew bench.
   1.4 ns earlier in the input's history, that is a line 1.4 ns longer; make skew CORNER=all then read 5.44 /
   5.52 / 5.29 positions at MODE=1. Fix: the line lengthened by the measured shift (12 squares, 0.58 pF, and
   0.47 pF more at MODE=0): 0.47-1.49 positions at MODE=1 and 0.69-1.72 at MODE=0.
+- **The line's delay moved with the input level at MODE=1** (the model's fit, run c, tt): 4.5-4.8 ns up to x = 75,
+  5.6 ns at the top, with a slow tail after it (2.1 mV 25 ns after the ramp's top), 4.3 mV rms left by the fit.
+  Cause: the Doppler capacitors' inner nodes floated behind their open gates at MODE=1. Fix: a second gate holds
+  each shorted on its own input at MODE=1: 0.77 mV rms left and crossing lags within 0.12 ns (the sign-off run's fit
+  at tt, a21c954).
 - **A coarse decision 0.1 position from its reference came out wrong after a 0.55 V step** (benches/blocks/latch.sp,
   tt, cycle 6: the input and the references jump 11.5 ns before the edge). The preamp's output, driven to one
   rail by the step, was still 0.5 mV short of its 1.7 mV at the edge: it recovers from saturation with about

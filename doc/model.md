@@ -115,7 +115,11 @@ preamps (at 1.97 LSB/ns, -0.7..+0.8 positions of coarse reading); at MODE=0 the 
 within 0.1 ns). The coarse path leads the fine path by 0.12 ns at MODE=1 and 0.40 ns at MODE=0 (both latch groups
 fire together). The coarse decks' up thresholds lie 1.25-1.75 mV above their dn thresholds at MODE=1 (a decision
 held over a band of 2.5-3.5 mV after a forcing input of +-128 mV), within the search's 0.5 mV step at MODE=0. Each
-fit took 366-396 CPU-seconds, 264-307 of them the 26 decks of run e.
+fit took 366-396 CPU-seconds, 264-307 of them the 26 decks of run e. The line then got gates that hold each Doppler
+capacitor shorted at MODE=1 (cells/cdelay.sp as of a21c954); with them the sign-off run's fits at tt (model and dc10
+benches of a21c954, extracted core) leave 0.77 mV rms on the ramp at MODE=1 and 0.92 at MODE=0, crossing lags within
+0.12 and 0.10 ns, and a coarse path of 6.31 ns at MODE=1 and 10.81 ns at MODE=0, the model's equal to the
+transistors' (coarse_delay_ns, model_coarse_delay_ns).
 
 With the former coarse path (an RC line and a coarse latch on the references, CLKC 0.6 ns after CLKF; by hand,
 before the coarse preamps were built):
