@@ -248,8 +248,8 @@ After the first cut, and the matching redesign
        and keeps its kickback off the taps and the input (0.3 mV on the inputs, 1.8 mV on the taps' far side of
        500 ohm; ``benches/blocks/latch.sp``, tt). ``cells/clatch.sp`` is gone. The coarse path's offset: 4.54 mV rms
        (0.58 position), worst 10.5 mV, band at most 0.25 mV over 30 samples (tt, schematic).
-     - ``make clatch-offset`` (the preamp and its latch, 30 samples, recorded); ``make dc40mm`` (4 seeds recorded,
-       1 LSB worst; 30 pending under ``dc40mm-long``); the CI row dc_mismatch_40 (1 / 1 / 0 LSB).
+     - ``make clatch-offset`` (the preamp and its latch, 30 samples, recorded); ``make dc40mm SAMPLES=30`` (tt,
+       extracted core: 1 LSB at worst in 15 seeds, 0 in 15; seed 9 reads 0); the CI row dc_mismatch_40 (1 / 1 / 0 LSB).
    * - DR-23
      - One RC section on the coarse input could not follow the fine path at 10 MS/s: long enough, it lost
        3.1-3.5 positions at a full-scale 4.9 MHz sine's peaks; as built the skew was 3.86-4.80 positions at MODE=0.
@@ -258,8 +258,8 @@ After the first cut, and the matching redesign
        coarse preamps' rppd loads into the latches' gates double with MODE as the fine path's do, and CLKC fires
        with CLKF (the preamps isolate the coarse latches' kickback): skew 0.47 / 1.49 / 0.95 positions at MODE=1
        and 0.68 / 1.73 / 1.50 at MODE=0 (tt / ss_cold / ff_hot).
-     - ``make skew CORNER=all`` (``doc/records/skew_all.txt``, extracted core); pending ``skew-margin`` for the
-       crossed corners and the 10 MS/s sine records.
+     - ``make skew CORNER=all`` (``doc/records/skew_all.txt``, extracted core); ``make sine10`` at tt, ss_cold and
+       ff_hot (coarse readings within -2.61 positions); pending ``skew-margin`` for the crossed corners (C-2).
    * - DR-24
      - In power-down the IBIAS pin still takes the bench's 10 uA; the pd_current row counts VDDA only, and no run
        showed a wake with the bias source off.

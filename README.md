@@ -90,12 +90,13 @@ line before). The coarse path's offset, a preamp into its latch over 30 mismatch
 tt, schematic): 4.54 mV rms (0.58 position), worst 10.5 mV, band at most 0.25 mV (21.95 mV rms, worst 49.5 mV and
 a 10-12 mV band for the coarse latch before it). Power-down with the IBIAS source switched off together with PD,
 and left on (`make wake-bias`, extracted core): the datasheet's power-down table. Still open (`signoff/pending`):
-the skew at the crossed corners (up to 5.59 positions at ff_hot_rcwcs, review C-2), the 10 MS/s sine at ss_cold and
-ff_hot, and dc40 with mismatch over 30 seeds: 4 seeds so far with the coarse preamps, 1 LSB worst
-(`make dc40mm SAMPLES=4`, `doc/records/dc40mm_tt.txt`; with the coarse latch before, seed 9 of 10 read 31 LSB off).
+the skew at the crossed corners (up to 5.59 positions at ff_hot_rcwcs, review C-2). dc40 with mismatch over 30 seeds
+(`make dc40mm SAMPLES=30`, tt, extracted core, `doc/records/dc40mm_tt.txt`): 1 LSB at worst in 15 seeds, 0 in the
+other 15 (with the coarse latch before the preamps, seed 9 of 10 read 31 LSB off; it reads 0 now).
 Recorded sines (every code against the input at one sampling instant, extracted core, the model's codes beside the
-transistors'): 2 LSB at 10 MS/s at tt with the coarse preamps, the coarse readings within -2.47 / +1.06 positions
-(-6.17 with the RC line before; `doc/records/sine10_tt.txt`, the model within 2 LSB); 1 LSB at 40 MS/s at ss_cold,
+transistors'): 2 LSB at 10 MS/s at tt, ss_cold and ff_hot with the coarse preamps, the coarse readings within -2.47 /
+-2.61 / -0.28 positions (-6.17 at tt with the RC line before; `doc/records/sine10_*.txt`, the model within 2 / 2 / 3
+LSB of the transistors); 1 LSB at 40 MS/s at ss_cold,
 made before the coarse preamps (`doc/records/sine_ss_cold.txt`); crossed corners: `doc/crossed_corners.md`
 (schematic with estimated core wires, before the core was drawn). The core's supply drop (`make supply-ir`,
 Magic's resistance extraction): 12-13 mV from the pins, and the fine crossings move at most 0.08 LSB with the

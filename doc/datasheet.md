@@ -165,7 +165,7 @@ Runs too long for the sign-off, or at corners or conditions that it does not run
 | [blocks_tt.txt](records/blocks_tt.txt) | blocks_tt | - | schematic (cells/*.sp), block benches (benches/blocks/*.sp); model, not extracted | 2026-12-20 | 11 of 11 runs ran to their end on one version of their sources | 582 figures in the file |
 | [clatch_offset_tt.txt](records/clatch_offset_tt.txt) | clatch_offset_tt | - | schematic (cells/cpre.sp into cells/flatch.sp, with cells/bias.sp: one coarse preamp and its latch alone) | - | - | 67 figures in the file |
 | [crossed_corners.txt](records/crossed_corners.txt) | crossed_corners | - | schematic (cells/*.sp), block benches (benches/blocks/*.sp); model, not extracted | 2026-12-20 | 60 of 60 runs ran to their end on one version of their sources | 2950 figures in the file |
-| [dc40mm_tt.txt](records/dc40mm_tt.txt) | dc40mm (tusfold/bench.py) | tt | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | largest over the seeds: worst_err_lsb = 1 (4 seeds); 16 more figures in the file |
+| [dc40mm_tt.txt](records/dc40mm_tt.txt) | dc40mm (tusfold/bench.py) | tt | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | largest over the seeds: worst_err_lsb = 1 (30 seeds); 120 more figures in the file |
 | [flatch_offset_tt.txt](records/flatch_offset_tt.txt) | flatch_offset_tt | - | schematic (cells/flatch.sp), one latch alone | - | - | 67 figures in the file |
 | [mode_change_ff_hot.txt](records/mode_change_ff_hot.txt) | mode_change (tusfold/mode_change.py) | ff_hot | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | cpu_s_standby_1to0 = 469.965, wall_s_standby_1to0 = 474.465, t_mode_to_on_ns_standby_1to0 = 93.75, before_err_lsb_standby_1to0 = 0, held_changes_standby_1to0 = 0, t_valid_ns_standby_1to0 = 25, valid_by_500ns_standby_1to0 = 1, wrong_codes_standby_1to0 = 0; 28 more figures in the file |
 | [mode_change_ss_cold.txt](records/mode_change_ss_cold.txt) | mode_change (tusfold/mode_change.py) | ss_cold | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | cpu_s_standby_1to0 = 493.487, wall_s_standby_1to0 = 499.32, t_mode_to_on_ns_standby_1to0 = 93.75, before_err_lsb_standby_1to0 = 0, held_changes_standby_1to0 = 0, t_valid_ns_standby_1to0 = 25, valid_by_500ns_standby_1to0 = 1, wrong_codes_standby_1to0 = 0; 28 more figures in the file |
@@ -174,6 +174,8 @@ Runs too long for the sign-off, or at corners or conditions that it does not run
 | [model-mismatch_tt.txt](records/model-mismatch_tt.txt) | model-mismatch (scripts/model_records.py) | tt | model (model/, doc/model.md) fitted at the corner from block runs of the drawn core extracted and the other blocks' schematics with the corner's mismatch | 2026-12-21 | FAILED (exit 1): mismatch failed: mismatch: seeds [5, 6] did not run to their end | fit_psum_rms_mv = 0.213853, fit_pamp_rms_mv = 0.503111, fit_ef1_rms_mv = 2.19814, fit_interp_rms_mv = 0.879013, fit_zc_block_rms_lsb = 0.0956796, fit_interp_steps = 0, fit_zc_rms_lsb = 0.0956796, fit_zc_peak_lsb = 0.236972; 610 more figures in the file |
 | [model-spectrum_tt.txt](records/model-spectrum_tt.txt) | model-spectrum (scripts/model_records.py) | tt | model (model/, doc/model.md) fitted at the corner from block runs of the drawn core extracted and the other blocks' schematics | 2026-12-21 | passed | fit_psum_rms_mv = 0.222733, fit_pamp_rms_mv = 0.547778, fit_ef1_rms_mv = 2.16416, fit_interp_rms_mv = 0.11793, fit_zc_block_rms_lsb = 0.053333, fit_interp_steps = 0, fit_zc_rms_lsb = 0.053333, fit_zc_peak_lsb = 0.104532; 34 more figures in the file |
 | [model-sweep_tt.txt](records/model-sweep_tt.txt) | model-sweep (scripts/model_records.py) | tt | model (model/, doc/model.md) fitted at the corner from block runs of the drawn core extracted and the other blocks' schematics | 2026-12-21 | passed | fit_psum_rms_mv = 0.222733, fit_pamp_rms_mv = 0.547778, fit_ef1_rms_mv = 2.16416, fit_interp_rms_mv = 0.11793, fit_zc_block_rms_lsb = 0.053333, fit_interp_steps = 0, fit_zc_rms_lsb = 0.053333, fit_zc_peak_lsb = 0.104532; 88 more figures in the file |
+| [sine10_ff_hot.txt](records/sine10_ff_hot.txt) | sine10 (tusfold/bench.py) | ff_hot | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | worst_err_lsb = 2, tau_ns = 10.2, coarse_err_pos = 0.474842, coarse_err_low_pos = -0.277333, coarse_err_high_pos = 0.474842, join_misses = 0, samples = 32, fit_cpre_rms_mv = 1.11649; 52 more figures in the file |
+| [sine10_ss_cold.txt](records/sine10_ss_cold.txt) | sine10 (tusfold/bench.py) | ss_cold | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | worst_err_lsb = 2, tau_ns = 12.2, coarse_err_pos = 2.61029, coarse_err_low_pos = -2.61029, coarse_err_high_pos = 0.315643, join_misses = 0, samples = 32, fit_cpre_rms_mv = 1.64417; 52 more figures in the file |
 | [sine10_tt.txt](records/sine10_tt.txt) | sine10 (tusfold/bench.py) | tt | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | worst_err_lsb = 2, tau_ns = 11.15, coarse_err_pos = 2.46855, coarse_err_low_pos = -2.46855, coarse_err_high_pos = 1.06227, join_misses = 0, samples = 32, fit_cpre_rms_mv = 1.3761; 52 more figures in the file |
 | [sine_ss_cold.txt](records/sine_ss_cold.txt) | sine (tusfold/bench.py) | ss_cold | the drawn core extracted (build/extracted/core.merged.spice), the other blocks schematic (cells/*.sp), encoder RTL through d_cosim | 2026-12-21 | passed | worst_err_lsb = 1, tau_ns = 7.1, coarse_err_pos = 2.67354, coarse_err_low_pos = 0, coarse_err_high_pos = 2.67354, join_misses = 0, samples = 32, fit_psum_rms_mv = 0.299887; 40 more figures in the file |
 | [skew_all.txt](records/skew_all.txt) | skew_all | - | block benches (benches/blocks/*.sp) on the schematics (cells/*.sp) and, where a bench includes it, the drawn core extracted (build/extracted/core.merged.spice); not the model | 2026-12-21 | 3 of 3 runs ran to their end on one version of their sources | 24 figures in the file |
