@@ -720,13 +720,18 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed of zc and dc40mm run by hand (default 1)")
     args = parser.parse_args(argv)
     setting = Setting(args.corner, args.out, mismatch=args.bench in MISMATCH, seed=args.seed)
+    return run_timed(args.bench, lambda: BENCHES[args.bench](setting), setting)
+
+
+def run_timed(name, function, setting):
+    """Run a bench's function; say on stderr that it failed (exit status 1) or how long it took (0)."""
     began = time.monotonic()
     try:
-        BENCHES[args.bench](setting)
+        function()
     except (sim.SimError, ValueError) as error:
-        print(f"{args.bench} failed: {error}", file=sys.stderr)
+        print(f"{name} failed: {error}", file=sys.stderr)
         return 1
-    print(f"{args.bench} at {setting.corner}: {time.monotonic() - began:.0f} s wall", file=sys.stderr)
+    print(f"{name} at {setting.corner}: {time.monotonic() - began:.0f} s wall", file=sys.stderr)
     return 0
 
 

@@ -203,14 +203,7 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="run folder (default build/bench/CORNER)")
     args = parser.parse_args(argv)
     setting = bench.Setting(args.corner, args.out)
-    began = time.monotonic()
-    try:
-        mode_change(setting)
-    except (sim.SimError, ValueError) as error:
-        print(f"mode_change failed: {error}", file=sys.stderr)
-        return 1
-    print(f"mode_change at {setting.corner}: {time.monotonic() - began:.0f} s wall", file=sys.stderr)
-    return 0
+    return bench.run_timed("mode_change", lambda: mode_change(setting), setting)
 
 
 if __name__ == "__main__":

@@ -26,7 +26,6 @@ import argparse
 import math
 import re
 import sys
-import time
 
 import numpy as np
 
@@ -200,14 +199,7 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     setting = bench.Setting(args.corner, args.out)
-    began = time.monotonic()
-    try:
-        wake_bias(setting, args.jobs)
-    except (sim.SimError, ValueError) as error:
-        print(f"wake_bias failed: {error}", file=sys.stderr)
-        return 1
-    print(f"wake_bias at {setting.corner}: {time.monotonic() - began:.0f} s wall", file=sys.stderr)
-    return 0
+    return bench.run_timed("wake_bias", lambda: wake_bias(setting, args.jobs), setting)
 
 
 if __name__ == "__main__":
