@@ -209,7 +209,7 @@ iibias 0 ibias 10u
 ribias ibias 0 1meg
 vpd pd 0 0
 vmode mode 0 {{vdd}}
-xfe vdda 0 inp inn reft refb ibias pd mode {' '.join(f'i{k}p i{k}n' for k in range(16))} {' '.join(f'r{i}p r{i}n' for i in range(10))} tusfold_fe
+xfe vdda 0 inp inn reft refb ibias pd mode {' '.join(f'i{k}p i{k}n' for k in range(16))} {' '.join(f'co{i}p co{i}n' for i in range(10))} tusfold_fe
 .control
 dc vx {SWEEP_FROM - 64:.2f} {SWEEP_TO - 64:.2f} {step}
 {lets}
