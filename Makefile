@@ -7,6 +7,8 @@
 #   make zc [CORNER=tt] [SEED=1]    fine-crossing sigma: one mismatch sample against its mismatch-free twin
 #   make sine [CORNER=tt]       4.9 MHz full-scale sine at 40 MS/s; recorded in doc/records/sine_CORNER.txt
 #   make sine10 [CORNER=tt]     the same at 10 MS/s (MODE=0); recorded in doc/records/sine10_CORNER.txt
+#   make sndr40 [CORNER=tt]     SNDR at 40 MS/s: coherent -0.5 dBFS sine, 31 cycles in 256 samples (4.84 MHz), the
+#                               model's SNDR on the same samples beside it; recorded in doc/records/sndr40_CORNER.txt
 #   make mode-change [CORNER=tt|all]   MODE changed in standby (both ways) and in power-down (1 to 0), codes valid
 #                               500 ns after (tusfold/mode_change.py); recorded in doc/records/mode_change_CORNER.txt
 #                               (all: each locked corner recorded in its own)
@@ -50,7 +52,7 @@ ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: supply-ir model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset flatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget wake-bias
+.PHONY: supply-ir model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset flatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 sndr40 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget wake-bias
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
@@ -176,6 +178,9 @@ sine: cosim deps extract
 
 sine10: cosim deps extract
 	$(call record,sine10,$(PYTHON) -m tusfold.bench sine10 --corner $(CORNER))
+
+sndr40: cosim deps extract
+	$(call record,sndr40,$(PYTHON) -m tusfold.bench sndr40 --corner $(CORNER))
 
 # MODE changed while the converter is stopped (tusfold/mode_change.py): three runs side by side; CORNER=all records
 # each locked corner in turn.

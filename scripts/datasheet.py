@@ -58,6 +58,7 @@ VIEWS = {
     "zc": ("extracted core", f"transistors with mismatch: {_CORE} (the front end alone, latches excluded)"),
     "zcnom": ("extracted core", f"transistors: {_CORE} (the front end alone, no mismatch)"),
     "sine": ("extracted core", _LOOP),
+    "sndr40": ("extracted core", _LOOP),
     "dc40mm": ("extracted core", f"transistors with mismatch: {_CORE}, the encoder RTL through d_cosim"),
     "model": ("model", "the real-number model (model/, doc/model.md) fitted at the corner from block runs of the transistors"),
     "dc40.model_diff_lsb": ("model vs extracted core", _AGAINST),

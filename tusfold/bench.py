@@ -1,4 +1,4 @@
-"""Transistor benches of the whole converter: ramp, dc40, dc10, dc40mm, wake, sine, sine10, zc and zcnom.
+"""Transistor benches of the whole converter: ramp, dc40, dc10, dc40mm, wake, sine, sine10, sndr40, zc and zcnom.
 
 Each bench writes plain ngspice decks around the top netlist cells/tusfold.sp, runs them (one ngspice
 thread a run, several runs side by side), reads the output pins and prints its figures as
@@ -21,6 +21,7 @@ ideal at the corner's voltages.
 
 import argparse
 import concurrent.futures
+import dataclasses
 import hashlib
 import json
 import math
@@ -428,57 +429,138 @@ def wake(setting):
 
 # ---------------------------------------------------------------------------------------------- sine
 
-def sine_x(t):
-    """The sine's input position at time t, with t = 0 at the first sample's clock edge (global sample 0)."""
-    return SINE_CENTRE + SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_FREQ * np.asarray(t) + SINE_PHASE)
+@dataclasses.dataclass(frozen=True)
+class SineStimulus:
+    """A sine about x = SINE_CENTRE through the converter: x(t) = SINE_CENTRE + amplitude sin(2 pi freq t + phase)
+    in LSB, with t = 0 at the clock edge of global sample 0; `samples` samples read, run in `segments` segments
+    side by side."""
+    amplitude: float      # LSB
+    freq: float           # Hz
+    phase: float          # rad at global sample 0
+    samples: int
+    segments: int
+
+    def x(self, t):
+        """The input position at time t (t = 0 at global sample 0's clock edge)."""
+        return SINE_CENTRE + self.amplitude * np.sin(2 * np.pi * self.freq * np.asarray(t) + self.phase)
 
 
-def sine(setting, mode):
-    """A full-scale 4.9 MHz sine (63.5 LSB about x = 64) through the converter, SINE_SAMPLES samples in
-    segments run side by side, each with a run-in of SINE_RUNIN clocks on the same sine, codes checked
-    across the joins. Sample k is taken at the clock edge t_k (the start of the edge at the CLK source).
-    Figures: the worst |code - ideal code of x(t_k - tau)| with the one delay tau (SINE_TAUS) that makes it
-    least (a tau at an end of the search fails), and, from the coarse latches' outputs at each sample, the
-    largest distance in positions by which their count disagrees with the input at t_k - tau."""
-    period, per = PERIOD[mode], SINE_SAMPLES // SINE_SEGMENTS
-    edges = per + SINE_RUNIN
-    line, stop = tran(period, edges + 1)
-    amplitude = SINE_AMPLITUDE * LSB / 2
+SINE = SineStimulus(SINE_AMPLITUDE, SINE_FREQ, SINE_PHASE, SINE_SAMPLES, SINE_SEGMENTS)
+# sndr40: a coherent -0.5 dBFS sine, SNDR40_CYCLES (31) cycles in 256 samples at 40 MS/s (4.84375 MHz), phase as
+# sine's (no sample falls on x = 64, a code edge). 4 segments of 64 samples side by side, 4 x 70 clocks of CPU time and
+# 70 of wall time: 2 of 128 take 134 clocks of wall time; 8 of 32 take 8 x 38 of CPU time, and 76 of wall time 4 at a time.
+SNDR40_SAMPLES, SNDR40_SEGMENTS, SNDR40_FIN, SNDR40_DBFS = 256, 4, 4.9e6, -0.5
+SNDR40_CYCLES = measure.coherent_cycles(SNDR40_SAMPLES, 1 / PERIOD[1], SNDR40_FIN)
+SNDR40 = SineStimulus(64 * 10 ** (SNDR40_DBFS / 20), SNDR40_CYCLES / (SNDR40_SAMPLES * PERIOD[1]), SINE_PHASE,
+                      SNDR40_SAMPLES, SNDR40_SEGMENTS)
+
+
+def segment_plan(samples, segments, runin=SINE_RUNIN):
+    """(first, edges) of each segment of a record of `samples` samples in `segments` equal segments: first is the
+    global sample of the segment's local clock edge 0, `runin` samples before the first sample it adds to the
+    record, and edges its clock edges (run-in and body)."""
+    if not (isinstance(samples, int) and isinstance(segments, int) and segments > 0 and samples > 0):
+        raise ValueError(f"{samples!r} samples in {segments!r} segments: whole numbers above 0")
+    if samples % segments:
+        raise ValueError(f"{samples} samples do not divide into {segments} equal segments")
+    per = samples // segments
+    if per < JOIN or runin < JOIN + ENCODER_HOLD:
+        raise ValueError(f"segments of {per} samples with a run-in of {runin}: at least {JOIN} samples and a run-in of "
+                         f"{JOIN + ENCODER_HOLD} (the encoder's held samples, then the join's)")
+    return [(index * per - runin, per + runin) for index in range(segments)]
+
+
+def source_phase_deg(stimulus, first, period):
+    """The phase in degrees (0..360) of the SIN sources of a segment whose local clock edge 0 is global sample
+    `first`: local time t is global time t + first * period - T_PRE."""
+    return math.degrees(2 * np.pi * stimulus.freq * (first * period - T_PRE) + stimulus.phase) % 360
+
+
+def model_sine_phase(stimulus, runin, period):
+    """The phase (rad) of the model's Sine, whose sample 0 is global sample -runin: model.Sine counts its phase
+    from its sample 0's clock edge."""
+    return stimulus.phase - 2 * np.pi * stimulus.freq * runin * period
+
+
+def stimulus_cycles(stimulus, period):
+    """The whole number of the sine's cycles in its samples; a sine that is not coherent is a ValueError."""
+    cycles = stimulus.freq * stimulus.samples * period
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise ValueError(f"{stimulus.freq / 1e6:.6g} MHz is {cycles:.6g} cycles in {stimulus.samples} samples, "
+                         "not a whole number: no coherent record")
+    return int(round(cycles))
+
+
+def sine_record(setting, mode, name, stimulus, sndr=False):
+    """A sine (`stimulus`) through the converter at MODE = mode, its samples in segments run side by side (folders
+    NAME_0, NAME_1, ...), each with a run-in of SINE_RUNIN clocks on the same sine, codes checked across the joins.
+    Sample k is taken at the clock edge t_k (the start of the edge at the CLK source). Figures: the worst |code -
+    ideal code of x(t_k - tau)| with the one delay tau (SINE_TAUS) that makes it least (a tau at an end of the search
+    fails), and, from the coarse latches' outputs at each sample, the largest distance in positions by which their
+    count disagrees with the input at t_k - tau; then the model fitted at this corner and mode on the same sine:
+    its worst difference from the transistors' codes and its own worst error and tau. With sndr (a coherent
+    stimulus, else ValueError) the SNDR of the codes and of the model's (measure.sndr_db) too, and a join that
+    misses fails. Codes in NAME_samples.txt, the model's beside them in NAME_model.txt."""
+    period = PERIOD[mode]
+    cycles = stimulus_cycles(stimulus, period) if sndr else None
+    plan = segment_plan(stimulus.samples, stimulus.segments)
+    line, _ = tran(period, plan[0][1] + 1)
+    amplitude = stimulus.amplitude * LSB / 2
 
     def segment(index):
-        first = index * per - SINE_RUNIN          # global sample number of local edge 0
-        # local time t is global time t + first * period; x(global time) with 0 at global edge 0.
-        phase = math.degrees(2 * np.pi * SINE_FREQ * (first * period - T_PRE) + SINE_PHASE) % 360
+        first, edges = plan[index]                # global sample number of local edge 0, edges run
+        phase = source_phase_deg(stimulus, first, period)
         p, n = x_volts(SINE_CENTRE)
-        body = sources(setting, mode, f"sin({p:.6f} {amplitude:.6g} {SINE_FREQ:.6g} 0 0 {phase:.6f})",
-                       f"sin({n:.6f} {-amplitude:.6g} {SINE_FREQ:.6g} 0 0 {phase:.6f})")
+        body = sources(setting, mode, f"sin({p:.6f} {amplitude:.6g} {stimulus.freq:.6g} 0 0 {phase:.6f})",
+                       f"sin({n:.6f} {-amplitude:.6g} {stimulus.freq:.6g} 0 0 {phase:.6f})")
         body += (f"{line}\n.control\nrun\n{WRITE}\nwrdata latches.txt {LATCHES}\n"
                  "wrdata input.txt v(inp_s) v(inn_s)\n.endc\n")
-        name = f"sine{RATE[mode]}_{index}"
-        setting.run(name, setting.deck(f"sine at {RATE[mode]} MS/s, segment {index}: samples {first}..{first + edges - 1}", body))
-        folder = setting.folder / name
+        run = f"{name}_{index}"
+        setting.run(run, setting.deck(f"sine at {RATE[mode]} MS/s, segment {index}: samples {first}..{first + edges - 1}", body))
+        folder = setting.folder / run
         codes = codes_at(folder / "pins.txt", read_times(period, 0, edges), setting.vdd)
         edge_times = T_PRE + np.arange(edges) * period
         # The source must give the sine of the figures: the bench's own check of its stimulus.
         vin = levels_at(folder / "input.txt", 2, edge_times, "the input")
         drawn = 64 + (vin[:, 0] - vin[:, 1]) / LSB
-        meant = sine_x((first + np.arange(edges)) * period)
+        meant = stimulus.x((first + np.arange(edges)) * period)
         if np.max(np.abs(drawn - meant)) > 0.01:
-            raise sim.SimError(f"{name}: the input source is {np.max(np.abs(drawn - meant)):.3f} LSB off the sine")
+            raise sim.SimError(f"{run}: the input source is {np.max(np.abs(drawn - meant)):.3f} LSB off the sine")
         # Latch outputs (Q) of each sample, read before the falling clock edge at which the encoder takes them.
         latches = measure.bits(levels_at(folder / "latches.txt", 26, edge_times + 0.45 * period, "the latch outputs"),
                                setting.vdd, 26)
         return codes, latches
 
-    parts = side_by_side(segment, range(SINE_SEGMENTS), SINE_SEGMENTS)
+    parts = side_by_side(segment, range(len(plan)), len(plan))
     codes, joins = measure.join_segments([codes for codes, _ in parts], SINE_RUNIN, JOIN)
     latches = np.concatenate([bits[SINE_RUNIN:] for _, bits in parts])
+    if sndr:
+        if joins:
+            figures(join_misses=joins)
+            raise ValueError(f"{name}: {joins} codes at the joins differ from the segment before by more than 1 LSB, "
+                             "so the segments are no one record")
+        found = measure.sndr_db(codes, cycles)
+        figures(sndr_db=found, enob_bits=(found - 1.76) / 6.02, fin_mhz=stimulus.freq / 1e6, cycles=cycles)
+    # The model fitted at this corner and mode on the same sine: model sample j is global sample j - SINE_RUNIN.
+    from . import fit, model
+    model_input = model.Sine(SINE_CENTRE, stimulus.amplitude, stimulus.freq, model_sine_phase(stimulus, SINE_RUNIN, period))
+    try:
+        params = model_fit(setting, mode)
+        model_codes = model_run(setting, mode, params, SINE_RUNIN + codes.size, model_input)[SINE_RUNIN:]
+    except (fit.FitError, model.ModelError) as error:
+        raise sim.SimError(f"{name}: the model fitted at {setting.corner}, MODE={mode}: {error}") from None
     times = np.arange(codes.size) * period
-    tau, worst = measure.sine_fit(codes, times, sine_x, SINE_TAUS[mode])
-    x = sine_x(times - tau)
+    np.savetxt(setting.folder / f"{name}_model.txt", np.column_stack([times * 1e9, codes, model_codes]),
+               fmt=["%.3f", "%d", "%d"], header="t_k (ns), transistor code, model code (the same input)")
+    if sndr:
+        figures(model_sndr_db=measure.sndr_db(model_codes, cycles))
+    diff, where = measure.worst_code_diff(model_codes, codes)
+    figures(model_diff_lsb=diff, model_diff_at_ns=times[where] * 1e9)
+    tau, worst = measure.sine_fit(codes, times, stimulus.x, SINE_TAUS[mode])
+    x = stimulus.x(times - tau)
     counts = latches[:, 16:].sum(axis=1)
     coarse = measure.coarse_errors(counts, x)
-    np.savetxt(setting.folder / f"sine{RATE[mode]}_samples.txt",
+    np.savetxt(setting.folder / f"{name}_samples.txt",
                np.column_stack([times * 1e9, x, codes, measure.ideal_code(x), counts, coarse, latches]),
                fmt=["%.3f", "%.3f", "%d", "%d", "%d", "%.3f"] + ["%d"] * 26,
                header=f"t_k (ns), x(t_k - tau) with tau = {tau * 1e9:.2f} ns, code, ideal code, coarse count, "
@@ -486,17 +568,20 @@ def sine(setting, mode):
     figures(worst_err_lsb=worst, tau_ns=tau * 1e9, coarse_err_pos=float(np.max(np.abs(coarse))),
             coarse_err_low_pos=float(np.min(coarse)), coarse_err_high_pos=float(np.max(coarse)),
             join_misses=joins, samples=codes.size)
-    # The model fitted at this corner and mode on the same sine: model sample j is global sample j - SINE_RUNIN.
-    from . import model
-    params = model_fit(setting, mode)
-    stimulus = model.Sine(SINE_CENTRE, SINE_AMPLITUDE, SINE_FREQ, SINE_PHASE - 2 * np.pi * SINE_FREQ * SINE_RUNIN * period)
-    model_codes = model_run(setting, mode, params, SINE_RUNIN + codes.size, stimulus)[SINE_RUNIN:]
-    model_tau, model_worst = measure.sine_fit(model_codes, times, sine_x, SINE_TAUS[mode])
-    diff, where = measure.worst_code_diff(model_codes, codes)
-    np.savetxt(setting.folder / f"sine{RATE[mode]}_model.txt", np.column_stack([times * 1e9, codes, model_codes]),
-               fmt=["%.3f", "%d", "%d"], header="t_k (ns), transistor code, model code (the same input)")
-    figures(model_diff_lsb=diff, model_diff_at_ns=times[where] * 1e9, model_worst_err_lsb=model_worst,
-            model_tau_ns=model_tau * 1e9)
+    model_tau, model_worst = measure.sine_fit(model_codes, times, stimulus.x, SINE_TAUS[mode])
+    figures(model_worst_err_lsb=model_worst, model_tau_ns=model_tau * 1e9)
+
+
+def sine(setting, mode):
+    """A full-scale 4.9 MHz sine (63.5 LSB about x = 64) through the converter, SINE_SAMPLES samples in
+    SINE_SEGMENTS segments (sine_record)."""
+    sine_record(setting, mode, f"sine{RATE[mode]}", SINE)
+
+
+def sndr40(setting):
+    """SNDR of the converter at 40 MS/s (MODE=1): a coherent -0.5 dBFS sine, SNDR40_CYCLES cycles in SNDR40_SAMPLES
+    samples (4.84375 MHz), in SNDR40_SEGMENTS segments (sine_record), with the model's SNDR on the same samples."""
+    sine_record(setting, 1, "sndr40", SNDR40, sndr=True)
 
 
 # --------------------------------------------------------------------------------------------- model
@@ -708,7 +793,8 @@ def zcnom(setting):
 
 
 BENCHES = {"ramp": ramp, "dc40": lambda s: dc(s, 1), "dc10": lambda s: dc(s, 0), "dc40mm": dc_mismatch,
-           "wake": wake, "sine": lambda s: sine(s, 1), "sine10": lambda s: sine(s, 0), "zc": zc, "zcnom": zcnom, "model": model_sine}
+           "wake": wake, "sine": lambda s: sine(s, 1), "sine10": lambda s: sine(s, 0), "sndr40": sndr40, "zc": zc,
+           "zcnom": zcnom, "model": model_sine}
 MISMATCH = {"zc", "dc40mm"}    # run by hand with the corner's _mismatch libraries and --seed
 
 

@@ -81,7 +81,9 @@ The project's own rows (signoff/tusfold.toml, not locked): the fine-crossing pat
 straight line, 0.087-0.148 LSB rms (limit 0.2) and 0.200-0.304 LSB peak (limit 0.35) at 40 MS/s, 0.123-0.137
 and 0.256-0.263 at 10 MS/s, with the ladder's gain error printed beside it (zcnom, each corner, extracted
 core, sign-off); wake_wrong_codes 0 at every corner (sign-off); sine_error_40 1 LSB (tt; sign-off);
-dc_mismatch_40 1 / 1 / 0 LSB in its 3 samples (sign-off).
+dc_mismatch_40 1 / 1 / 0 LSB in its 3 samples (sign-off); sndr_transistors_40 (40 dB) not met: 39.13 dB (`make sndr40`, tt, extracted core,
+`doc/records/sndr40_tt.txt`; not yet in a sign-off run), the model fitted at tt 42.06 dB on the same 256 samples (the
+model and fit of commit 1cb1c09, by hand; the record's model_sndr_db, 43.27 dB, came from changes to the model not yet committed).
 
 Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`, extracted core,
 `doc/records/skew_all.txt`): 0.47 / 1.49 / 0.95 positions at 40 MS/s and 0.68 / 1.73 / 1.50 at 10 MS/s (tt /
@@ -171,7 +173,8 @@ the fine crossings against its mismatch-free twin), `make skew CORNER=all` (coar
 steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse path's offset and memory band over 30 mismatch samples, a preamp into its latch, recorded), `make flatch-offset` (the fine latch's offset and memory band over 30 mismatch samples, driven as at MODE=1, recorded), `make blocks` (every block bench at every corner),
 `make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
 (failures too) to `doc/records/TARGET_CORNER.txt`: `make sine CORNER=ss_cold` (4.9 MHz full-scale
-sine at 40 MS/s, the model's codes beside the transistors'), `make sine10` (the same at 10 MS/s), `make dc40mm SAMPLES=30 JOBS=4` (dc40 with mismatch,
+sine at 40 MS/s, the model's codes beside the transistors'), `make sine10` (the same at 10 MS/s), `make sndr40` (SNDR at 40 MS/s of a coherent -0.5 dBFS sine, 31 cycles in 256 samples
+(4.84 MHz), the model's SNDR on the same samples beside it), `make dc40mm SAMPLES=30 JOBS=4` (dc40 with mismatch,
 seeds 1..30, JOBS at a time), `make mode-change CORNER=all` (MODE changed in standby both ways and in power-down, codes checked from the resumption on), `make wake-bias CORNER=all` (PD released with the IBIAS source switched off with it and left on, both speeds), `make supply-ir` (the core on Magic's resistance extraction, its supplies' alone and every net's, against the capacitance-only core: supply drop and crossing shifts at MODE=1; outside CI, about 16 CPU-minutes of extraction once and 11-21 a corner), and through the model fitted at the corner (`scripts/model_records.py`): `make model-linearity`
 (DNL and INL from a ramp of 1/16 LSB a sample, both speeds), `make model-spectrum` (8192 samples near 4.9 MHz),
 `make model-sweep` (SNDR against input frequency up to Nyquist, both speeds), `make model-mismatch SAMPLES=10`
