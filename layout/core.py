@@ -256,7 +256,7 @@ TY["VDDA"] += 0.4
 TY["MODEB"] += 0.8
 TW = {"VSS": 1.2, "VDDA": 1.2}
 Y_LOAD = TY["MODEB"] + 4.0      # loads' resistor bodies start here
-Y_LAD = Y_MIR - 17.0                   # ladder strip (rppd along x, 4 um wide)
+Y_LAD = Y_MIR - 17.0                   # ladder strip (rppd along x, LAD_W wide)
 
 
 
@@ -544,13 +544,19 @@ def main():
     return (ax0, ax1)
 
 
-SEG = 16.82                     # ladder segment pitch: 15 um body, two heads, 0.6 um gap
+SEG = 16.82                     # ladder segment pitch (the taps' M5 lines keep their places along the array)
+LAD_W, LAD_L = 8.0, 7.5         # ladder segment: rppd w = 8 um l = 7.5 um (cells/ladder.sp), centred in its pitch
+LAD_L_END = {1: 6.65, 22: 6.6}  # the end segments R0 and R21 (strip places 1 and 22), shorter: cells/ladder.sp
+LAD_LINK = (0.5, 4.0)           # M1 link between neighbouring heads, its bottom and top above the strip's bottom
 
 
-def rseg(xo, yo):
-    """One ladder segment, rppd w = 4 um l = 15 um turned to run along x; returns (left head, right head) boxes."""
-    pcell("rppd", xo, yo, rot=90, w="4u", l="15u")
-    return pya.DBox(xo - 15.43, yo + 0.02, xo - 15.13, yo + 3.98), pya.DBox(xo + 0.13, yo + 0.02, xo + 0.43, yo + 3.98)
+def rseg(xo, yo, length=LAD_L):
+    """One ladder segment, rppd w = LAD_W l = length turned to run along x, its body's middle at xo - 7.5 (the middle
+    of its pitch); returns its (left head, right head) M1 boxes as the PCell draws them."""
+    heads, _, _ = pcell("rppd", xo - (15.0 - length) / 2, yo, rot=90, w="%gu" % LAD_W, l="%gu" % length)
+    if len(heads) != 2:
+        raise SystemExit("core.py: the rppd PCell drew %d M1 heads, not 2" % len(heads))
+    return heads[0], heads[1]
 
 
 def draw_ladder(x_start, yo, x_pdb):
@@ -573,13 +579,13 @@ def draw_ladder(x_start, yo, x_pdb):
     x = mb.x1 + 1.0 + 15.61
     heads = []
     for i in range(24):
-        heads.append(rseg(x + i * SEG, yo))
+        heads.append(rseg(x + i * SEG, yo, LAD_L_END.get(i, LAD_L)))
     joints = []                 # joint k (tap Tk) = right head of segment k (k = 0 .. 22: segment 0 is the dummy)
     for k in range(23):
         r = heads[k][1]
         l_ = heads[k + 1][0]
-        box("m1", r.left, r.bottom, l_.right, r.top)
-        joints.append((r.left + l_.right) / 2)
+        box("m1", r.left, yo + LAD_LINK[0], l_.right, yo + LAD_LINK[1])
+        joints.append(round((r.left + l_.right) / 2 / (2 * SNAP)) * 2 * SNAP)   # on the 10 nm grid: vias centred on it keep their width
     # dummies: the free head tied to the joint beside it on M2 at yo + 1
     for (hd, xj) in ((heads[0][0], joints[0]), (heads[23][1], joints[22])):
         xh = hd.center().x

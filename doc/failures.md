@@ -48,6 +48,26 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   into the other node of the sum; worst fine crossing error 0.72 LSB at tt, 0.64 at ss_cold, 0.87 at
   ff_hot (bench zc, nominal, schematic).
 
+- **The converter's SNDR at 4.84 MHz was below 40 dB on transistors.** sndr40 (tt, extracted core, 990 ohm
+  ladder segments; coherent -0.5 dBFS sine, 31 cycles in 256 samples): 39.13 dB, a third harmonic at -42.3 dBc,
+  where the model fitted at tt gave 42.06 dB on the same samples. Cause (the front end with its 16 fine latches
+  as loads, by hand, tt): the delay from the input to each P crossing depended on where the crossing lay,
+  2.53 ns at x = 64 to 3.17 ns at x = 40 and 88, alike on a 0.5 and a 1.97 LSB/ns ramp and in an AC run; with
+  every tap held at AC ground the spread fell from 0.22 to 0.09 ns rms, and the fine crossings on the sine from
+  0.34 to 0.07 LSB rms off one delay and gain. The preamps' tap-side devices kick the taps of a 21.8 kohm string
+  through their gate capacitance, so each preamp's tap difference follows the input by up to 2% at 5 MHz (zero at
+  x = 64, whose preamp takes both references from one tap). Tap capacitors helped little (4 pF a tap: 0.11 ns
+  rms), and 2 pF between mirrored taps as much as a third of the string's ohms but would slow the wake. Fix:
+  252 ohm segments of the same area (8 um x 7.5 um), a quarter of the ohms, at 0.063 mW more from the references:
+  0.11 / 0.16 / 0.07 LSB rms at tt / ss_cold / ff_hot, sndr40 41.21 dB at ss_cold and 42.08 dB at ff_hot.
+- **The larger ladder current compressed the ladder.** With 252 ohm segments throughout, the 37-39 ohm outside
+  each end (the bench's 25 ohm source, the power-down switch) took 4.6 mV at each end: the fine crossings lay up to
+  1.05 / 1.13 / 1.24 LSB from their ideal places (tt / ss_cold / ff_hot, front-end DC sweep by hand) and dc10 read
+  x = 8.5 as 7 at tt. End segments shorter by the whole drop bent the ends instead (the pattern about the best line
+  0.336 LSB peak at ff_hot, against the project's 0.35). Fix: end segments 28 and 29 ohm shorter, three quarters
+  of the drop: 0.47 / 0.56 / 0.66 LSB from the ideal places at worst and 0.21-0.31 LSB peak about the line, as with
+  990 ohm segments.
+
 ## Interpolator and latches
 - **Tail current 2.4x too high** (485 uA instead of 200 uA) from one w=100u device: the width effect
   again. Fix: m = 100 copies of the bias unit.

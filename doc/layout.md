@@ -22,7 +22,7 @@ Bottom to top:
 
 | tier | what | metal |
 |---|---|---|
-| ladder strip | REFB switch with a substrate tie, dummy, R0..R21 (rppd 4 um x 15 um turned along x), dummy, REFT switch in its n-well; 20 coarse straps (rppd 2 um x 1 um) below it, their R ports labelled at their free ends | M1 joints; taps up on M5 from the top side |
+| ladder strip | REFB switch with a substrate tie, dummy, R0..R21 (rppd 8 um x 7.5 um turned along x, R0 and R21 6.65 and 6.6 um long, each centred in its 16.82 um pitch), dummy, REFT switch in its n-well; 20 coarse straps (rppd 2 um x 1 um) below it, their R ports labelled at their free ends | M1 joints; taps up on M5 from the top side |
 | mirror strip | the PMOS mirrors of the end cells at -40, -32 and 168, each pair with its n-well tie | M2, M3 up to the column |
 | tail rows | eight finger rows under every column, tail 1, 2, 2, 1, 1, 2, 2, 1, a substrate tie under each | M2 rail a tail in each row, M3 up to the PD switch |
 | PD-switch row | two minimum-length switches a column | M3 up to the pair sources |
@@ -70,8 +70,10 @@ The current and swing that the other records (capacitance only) do not hold are 
   -5/+7% at MODE=1 and -2/+14% at MODE=0 over the three corners (`benches/blocks/tailunit.sp`), with 3.3
   times the area. A finger of w = 2 um, l = 4 um (the unit's W/L) carried 1.14-1.53 units' current: the
   kit's narrow-width effect (`doc/failures.md`, Drawn core).
-- **Ladder.** One straight strip of 22 equal segments with a dummy segment at each end (both heads tied
-  to the end tap), taps all taken from the top side; the coarse straps hang from the bottom side.
+- **Ladder.** One straight strip of 22 segments with a dummy segment at each end (both heads tied
+  to the end tap), taps all taken from the top side; the coarse straps hang from the bottom side. Each
+  segment is centred in a pitch of 16.82 um and joined to the next by an M1 link, so the taps' M5 lines lie
+  16.82 um apart along the array.
 - **P loads.** The eight rppd bodies of a fold (two halves of each 1.71 kohm load, two halves of each
   Doppler resistor) are drawn P N N P P N N P, all in one orientation, so P and N share a centroid.
 - Every n-channel device is within 20 um of a substrate tie (LU.b), every PMOS beside an n-well tie.
