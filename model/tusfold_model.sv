@@ -3,7 +3,7 @@
 // preamps and their 10 latches on CLKC), and the encoder RTL (rtl/tusfold_encoder.sv, unchanged) on CLK with
 // rst = PD (doc/model.md).
 // Parameters come from the file of +params=FILE (tusfold_m_pkg); its dt_ps must equal DT_PS, the step of the
-// tick that drives every lag (the taus were fitted for it).
+// tick that drives every lag and every preamp cell's input delay (the taus and delays were fitted for it).
 // Hazard: the file's analog parameters belong to one mode; a sample taken at the other MODE is warned of once.
 `timescale 1ns/1fs
 module tusfold_model #(
@@ -47,9 +47,9 @@ module tusfold_model #(
         return -1;
     endfunction
 
-    // Step tick of the lags: it toggles at n dt, n >= 1, and every edge is a step (one wake-up a step). The model
-    // has no wake-up: in power-down (PD = 1) the lags take no step and hold their state, and the steps go on dt after
-    // PD falls (on the n dt grid where PD falls on it).
+    // Step tick of the lags and the input delays: it toggles at n dt, n >= 1, and every edge is a step (one wake-up
+    // a step). The model has no wake-up: in power-down (PD = 1) the lags and delays take no step and hold their state,
+    // and the steps go on dt after PD falls (on the n dt grid where PD falls on it).
     logic tick = 1'b0;
     always begin
         if (pd === 1'b1) @(negedge pd);
@@ -117,7 +117,7 @@ module tusfold_model #(
 
     real y [0:26];
     for (genvar j = 0; j < 27; j++) begin : g_pre
-        tusfold_m_preamp #(.J(j)) u_pre (.vid(vid), .dref(dtap[cell_ref(j)]), .y(y[j]));
+        tusfold_m_preamp #(.J(j), .DT_PS(DT_PS)) u_pre (.tick(tick), .vid(vid), .dref(dtap[cell_ref(j)]), .y(y[j]));
     end
 
     real q [0:7];

@@ -15,6 +15,7 @@ def synthetic_params(seed=0):
     groups = {"lad_d": d, "cref": d[2 + 2 * np.arange(10)],
               "pre_a": 0.108 * (1 + 0.003 * rng.standard_normal(27)), "pre_w": 0.147 * (1 + 0.003 * rng.standard_normal(27)),
               "pre_o": np.concatenate([0.5e-3 * rng.standard_normal(23), np.array([-16, -8, 8, 16]) * LSB]),
+              "pre_d": np.zeros(27),
               "psum_b": np.zeros(8),
               "pamp_a": 0.42 + 0.003 * rng.standard_normal(8), "pamp_o": 1e-3 * rng.standard_normal(8),
               "pamp_v": 0.108 + 0.002 * rng.standard_normal(8), "pamp_b": 1e-3 * rng.standard_normal(8),
@@ -47,7 +48,7 @@ X = np.arange(-16, 144.001, 0.25)
 def test_every_parameter_named_once():
     names = model_eq.names()
     assert len(names) == len(set(names))
-    assert len(names) == 23 + 10 + 3 * 27 + 8 + 4 * 8 + 5 * 4 + 3 * 2 + 3 * 16 + 2 * 16 + 3 * 10 + 2 * 10 + 9
+    assert len(names) == 23 + 10 + 4 * 27 + 8 + 4 * 8 + 5 * 4 + 3 * 2 + 3 * 16 + 2 * 16 + 3 * 10 + 2 * 10 + 9
     assert set(synthetic_params()) == set(names)
 
 
@@ -89,6 +90,42 @@ def test_lag_of_a_ramp_and_of_a_step():
     assert model_eq.lag(np.full(5, 0.3), dt, 1e-9) == pytest.approx(np.full(5, 0.3))   # from rest
     with pytest.raises(ValueError):
         model_eq.lag(step, dt, -1e-9)
+
+
+def test_delay_of_a_ramp_from_rest_and_by_column():
+    dt = 10e-12
+    ramp = np.maximum(np.arange(400) * dt - 1e-9, 0) * 1e9        # 1 a ns after 1 ns at rest
+    for d in (0.0, 30e-12, 0.255e-9, 1.5e-9):
+        delayed = model_eq.delay(ramp, dt, d)
+        late = np.arange(400) * dt > 1e-9 + d + dt
+        assert delayed[late] == pytest.approx(ramp[late] - d * 1e9, abs=1e-9)   # linear between the samples
+        assert np.all(delayed[:int(d / dt) + 1] == 0)                       # from rest
+    assert np.array_equal(model_eq.delay(ramp, dt, 0.0), ramp)
+    both = model_eq.delay(np.column_stack([ramp, ramp]), dt, [0.5e-9, 0.2e-9])   # one delay a column, either order
+    assert both[-1] == pytest.approx([ramp[-1] - 0.5, ramp[-1] - 0.2])
+    both = model_eq.delay(np.column_stack([ramp, ramp]), dt, [0.2e-9, 0.5e-9])
+    assert both[-1] == pytest.approx([ramp[-1] - 0.2, ramp[-1] - 0.5])
+    with pytest.raises(ValueError):
+        model_eq.delay(ramp, dt, -1e-12)
+    with pytest.raises(ValueError):
+        model_eq.delay(ramp, dt, np.nan)
+
+
+def test_cell_delay_moves_its_p_crossing_alone():
+    # cell 11 (x = 64, P3) delayed 0.4 ns: P3's crossing near x = 64 is 0.4 ns later, its others and P4's stay
+    params = synthetic_params(9)
+    dt = 10e-12
+    _, stop = fit.ramp_points()
+    t = np.arange(0, stop, dt)
+    vid = model_eq.vid_of(fit.ramp_x(t))
+    delayed = dict(params, pre_d_11=0.4)
+    before, after = (model_eq.chain(vid, dt, p, "p")["p"] for p in (params, delayed))
+    crossings = lambda p, column: fit.signal_crossings(t, p[:, column])[0]
+    moved = crossings(after, 3) - crossings(before, 3)
+    at_64 = np.abs(crossings(before, 3) - (fit.RAMP_HOLD + 84 / fit.SLOPE) - 2.7e-9) < 2e-9
+    assert at_64.sum() == 1 and moved[at_64][0] == pytest.approx(0.4e-9, abs=5e-12)
+    assert np.max(np.abs(moved[~at_64])) < 5e-12                        # cells 3 and 19 only feel its tail
+    assert np.array_equal(crossings(after, 4), crossings(before, 4))    # another P sum: not at all
 
 
 def test_chain_from_rest_holds_the_static_chain_and_lags_each_stage():
@@ -243,13 +280,86 @@ def test_lag_fit_recovers_taus_stage_by_stage():
     t_tr = np.arange(0, stop, dt_true)
     signals = model_eq.chain(model_eq.vid_of(fit.ramp_x(t_tr)), dt_true, truth)
     sweep_i = model_eq.static_chain(X, truth)["i"]
-    taus, spread, delay_tr, delay_model = fit.fit_lags(truth, X, sweep_i, t_tr, signals, dt)
-    # the transistor stand-in lags by tau + dt_true/2 a stage; the model at its step dt by tau + dt/2
-    for name in ("p", "q", "g", "i"):
-        assert taus[f"tau_{name}_ns"] == pytest.approx(truth[f"tau_{name}_ns"] - (dt - dt_true) / 2e-9, abs=2e-3)
-        assert spread[name] < 2e-12
-    assert delay_tr == pytest.approx(delay_model, abs=2e-3)
-    assert 6.0 < delay_tr < 6.8
+    for cell_delays in (True, False):
+        timing, lags, delay_tr, delay_model = fit.fit_lags(truth, X, sweep_i, t_tr, signals, dt, cell_delays)
+        # the transistor stand-in lags by tau + dt_true/2 a stage; the model at its step dt by tau + dt/2
+        for name in ("p", "q", "g", "i"):
+            assert timing[f"tau_{name}_ns"] == pytest.approx(truth[f"tau_{name}_ns"] - (dt - dt_true) / 2e-9, abs=2e-3)
+            assert np.max(np.abs(lags[name])) < 5e-12
+        assert np.max(model_eq.vector(timing, "pre_d")) < 3e-3
+        assert delay_tr == pytest.approx(delay_model, abs=2e-3)
+        assert 6.0 < delay_tr < 6.8
+
+
+# A pattern of P delays along the range as the ladder's kick gives it: none at x = 64 (cell 11), most near x = 32 and
+# 96 (cells 7 and 15), unequal on either side; the least of cells 1..21 (those crossing within the ramp) is 0.
+PATTERN = np.concatenate([0.66 * np.abs(np.sin(np.pi * (np.arange(23) - 11) / 8)) * (1 + 0.2 * (np.arange(23) > 11)),
+                          [0.9, 0.8, 0.1, 0.2]])
+
+
+def delayed_truth(seed, pattern):
+    truth = synthetic_params(seed)
+    truth.update({"tau_p_ns": 2.5, "tau_q_ns": 0.8, "tau_g_ns": 1.9, "tau_i_ns": 1.1})
+    truth.update(fit.flat({"pre_d": pattern}))
+    dt_true = 2e-12
+    _, stop = fit.ramp_points()
+    t_tr = np.arange(0, stop, dt_true)
+    return truth, t_tr, model_eq.chain(model_eq.vid_of(fit.ramp_x(t_tr)), dt_true, truth)
+
+
+@pytest.mark.parametrize("pattern", [PATTERN, PATTERN[list(range(22, -1, -1)) + [25, 26, 23, 24]]])
+def test_cell_delays_recovered_and_carried_to_the_ends(pattern):
+    truth, t_tr, signals = delayed_truth(10, pattern)
+    dt = 10e-12
+    sweep_i = model_eq.static_chain(X, truth)["i"]
+    timing, lags, delay_tr, delay_model = fit.fit_lags(truth, X, sweep_i, t_tr, signals, dt)
+    found = model_eq.vector(timing, "pre_d")
+    assert found[1:22] == pytest.approx(pattern[1:22], abs=3e-3)          # ns
+    assert found.min() == 0.0                                            # the fastest cell has none
+    # cells crossing outside the ramp take their nearest fitted neighbour's: 0 and the low end cells cell 1's,
+    # 22 and the high end cells cell 21's
+    assert list(found[[0, 23, 24]]) == [found[1]] * 3 and list(found[[22, 25, 26]]) == [found[21]] * 3
+    assert timing["tau_p_ns"] == pytest.approx(2.5 - (dt - 2e-12) / 2e-9, abs=3e-3)
+    assert np.max(np.abs(lags["p"])) <= fit.CELL_TOLERANCE
+    rms = lambda lags: 1e9 * np.sqrt(np.mean(lags ** 2))
+    assert rms(lags["p_undelayed"]) > 0.2
+    # the fine crossings follow within 10 ps rms (the worst, 35 ps, near x = 0 or 128, where cell 0's or 22's
+    # delay, not fitted, reaches by its tail); without the cells' delays they lie off by 0.1 ns rms
+    assert rms(lags["i"]) < 0.015 and np.max(np.abs(lags["i"])) < 0.05e-9
+    _, undelayed, _, _ = fit.fit_lags(truth, X, sweep_i, t_tr, signals, dt, cell_delays=False)
+    assert rms(undelayed["i"]) > 0.07
+
+
+def test_cell_delays_fail_on_a_lost_or_garbled_p_crossing():
+    truth, t_tr, signals = delayed_truth(11, PATTERN)
+    sweep_i = model_eq.static_chain(X, truth)["i"]
+    lost = dict(signals, p=signals["p"].copy())
+    lost["p"][:, 5] = np.abs(lost["p"][:, 5]) + 1e-3                     # P5 never crosses
+    with pytest.raises(fit.FitError):
+        fit.fit_lags(truth, X, sweep_i, t_tr, lost, 10e-12)
+    garbled = dict(signals, p=signals["p"].copy())
+    garbled["p"][100, 2] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_lags(truth, X, sweep_i, t_tr, garbled, 10e-12)
+    with pytest.raises(fit.FitError):                                     # a stage missing
+        fit.fit_lags(truth, X, sweep_i, t_tr, {n: v for n, v in signals.items() if n != "g"}, 10e-12)
+
+
+def test_crossing_cells_and_neighbours_in_both_orders():
+    static = [(np.array([40.1, 104.2]), np.array([1, -1])), (np.array([48.0]), np.array([1]))] + \
+             [(np.array([]), np.array([]))] * 6
+    assert fit.crossing_cells(static).tolist() == [8, 16, 9]
+    wrong = [(np.array([48.0]), np.array([1]))] + [(np.array([]), np.array([]))] * 7   # x = 48 is P1's, not P0's
+    with pytest.raises(fit.FitError):
+        fit.crossing_cells(wrong)
+    with pytest.raises(fit.FitError):
+        fit.crossing_cells([(np.array([]), np.array([]))] * 8)
+    for low, high in ((0.2, 0.5), (0.5, 0.2)):
+        spread = fit.spread_delays({1: low, 11: 0.0, 21: high})
+        assert list(spread[[0, 1, 23, 24]]) == [low] * 4 and list(spread[[21, 22, 25, 26]]) == [high] * 4
+        assert spread[6] == low and spread[7] == 0.0 and spread[16] == 0.0 and spread[17] == high
+    with pytest.raises(fit.FitError):
+        fit.spread_delays({})
 
 
 def test_lag_fit_fails_when_the_transistor_leads():

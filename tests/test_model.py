@@ -6,10 +6,14 @@ reads m, a slow ramp reads every code once in order, and the encoder holds the f
 at 0. A coarse reference moved 12 positions up reads wrong exactly where the coarse error leaves the encoder's
 -7..+9 window; one interpolation output with its two weights swapped crosses 4 LSB late and the codes move
 exactly where its fine bit is then wrong; the coarse line (its tau and high-frequency share k) and the coarse
-preamps' pole each make a wrong code after a step exactly where the coarse decision is then late. A missing or garbled parameter stops the model; the runner refuses
-garbled files and output. The step is 250 ps here (the lags at zero each add that step, 1 ns on the fine
-path; the input is a staircase of that step).
+preamps' pole each make a wrong code after a step exactly where the coarse decision is then late. The input delay
+block gives its numpy twin's values, and every preamp cell's input delayed by d reads on a ramp as the undelayed model
+on the ramp d later (the coarse path's lead inside the window). A missing or garbled parameter stops the model; the
+runner refuses garbled files and output. The step is 250 ps here (the lags at zero each add that step, 1 ns on the
+fine path; the input is a staircase of that step).
 """
+
+import subprocess
 
 import numpy as np
 import pytest
@@ -158,14 +162,86 @@ def test_coarse_path_lags_the_coarse_decision(folder, tau_cd, k, tau_cp, right):
     assert (codes[6] == 100) == right
 
 
+DELAY_BENCH = """`timescale 1ns/1fs
+module delay_tb;
+    logic tick = 1'b0;
+    real u = 0.0, y, d_ns;
+    real values [0:40];
+    tusfold_m_delay #(.DT_PS(250.0)) dut (.tick(tick), .u(u), .d_ns(d_ns), .y(y));
+    initial begin
+        if (!$value$plusargs("d_ns=%f", d_ns)) $fatal(1, "no +d_ns");
+        for (int n = 0; n <= 40; n++) values[n] = $sin(1.7 * n * n + 0.3 * n);
+    end
+    int step = 0;
+    initial u = values[0];
+    always #0.25 tick = ~tick;         // the steps from dt on
+    always @(tick) begin               // u over step n from the tick at n dt, nonblocking (the delay keeps the step
+        step <= step + 1;              // that ends, as the model bench's input reaches the lags)
+        u <= values[step + 1];
+    end
+    initial begin                      // y over step n, read in its middle
+        #0.125;
+        for (int n = 0; n < 40; n++) begin
+            $display("y %0d %.12f", n, y);
+            #0.25;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("d_ns", [0.0, 0.1, 0.6, 1.25])
+def test_delay_block_agrees_with_its_twin(tmp_path, d_ns):
+    # tusfold_m_delay in Icarus on an irregular input, at a step of 250 ps: within a step, 2.4 steps and 5 steps back,
+    # the same values as tusfold.model_eq.delay, from rest, over the 40 steps
+    from tusfold import model_eq
+    bench = tmp_path / "delay_tb.sv"
+    bench.write_text(DELAY_BENCH)
+    exe = tmp_path / "delay.vvp"
+    subprocess.run(["iverilog", *model.ICARUS_FLAGS, "-s", "delay_tb", "-o", str(exe),
+                    str(model.ROOT / "model" / "tusfold_m_delay.sv"), str(bench)], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(exe), f"+d_ns={d_ns}"], check=True, capture_output=True, text=True).stdout
+    found = np.array([float(line.split()[2]) for line in out.splitlines() if line.startswith("y ")])
+    n = np.arange(40)
+    twin = model_eq.delay(np.sin(1.7 * n * n + 0.3 * n), 0.25e-9, d_ns * 1e-9)
+    assert found.size == 40 and found == pytest.approx(twin, abs=1e-9)
+
+
+@pytest.mark.parametrize("delay", [25.0, 12.5])
+def test_preamp_input_delay_reads_the_ramp_as_it_was(folder, delay):
+    # A ramp of 2 LSB a sample. Every preamp cell's Vid delayed by `delay` ns (one period, half a period) gives the
+    # codes of the undelayed model on the same ramp `delay` later: the fine path sees the same input, and the coarse
+    # path leads it by 2 and 1 LSB, inside the encoder's window. A delay that advanced the input instead would read
+    # 2 and 1 LSB higher than the undelayed model, not lower.
+    n, hold, period = 55, HOLD[1], PERIOD[1]
+    start = 5.0 + hold * period
+    ramp = lambda late: model.Pwl(((start + late, 5.0), (start + late + n * period, 5.0 + 2.0 * n)))
+    params = model.ideal_params(1, DT)
+    delayed = dict(params, **{f"pre_d_{j}": delay for j in range(27)})
+    codes = model.run(delayed, folder, 1, hold + n, period, ramp(0.0), simulator="icarus", dt_ps=DT)[hold:]
+    later = model.run(params, folder, 1, hold + n, period, ramp(delay), simulator="icarus", dt_ps=DT)[hold:]
+    plain = model.run(params, folder, 1, hold + n, period, ramp(0.0), simulator="icarus", dt_ps=DT)[hold:]
+    assert list(codes) == list(later)
+    assert np.mean((plain - codes)[5:]) == pytest.approx(2.0 * delay / period, abs=0.3)
+
+
+def test_negative_input_delay_stops_the_model(folder):
+    params = dict(model.ideal_params(1, DT), pre_d_4=-0.1)
+    with pytest.raises(model.ModelError, match="pre_d_4"):
+        run_levels(folder, params, [10.5])
+
+
 def test_verilator_agrees_with_icarus(folder):
-    # Lags, clock delays, preamp offsets and latch memories all in play, a full-scale sine: the same codes.
+    # Lags, input delays, clock delays, preamp offsets and latch memories all in play, a full-scale sine: the same
+    # codes.
     params = model.ideal_params(1, DT)
     params.update(tau_p_ns=1.0, tau_q_ns=0.5, tau_g_ns=0.6, tau_i_ns=0.3, tau_cd_ns=1.2, cd_k=0.55, tau_cp_ns=1.5,
                   clkf_ns=0.31, clkc_ns=0.33)
     rng = np.random.default_rng(1)
     for j in range(27):
         params[f"pre_o_{j}"] += 2e-3 * rng.standard_normal()
+        params[f"pre_d_{j}"] = 0.8 * rng.uniform()     # within a step and beyond it, between steps
     for i in range(10):
         params[f"cp_o_{i}"] += 3e-3 * rng.standard_normal()
         params[f"cl_up_{i}"], params[f"cl_dn_{i}"] = 2e-3, -1e-3
@@ -202,7 +278,7 @@ def test_parameter_file_round_trip_and_repeats(tmp_path):
     model.write_params(params, path, "ideal\nmode 0")
     assert model.read_params(path) == params
     assert path.read_text().startswith("# ideal\n# mode 0\n")
-    assert set(params) == set(model.names()) and len(model.names()) == 321
+    assert set(params) == set(model.names()) and len(model.names()) == 348
     path.write_text(path.read_text() + "pre_a_3 0.02\n")
     with pytest.raises(ValueError, match="repeats parameter pre_a_3"):
         model.read_params(path)

@@ -668,7 +668,8 @@ def model_staircase(setting, mode, reads):
 def model_sine(setting):
     """SNDR of the model fitted at this corner (MODE=1, 40 MS/s): a coherent -0.5 dBFS sine near 4.9 MHz,
     MODEL_SAMPLES samples after MODEL_RUNIN, by measure.sndr_db. Beside it, the same record from the model with
-    its lags and clock delays at zero (the static errors alone) and from the ideal quantiser."""
+    its lags, its preamp cells' delays and its clock delays at zero (the static errors alone) and from the ideal
+    quantiser."""
     from . import model
     period = PERIOD[1]
     cycles = measure.coherent_cycles(MODEL_SAMPLES, 1 / period, MODEL_FIN)
@@ -679,11 +680,11 @@ def model_sine(setting):
     total = MODEL_RUNIN + MODEL_SAMPLES
     codes = model_run(setting, 1, params, total, stimulus)[MODEL_RUNIN:]
     static = model.read_params(params)
-    static.update({name: 0.0 for name in static if name.startswith("tau_") or name in ("clkf_ns", "clkc_ns")})
+    static.update({name: 0.0 for name in static if name.startswith(("tau_", "pre_d_")) or name in ("clkf_ns", "clkc_ns")})
     static_codes = model_run(setting, 1, static, total, stimulus)[MODEL_RUNIN:]
     ideal = measure.ideal_code(64 + amplitude * np.sin(2 * np.pi * fin * period * np.arange(MODEL_RUNIN, total)))
     np.savetxt(setting.folder / "model_sine_codes.txt", np.column_stack([np.arange(MODEL_SAMPLES), codes, static_codes, ideal]),
-               fmt="%d", header="sample, model code, model code without lags and clock delays, ideal code")
+               fmt="%d", header="sample, model code, model code without lags, cell delays and clock delays, ideal code")
     sndr = measure.sndr_db(codes, cycles)
     figures(sndr_db=sndr, enob_bits=(sndr - 1.76) / 6.02, sndr_static_db=measure.sndr_db(static_codes, cycles),
             sndr_ideal_db=measure.sndr_db(ideal, cycles), fin_mhz=fin / 1e6, samples=MODEL_SAMPLES)

@@ -10,7 +10,8 @@ Runs (plain ngspice decks around cells/tusfold.sp, one ngspice thread each, at m
      references (internal nodes), P, Q, G, the interpolator outputs I and the coarse preamps' outputs CO (the
      static blocks are fitted on it, block by block);
   b. the front end (its outputs loaded by the 16 fine latches, clock low) on a 1.97 LSB/ns ramp from rest
-     from x = -20 to 148: the lags tau_p, tau_q, tau_g, tau_i, stage by stage;
+     from x = -20 to 148: the preamp cells' input delays pre_d (each P crossing on its own) with tau_p, then the
+     lags tau_q, tau_g, tau_i, stage by stage;
   c. the coarse path as tusfold_fe wires it (cdelay, the ten coarse preamps on their references, the bias cell),
      the preamps' outputs loaded by the ten coarse latches (clock low): a DC sweep, then the same ramp: the line's
      tau_cd and cd_k, then the preamps' pole tau_cp;
@@ -63,9 +64,13 @@ SAR_EDGE = 100e-12             # rise and fall of the register windows
 # out all 0 (tt), at 1e-4 where 10 ps steps put them. abstol 10 pA and vntol 3 uV beside it gave the same
 # thresholds and took a coarse latch's deck at MODE=0 from 10 s (8 Newton iterations a time point) to 4 s (tt);
 # a deck that stops on a time step too small with them is run again with reltol alone (counted in run_retries):
-# abstol 100 pA stopped one so at ss_cold
+# abstol 100 pA stopped one so at ss_cold. A run e deck that stops so with reltol alone too runs a third time with
+# its largest time step halved (LATCH_STEPS): fine latch 10's deck at MODE=0 (tt, at run a's common mode with the
+# ladder's 252 ohm segments) stopped at a clock edge with both, and gave with the halved step the thresholds that
+# chgtol 1e-16 gave
 LATCH_OPTIONS = (".options reltol=1e-4 abstol=1e-11 vntol=3e-6", ".options reltol=1e-4")
-RETRIES = []                   # the run d and run e decks run again with LATCH_OPTIONS[1]
+LATCH_STEPS = (1.0, 1.0, 0.5)  # run e: each try's largest time step, a share of min(2 ns, period / 12)
+RETRIES = []                   # a deck of run d or run e run again after a time step too small: an entry a retry
 CLK_EDGES = 4                  # run d: CLK edges; the first is not measured
 # The interpolator's output resistance (cells/interp.sp: rppd w=1u l=60u a node, the Doppler half in series
 # at MODE=0) stands between each fine latch's input source and the latch in run e, with the 15 fF wire.
@@ -369,19 +374,22 @@ def run_latch(setting, mode, kind, n, level):
                  "xl op on clk q qb vdda 0 flatch\n")
         sweep = f"dc vdcx {-span:.6g} {span:.6g} {COARSE_SWEEP_STEP:.6g}\nwrdata preamp.txt v(op)-v(on)\n"
     text += ".ic v(q)=0 v(qb)={vdd} v(up)=0 v(dn)=0\n"
-    text += (f"OPTIONS\n.control\n{sweep}tran 100p {stop:.6g} 0 {min(2e-9, period / 12):.3g}\n"
+    text += (f"OPTIONS\n.control\n{sweep}tran 100p {stop:.6g} 0 TMAX\n"
              "wrdata latch.txt v(q) v(up) v(dn)\n.endc\n")
     name = f"fit_{kind}{n}_{bench.RATE[mode]}"
     title = (f"fit run e: {kind} latch {n}'s thresholds by successive approximation"
              f"{' (its preamp swept first)' if kind == 'coarse' else ''}, MODE={mode}")
     header = instance_header(setting, 1 + n + (16 if kind == "coarse" else 0))
-    try:
-        timed_run(setting, name, title, text.replace("OPTIONS", LATCH_OPTIONS[0]), header=header)
-    except sim.SimError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        RETRIES.append(name)
-        timed_run(setting, name, title, text.replace("OPTIONS", LATCH_OPTIONS[1]), header=header)
+    tries = list(zip((LATCH_OPTIONS[0], LATCH_OPTIONS[1], LATCH_OPTIONS[1]), LATCH_STEPS))
+    for number, (options, step) in enumerate(tries):
+        try:
+            timed_run(setting, name, title, text.replace("OPTIONS", options).replace(
+                "TMAX", f"{step * min(2e-9, period / 12):.3g}"), header=header)
+            break
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or number == len(tries) - 1:
+                raise
+            RETRIES.append(name)
     t, columns = bench.read_columns(setting.folder / name / "latch.txt", 3, "the latch's output")
     if t[-1] < stop * 0.999:
         raise FitError(f"{name}: the run ends before the last search step")
@@ -849,8 +857,8 @@ def refine_interp(x, params, reference):
 def fit_lag(stage_input, stage_function, static, x_time, t_model, dt, expected, t_tr, v_tr, what, window=6e-9):
     """The tau (s) of one stage's lag: the model's stage (stage_function of its lagged input, then a lag at the
     model's step dt) crosses zero as late as the transistor, in the mean over the static crossings in `static`
-    (from static_crossings). `expected` is the model's delay ahead of this stage. Returns (tau, the rms spread
-    of the crossings' lags about their mean at that tau (s), the stage's lagged output)."""
+    (from static_crossings). `expected` is the model's delay ahead of this stage. Returns (tau, the crossings'
+    lags transistor - model at that tau (s, matched_lags), the stage's lagged output)."""
     static_out = stage_function(stage_input)
 
     def mean_lag(tau):
@@ -870,34 +878,124 @@ def fit_lag(stage_input, stage_function, static, x_time, t_model, dt, expected, 
         raise FitError(f"{what}: the transistor lags more than a tau of {TAU_STEPS[-1] * 1e9:.0f} ns gives")
     tau = optimize.brentq(mean_lag, low, high, xtol=1e-13)
     v = model_eq.lag(static_out, dt, tau)
-    lags = matched_lags(static, x_time, t_model, v, expected + tau + dt, t_tr, v_tr, window)
-    return tau, float(np.std(lags)), v
+    return tau, matched_lags(static, x_time, t_model, v, expected + tau + dt, t_tr, v_tr, window), v
 
 
-def fit_lags(params, x_sweep, i_sweep, t_tr, signals, dt):
-    """tau_p, tau_q, tau_g, tau_i (ns), stage by stage on the ramp of run b (t_tr, signals), the spread (s) of
-    each stage's crossings' lags about its mean, and the fine-path delays (ns) of the transistor and of the
-    model: from the ramp's passing each static fine crossing (the transistor's from its sweep x_sweep,
-    i_sweep; the model's from its static chain) to the output's crossing. The model's input is the ramp's
-    source on a grid of step dt."""
+CELL_ROUNDS = 20               # the preamp cells' delay fit: rounds at most
+CELL_TOLERANCE = 0.5e-12       # s: it ends when every P crossing of the model lies this near the transistors'
+P_GRID = 0.05                  # LSB: the static P sums' grid on which their crossings over the ramp are found
+
+
+def cell_positions():
+    """Where cells/core.sp places each of the 27 preamp cells' crossings (x, LSB): tap cell k at -24 + 8k, end cell j
+    END_OFFSETS[j] beyond its reference tap's place (-40, -32, 160, 168)."""
+    taps = -24.0 + 8.0 * np.arange(23)
+    return np.concatenate([taps, [taps[model_eq.REF_OF[j]] + END_OFFSETS[j] for j in range(23, 27)]])
+
+
+def crossing_cells(static):
+    """The tap cell of each P crossing in `static` (static_crossings of the 8 P sums), in matched_lags' order: the
+    tap cell of that P sum placed nearest (cell_positions), within 4 LSB. A crossing with no tap cell of its P sum
+    there, or a cell that crosses twice, is an error."""
+    places = cell_positions()[:23]
+    cells = []
+    for n, (positions, _) in enumerate(static):
+        for position in positions:
+            k = int(np.argmin(np.abs(places - position)))
+            if model_eq.FOLD_OF[k] != n or abs(places[k] - position) > 4.0:
+                raise FitError(f"P{n}'s crossing at x = {position:.2f} belongs to no tap cell of P{n}")
+            cells.append(k)
+    if not cells or len(set(cells)) != len(cells):
+        raise FitError("the P sums cross nowhere in the ramp, or a tap cell's crossing is found twice")
+    return np.array(cells)
+
+
+def spread_delays(fitted):
+    """The 27 cells' delays from {cell: delay} of the fitted cells: every other cell takes the delay of the fitted
+    cell placed nearest its own place (cell_positions; the lower one of two as near)."""
+    if not fitted:
+        raise FitError("no preamp cell's delay was fitted")
+    places = cell_positions()
+    cells = np.array(sorted(fitted))
+    nearest = cells[np.argmin(np.abs(places[:, None] - places[cells][None, :]), axis=1)]
+    return np.array([float(fitted[k]) for k in nearest])
+
+
+def fit_cell_delays(params, vid, t_model, x_time, dt, t_tr, p_tr):
+    """The preamp cells' input delays (pre_d, ns, 27) and the P lag tau_p (s) on run b's ramp (t_tr, p_tr the
+    transistors' P sums; vid the ramp's source on the model's grid t_model of step dt). Every P crossing within the
+    ramp (from the model's static P sums) belongs to one tap cell (crossing_cells), and that cell's delay moves the
+    model's crossing by itself. The rounds alternate tau_p (fit_lag: the model's P crossings as late as the
+    transistors' in the mean) and the cells' delays (each fitted cell's moved by its crossing's lag, transistor -
+    model, then all less the least, so the fastest cell has none) until every crossing lies within CELL_TOLERANCE
+    of the transistors'. tau_p thus holds the fastest cell's P delay, common to all, and d_k what cell k adds to
+    it, so the two do not trade. Cells with no crossing in the ramp take their nearest fitted neighbour's delay
+    (spread_delays). Returns (pre_d in ns, tau_p, the lags (s) of the first round, without delays, and of the last,
+    the P sums' lagged output)."""
+    xs = np.arange(RAMP_FROM, RAMP_TO + P_GRID / 2, P_GRID)
+    static = static_crossings(xs, model_eq.static_chain(xs, params)["p"], (RAMP_FROM, RAMP_TO))
+    cells = crossing_cells(static)
+    d = np.zeros(model_eq.PREAMPS)
+    undelayed = None
+    for _ in range(CELL_ROUNDS):
+        trial = dict(params, **flat({"pre_d": d}))
+        tau, lags, p = fit_lag(vid, lambda u: model_eq.stage_p(u, trial, dt), static, x_time, t_model, dt, 0.0,
+                               t_tr, p_tr, "the lag of stage P")
+        undelayed = lags if undelayed is None else undelayed
+        if np.max(np.abs(lags)) <= CELL_TOLERANCE:
+            return d, tau, undelayed, lags, p
+        moved = d[cells] + lags * 1e9
+        d = spread_delays(dict(zip(cells.tolist(), moved - moved.min())))
+    raise FitError(f"the preamp cells' delays leave a P crossing {worst_abs(lags) * 1e12:.1f} ps from the "
+                   f"transistors' after {CELL_ROUNDS} rounds")
+
+
+def fit_lags(params, x_sweep, i_sweep, t_tr, signals, dt, cell_delays=True):
+    """The chain's timing on the ramp of run b (t_tr, signals), stage by stage, the model's input the ramp's source
+    on a grid of step dt: with cell_delays the preamp cells' input delays and tau_p (fit_cell_delays), without them
+    every delay 0 and tau_p alone (fit_lag on the P crossings in RANGE); then tau_q, tau_g and tau_i (fit_lag on
+    the crossings in RANGE). Returns ({'pre_d_j' and 'tau_X_ns': value}, {stage: the lags transistor - model (s)
+    of its crossings at the fitted timing, and 'p_undelayed': the P crossings' lags without the delays}, and the
+    fine-path delays (ns) of the transistor and of the model: from the ramp's passing each static fine crossing
+    (the transistor's from its sweep x_sweep, i_sweep; the model's from its static chain) to the output's
+    crossing."""
+    t_tr = _finite(t_tr, "run b's times", (None,))
+    if np.any(np.diff(t_tr) <= 0):
+        raise FitError("run b's times must rise from point to point")
+    if signals is None:
+        raise FitError("run b's signals are missing")
+    signals = {name: _finite(signals.get(name), f"run b's {name.upper()}", (t_tr.size, count))
+               for name, count in (("p", 8), ("q", 8), ("g", 4), ("i", 16))}
     _, stop = ramp_points()
     t_model = np.arange(0.0, stop, dt)
     vid = model_eq.vid_of(ramp_x(t_model))
     x_time = lambda x: RAMP_HOLD + (np.asarray(x) - RAMP_FROM) / SLOPE
     static = model_eq.static_chain(x_sweep, params)
-    taus, spread, expected = {}, {}, 0.0
-    stages = [("p", lambda u: model_eq.stage_p(u, params)), ("q", lambda u: model_eq.stage_q(u, params)),
-              ("g", lambda u: model_eq.stage_g(u, params)), ("i", lambda u: model_eq.stage_i(u, params))]
-    u = vid
+    lags = {}
+    if cell_delays:
+        d, tau, lags["p_undelayed"], lags["p"], u = fit_cell_delays(params, vid, t_model, x_time, dt, t_tr,
+                                                                     signals["p"])
+        expected = tau + dt + float(np.mean(d)) * 1e-9
+    else:
+        d = np.zeros(model_eq.PREAMPS)
+        trial = dict(params, **flat({"pre_d": d}))
+        tau, lags["p"], u = fit_lag(vid, lambda v: model_eq.stage_p(v, trial, dt),
+                                    static_crossings(x_sweep, static["p"]), x_time, t_model, dt, 0.0, t_tr,
+                                    signals["p"], "the lag of stage P")
+        lags["p_undelayed"] = lags["p"]
+        expected = tau + dt
+    timing = {**flat({"pre_d": d}), "tau_p_ns": tau * 1e9}
+    stages = [("q", lambda v: model_eq.stage_q(v, params)), ("g", lambda v: model_eq.stage_g(v, params)),
+              ("i", lambda v: model_eq.stage_i(v, params))]
     for name, function in stages:
-        tau, spread[name], u = fit_lag(u, function, static_crossings(x_sweep, static[name]), x_time, t_model, dt,
-                                       expected, t_tr, signals[name], f"the lag of stage {name.upper()}")
-        taus[f"tau_{name}_ns"] = tau * 1e9
+        tau, lags[name], u = fit_lag(u, function, static_crossings(x_sweep, static[name]), x_time, t_model, dt,
+                                     expected, t_tr, signals[name], f"the lag of stage {name.upper()}")
+        timing[f"tau_{name}_ns"] = tau * 1e9
         expected += tau + dt
     # fine-path delay: from the ramp's passing each fine crossing (static, from the sweep) to the output's crossing
     delay_model = fine_delay(x_time, t_model, u, x_sweep, static["i"], expected)
     delay_tr = fine_delay(x_time, t_tr, signals["i"], x_sweep, i_sweep, delay_model * 1e-9)
-    return taus, spread, delay_tr, delay_model
+    return timing, lags, delay_tr, delay_model
 
 
 def fine_delay(x_time, t, outputs, x_sweep, i_sweep, guess):
@@ -1073,8 +1171,10 @@ def fit_with_figures(setting, mode, dt_ps=DT_PS):
         off = np.max(np.abs(v - model_eq.vid_of(ramp_x(t))))
         if off > 1e-4:
             raise FitError(f"{what}: the input source is {off * 1e3:.3f} mV off the ramp")
-    taus, spread, delay_tr, delay_model = fit_lags(params, x, sweep["i"], t_b, ramp, dt)
-    params.update(taus)
+    # the chain without the cells' delays first, for the figures: how far the former chain's crossings lie off
+    _, undelayed, _, _ = fit_lags(params, x, sweep["i"], t_b, ramp, dt, cell_delays=False)
+    timing, lags, delay_tr, delay_model = fit_lags(params, x, sweep["i"], t_b, ramp, dt)
+    params.update(timing)
     tau_cd, cd_k, cd_rms = fit_cdelay(t_c, vid_c, vd_c, dt)
     tau_cp, coarse_lags, coarse_tr, coarse_model = fit_coarse_timing(x_c, co_c, t_c, co_c_ramp, tau_cd, cd_k, dt)
     params.update({"tau_cd_ns": tau_cd, "cd_k": cd_k, "tau_cp_ns": tau_cp})
@@ -1091,7 +1191,14 @@ def fit_with_figures(setting, mode, dt_ps=DT_PS):
                     "coarse_lag_rms_ns": 1e9 * float(np.sqrt(np.mean(coarse_lags ** 2))),
                     "coarse_lag_peak_ns": 1e9 * worst_abs(coarse_lags),
                     "coarse_delay_ns": coarse_tr, "model_coarse_delay_ns": coarse_model})
-    figures.update({f"lag_spread_{n}_ns": 1e9 * v for n, v in spread.items()})
+    rms = lambda values: 1e9 * float(np.sqrt(np.mean(values ** 2)))
+    delays = model_eq.vector(params, "pre_d")
+    figures.update({"pre_d_max_ns": float(delays.max()), "pre_d_mean_ns": float(delays[:23].mean())})
+    figures.update({f"lag_spread_{n}_ns": 1e9 * float(np.std(lags[n])) for n in "pqgi"})
+    figures.update({"p_lag_rms_ns": rms(lags["p"]), "p_lag_rms_undelayed_ns": rms(lags["p_undelayed"]),
+                    "fine_lag_rms_ns": rms(lags["i"]), "fine_lag_peak_ns": 1e9 * worst_abs(lags["i"]),
+                    "fine_lag_rms_undelayed_ns": rms(undelayed["i"]),
+                    "fine_lag_peak_undelayed_ns": 1e9 * worst_abs(undelayed["i"])})
     figures.update({"fine_delay_ns": delay_tr, "model_fine_delay_ns": delay_model,
                     "fl_hyst_max_mv": 1e3 * worst_abs(latches["fl_up"] - latches["fl_dn"]),
                     "cl_hyst_max_mv": 1e3 * worst_abs(latches["cl_up"] - latches["cl_dn"]),

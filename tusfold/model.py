@@ -30,8 +30,8 @@ from . import model_eq
 ROOT = Path(__file__).resolve().parent.parent
 # Compile order: the package first, the top and bench last; the encoder RTL as it is.
 SOURCES = [ROOT / "model" / name for name in (
-    "tusfold_m_pkg.sv", "tusfold_m_lag.sv", "tusfold_m_ladder.sv", "tusfold_m_preamp.sv", "tusfold_m_psum.sv",
-    "tusfold_m_pamp.sv", "tusfold_m_evenfold.sv", "tusfold_m_interp.sv", "tusfold_m_latch.sv",
+    "tusfold_m_pkg.sv", "tusfold_m_lag.sv", "tusfold_m_delay.sv", "tusfold_m_ladder.sv", "tusfold_m_preamp.sv",
+    "tusfold_m_psum.sv", "tusfold_m_pamp.sv", "tusfold_m_evenfold.sv", "tusfold_m_interp.sv", "tusfold_m_latch.sv",
     "tusfold_m_cdelay.sv", "tusfold_m_cpre.sv", "tusfold_m_clkgen.sv", "tusfold_model.sv", "tusfold_model_tb.sv")] + [ROOT / "rtl" / "tusfold_encoder.sv"]
 TOP = "tusfold_model_tb"
 SIMULATORS = ("verilator", "icarus")
@@ -73,7 +73,7 @@ def ideal_params(mode, dt_ps=20.0):
     coarse references at -8 + 16i, preamps A = 30 mV and w = 40 mV, end cells 16 and 8 positions beyond the end
     taps, unit P amplifiers, EF1 and EF2 with v = 50 mV, sine interpolation weights (scripts/gen_interp.py's signs),
     the coarse line an all-pass (cd_k = 1), coarse preamps of gain 2.3 and swing 0.5 V without offset, latches without
-    offset or memory, CLKF and CLKC together 0.3 ns after CLK, and no lags."""
+    offset or memory, CLKF and CLKC together 0.3 ns after CLK, and no lags or input delays."""
     if mode not in (0, 1):
         raise ValueError(f"mode {mode!r}: 1 or 0")
     p = {"mode": float(mode), "dt_ps": float(dt_ps)}
@@ -87,6 +87,7 @@ def ideal_params(mode, dt_ps=20.0):
         p[f"pre_a_{j}"] = 0.03
         p[f"pre_w_{j}"] = 0.04
         p[f"pre_o_{j}"] = offsets[j] * LSB_V
+        p[f"pre_d_{j}"] = 0.0
     # P0 (with its end cell at 168) sums to 0 or +2A, P6 and P7 (end cells at -40, -32) to 0 or -2A: b centres them
     # on +-A as the core's single-ended end cells do.
     for i in range(8):

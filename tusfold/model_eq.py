@@ -6,7 +6,8 @@ dictionary of the parameter file (taus in ns, dt in ps, as the file holds them).
 Hazard: the lag is the model's own discrete update at its step dt (the input of the step's start held over
 the step, as model/tusfold_m_lag.sv steps it), not a continuous first-order lag: on a ramp a lag delays by
 dt / (1 - exp(-dt / tau)), dt at tau = 0 and tau + dt/2 for tau much larger than dt. The fit runs this chain
-at the model's step, so the taus it writes already hold the step's own delay.
+at the model's step, so the taus it writes already hold the step's own delay. Each preamp cell's input
+delay d_j (pre_d_j) is the model's own too: Vid taken d_j back on the grid, linear between its samples.
 """
 
 import numpy as np
@@ -25,8 +26,8 @@ REF_OF = np.array([c[2] for c in CELLS])
 # EF1 e = 0..3 (G_-1, G_0, G_1, G_2) reads Q_e (A) and Q_(e+4) (B); EF2 f = 0, 1 reads G[f] (A) and G[f+2] (B).
 
 SCALARS = ["tau_p_ns", "tau_q_ns", "tau_g_ns", "tau_i_ns", "tau_cd_ns", "cd_k", "tau_cp_ns", "clkf_ns", "clkc_ns"]
-VECTORS = {"lad_d": TAPS, "cref": CREFS, "pre_a": PREAMPS, "pre_w": PREAMPS, "pre_o": PREAMPS, "psum_b": FOLDS,
-           "pamp_a": FOLDS, "pamp_o": FOLDS, "pamp_v": FOLDS, "pamp_b": FOLDS,
+VECTORS = {"lad_d": TAPS, "cref": CREFS, "pre_a": PREAMPS, "pre_w": PREAMPS, "pre_o": PREAMPS, "pre_d": PREAMPS,
+           "psum_b": FOLDS, "pamp_a": FOLDS, "pamp_o": FOLDS, "pamp_v": FOLDS, "pamp_b": FOLDS,
            "ef1_a": EF1S, "ef1_oa": EF1S, "ef1_ob": EF1S, "ef1_v": EF1S, "ef1_b": EF1S,
            "ef2_oa": 2, "ef2_ob": 2, "ef2_v": 2, "int_c": OUTPUTS, "int_s": OUTPUTS, "int_b": OUTPUTS,
            "fl_up": OUTPUTS, "fl_dn": OUTPUTS, "cp_a": CREFS, "cp_g": CREFS, "cp_o": CREFS,
@@ -79,10 +80,19 @@ def preamp(vid, a, w, o, dref):
     return a * np.tanh((vid - dref - o) / w)
 
 
-def preamps(vid, params):
-    """All 27 cells' outputs y_j (last axis j)."""
+def preamps(vid, params, dt=None):
+    """All 27 cells' outputs y_j (last axis j). Without dt the static outputs, vid of any shape; with the model's
+    step dt (s), vid is the input on the time grid (first axis) and cell j reads it delayed by d_j (pre_d_j):
+    y_j = A_j tanh((Vid(t - d_j) - D_ref(j) - o_j) / w_j)."""
     d = vector(params, "lad_d")
-    return preamp(vid, vector(params, "pre_a"), vector(params, "pre_w"), vector(params, "pre_o"), d[REF_OF])
+    a, w, o = vector(params, "pre_a"), vector(params, "pre_w"), vector(params, "pre_o")
+    if dt is None:
+        return preamp(vid, a, w, o, d[REF_OF])
+    vid = np.asarray(vid, dtype=float)
+    if vid.ndim != 1:
+        raise ValueError("a delayed input is one time series (a 1-D array)")
+    delayed = delay(np.repeat(vid[:, None], PREAMPS, axis=1), dt, vector(params, "pre_d") * 1e-9)
+    return a * np.tanh((delayed - d[REF_OF] - o) / w)
 
 
 def psum(y, b):
@@ -127,8 +137,9 @@ def interp(f, c, s, b):
 
 # -------------------------------------------------------------------------------------- the chain
 
-def stage_p(vid, params):
-    return psum(preamps(vid, params), vector(params, "psum_b"))
+def stage_p(vid, params, dt=None):
+    """The P sums before their lag: static without dt, each cell's input delayed with it (preamps)."""
+    return psum(preamps(vid, params, dt), vector(params, "psum_b"))
 
 
 def stage_q(p, params):
@@ -178,12 +189,28 @@ def lag(u, dt, tau):
     return y
 
 
+def delay(u, dt, d):
+    """u(t - d) on the model's grid of step dt (s), along the first axis of u: with m = floor(d / dt) and
+    f = d / dt - m, y[n] = (1 - f) u[n - m] + f u[n - m - 1], linear between the samples; before the first
+    sample u[0] (from rest). d (s) is a scalar or one delay a column of u (its last axis); d = 0 is u itself."""
+    u = np.asarray(u, dtype=float)
+    d = np.broadcast_to(np.asarray(d, dtype=float), u.shape[1:])
+    if not (dt > 0 and np.isfinite(dt)) or not np.all(np.isfinite(d) & (d >= 0)):
+        raise ValueError(f"a delay needs dt > 0 and d >= 0 (got dt = {dt}, d = {d})")
+    steps = d / dt
+    m = np.floor(steps)
+    f = steps - m
+    n = np.arange(u.shape[0]).reshape((-1,) + (1,) * (u.ndim - 1))
+    back = lambda k: np.take_along_axis(u, np.clip(n - k, 0, None).astype(int), axis=0)
+    return (1.0 - f) * back(m) + f * back(m + 1)
+
+
 def chain(vid, dt, params, upto="i"):
-    """The chain with its lags over a time grid of step dt (s): vid[n] is the input at t = n dt. Returns
-    {'p', 'q', 'g', 'i'} (each lagged; time along the first axis), up to stage `upto`."""
+    """The chain with its input delays and lags over a time grid of step dt (s): vid[n] is the input at
+    t = n dt. Returns {'p', 'q', 'g', 'i'} (each lagged; time along the first axis), up to stage `upto`."""
     out = {}
     ns = 1e-9
-    out["p"] = lag(stage_p(vid, params), dt, float(params["tau_p_ns"]) * ns)
+    out["p"] = lag(stage_p(vid, params, dt), dt, float(params["tau_p_ns"]) * ns)
     if upto == "p":
         return out
     out["q"] = lag(stage_q(out["p"], params), dt, float(params["tau_q_ns"]) * ns)

@@ -8,12 +8,13 @@ the project's encoder RTL (`rtl/tusfold_encoder.sv`) unchanged behind it. The mo
 ## Equations
 
 Input position x (LSB) and differential input Vid = INP - INN = (x - 64) * 7.8125 mV. All levels below are
-differential voltages in volts; every stage ends in a first-order lag (its bandwidth).
+differential voltages in volts; every stage ends in a first-order lag (its bandwidth), and each preamp cell reads Vid
+through a delay of its own.
 
 | block (module) | equation | parameters |
 |---|---|---|
 | ladder (`tusfold_m_ladder`) | tap difference D_k = T_k - T_(22-k), k = 0..22; coarse reference R_i = T(2+2i) - T(20-2i), i = 0..9 | `lad_d_k` (23), `cref_i` (10) |
-| preamp cell j (`tusfold_m_preamp`), 23 tap cells j = k and 4 end cells j = 23..26 | y_j = A_j tanh((Vid - D_ref(j) - o_j) / w_j) | `pre_a_j`, `pre_w_j`, `pre_o_j` |
+| preamp cell j (`tusfold_m_preamp`), 23 tap cells j = k and 4 end cells j = 23..26 | y_j = A_j tanh((Vid(t - d_j) - D_ref(j) - o_j) / w_j), Vid delayed by d_j (`tusfold_m_delay`) | `pre_a_j`, `pre_w_j`, `pre_o_j`, `pre_d_j` (d_j, ns) |
 | P sum q (`tusfold_m_psum`), i = q + 3 = 0..7 | P_i = b_i + sum over the cells of fold i of s_j y_j, then lag tau_p | `psum_b_i`, `tau_p_ns` |
 | P amplifier (`tusfold_m_pamp`) | Q_i = a_i tanh((P_i - o_i) / v_i) + b_i, then lag tau_q | `pamp_a_i`, `pamp_o_i`, `pamp_v_i`, `pamp_b_i`, `tau_q_ns` |
 | EF1 e = 0..3 (G[e] is G_-1, G_0, G_1, G_2) (`tusfold_m_evenfold`) | G[e] = a_e E(Q_e - oa_e, Q_(e+4) - ob_e; v_e) + b_e, then lag tau_g | `ef1_a_e`, `ef1_oa_e`, `ef1_ob_e`, `ef1_v_e`, `ef1_b_e`, `tau_g_ns` |
@@ -36,6 +37,14 @@ dt / (1 - exp(-dt / tau)): dt at tau = 0 (no lag beyond the step) and about tau 
 than dt. The fit runs this discrete chain at the file's dt_ps, so the taus it writes hold the step's own delay,
 and the model refuses a file fitted for another step. Until its first step each lag sits at its input. In
 power-down (PD = 1) the lags take no step: the model has no wake-up, which the transistor wake bench holds.
+
+A preamp cell's delay d_j takes Vid d_j back on the model's grid, linear between the steps: with m = floor(d_j / dt)
+and f = d_j / dt - m, Vid(t - d_j) = (1 - f) Vid[n - m] + f Vid[n - m - 1], Vid[n] the input over step n (before the
+first step the input at rest; d_j = 0 is Vid itself). Like a lag it moves at the steps (the P sum's lag reads the
+step before) and takes no step in power-down. On a ramp the delay moves that cell's crossing of its P sum by d_j,
+beside the lags. The delays carry the part of the front end's delay that depends on where along the range a P sum
+crosses (each preamp's tap difference follows the input through the ladder's taps, which the preamps kick through
+their gate capacitance); tau_p carries the part common to every cell.
 
 The coarse line's lag L is the same discrete lag and adds its step; the direct term -k Vid is Vid as it stands, so
 on a ramp the line delays by (1 + k) dt / (1 - exp(-dt / tau_cd)). k = 1 is the all-pass 2 / (1 + s tau) - 1;
@@ -73,7 +82,7 @@ side:
 | run | what | gives |
 |---|---|---|
 | a | DC sweep of the front end tusfold_fe, x = -16..144 in 0.25 LSB, every node of the chain: the taps, the coarse references R_iP, R_iN (internal nodes), P, Q, G, I and the coarse preamps' outputs CO_i | the static blocks, each fitted by least squares on its own input and output; each coarse preamp's crossing (o_i = crossing - R_i), its gain g_i (the slope at the crossing of a cubic through the points within 2 LSB) and its swing a_i (least squares over the sweep) |
-| b | the front end, its outputs loaded by the 16 fine latches (clock low), on a 1.97 LSB/ns ramp from rest (the peak slope of a full-scale 4.9 MHz sine) | tau_p, tau_q, tau_g, tau_i, stage by stage: the model's discrete chain on the same ramp crosses zero as late as the transistors' stage |
+| b | the front end, its outputs loaded by the 16 fine latches (clock low), on a 1.97 LSB/ns ramp from rest (the peak slope of a full-scale 4.9 MHz sine) | the preamp cells' delays pre_d and tau_p, then tau_q, tau_g, tau_i, stage by stage: the model's discrete chain on the same ramp crosses zero where the transistors' stage does (each P crossing on its own, the later stages in the mean over their crossings) |
 | c | the coarse path as tusfold_fe wires it: cdelay on the inputs (behind 50 ohm), the ten coarse preamps on the ideal ladder's references (each behind 500 ohm), the bias cell and the top netlist's wires, each preamp's output loaded by a coarse latch (clock low); a DC sweep, then the ramp of run b held 25 ns at the top | tau_cd and cd_k by least squares of the model's line on INPD - INND over the ramp; then tau_cp, one for the ten preamps: the model's line, the preamps' static curves from this run's sweep and the lag cross zero as late as the transistors' CO_i, in the mean over the ten |
 | d | clkgen loaded by its 26 latches (cells/flatch.sp: 16 on CLKF, 10 on CLKC) and the top netlist's wires, CLK behind 50 ohm with 100 ps edges | clkf_ns, clkc_ns |
 | e | each of the 16 fine latches, and each coarse preamp into its latch (with the bias cell, its inputs behind the line's through arms, its references at run a's R_iP, R_iN), in a deck of its own, clocked at the mode's rate, the input set before each trial by a large forcing input | each latch's up and dn thresholds by successive approximation, to 0.5 mV (fine: +-32 mV searched; coarse: +-64 mV, more than 8 sigma of the coarse path's budget of 7.8 mV rms); a coarse deck first sweeps its preamp's input (the same mismatch draw) and its thresholds are referred to that preamp's own crossing |
@@ -86,19 +95,49 @@ sample's mismatch, and each latch deck its own seed (101 x the header's seed + t
 latch has a draw of its own. Every run that fails, a measure that did not run, a fit that does not converge or
 a crossing that is lost stops the fit.
 
+The preamp cells' delays and tau_p come from the P sums on run b's ramp (fit_cell_delays). Each P crossing within the
+ramp (x = -20..148, from the model's static P sums) belongs to one tap cell, k = 1..21 (cell k crosses near
+x = -24 + 8k), and that cell's delay moves the model's crossing by itself. Rounds, at most 20, alternate tau_p (the
+model's P crossings as late as the transistors' in the mean) and the delays (each fitted cell's moved by its
+crossing's lag, transistor - model, then all lowered by the least) until every P crossing lies within 0.5 ps of the
+transistors'. The fastest fitted cell thus has no delay of its own: tau_p holds the P delay common to every cell and
+d_j what cell j adds to it, so the two do not trade. Cells whose crossing lies outside the ramp take the delay of the
+fitted cell placed nearest: cell 0 and the end cells 23 and 24 (x = -40, -32) cell 1's, cell 22 and the end cells
+25 and 26 (x = 160, 168) cell 21's. tau_q, tau_g and tau_i are then fitted on the delayed chain.
+
 The fit prints how well the model follows the transistors: the chain's fine zero crossings against run a's
-(fit_zc_rms_lsb, fit_zc_peak_lsb) and the fine path's delay on run b's ramp (fine_delay_ns against
-model_fine_delay_ns); for the coarse path the preamps' static fit (fit_cpre_rms_mv: the worst preamp's rms
+(fit_zc_rms_lsb, fit_zc_peak_lsb), the fine path's delay on run b's ramp (fine_delay_ns against
+model_fine_delay_ns) and, crossing by crossing on that ramp, the rms and worst of transistor - model over the fine
+crossings of x = 0..128 at the fitted timing (fine_lag_rms_ns, fine_lag_peak_ns) beside the same for the chain fitted
+with every delay at 0 (fine_lag_rms_undelayed_ns, fine_lag_peak_undelayed_ns); the P crossings' rms lag before the
+delays (p_lag_rms_undelayed_ns, the first round) and after (p_lag_rms_ns); the largest delay and the tap cells' mean
+(pre_d_max_ns, pre_d_mean_ns); for the coarse path the preamps' static fit (fit_cpre_rms_mv: the worst preamp's rms
 residual referred to the input within 16 LSB of its crossing), the line's residual on run c's ramp
 (fit_cdelay_rms_mv, and fit_cdelay_rms_ns at the ramp's slope), the ten crossings' lags transistor - model at
 the fitted tau_cp (coarse_lag_rms_ns, coarse_lag_peak_ns) and the coarse path's delay from the ramp's passing
 each static crossing to the preamp's output crossing (coarse_delay_ns against model_coarse_delay_ns), the worst
 coarse threshold (cl_offset_max_mv, the middle of up and dn) and band (cl_hyst_max_mv).
 
-At tt with the coarse preamps (extracted core, the other blocks schematic; cells/cdelay.sp with 12-square through
-arms, 19.6 um cross arms and 17.6 um Doppler arms, as in the working tree): MODE=1 from make model-params
-(python3 -m tusfold.fit --corner tt --mode 1), MODE=0 from the fit of the dc10 sign-off bench (signoff sim
-signoff/tusfold.toml dc10 --corner tt); the fit at ss_cold and ff_hot not run with them:
+The fit's timing with the cells' delays, at tt by hand (python3 -m tusfold.fit --corner tt --mode 1 --out build/fitB,
+--mode 0 --out build/fitB0): the drawn core extracted with the ladder of 252 ohm segments and shortened end
+segments (cells/ladder.sp and layout/core.py as in the working tree, extracted 2026-12-22 00:42 UTC), the other
+blocks schematic; "before" is the chain fitted on the same runs with every delay at 0 (the figures ending in
+_undelayed_ns):
+
+| MODE | tau_p / tau_q / tau_g / tau_i (ns) | pre_d largest / tap cells' mean (ns) | P crossings' lag rms, before / after (ns) | fine crossings' lag rms / worst, before (ns) | after (ns) | fine path, transistors / model (ns) | zc rms / peak (LSB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 2.40 / 0.72 / 2.28 / 1.14 (before: 2.57 / 0.72 / 2.27 / 1.15) | 0.376 / 0.123 | 0.106 / 0.00005 | 0.111 / 0.297 | 0.051 / 0.163 | 6.492 / 6.490 | 0.053 / 0.114 |
+| 0 | 4.12 / 1.26 / 5.31 / 1.39 (before: 4.48 / 1.26 / 5.27 / 1.40) | 0.651 / 0.233 | 0.200 / 0.0001 | 0.355 / 1.150 | 0.254 / 0.904 | 11.019 / 11.013 | 0.044 / 0.126 |
+
+At MODE=1 the delays are least at x = -8 and 144 (cells 2 and 21, 0.001 and 0 ns), most at x = 40 (cell 8, 0.376
+ns) and x = 88 (cell 14, 0.358 ns), 0.135 ns at x = 64 (cell 11); at MODE=0 the same pattern, 0 to 0.651 ns. What
+the fine crossings keep after them comes from EF1 and the interpolator (What the model leaves out, below). Each fit
+took 318-347 CPU-seconds, with no deck run again (run_retries 0).
+
+With the ladder's former 990 ohm segments, before the cells' delays, and the coarse preamps (extracted core, the other
+blocks schematic; cells/cdelay.sp with 12-square through arms, 19.6 um cross arms and 17.6 um Doppler arms): MODE=1
+from make model-params (python3 -m tusfold.fit --corner tt --mode 1), MODE=0 from the fit of the dc10 sign-off bench
+(signoff sim signoff/tusfold.toml dc10 --corner tt); the fit at ss_cold and ff_hot not run with them:
 
 | MODE | zc rms / peak (LSB) | tau_p / tau_q / tau_g / tau_i (ns) | tau_cd (ns) / cd_k / tau_cp (ns) | line residual (mV, ns) | coarse lags rms / peak (ns) | coarse path, transistors / model (ns) | fine path, transistors / model (ns) | clkf / clkc (ns) | coarse thresholds: worst middle / band (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -142,7 +181,7 @@ CPU-seconds a corner and mode, most of it the 26 latch decks.
 
 - `model` (sign-off bench): the fit at the corner (MODE=1), then 1040 samples of a coherent -0.5 dBFS sine
   near 4.9 MHz; model.sndr_db over the last 1024 by tusfold/measure.py; beside it the same record with every
-  lag and clock delay at zero (sndr_static_db) and from the ideal quantiser (sndr_ideal_db).
+  lag, preamp cell delay and clock delay at zero (sndr_static_db) and from the ideal quantiser (sndr_ideal_db).
 - `dc40`, `dc10`: the fit at the corner and mode, and the model on the same 16-input staircase:
   model_diff_lsb, the worst |model code - transistor code|.
 - `sine` (and `make sine`, `make sine10`): the model on the transistors' sine, model_diff_lsb.
@@ -175,4 +214,47 @@ and the records named):
 On the sine the transistors' fine path is 0.15-0.55 ns slower than on the fit's ramp from rest, which the
 model's fixed lags do not follow (doc/design_review.rst, M-2); at the sine's steepest (1.97 LSB/ns) that is
 up to 1.1 LSB, and the codes there differ by 1-2 LSB. The DC rows hold the model within 1 LSB at every corner.
+
+The model's SNDR on a coherent -0.5 dBFS sine, 31 cycles in 256 samples after 16 (tusfold.model.run with model.Sine,
+measure.sndr_db; Verilator, dt 20 ps), fitted at tt by hand as named, before the cells' delays and with them:
+
+| ladder (fit's runs) | MODE=1, 4.84 MHz: before / with the delays | MODE=0, 1.21 MHz: before / with the delays | transistors |
+|---|---|---|---|
+| 252 ohm segments, shortened end segments (build/fitB, build/fitB0; extracted 2026-12-22 00:42) | 43.02 / 43.06 dB | 43.36 / 43.21 dB | - |
+| former 990 ohm segments (the fit's runs of 2026-12-22 00:10, extracted core) | 43.09 / 42.22 dB | - | sndr40 at tt: sndr_db 39.13 dB, its transistor decks on this ladder (doc/records/sndr40_tt.txt, whose model line was fitted after the ladder changed) |
+
+## What the model leaves out
+
+The front end on the same sine (fit.fe_body with the fine latches as loads, clock low, by hand at tt; each crossing
+at stage P, G and I against the one delay and gain that fit the stage's crossings best, each crossing's error split
+into its part that changes sign with the input's direction, a delay, and the part that does not) against the model's
+chain (tusfold.model_eq.chain) fitted in build/fitB, and the same front end on ramps from rest, 0.5 LSB/ns up and
+1.97 LSB/ns up and down (extracted 2026-12-22 00:42):
+
+- The P sums: the delays make the model's P crossings on the sine follow the transistors' (delay-like part 0.122 LSB
+  rms in the transistors, 0.134 in the model, correlation 0.96, 0.039 LSB rms apart; 0.126 apart without the
+  delays), and on three ramps (0.5 LSB/ns up, 1.97 up and down) within 0.006-0.045 ns rms.
+- EF1: the transistors' G crossings spread by 0.12-0.14 ns rms along each ramp, the model's by 0.07; they lie
+  0.067-0.083 ns rms apart.
+- The interpolator: its delay grows as its inputs fold more slowly. From G to I the transistors take 0.996 ns on the
+  1.97 LSB/ns ramp and 1.396 ns on the 0.5 LSB/ns ramp, the model's one lag tau_i 0.995 and 1.132 ns: the whole fine
+  path is 0.454 ns slower on the slow ramp in the transistors (6.945 against 6.491 ns), 0.235 ns in the model. On the
+  sine the input slows towards its peaks, so the transistors' fine crossings there are late (+0.09..+0.13 ns at x =
+  0..16 and 112..128) and those of the centre early (-0.07..-0.09 ns at x = 56..72): a delay-like part of 0.101 LSB rms,
+  the model's 0.055 (correlation 0.77; 0.062 without the delays). A first-order lag fitted on the one ramp cannot
+  hold a delay that depends on the input's slope; run b does not hold a second slope to fit one on.
+- What the fine crossings' timing costs (the sine's codes from the fine crossings alone, each at its static place
+  plus its error on the sine): 0.15 dB in the transistors, none in the model.
+
+With the ladder's former 990 ohm segments (the front end on the same sine by hand at tt as above, extracted core; the
+model fitted on the fit's runs of that ladder) the transistors' fine crossings lay 0.338 LSB rms off, their delay-like
+part 0.312 and the rest 0.132; the model's 0.173 and 0.029 with the delays (correlation 0.87), 0.065 and 0.025
+without. The fine crossings alone cost the transistors 2.7 dB (39.96 against 42.65 dB), the model 1.2 dB with the
+delays and none without. Beside the interpolator's slope dependence (the fine path 0.52 ns slower on a 0.5 LSB/ns
+ramp than on the 1.97 one, 0.40 ns of it from G to I; the front end on ramps from x = -24 by hand on that ladder),
+that ladder's P delays depended on the input's direction: falling at x as rising at 128 - x (the circuit's
+symmetry), so at x = 40 3.114 ns rising and 2.896 ns falling, up to +-0.17 ns about their mean. Run b rises only, so
+the model gave the sine's falling crossings the rising delays; on the sine the difference shows as the part that
+does not change sign (0.132 LSB rms). With the 252 ohm segments the P crossings of a falling ramp lie 0.045 ns rms
+from the model's, of a rising one 0.006.
 
