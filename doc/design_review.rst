@@ -496,6 +496,11 @@ After the first cut, and the matching redesign
      - The note, the cell and the deck give the line as built (12 squares); the coarse offset record was made with
        6 squares in the deck's source arms, which set only the source impedance of a ramp of 25 ns steps.
      - Reading.
+   * - S-1
+     - Transistor SNDR 39.1 dB at 4.84 MHz (tt); the model gave 42.1: kicked ladder taps delayed each preamp differently.
+     - serious
+     - 252 ohm ladder segments; a delay per preamp cell in the model.
+     - sndr40 row (tt); make sndr40 records.
    * - F-1
      - Planted circuit fault: the interpolation weights of j = 6 typed as those of j = 2
        (``tests/faults/interp_weight_swap.patch``, cells/interp.sp regenerated): outputs 6 and 14 cross near

@@ -374,6 +374,15 @@ DR-23); the line's values were set on the skew bench.
   library exists.
 
 ## Real-number model and its fit
+- **The model hid the converter's SNDR fault.** On the sndr40 stimulus (31 cycles in 256 samples, 4.84 MHz, tt,
+  extracted core with 990 ohm ladder segments) the transistors gave 39.13 dB and the model fitted at tt 42.06 dB
+  (by hand). Cause: every stage of the model was one first-order lag fitted in the mean over its crossings, so
+  the P crossings' own delays (2.53-3.17 ns, the ladder's taps kicked by the preamps) were one delay in the model.
+  Fix: each preamp cell reads the input through a delay of its own, fitted from run b's P crossings one by one
+  (tusfold/fit.py, model/tusfold_m_delay.sv): on that ladder the model fell to 42.22 dB, the rest from the P
+  delays' dependence on the input's direction, which run b's rising ramp does not hold, and from the
+  interpolator's slope-dependent delay (doc/model.md, What the model leaves out); the ladder's mend then took the
+  transistors' P delays nearly flat (the cells' delays 0-0.38 ns at tt).
 - **Block fits alone left the model's fine crossings 0.18 LSB rms off at MODE=0.** Fitting the interpolator on
   the transistors' G, with EF1 fitted on its own, left the chain's crossings 0.182 LSB rms from the
   transistors' at tt and 0.181 at ss_cold, MODE=0 (python3 -m tusfold.fit, extracted core). Cause: EF1's law E

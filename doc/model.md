@@ -120,7 +120,7 @@ coarse threshold (cl_offset_max_mv, the middle of up and dn) and band (cl_hyst_m
 
 The fit's timing with the cells' delays, at tt by hand (python3 -m tusfold.fit --corner tt --mode 1 --out build/fitB,
 --mode 0 --out build/fitB0): the drawn core extracted with the ladder of 252 ohm segments and shortened end
-segments (cells/ladder.sp and layout/core.py as in the working tree, extracted 2026-12-22 00:42 UTC), the other
+segments (cells/ladder.sp, layout/core.py), the other
 blocks schematic; "before" is the chain fitted on the same runs with every delay at 0 (the figures ending in
 _undelayed_ns):
 
@@ -228,8 +228,8 @@ measure.sndr_db; Verilator, dt 20 ps), fitted at tt by hand as named, before the
 The front end on the same sine (fit.fe_body with the fine latches as loads, clock low, by hand at tt; each crossing
 at stage P, G and I against the one delay and gain that fit the stage's crossings best, each crossing's error split
 into its part that changes sign with the input's direction, a delay, and the part that does not) against the model's
-chain (tusfold.model_eq.chain) fitted in build/fitB, and the same front end on ramps from rest, 0.5 LSB/ns up and
-1.97 LSB/ns up and down (extracted 2026-12-22 00:42):
+chain (tusfold.model_eq.chain) fitted at tt by hand, and the same front end on ramps from rest, 0.5 LSB/ns up and
+1.97 LSB/ns up and down (the drawn core extracted):
 
 - The P sums: the delays make the model's P crossings on the sine follow the transistors' (delay-like part 0.122 LSB
   rms in the transistors, 0.134 in the model, correlation 0.96, 0.039 LSB rms apart; 0.126 apart without the
@@ -245,16 +245,3 @@ chain (tusfold.model_eq.chain) fitted in build/fitB, and the same front end on r
   hold a delay that depends on the input's slope; run b does not hold a second slope to fit one on.
 - What the fine crossings' timing costs (the sine's codes from the fine crossings alone, each at its static place
   plus its error on the sine): 0.15 dB in the transistors, none in the model.
-
-With the ladder's former 990 ohm segments (the front end on the same sine by hand at tt as above, extracted core; the
-model fitted on the fit's runs of that ladder) the transistors' fine crossings lay 0.338 LSB rms off, their delay-like
-part 0.312 and the rest 0.132; the model's 0.173 and 0.029 with the delays (correlation 0.87), 0.065 and 0.025
-without. The fine crossings alone cost the transistors 2.7 dB (39.96 against 42.65 dB), the model 1.2 dB with the
-delays and none without. Beside the interpolator's slope dependence (the fine path 0.52 ns slower on a 0.5 LSB/ns
-ramp than on the 1.97 one, 0.40 ns of it from G to I; the front end on ramps from x = -24 by hand on that ladder),
-that ladder's P delays depended on the input's direction: falling at x as rising at 128 - x (the circuit's
-symmetry), so at x = 40 3.114 ns rising and 2.896 ns falling, up to +-0.17 ns about their mean. Run b rises only, so
-the model gave the sine's falling crossings the rising delays; on the sine the difference shows as the part that
-does not change sign (0.132 LSB rms). With the 252 ohm segments the P crossings of a falling ramp lie 0.045 ns rms
-from the model's, of a rising one 0.006.
-
