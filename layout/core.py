@@ -256,7 +256,7 @@ TY["VDDA"] += 0.4
 TY["MODEB"] += 0.8
 TW = {"VSS": 1.2, "VDDA": 1.2}
 Y_LOAD = TY["MODEB"] + 4.0      # loads' resistor bodies start here
-Y_LAD = Y_MIR - 17.0                   # ladder strip (rppd along x, LAD_W wide)
+Y_LAD = Y_MIR - 25.0                   # ladder strip (rppd along x, LAD_W wide), 9 um below the mirror strip
 
 
 
@@ -545,8 +545,8 @@ def main():
 
 
 SEG = 16.82                     # ladder segment pitch (the taps' M5 lines keep their places along the array)
-LAD_W, LAD_L = 8.0, 7.5         # ladder segment: rppd w = 8 um l = 7.5 um (cells/ladder.sp), centred in its pitch
-LAD_L_END = {1: 6.65, 22: 6.6}  # the end segments R0 and R21 (strip places 1 and 22), shorter: cells/ladder.sp
+LAD_W, LAD_L = 16.0, 15.0       # ladder segment: rppd w = 16 um l = 15 um (cells/ladder.sp), centred in its pitch
+LAD_L_END = {1: 13.3, 22: 13.2}  # the end segments R0 and R21 (strip places 1 and 22), shorter: cells/ladder.sp
 LAD_LINK = (0.5, 4.0)           # M1 link between neighbouring heads, its bottom and top above the strip's bottom
 
 

@@ -12,7 +12,7 @@ which the kit's model treats as the same fingers); that netlist is what `signoff
 
 ![the drawn core](core_layout.png)
 
-1233 um x 154 um (190,100 um^2, `core.area_um2`), zero DRC errors in the kit's KLayout deck, an LVS
+1233 um x 162 um (199,980 um^2, `core.area_um2`), zero DRC errors in the kit's KLayout deck, an LVS
 match in Magic and netgen, 2604 fingers merged into 242 devices (the schematic's count), 2947
 capacitors, 15.3 pF of wiring in all (`core.wiring_fF`) (signoff run of `signoff/tusfold_core.toml`).
 
@@ -22,7 +22,7 @@ Bottom to top:
 
 | tier | what | metal |
 |---|---|---|
-| ladder strip | REFB switch with a substrate tie, dummy, R0..R21 (rppd 8 um x 7.5 um turned along x, R0 and R21 6.65 and 6.6 um long, each centred in its 16.82 um pitch), dummy, REFT switch in its n-well; 20 coarse straps (rppd 2 um x 1 um) below it, their R ports labelled at their free ends | M1 joints; taps up on M5 from the top side |
+| ladder strip | REFB switch with a substrate tie, dummy, R0..R21 (rppd 16 um x 15 um turned along x, R0 and R21 13.3 and 13.2 um long, each centred in its 16.82 um pitch), dummy, REFT switch in its n-well; 20 coarse straps (rppd 2 um x 1 um) below it, their R ports labelled at their free ends | M1 joints; taps up on M5 from the top side |
 | mirror strip | the PMOS mirrors of the end cells at -40, -32 and 168, each pair with its n-well tie | M2, M3 up to the column |
 | tail rows | eight finger rows under every column, tail 1, 2, 2, 1, 1, 2, 2, 1, a substrate tie under each | M2 rail a tail in each row, M3 up to the PD switch |
 | PD-switch row | two minimum-length switches a column | M3 up to the pair sources |
