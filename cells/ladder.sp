@@ -6,11 +6,11 @@
 * input passes, so the tap difference a preamp compares with follows the input by a share that grows with the tap's
 * impedance: a delay that differs from preamp to preamp, the fine path's level-dependent delay (doc/front_end.md).
 * The ladder's current crosses the references' source impedance and the end switches, 37-39 ohm at tt with the bench's
-* 25 ohm (4.7 mV, 0.6 LSB). The end segments take up three quarters of it: the taps in the range keep a gain error of
-* -0.4% and T0 and T22 sit 1.2 mV inside REFB and REFT more than the taps in the range would put them, which holds the
-* crossings' pattern about their best line and their distance from the ideal places at the ends of the range as they
-* were with a quarter of the current (zcnom; full take-up bends the ends: 0.336 LSB peak about the line at ff_hot).
-* Another source impedance Rs moves the span by 2 x 124 uA x (Rs - 25 ohm), 0.036% an ohm.
+* 25 ohm (4.7 mV, 0.6 LSB). The end segments, 28 and 29 ohm shorter, take up three quarters of it: the taps in the range
+* keep a gain error of -0.4%, which the crossings' best line takes, and T0 and T22 sit 1.2 mV further inside REFB and
+* REFT than that gain puts them. End segments that took up the whole drop would bend the ends of the crossings' pattern
+* instead (0.34 LSB peak about the best line at ff_hot, zcnom by hand).
+* Another source impedance Rs moves the span by 2 x 126 uA x (Rs - 25 ohm), 0.037% an ohm.
 * Switch budget (DR-13): the switches are about 19 ohm (NMOS) and 15 ohm (PMOS) at ss_cold.
 .subckt ladder REFT REFB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 PD PDB VDDA VSS
 XMT T22 PD REFT VDDA sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ REFT switch, 15 ohm at ss_cold (gate at 0 V, source at 1.144 V); n-well on VDDA, VDDA comes up before REFT (DR-14)

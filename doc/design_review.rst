@@ -499,7 +499,7 @@ After the first cut, and the matching redesign
    * - S-1
      - Transistor SNDR 39.1 dB at 4.84 MHz (tt); the model gave 42.1: kicked ladder taps delayed each preamp differently.
      - serious
-     - 252 ohm ladder segments; a delay per preamp cell in the model.
+     - 248 ohm ladder segments; a delay per preamp cell in the model.
      - sndr40 row (tt); make sndr40 records.
    * - F-1
      - Planted circuit fault: the interpolation weights of j = 6 typed as those of j = 2

@@ -68,6 +68,13 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   of the drop: 0.47 / 0.56 / 0.66 LSB from the ideal places at worst and 0.21-0.31 LSB peak about the line, as with
   990 ohm segments.
 
+- **Quarter-size segments of the same area let the ladder's mismatch show in zc_sigma.** With 8 um x 7.5 um
+  segments (252 ohm) the zc sample of seed 6 read 0.299 LSB against 0.3 (sign-off of d28cb81, tt, extracted core;
+  0.258 with the 990 ohm segments). Cause: the ladder's share of that sample, 0.21 LSB (0.213 with the ladder's
+  resistors' mismatch off, by hand), where the 990 ohm segments' had been 0.15 (a single rppd's sigma is about the
+  same, 0.21-0.22%, for both; this seed's draws fell worse on the shorter segments). Fix: 16 um x 15 um segments
+  (248 ohm, four times the area, 0.10% rms): seed 6 reads 0.242 (by hand).
+
 ## Interpolator and latches
 - **Tail current 2.4x too high** (485 uA instead of 200 uA) from one w=100u device: the width effect
   again. Fix: m = 100 copies of the bias unit.

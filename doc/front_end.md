@@ -56,7 +56,7 @@ the front end, -0.5 dBFS, 4096 samples, code edges alone).
   mW before; the README's table has the dc40 and dc10 figures.
 - **Ladder gain.** With the P common mode regenerated, the P crossings show the ladder's own gain error:
   about 0.4% (0.45 LSB at x = 0, -0.45 at x = 128, zcnom by hand, tt), from 37-39 ohm at each end (the 25 ohm
-  source and the power-down switch) carrying the ladder's 124 uA, of which the end segments take up three
+  source and the power-down switch) carrying the ladder's 126 uA, of which the end segments take up three
   quarters (cells/ladder.sp). The first cut's end-cell ratios had been set by simulation so that this did
   not show in the crossings near both ends (through the P sums' common modes, which the first stage then
   weighed); the P amplifiers remove that path, so the end folds carry it.
@@ -66,7 +66,8 @@ the front end, -0.5 dBFS, 4096 samples, code edges alone).
   preamp compares with then follows the input by a share that grows with the tap's impedance, so each
   preamp's crossing has a delay of its own, the same on a slow ramp as on a fast one: a delay that depends on
   the input level, which a sine turns into errors at the fine crossings (chiefly a third harmonic). The
-  segments are therefore 252 ohm (5.5 kohm in all). By hand (tusfold_fe with the 16 fine latches as loads,
+  segments are therefore 248 ohm (5.4 kohm in all), 16 um x 15 um so that their mismatch stays a small share of
+  zc_sigma. By hand (tusfold_fe with the 16 fine latches as loads,
   extracted core): the P crossings' delays from an AC run at each preamp's crossing span 2.43-2.77 ns at tt
   (2.53-3.17 with 990 ohm segments); on a coherent -0.5 dBFS 4.84 MHz sine the fine crossings lie 0.11 /
   0.16 / 0.07 LSB rms off the one delay and gain that fit them best at tt / ss_cold / ff_hot (0.34 / 0.42 /

@@ -118,15 +118,14 @@ the fitted tau_cp (coarse_lag_rms_ns, coarse_lag_peak_ns) and the coarse path's 
 each static crossing to the preamp's output crossing (coarse_delay_ns against model_coarse_delay_ns), the worst
 coarse threshold (cl_offset_max_mv, the middle of up and dn) and band (cl_hyst_max_mv).
 
-The fit's timing with the cells' delays, at tt by hand (python3 -m tusfold.fit --corner tt --mode 1 --out build/fitB,
---mode 0 --out build/fitB0): the drawn core extracted with the ladder of 252 ohm segments and shortened end
-segments (cells/ladder.sp, layout/core.py), the other
-blocks schematic; "before" is the chain fitted on the same runs with every delay at 0 (the figures ending in
-_undelayed_ns):
+The fit's timing with the cells' delays at tt: MODE=1 from make model-params (the drawn core extracted with the ladder
+as it stands, cells/ladder.sp, layout/core.py), MODE=0 by hand (python3 -m tusfold.fit --corner tt --mode 0) on the
+ladder's 8 um x 7.5 um segments of the same ohms, before their area grew; the other blocks schematic. "Before" is the
+chain fitted on the same runs with every delay at 0 (the figures ending in _undelayed_ns):
 
 | MODE | tau_p / tau_q / tau_g / tau_i (ns) | pre_d largest / tap cells' mean (ns) | P crossings' lag rms, before / after (ns) | fine crossings' lag rms / worst, before (ns) | after (ns) | fine path, transistors / model (ns) | zc rms / peak (LSB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 2.40 / 0.72 / 2.28 / 1.14 (before: 2.57 / 0.72 / 2.27 / 1.15) | 0.376 / 0.123 | 0.106 / 0.00005 | 0.111 / 0.297 | 0.051 / 0.163 | 6.492 / 6.490 | 0.053 / 0.114 |
+| 1 | 2.40 / 0.72 / 2.28 / 1.14 (before: 2.57 / 0.72 / 2.27 / 1.15) | 0.374 / 0.122 | 0.105 / 0.00003 | 0.110 / 0.297 | 0.051 / 0.163 | 6.490 / 6.488 | 0.053 / 0.114 |
 | 0 | 4.12 / 1.26 / 5.31 / 1.39 (before: 4.48 / 1.26 / 5.27 / 1.40) | 0.651 / 0.233 | 0.200 / 0.0001 | 0.355 / 1.150 | 0.254 / 0.904 | 11.019 / 11.013 | 0.044 / 0.126 |
 
 At MODE=1 the delays are least at x = -8 and 144 (cells 2 and 21, 0.001 and 0 ns), most at x = 40 (cell 8, 0.376
@@ -215,13 +214,19 @@ On the sine the transistors' fine path is 0.15-0.55 ns slower than on the fit's 
 model's fixed lags do not follow (doc/design_review.rst, M-2); at the sine's steepest (1.97 LSB/ns) that is
 up to 1.1 LSB, and the codes there differ by 1-2 LSB. The DC rows hold the model within 1 LSB at every corner.
 
-The model's SNDR on a coherent -0.5 dBFS sine, 31 cycles in 256 samples after 16 (tusfold.model.run with model.Sine,
-measure.sndr_db; Verilator, dt 20 ps), fitted at tt by hand as named, before the cells' delays and with them:
+The model against the transistors on the sndr40 bench's stimulus (a coherent -0.5 dBFS sine, 31 cycles in 256
+samples, 4.84 MHz, 40 MS/s; the model fitted at the corner by the bench, the transistors the drawn core extracted with
+the other blocks' schematics and the encoder through d_cosim; `make sndr40 CORNER=...`, doc/records/sndr40_*.txt):
 
-| ladder (fit's runs) | MODE=1, 4.84 MHz: before / with the delays | MODE=0, 1.21 MHz: before / with the delays | transistors |
+| corner | transistors: SNDR, best delay | model: SNDR, best delay | model - transistors |
 |---|---|---|---|
-| 252 ohm segments, shortened end segments (build/fitB, build/fitB0; extracted 2026-12-22 00:42) | 43.02 / 43.06 dB | 43.36 / 43.21 dB | - |
-| former 990 ohm segments (the fit's runs of 2026-12-22 00:10, extracted core) | 43.09 / 42.22 dB | - | sndr40 at tt: sndr_db 39.13 dB, its transistor decks on this ladder (doc/records/sndr40_tt.txt, whose model line was fitted after the ladder changed) |
+| tt | 41.68 dB, 6.85 ns | 42.87 dB, 6.35 ns | +1.19 dB |
+| ss_cold | 41.21 dB, 7.20 ns | 42.83 dB, 6.75 ns | +1.62 dB |
+| ff_hot | 42.08 dB, 6.55 ns | 42.58 dB, 5.80 ns | +0.51 dB |
+
+The model still reads the sine 0.5-0.75 ns early and 0.5-1.6 dB high: what it leaves out is below. The SNDR of a
+256-sample record itself moves by about +-0.4 dB with the sampling instant (the model at tt with its input moved by
+0-1 ns, by hand).
 
 ## What the model leaves out
 
