@@ -66,26 +66,29 @@ core" below means the drawn core extracted with the schematics of the other bloc
 | dc_error_10 (+-1.5 LSB) | 0 / 0 / 1 LSB | dc10, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
 | wake_time (500 ns; stretch 250 ns) | 145 / 136.25 / 136.25 ns (4 held samples; three releases at tt, one elsewhere) | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
 | pd_current (5 uA) | 0.038 / 0.006 / 0.77 uA | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
-| power_40 (7 mW) | 4.95 mW | dc40, tt, extracted core (sign-off) | met |
-| power_10 (2.5 mW) | 2.42 mW | dc10, tt, extracted core (sign-off) | met |
-| zc_sigma (0.3 LSB) | 0.143-0.258 LSB in 30 samples (mean 0.201), no crossing lost | zc, tt, 30 samples, extracted core (sign-off) | met |
-| sndr (40 dB; stretch 42 dB) | 42.83 / 42.40 / 42.61 dB (coherent -0.5 dBFS 4.88 MHz sine, 1024 samples) | model, tt / ss_cold / ff_hot, fitted at the corner from block runs of the extracted core and the other blocks' schematics (sign-off) | met, stretch met |
+| power_40 (7 mW) | 5.01 mW | dc40, tt, extracted core (sign-off) | met |
+| power_10 (2.5 mW) | 2.48 mW | dc10, tt, extracted core (sign-off) | met |
+| zc_sigma (0.3 LSB) | 0.139-0.259 LSB in 30 samples (mean 0.199), no crossing lost; MODE=1 | zc, tt, 30 samples, extracted core (sign-off) | met |
+| sndr (40 dB; stretch 42 dB) | 42.82 / 42.48 / 42.49 dB (coherent -0.5 dBFS 4.88 MHz sine, 1024 samples) | model, tt / ss_cold / ff_hot, fitted at the corner from block runs of the extracted core and the other blocks' schematics (sign-off) | met, stretch met |
 | model_agree_40 / _10 (1 LSB) | 0 LSB at every corner at both speeds | dc40, dc10, tt / ss_cold / ff_hot, model against the extracted core on the same 16 inputs (sign-off) | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (sign-off) | met |
 | flow_setup_slack / hold (>= 0 ns) | 3.70 / 0.13 ns | enc_flow, ORFS sg13g2 slow and fast Liberty, 5% derate (sign-off) | met |
 | flow_route_violations (0) | 0 | enc_flow (sign-off) | met |
 | core_pd_current (5 uA; the core's configuration) | 0.0061 / 0.0011 / 0.067 uA | core_pd, tt / ss_cold / ff_hot, extracted core alone (sign-off of signoff/tusfold_core.toml) | met |
-| the core's layout (signoff/tusfold_core.toml) | 0 DRC errors, LVS match, 190,100 um^2, 15.3 pF of wiring; planted fault caught by LVS | drc, lvs, pex, faults (sign-off) | met |
+| the core's layout (signoff/tusfold_core.toml) | 0 DRC errors, LVS match, 199,980 um^2, 15.7 pF of wiring; planted fault caught by LVS | drc, lvs, pex, faults (sign-off) | met |
 
 The project's own rows (signoff/tusfold.toml, not locked): the fine-crossing pattern after the best
-straight line, 0.087-0.148 LSB rms (limit 0.2) and 0.200-0.304 LSB peak (limit 0.35) at 40 MS/s, 0.123-0.137
-and 0.256-0.263 at 10 MS/s, with the ladder's gain error printed beside it (zcnom, each corner, extracted
+straight line, 0.090-0.148 LSB rms (limit 0.2) and 0.212-0.309 LSB peak (limit 0.35) at 40 MS/s, 0.123-0.141
+and 0.260-0.284 at 10 MS/s, with the ladder's gain error printed beside it (zcnom, each corner, extracted
 core, sign-off); wake_wrong_codes 0 at every corner (sign-off); sine_error_40 1 LSB (tt; sign-off);
-dc_mismatch_40 1 / 1 / 0 LSB in its 3 samples (sign-off); sndr_transistors_40 (40 dB) not met: 39.13 dB (`make sndr40`, tt, extracted core,
-`doc/records/sndr40_tt.txt`; not yet in a sign-off run), the model fitted at tt 42.06 dB on the same 256 samples (the
-model and fit of commit 1cb1c09, by hand; the record's model_sndr_db, 43.27 dB, came from changes to the model not yet committed).
+dc_mismatch_40 1 / 1 / 0 LSB in its 3 samples (sign-off); sndr_transistors_40, the converter's SNDR on transistors
+(40 dB): 41.68 dB at tt (sndr40: a coherent -0.5 dBFS sine, 31 cycles in 256 samples, 4.84 MHz, extracted core,
+sign-off), 41.21 / 42.08 dB at ss_cold / ff_hot (`make sndr40`, `doc/records/sndr40_*.txt`), where the model fitted at
+each corner gives 42.87 / 42.83 / 42.58 dB on the same samples: the model is 0.5-1.6 dB high (`signoff/pending`:
+model-sine; `doc/model.md`, What the model leaves out).
 
-Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`, extracted core,
+The records in the next two paragraphs, the supply drop among them, were made with the ladder's former 990 ohm segments
+(each record's source line names its commit). Coarse and fine on one sample (skew on a steady full-scale 4.9 MHz sine, `make skew CORNER=all`, extracted core,
 `doc/records/skew_all.txt`): 0.47 / 1.49 / 0.95 positions at 40 MS/s and 0.68 / 1.73 / 1.50 at 10 MS/s (tt /
 ss_cold / ff_hot) against +-2, with the all-pass line and the coarse preamps (1.46-1.88 and 3.86-4.80 with the RC
 line before). The coarse path's offset, a preamp into its latch over 30 mismatch samples (`make clatch-offset`,
@@ -126,7 +129,8 @@ with its reason, are in `signoff/pending`.
 
 ![the drawn core](doc/core_layout.png)
 
-The plots are made by `scripts/plots.py` from the sign-off run's ramp (tt) and zcnom (tt) run folders; the
+The plots are made by `scripts/plots.py` from the sign-off run's ramp (tt) run folder and the mismatch-free sweep at tt
+(the zc bench's, which zcnom shares in a sign-off run); the
 layout's picture by `layout/core.py` (`make layout`).
 
 ## Where the design departs from the plan
@@ -150,6 +154,10 @@ layout's picture by `layout/core.py` (`make layout`).
   largest share of zc_sigma, which the extracted core missed in one sample of 30 with 15 units.
 - Doppler halves every tail; every resistor-loaded stage switches more rppd into its loads (MODEB from
   the bias), and EF1 runs at a quarter of its current, so the folding signals keep their swing.
+- The ladder is 5.4 kohm (126 uA from the references, 0.087 mW): the preamps' tap-side devices kick its taps, and the
+  taps' impedance gives each preamp a delay of its own, which with a 21.8 kohm string held the converter's SNDR on a
+  4.84 MHz sine at 39.1 dB (sndr40, tt); its end segments take up three quarters of the drop across the references' 25 ohm and the
+  power-down switches (`cells/ladder.sp`, `doc/front_end.md`).
 - The encoder holds D at 0 for the first 4 samples after PD falls at 40 MS/s (2 at 10 MS/s).
 - The fine latch buffers its StrongARM outputs before a ratioed set/reset latch (a NAND SR latch
   gave each decision a memory).
