@@ -4,7 +4,8 @@
 #   make cosim                  encoder library for ngspice's d_cosim (Verilator, through vlnggen)
 #   make test-encoder           encoder RTL against its equations (pytest, Icarus)
 #   make dc40 | dc10 | wake | zcnom [CORNER=..]   the other converter benches (tusfold/bench.py)
-#   make zc [CORNER=tt] [SEED=1]    fine-crossing sigma: one mismatch sample against its mismatch-free twin
+#   make zc | zc10 [CORNER=tt] [SEED=1]   fine-crossing sigma at MODE=1 | MODE=0: one mismatch sample against its
+#                               mismatch-free twin
 #   make sine [CORNER=tt]       4.9 MHz full-scale sine at 40 MS/s; recorded in doc/records/sine_CORNER.txt
 #   make sine10 [CORNER=tt]     the same at 10 MS/s (MODE=0); recorded in doc/records/sine10_CORNER.txt
 #   make sndr40 [CORNER=tt]     SNDR at 40 MS/s: coherent -0.5 dBFS sine, 31 cycles in 256 samples (4.84 MHz), the
@@ -52,7 +53,7 @@ ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: supply-ir model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset flatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zcnom sine sine10 sndr40 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget wake-bias
+.PHONY: supply-ir model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset flatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zc10 zcnom sine sine10 sndr40 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget wake-bias
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
@@ -126,8 +127,8 @@ test: deps
 ramp dc40 dc10 wake zcnom: cosim deps extract
 	$(PYTHON) -m tusfold.bench $@ --corner $(CORNER)
 
-zc: cosim deps extract
-	$(PYTHON) -m tusfold.bench zc --corner $(CORNER) --seed $(SEED)
+zc zc10: cosim deps extract
+	$(PYTHON) -m tusfold.bench $@ --corner $(CORNER) --seed $(SEED)
 
 # Recorded runs (too long for CI, or at a corner CI does not run them at): $(call record,NAME,COMMAND[,FIGURE[,VIEW]])
 # runs COMMAND, keeps its whole output in build/records/NAME_CORNER.log and writes $(RECORDS)/NAME_CORNER.txt

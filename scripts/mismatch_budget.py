@@ -95,6 +95,22 @@ def sweep(cells, folder, corner, seed, mode):
     return measure.crossings(x, outputs)[0]
 
 
+def kept(row, present):
+    """The groups that draw mismatch in a row of the table: 'all', one group, or 'all but A+B' (every group
+    but A and B, whose share with its interactions is what the row loses against 'all')."""
+    if row == "all":
+        return set(present)
+    if row.startswith("all but "):
+        out = set(row[len("all but "):].split("+"))
+        unknown = out - set(present)
+        if unknown:
+            raise ValueError(f"no such group: {', '.join(sorted(unknown))}")
+        return set(present) - out
+    if row not in present:
+        raise ValueError(f"no such group: {row}")
+    return {row}
+
+
 def sigma(found, nominal):
     """(sigma in LSB, crossings lost) of one sample against the mismatch-free crossings (the zc figure)."""
     value, lost, _ = measure.crossing_sigma(nominal, found)
@@ -107,7 +123,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--mode", type=int, default=1, choices=(0, 1))
     parser.add_argument("--seeds", type=int, default=8)
-    parser.add_argument("--groups", default=None, help="comma-separated groups, 'all' for every device at once")
+    parser.add_argument("--groups", default=None, help="comma-separated groups, 'all' for every device at once, "
+                        "'all but A+B' for every device outside groups A and B")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default=None, help="write the table here (markdown)")
     parser.add_argument("--title", default="front end")
@@ -124,7 +141,7 @@ def main(argv=None):
 
     def one(job):
         group, seed = job
-        keep = set(present) if group == "all" else {group}
+        keep = kept(group, present)
         folder = work / re.sub(r"\W+", "_", group) / f"seed{seed}"
         cells = masked_copy(args.cells, folder / "cells", keep)
         return group, seed, sigma(sweep(cells, folder, args.corner, seed, args.mode), nominal)
@@ -141,12 +158,12 @@ def main(argv=None):
     for group in wanted:
         values = np.array([v for v, _ in results[group]])
         lost = sum(n for _, n in results[group])
-        count = len(table) if group == "all" else sum(1 for *_, g in table if g == group)
+        count = sum(1 for *_, g in table if g in kept(group, present))
         rms = float(np.sqrt(np.mean(values ** 2)))
-        if group != "all":
+        if not group.startswith("all"):
             parts += rms ** 2
         lines.append(f"| {group} | {count} | {rms:.3f} | {values.max():.3f} | {lost} |")
-    if "all" in wanted and len(wanted) > 1:
+    if "all" in wanted and any(not group.startswith("all") for group in wanted):
         lines.append(f"| root of the sum of the groups' variances | | {np.sqrt(parts):.3f} | | |")
     text = "\n".join(lines)
     print(text)

@@ -99,10 +99,23 @@ def test_the_nominal_sweep_is_shared_by_samples_that_differ_in_seed_only(tmp_pat
     assert calls == [("zc", "nominal40", 1)]
     bench.nominal_sweep(setting(run / "zcnom" / "tt"), 0)
     assert calls[-1] == ("zcnom", "nominal10", 0)
+    for n in (1, 2):                            # zc10's samples take zcnom's MODE=0 sweep
+        s = setting(run / "zc10" / f"tt_sample_{n}", header=HEADER + f".option seed={n}\n")
+        assert bench.nominal_sweep(s, 0)[1][0, 0] == 0.0
+    assert len(calls) == 2
     by_hand = setting(tmp_path / "bench" / "tt", signoff=False)
     bench.nominal_sweep(by_hand, 1)
     bench.nominal_sweep(by_hand, 1)
     assert len(calls) == 4                      # by hand nothing is shared
+
+
+def test_zc10_is_the_zc_bench_at_mode_0_with_mismatch(monkeypatch):
+    seen = []
+    monkeypatch.setattr(bench, "zc", lambda s, mode: seen.append((s, mode)))
+    bench.BENCHES["zc10"]("a")
+    bench.BENCHES["zc"]("b")
+    assert seen == [("a", 0), ("b", 1)]
+    assert {"zc", "zc10"} <= bench.MISMATCH
 
 
 def test_locked_serialises_two_threads(tmp_path):

@@ -1,4 +1,4 @@
-"""Transistor benches of the whole converter: ramp, dc40, dc10, dc40mm, wake, sine, sine10, sndr40, zc and zcnom.
+"""Transistor benches of the whole converter: ramp, dc40, dc10, dc40mm, wake, sine, sine10, sndr40, zc, zc10 and zcnom.
 
 Each bench writes plain ngspice decks around the top netlist cells/tusfold.sp, runs them (one ngspice
 thread a run, several runs side by side), reads the output pins and prints its figures as
@@ -6,10 +6,10 @@ thread a run, several runs side by side), reads the output pins and prints its f
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the runs go to $SIGNOFF_DIR; run by hand
 (python3 -m tusfold.bench ramp --corner tt) the same header and cells are made from the locked corners
 and the cells as signoff/tusfold.toml lists them (the drawn core extracted, by make extract; the other
-blocks' schematics in cells/), into build/bench/. Run by hand, the mismatch benches (zc, dc40mm) take the corner's
+blocks' schematics in cells/), into build/bench/. Run by hand, the mismatch benches (zc, zc10, dc40mm) take the corner's
 _mismatch libraries and a fixed seed (--seed, default 1).
 
-Hazard: zc needs the mismatch-free twin of its own run: it runs the same netlist a second time with the
+Hazard: zc and zc10 need the mismatch-free twin of its own run: it runs the same netlist a second time with the
 corner's libraries without their _mismatch sections (mos_tt for mos_tt_mismatch, res_typ for
 res_typ_mismatch, ...), in its own folder; a twin whose crossings equal the mismatch run's fails.
 
@@ -730,8 +730,8 @@ wrdata zc.txt {' '.join(f'z{k}' for k in range(16))}
 
 def nominal_sweep(setting, mode):
     """fe_sweep without mismatch at MODE = mode, in the folder nominalRATE. The benches of one sign-off run share
-    it (zc's 30 samples and zcnom at the same corner): the first runs it in its own folder and leaves (x,
-    outputs) in the shared folder; the others wait and take it."""
+    it (the 30 samples of zc at MODE=1 and of zc10 at MODE=0, and zcnom, at the same corner): the first runs it
+    in its own folder and leaves (x, outputs) in the shared folder; the others wait and take it."""
     header, name = setting.plain_header(), f"nominal{RATE[mode]}"
     shared = shared_folder(setting)
     if shared == setting.folder:
@@ -750,14 +750,14 @@ def nominal_sweep(setting, mode):
         return x, outputs
 
 
-def zc(setting):
-    """Fine zero crossings at the interpolator outputs from DC sweeps of the analog front end (MODE=1),
-    with this sample's mismatch and again without mismatch (the same netlist with the corner's libraries
-    without their _mismatch sections, in a folder of its own); prints the standard deviation over all
+def zc(setting, mode):
+    """Fine zero crossings at the interpolator outputs from DC sweeps of the analog front end at MODE = mode
+    (zc: 1, zc10: 0), with this sample's mismatch and again without mismatch (the same netlist with the corner's
+    libraries without their _mismatch sections, in a folder of its own); prints the standard deviation over all
     crossings of their shifts in LSB. A crossing that vanishes or leaves its window (8 LSB about the
     mismatch-free crossing) is counted in lost_crossings and enters the sigma as a shift of the window."""
-    runs = side_by_side(lambda job: job(), [lambda: fe_sweep(setting, "mismatch", setting.header, 1),
-                                            lambda: nominal_sweep(setting, 1)], 2)
+    runs = side_by_side(lambda job: job(), [lambda: fe_sweep(setting, "mismatch", setting.header, mode),
+                                            lambda: nominal_sweep(setting, mode)], 2)
     (x, with_mismatch), (x0, without) = runs
     nominal, slopes = measure.crossings(x0, without)
     moved, _ = measure.crossings(x, with_mismatch, centres=nominal, slopes=slopes)
@@ -794,9 +794,9 @@ def zcnom(setting):
 
 
 BENCHES = {"ramp": ramp, "dc40": lambda s: dc(s, 1), "dc10": lambda s: dc(s, 0), "dc40mm": dc_mismatch,
-           "wake": wake, "sine": lambda s: sine(s, 1), "sine10": lambda s: sine(s, 0), "sndr40": sndr40, "zc": zc,
-           "zcnom": zcnom, "model": model_sine}
-MISMATCH = {"zc", "dc40mm"}    # run by hand with the corner's _mismatch libraries and --seed
+           "wake": wake, "sine": lambda s: sine(s, 1), "sine10": lambda s: sine(s, 0), "sndr40": sndr40,
+           "zc": lambda s: zc(s, 1), "zc10": lambda s: zc(s, 0), "zcnom": zcnom, "model": model_sine}
+MISMATCH = {"zc", "zc10", "dc40mm"}    # run by hand with the corner's _mismatch libraries and --seed
 
 
 def main(argv=None):
@@ -804,7 +804,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None, help="run folder (default build/bench/CORNER)")
-    parser.add_argument("--seed", type=int, default=1, help="mismatch seed of zc and dc40mm run by hand (default 1)")
+    parser.add_argument("--seed", type=int, default=1,
+                        help="mismatch seed of zc, zc10 and dc40mm run by hand (default 1)")
     args = parser.parse_args(argv)
     setting = Setting(args.corner, args.out, mismatch=args.bench in MISMATCH, seed=args.seed)
     return run_timed(args.bench, lambda: BENCHES[args.bench](setting), setting)
