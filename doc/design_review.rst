@@ -501,6 +501,11 @@ After the first cut, and the matching redesign
      - serious
      - 248 ohm ladder segments; a delay per preamp cell in the model.
      - sndr40 row (tt); make sndr40 records.
+   * - S-2
+     - zc_sigma at MODE=0: 0.159-0.380 LSB, 4 of 30 samples above 0.3 (zc10, tt): EF1's tail, 40 units at half bias.
+     - serious
+     - That tail part of 85 fingers w=1u l=6u: 0.139-0.265 LSB.
+     - zc_sigma_10 row (tt).
    * - F-1
      - Planted circuit fault: the interpolation weights of j = 6 typed as those of j = 2
        (``tests/faults/interp_weight_swap.patch``, cells/interp.sp regenerated): outputs 6 and 14 cross near

@@ -1,6 +1,9 @@
 * bias bench: wake settling of VB and the tail currents with the real tail array (1400 and 2500 units), both modes; unit currents, power, PDB timing, power-down current
 * Two copies of the bias cell, each with its own IBIAS source and VDDA source (the loads run from VDDL):
-* copy 1 drives 1400 tail units (the present front end, about 20 pF), copy 2 drives 2500 (about 35 pF).
+* copy 1 drives 1400 tail units (about 20 pF, 6700 um^2 of tail gate), copy 2 drives 2500 (about 35 pF, 12000 um^2).
+* The front end's tails have 9700 um^2 of gate on VB (summed over the cells/ netlists, core schematic), 1700 of it
+* the EF1 tails' MODE=0 part of long fingers (cells/evenfold.sp XMT, 85 of w=1u l=6u for 40 units' current):
+* between the two copies.
 * Each load is the tail array as the cells build it, lumped by kind (equal cells in parallel share their nodes):
 *   kind A, preamp tails (60%): 14.5 units' current, drawn as fingers of w=1u l=4u (5/3 finger a unit, the drawn
 *   core's tails), behind a 0.7 um minimum-length PD switch, whose drain is the common

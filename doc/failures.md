@@ -22,6 +22,16 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   VDDA, far from Vov = 0.3 V. Fix: the second even-folding stage and the interpolation are one
   block: each quad device is split by its drain in the weights (8 - j) : j into resistor loads, so
   there are no mirrors at all (doc/design_review.rst, DR-9).
+- **zc_sigma missed 0.3 LSB at MODE=0.** The zc bench at MODE=0 (zc10; tt, extracted core, 30 samples) gave
+  0.159-0.380 LSB, mean 0.240, 4 samples above 0.3; the zc bench at MODE=1 0.139-0.259. Cause
+  (scripts/mismatch_budget.py --mode 0, tt, schematic, doc/mismatch_budget.md): EF1's tail and switch, whose share
+  doubles at MODE=0, where the tail was 40 bias units (80 um^2) at the halved bias; a 1% change of one EF1 tail's
+  current moves the fine crossings 0.093 LSB rms at MODE=0 and 0.075 at MODE=1 (a current source on xef1_g1's tail,
+  decks by hand, tt, schematic). Fix (attempt 1): the part of the tail on in both modes drawn of 85 fingers of w=1u
+  l=6u (510 um^2, 39.3 uA at MODE=0), the MODE=1 part 43 units. The length was chosen on the schematic (MODE=0, 30
+  seeds, rms over the seeds and worst seed; 0.230 and 0.445 LSB before): l = 4 um 0.200 / 0.287, 6 um 0.194 / 0.248,
+  8 um 0.192 / 0.247, so 6 um. zc10 after: 0.139-0.265 LSB, mean 0.198; zc at MODE=1 0.141-0.256, mean 0.195
+  (signoff sim, tt, extracted core).
 
 ## Core (ladder, preamps, P sums)
 - **Even P sums could not match the odd ones.** Four alternating cells give levels 0 and 2 units;

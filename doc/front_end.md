@@ -11,7 +11,7 @@ are tabled in `doc/mismatch_budget.md`.
 |---|---|---|---|
 | ladder, 23 tap preamps, 4 end cells, 8 P sums | core (ladder, preamp) | as planned; tails of 25 fingers w=1u l=4u (30 uA; 15 bias units until the core was drawn, doc/layout.md), input devices 84 um^2 | P: 0.99-1.09 V, +-0.09 V at the peaks |
 | P amplifiers (8) | pamp | source-coupled pair, rppd loads: gain about 4, output common mode set by its own tail and loads | Q: 0.86-1.17 V, +-0.30 V |
-| first even-folding stage (4) | evenfold | weak-inversion max quad, 160 uA, 2.6 kohm loads; steers wholly; at MODE=0 a quarter of the current into four times the load | G: 0.82-1.13 V, +-0.31 V |
+| first even-folding stage (4) | evenfold | weak-inversion max quad, 156 uA, 2.6 kohm loads; steers wholly; at MODE=0 a quarter of the current into four times the load | G: 0.82-1.13 V, +-0.31 V |
 | second even-folding stage and interpolation by 8 | interp | two max quads whose devices are split by drain into equal 1 um^2 unit fingers (w=0.5u l=2u, near strong inversion); the counts follow F's shape (sine weights, sqrt(C^2 + S^2) within 1 of 10) | I: 0.87-1.12 V |
 | coarse input delay | cdelay | first-order all-pass lattice (rppd through arms, MIM cross arms) on the coarse input lines, more cross capacitance at MODE=0 | INPD, INND: the input about 4.7 ns later at MODE=1, 7.7 ns at MODE=0 (tt, the coarse path alone, by hand) |
 | coarse preamps (10) | cpre | two NMOS pairs on 8 uA tails (input against RP, RN against input, drains crossed), rppd loads of about 30 kohm into the coarse latch's gates, doubled at MODE=0 | CO: gain 2.2 (tt, MODE=1) about the coarse references |
@@ -19,8 +19,10 @@ are tabled in `doc/mismatch_budget.md`.
 
 Doppler (MODE=0) halves every tail with the bias; every resistor-loaded stage (core P loads, P
 amplifiers, interpolator) switches a second equal rppd into each load, so the levels and swings above
-hold in both modes and the delays roughly double; EF1 also switches out half its tail and quadruples its
-loads (a quarter of its B-mode current, for the Doppler power).
+hold in both modes and the delays roughly double; EF1 also switches out the MODE=1 part of its tail and
+quadruples its loads (a quarter of its B-mode current, for the Doppler power). The part on in both modes is 85
+long fingers (w=1u l=6u, 510 um^2): at MODE=0 it is the whole tail, and its mismatch moves G's levels and so the
+fine crossings (doc/mismatch_budget.md, MODE=0).
 
 ## Why
 
@@ -38,7 +40,8 @@ and its quads 0.28, the preamp tails and switches 0.37. Two mechanisms set these
   0.125 to 1 um^2, the P amplifiers' pairs are 80 um^2 a device, the preamps' 84 um^2.
 
 A gain stage on G instead of P (first experiment) reached 0.63 LSB; with both (P and G) 0.38; P
-amplifiers with the larger areas 0.216 rms over 30 seeds, worst seed 0.272 (the design as it stands).
+amplifiers with the larger areas 0.216 rms over 30 seeds, worst seed 0.272 (MODE=1, before the core was drawn);
+the design as it stands 0.193 and 0.250 at MODE=1, 0.192 and 0.248 at MODE=0 (30 seeds, doc/mismatch_budget.md).
 The interpolator's units are long and narrow (W/L 0.25): with W/L-1 units of the same area the quads ran
 in weak inversion and F bunched towards its crossings at ss_cold, where G is largest and UT smallest (a
 0.38 LSB rms pattern after the best straight line, static SNDR 39.4 dB); with these units the pattern is
