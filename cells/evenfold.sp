@@ -14,8 +14,9 @@
 * between 0.86 and 1.17 V at tt (0.79..1.12 at ss_cold, 0.95..1.21 at ff_hot), so the quad steers its tail
 * wholly to the side whose larger gate wins; the common source follows at 0.78-0.81 V (0.67-0.72 ss_cold,
 * 0.89-0.91 ff_hot). The outputs span 0.83-1.14 V (+-0.31 V differential) at tt, 0.71-1.10 V at ss_cold and
-* 0.96-1.16 V at ff_hot; at MODE=0 0.83-1.13, 0.71-1.08 and 0.96-1.18 V, the common source 0.81-0.87 V at tt. Hazard: at the peaks of G the winning device's drain comes within a few mV of the
-* common source (triode); the crossings, where the sides share the tail, keep about 0.18 V.
+* 0.96-1.16 V at ff_hot; at MODE=0 0.83-1.13, 0.71-1.08 and 0.96-1.18 V, the common source 0.81-0.87 V at tt.
+* Hazard: at the peaks of G the winning device's drain comes within a few mV of the common source (triode); the
+* crossings, where the sides share the tail, keep about 0.18 V.
 * Tail: 156 uA at MODE=1; at MODE=0 its MODE=1 part (XMT2) is switched out and the bias halves the rest,
 * 39 uA, while a second rppd of three times the load in series quadruples each load (Doppler power).
 * Hazard: the tail's current sets G's levels, to which the interpolator's crossings are sensitive, so the part

@@ -160,10 +160,10 @@ def main(argv=None):
         lost = sum(n for _, n in results[group])
         count = sum(1 for *_, g in table if g in kept(group, present))
         rms = float(np.sqrt(np.mean(values ** 2)))
-        if not group.startswith("all"):
+        if group in present:
             parts += rms ** 2
         lines.append(f"| {group} | {count} | {rms:.3f} | {values.max():.3f} | {lost} |")
-    if "all" in wanted and any(not group.startswith("all") for group in wanted):
+    if "all" in wanted and any(group in present for group in wanted):
         lines.append(f"| root of the sum of the groups' variances | | {np.sqrt(parts):.3f} | | |")
     text = "\n".join(lines)
     print(text)
