@@ -15,6 +15,8 @@
 #                               (all: each locked corner recorded in its own)
 #   make wake-bias [CORNER=tt|all]   PD released with the IBIAS source switched off with it and left on, both modes
 #                               (tusfold/wake_bias.py); recorded in doc/records/wake_bias_CORNER.txt
+#   make wake10off [CORNER=tt]  the row wake_time_off_10: 10 MS/s, the source switched off with PD from a discharged
+#                               bias, PD released 1 ns and 5 ns before a rising edge (tusfold/wake_bias.py)
 #   make dc40mm [SAMPLES=10] [JOBS=2]   the 16 DC inputs at 40 MS/s with mismatch, seeds 1..SAMPLES, JOBS at a time; in
 #                               doc/records/dc40mm_CORNER.txt
 #   make skew [CORNER=tt]       coarse/fine skew on a steady 4.9 MHz sine, both modes (scripts/skew.py; all for
@@ -53,7 +55,7 @@ ENCODER_RTL := rtl/tusfold_encoder.sv rtl/tusfold_encoder_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/tusfold_encoder_cosim.so
 
-.PHONY: supply-ir model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset flatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zc10 zcnom sine sine10 sndr40 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget wake-bias
+.PHONY: supply-ir model-linearity model-spectrum model-sweep model-mismatch model-params clatch-offset flatch-offset layout extract cosim test test-encoder ramp dc40 dc10 wake zc zc10 zcnom sine sine10 sndr40 dc40mm mode-change blocks signoff clean-cosim deps skew mismatch-budget wake-bias wake10off
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 cosim: $(COSIM_LIB)
@@ -202,6 +204,9 @@ ifeq ($(CORNER),all)
 else
 	$(call record,wake_bias,$(PYTHON) -m tusfold.wake_bias --corner $(CORNER) --jobs $(JOBS),,,tusfold/wake_bias.py)
 endif
+
+wake10off: cosim deps extract
+	$(PYTHON) -m tusfold.wake_bias wake10off --corner $(CORNER) --jobs $(JOBS)
 
 # The seeds run JOBS at a time, each in its own folder (scripts/seeds.sh); the record holds them in the order of the seeds.
 dc40mm: cosim deps extract

@@ -55,6 +55,7 @@ VIEWS = {
     "dc40": ("extracted core", _LOOP),
     "dc10": ("extracted core", _LOOP),
     "wake": ("extracted core", _LOOP),
+    "wake10off": ("extracted core, MODE=0, IBIAS source off in power-down", _LOOP),
     "zc": ("extracted core, MODE=1",
            f"transistors with mismatch at MODE=1 (B-mode bias): {_CORE} (the front end alone, latches excluded)"),
     "zc10": ("extracted core, MODE=0",

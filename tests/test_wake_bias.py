@@ -230,3 +230,92 @@ def test_a_missing_case_fails_the_report():
     del runs["10_off"]
     with pytest.raises(ValueError):
         wake_bias.report(runs)
+
+
+# ------------------------------------------------------------------------------------ the bench wake10off
+
+def test_plan_of_a_release_1_ns_before_the_edge():
+    plan = wake_bias.plan(0, wake_bias.OFF10_HORIZON, 1e-9 / 100e-9)
+    assert plan["release"] == pytest.approx(504e-9)                        # 1 ns before edge 5 at 505 ns
+    since = plan["shown_at"] - plan["release"]
+    assert since[since > 0][:6] == pytest.approx(np.array([1, 101, 201, 301, 401, 501]) * 1e-9)
+    assert plan["hold_end"] == pytest.approx(755e-9)                       # the 2 held samples shown by 705 ns
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, -0.01, math.nan, "0.01"])
+def test_a_release_phase_outside_the_period_fails(phase):
+    with pytest.raises(ValueError):
+        wake_bias.plan(0, 700e-9, phase)
+
+
+def test_the_switched_source_rises_in_the_edge_given():
+    text = wake_bias.bias_sources(body(0), 504e-9, switched=True, edge=2e-9)
+    value = re.fullmatch(r"iibias 0 ibias pwl\((.*)\)", line(text, "iibias")).group(1)
+    assert [float(v) for v in value.replace("10u", "10e-6").split()] == pytest.approx(
+        [0, 0, 504e-9, 0, 506e-9, 10e-6], rel=1e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("edge", [0.0, -1e-9, math.nan, None])
+def test_an_edge_that_is_not_a_time_fails(edge):
+    with pytest.raises(ValueError):
+        wake_bias.bias_sources(body(0), 504e-9, True, edge)
+
+
+def test_without_a_limit_a_slow_wake_keeps_its_figure_and_is_no_failure():
+    plan = wake_bias.plan(0, 700e-9, 0.01)                                 # codes 1, 101, .. ns after the release
+    figures, failures = wake_bias.case_figures(codes_for(plan, 450, code=2, before=6), plan, OFF, 300.0, True, 2,
+                                                limit=None)
+    assert failures == [] and figures["t_wake_ns"] == pytest.approx(501) and figures["wake_by_500ns"] == 0
+    _, failures = wake_bias.case_figures(codes_for(plan, 450, code=2, before=6), plan, OFF, 300.0, True, 2)
+    assert len(failures) == 1 and "501.0 ns, over the 500 ns limit" in failures[0]
+
+
+def off10_runs(t_wake):
+    return {before: ({"t_wake_ns": t, "vb_pd_mv": 1.1}, []) for before, t in zip(wake_bias.OFF10_BEFORE, t_wake)}
+
+
+@pytest.mark.parametrize("t_wake", [(501.0, 405.0), (401.0, 505.0)])
+def test_the_off10_report_names_each_release_and_the_worst_in_both_orders(t_wake, capsys):
+    wake_bias.off10_report(off10_runs(t_wake))
+    out = dict(row.split(" = ") for row in capsys.readouterr().out.splitlines())
+    assert float(out["t_wake_ns"]) == max(t_wake)
+    assert float(out["t_wake_ns_b01"]) == t_wake[0] and float(out["t_wake_ns_b05"]) == t_wake[1]
+
+
+def test_a_failed_release_fails_the_off10_report_after_its_figures(capsys):
+    runs = off10_runs((401.0, 405.0))
+    runs[5e-9] = ({"vb_pd_mv": 40.0}, ["VB sits at 40 mV in power-down, not discharged (at most 5 mV)"])
+    with pytest.raises(ValueError, match="released 5 ns before an edge: VB sits at 40 mV"):
+        wake_bias.off10_report(runs)
+    out = capsys.readouterr().out
+    assert "vb_pd_mv_b05 = 40" in out and not re.search(r"^t_wake_ns = ", out, re.M)
+
+
+def test_a_missing_release_fails_the_off10_report():
+    runs = off10_runs((401.0, 405.0))
+    del runs[1e-9]
+    with pytest.raises(ValueError):
+        wake_bias.off10_report(runs)
+
+
+@pytest.mark.parametrize("vb, failed", [(1.08, False), (4.9, False), (5.2, True), (380.0, True)])
+def test_a_bias_not_discharged_before_the_release_fails(monkeypatch, vb, failed):
+    seen = {}
+
+    def run_case(setting, name, mode, switched, timeline, x, edge, limit):
+        seen.update(name=name, mode=mode, switched=switched, x=x, edge=edge, limit=limit, release=timeline["release"])
+        return {"t_wake_ns": 401.0, "vb_pd_mv": vb}, []
+
+    monkeypatch.setattr(wake_bias, "run_case", run_case)
+    _, failures = wake_bias.off10_one(SETTING, 1e-9)
+    assert bool(failures) == failed and (not failed or "not discharged" in failures[0])
+    assert seen == {"name": "wake10off_b01", "mode": 0, "switched": True, "x": wake_bias.OFF10_X, "edge": 2e-9,
+                    "limit": None, "release": pytest.approx(504e-9)}
+
+
+@pytest.mark.parametrize("x", [0.5, 2.5])
+def test_an_input_whose_code_the_held_zeros_would_pass_for_is_an_error(monkeypatch, x):
+    monkeypatch.setattr(wake_bias, "OFF10_X", x)
+    monkeypatch.setattr(wake_bias, "run_case", lambda *args, **kwargs: pytest.fail("ran"))
+    with pytest.raises(ValueError, match="held zeros"):
+        wake_bias.off10_one(SETTING, 1e-9)

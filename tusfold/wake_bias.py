@@ -4,7 +4,7 @@ a period before a rising edge, as the wake bench's release at the other corners 
 
 Cases: MODE=1 at 40 MS/s and MODE=0 at 10 MS/s (bench.PERIOD), each with the bias source on throughout (as the wake
 bench) and switched off with PD: no current into the IBIAS pin while PD=1 and the source's 10 uA switched on at the
-release with the same 100 ps edge (mode_change.step_pwl); the bench's 1 Mohm and 2 pF stay at the pin throughout.
+release with the same 100 ps edge as PD; the bench's 1 Mohm and 2 pF stay at the pin throughout.
 The run starts in power-down, so the operating point with the source off is the power-down state without bias
 current (pin, X and VB near 0 V) and VB comes up from there. The IBIAS pin is fed through a 0 V source (vibias)
 whose current is the pin's. Figures per case (name_RATE_on, name_RATE_off): t_wake_ns and wrong_codes (measure.wake,
@@ -15,6 +15,14 @@ t_wake_ns, the worst of the four. A case whose wake is longer than LIMIT (500 ns
 40 MS/s, the same for 10 MS/s as a recorded case), whose codes do not settle within 1 LSB of the input's code, or
 whose pin current shows the source not as planned, fails the run, after every figure has been printed.
 Run by hand: python3 -m tusfold.wake_bias --corner tt (the runs go to build/bench/CORNER/wake_bias_*).
+
+The bench wake10off (python3 -m tusfold.wake_bias wake10off; the project's row wake_time_off_10 in signoff/tusfold.toml):
+MODE=0 at 10 MS/s with the source switched off with PD, from a discharged bias (the run starts in power-down without
+bias current; VB must be under VB_DISCHARGED_MV before the release), at x = OFF10_X, PD released OFF10_BEFORE (1 ns
+and 5 ns) before a rising edge and the source rising to its value in OFF10_EDGE (2 ns) as PD falls, one run each:
+the phase at which the sample taken about 300 ns after the release decides the wake (the encoder holds the first
+two). Figures per release (suffix _b01, _b05: ns before the edge) and t_wake_ns, the worst; a wake over the limit is
+printed as its figure for the row to judge, and codes that do not settle or a source not as planned fail the bench.
 
 Hazard: the MODE=1 source-on case is the wake bench's mid-period run with the pin's 0 V source added and the codes
 read up to HORIZON (1000 ns) after the release, not 500 ns; the signed-off wake figures remain the wake bench's
@@ -32,6 +40,13 @@ import numpy as np
 from . import bench, measure, mode_change, sim
 
 PHASE = bench.WAKE_PHASES_CORNER[0]   # PD released this share of a period before rising edge RELEASE_EDGES[mode]
+# wake10off: the releases before a rising edge, the input, the source's rise, the codes' horizon, and how far VB may sit
+# above 0 V in power-down for the bias to count as discharged
+OFF10_BEFORE = (1e-9, 5e-9)
+OFF10_X = 5.5           # ideal code 5: off by 3 LSB at the sample 301 ns after the release at ss_cold (the fault shown)
+OFF10_EDGE = 2e-9
+OFF10_HORIZON = 700e-9  # a wake up to 700 ns is printed as its figure; the row's limit is 500 ns
+VB_DISCHARGED_MV = 5.0
 # The rising edge before which PD is released: MODE=1 as the wake bench; MODE=0 leaves the four whole periods of
 # power-down that the VDDA current is averaged over after the bench's first edge.
 RELEASE_EDGES = {1: bench.WAKE_RELEASE_EDGE, 0: 5}
@@ -47,8 +62,9 @@ PROBES = "v(pd) v(ibias) i(vibias) v(xdut.xfe.vb)"
 NEEDED = ("i_pd_ua", "i_ibias_pd_ua", "v_ibias_pd_mv", "vb_pd_mv", "vb_end_mv", "i_ibias_end_ua")
 
 
-def plan(mode, horizon=HORIZON):
-    """The run's timeline at MODE = mode: period, release (PD falls; the source switches on), edges (clock edges whose
+def plan(mode, horizon=HORIZON, phase=PHASE):
+    """The run's timeline at MODE = mode, PD released `phase` of a period before edge RELEASE_EDGES[mode]: period,
+    release (PD falls; the source switches on), edges (clock edges whose
     codes are read; D shows sample k's code from edge k + 1, at shown_at[k], and is read at read_at[k]), hold_end
     (the encoder's held zeros are shown before it), window (from, to: PD_PERIODS whole periods of power-down),
     stop and tran (the .tran line)."""
@@ -56,10 +72,12 @@ def plan(mode, horizon=HORIZON):
         raise ValueError(f"no MODE {mode!r}: 1 (40 MS/s) or 0 (10 MS/s)")
     if not (isinstance(horizon, (int, float)) and math.isfinite(horizon) and horizon > 0):
         raise ValueError("the horizon must be a positive time")
+    if not (isinstance(phase, (int, float)) and 0 < phase < 1):
+        raise ValueError("the release's phase must be a share of a period, between 0 and 1")
     period, release_edge = bench.PERIOD[mode], RELEASE_EDGES[mode]
-    release = bench.T_PRE + (release_edge - PHASE) * period
+    release = bench.T_PRE + (release_edge - phase) * period
     # the last code shown up to `horizon` after the release is shown after edge release_edge + last - 1 ...
-    last = math.floor(horizon / period - PHASE + 1e-9)
+    last = math.floor(horizon / period - phase + 1e-9)
     edges = release_edge + last + bench.WAKE_TAIL - 1      # ... and WAKE_TAIL - 1 codes follow it
     line, stop = bench.tran(period, edges + 1)
     window = (release - (PD_PERIODS + 0.2) * period, release - 0.2 * period)
@@ -71,10 +89,11 @@ def plan(mode, horizon=HORIZON):
             "window": window, "stop": stop, "tran": line}
 
 
-def bias_sources(body, release, switched):
+def bias_sources(body, release, switched, edge=mode_change.EDGE):
     """The bench's sources `body` (bench.sources) with the macro's IBIAS pin fed through a 0 V source vibias from the
     bench's node ibias (i(vibias) is the current into the pin) and, if `switched`, the IBIAS source off (0 A) until
-    `release` and on at its own value from then, with a 100 ps edge. The 1 Mohm and 2 pF stay on node ibias."""
+    `release` and rising to its own value in `edge` from then (100 ps unless given). The 1 Mohm and 2 pF stay on
+    node ibias."""
     source = re.compile(r"^(iibias 0 ibias) (\S+)$", re.M)
     found = source.findall(body)
     if len(found) != 1:
@@ -84,22 +103,25 @@ def bias_sources(body, release, switched):
         raise sim.SimError(f"the IBIAS source's value {value!r} is not a DC current")
     if not (isinstance(release, (int, float)) and math.isfinite(release) and release > 0):
         raise ValueError("the release must be a positive time")
+    if not (isinstance(edge, (int, float)) and math.isfinite(edge) and edge > 0):
+        raise ValueError("the source's edge must be a positive time")
     duts = re.findall(r"^xdut .*$", body, re.M)
     if len(duts) != 1 or duts[0].split().count("ibias") != 1:
         raise sim.SimError("the bench's sources hold no single macro instance with one ibias pin")
     dut = " ".join("ibias_pin" if node == "ibias" else node for node in duts[0].split())
     body = body.replace(duts[0], f"vibias ibias ibias_pin 0\n{dut}")
     if switched:
-        body = source.sub(lambda match: f"{match.group(1)} {mode_change.step_pwl(release, 0, value)}", body)
+        body = source.sub(lambda match: f"{match.group(1)} pwl(0 0 {release:.6g} 0 {release + edge:.6g} {value})", body)
     return body
 
 
-def deck_body(setting, mode, switched, timeline):
-    """The run's sources, analysis and measures (after the deck's header, cells and top netlist)."""
-    p, n = bench.x_volts(bench.WAKE_X)
+def deck_body(setting, mode, switched, timeline, x=bench.WAKE_X, edge=mode_change.EDGE):
+    """The run's sources, analysis and measures (after the deck's header, cells and top netlist): input x (LSB), the
+    source's edge `edge` if switched."""
+    p, n = bench.x_volts(x)
     release, (start, end) = timeline["release"], timeline["window"]
     body = bench.sources(setting, mode, f"{p:.6f}", f"{n:.6f}", pd=mode_change.step_pwl(release, setting.vddd, 0))
-    body = bias_sources(body, release, switched)
+    body = bias_sources(body, release, switched, edge)
     span = f"from={start:.6g} to={end:.6g}"
     last = timeline["read_at"][-1]
     return (body + f"{timeline['tran']}\n.control\nrun\n{bench.WRITE}\nwrdata probes.txt {PROBES}\n"
@@ -111,11 +133,11 @@ def deck_body(setting, mode, switched, timeline):
             + "".join(f"print {name}\n" for name in NEEDED) + "rusage time\n.endc\n")
 
 
-def case_figures(codes, timeline, values, cpu, switched, ideal):
+def case_figures(codes, timeline, values, cpu, switched, ideal, limit=LIMIT):
     """(figures, failures) of one case from the codes read (one a planned edge), the measures printed by the deck
     (values: {name: number}, NEEDED all there) and the analysis time `cpu` (s). A missing measure or analysis time
-    is an error (sim.SimError); a wake that does not settle, or takes longer than LIMIT, and a pin current that
-    shows the source not as planned are failures."""
+    is an error (sim.SimError); a wake that does not settle, or takes longer than `limit` (None: no limit here, the
+    figure is judged by the row), and a pin current that shows the source not as planned are failures."""
     missing = [name for name in NEEDED if name not in values or not math.isfinite(values[name])]
     if missing:
         raise sim.SimError(f"the deck printed no {', '.join(missing)}")
@@ -140,28 +162,32 @@ def case_figures(codes, timeline, values, cpu, switched, ideal):
     if "t_wake" in result:
         figures.update(t_wake_ns=1e9 * result["t_wake"], wrong_codes=result["wrong_codes"],
                        wake_by_500ns=int(result["t_wake"] <= LIMIT))
-        if result["t_wake"] > LIMIT:
-            failures.append(f"the wake takes {1e9 * result['t_wake']:.1f} ns, over the {1e9 * LIMIT:.0f} ns limit")
+        if limit is not None and result["t_wake"] > limit:
+            failures.append(f"the wake takes {1e9 * result['t_wake']:.1f} ns, over the {1e9 * limit:.0f} ns limit")
     figures["cpu_s"] = cpu
     return figures, failures
 
 
-def one(setting, case):
-    """One case's run: (figures, failures)."""
-    mode, switched = CASES[case]
-    timeline = plan(mode)
-    ideal = int(measure.ideal_code([bench.WAKE_X])[0])
-    name = f"wake_bias_{case}"
-    title = (f"wake at MODE={mode}, PD released {PHASE} of a period before an edge, IBIAS source "
-             + ("switched off with PD" if switched else "on throughout") + f", x = {bench.WAKE_X}")
-    log = setting.run(name, setting.deck(title, deck_body(setting, mode, switched, timeline)))
+def run_case(setting, name, mode, switched, timeline, x=bench.WAKE_X, edge=mode_change.EDGE, limit=LIMIT):
+    """One run in folder `name`: (figures, failures)."""
+    ideal = int(measure.ideal_code([x])[0])
+    before = bench.T_PRE + RELEASE_EDGES[mode] * timeline["period"] - timeline["release"]
+    title = (f"wake at MODE={mode}, PD released {before * 1e9:.4g} ns before an edge, IBIAS source "
+             + (f"switched off with PD (rising in {edge * 1e9:.3g} ns)" if switched else "on throughout") + f", x = {x}")
+    log = setting.run(name, setting.deck(title, deck_body(setting, mode, switched, timeline, x, edge)))
     codes = bench.codes_at(setting.folder / name / "pins.txt", timeline["read_at"], setting.vdd)
     np.savetxt(setting.folder / name / "codes.txt", np.column_stack([timeline["shown_at"] * 1e9, codes]),
                fmt=["%.3f", "%d"], header=f"time D shows the code (ns), code; PD released at "
                                           f"{timeline['release'] * 1e9:.3f} ns; IBIAS source "
                                           + ("switched on then" if switched else "on throughout"))
     cpu = mode_change.ANALYSIS.findall(log)
-    return case_figures(codes, timeline, sim.values(log), float(cpu[-1]) if cpu else None, switched, ideal)
+    return case_figures(codes, timeline, sim.values(log), float(cpu[-1]) if cpu else None, switched, ideal, limit)
+
+
+def one(setting, case):
+    """One case's run: (figures, failures)."""
+    mode, switched = CASES[case]
+    return run_case(setting, f"wake_bias_{case}", mode, switched, plan(mode))
 
 
 def report(runs):
@@ -190,8 +216,52 @@ def wake_bias(setting, jobs=2):
     report(dict(zip(cases, bench.side_by_side(guarded, cases, jobs))))
 
 
+def off10_one(setting, before):
+    """One release of wake10off, `before` (s) before the rising edge: (figures, failures); VB not discharged before
+    the release is a failure. An input whose ideal code is under 3 is an error: the encoder's held zeros would count
+    as settled codes."""
+    if int(measure.ideal_code([OFF10_X])[0]) < 3:
+        raise ValueError(f"x = {OFF10_X}: the held zeros would lie within 1 LSB of the settled code")
+    timeline = plan(0, OFF10_HORIZON, before / bench.PERIOD[0])
+    figures, failures = run_case(setting, f"wake10off_b{round(before * 1e9):02d}", 0, True, timeline, OFF10_X,
+                                 OFF10_EDGE, limit=None)
+    if figures.get("vb_pd_mv", math.inf) > VB_DISCHARGED_MV:
+        failures.append(f"VB sits at {figures.get('vb_pd_mv', math.nan):.4g} mV in power-down, not discharged "
+                        f"(at most {VB_DISCHARGED_MV:g} mV)")
+    return figures, failures
+
+
+def off10_report(runs):
+    """Print each release's figures (suffix _bNN, NN ns before the edge), then t_wake_ns, the worst; a ValueError naming
+    every failure, after the figures."""
+    if sorted(runs) != sorted(OFF10_BEFORE):
+        raise ValueError(f"the releases run are {sorted(runs)}, not {sorted(OFF10_BEFORE)}")
+    failed = []
+    for before in OFF10_BEFORE:
+        figures, messages = runs[before]
+        tag = f"b{round(before * 1e9):02d}"
+        bench.figures(**{f"{name}_{tag}": value for name, value in figures.items()})
+        failed += [f"released {before * 1e9:g} ns before an edge: {message}" for message in messages]
+    if failed:
+        raise ValueError("; ".join(failed))
+    bench.figures(t_wake_ns=max(runs[before][0]["t_wake_ns"] for before in OFF10_BEFORE))
+
+
+def wake10off(setting, jobs=2):
+    """The releases of wake10off, `jobs` runs at a time."""
+    def guarded(before):
+        try:
+            return off10_one(setting, before)
+        except (sim.SimError, ValueError) as error:
+            return {}, [str(error)]
+
+    off10_report(dict(zip(OFF10_BEFORE, bench.side_by_side(guarded, list(OFF10_BEFORE), jobs))))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("what", nargs="?", choices=("cases", "wake10off"), default="cases",
+                        help="the four cases at 0.45 of a period (default), or the bench wake10off")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None, help="run folder (default build/bench/CORNER)")
     parser.add_argument("--jobs", type=int, default=2, help="runs at a time, one ngspice thread each (default 2)")
@@ -199,6 +269,8 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     setting = bench.Setting(args.corner, args.out)
+    if args.what == "wake10off":
+        return bench.run_timed("wake10off", lambda: wake10off(setting, args.jobs), setting)
     return bench.run_timed("wake_bias", lambda: wake_bias(setting, args.jobs), setting)
 
 
