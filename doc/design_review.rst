@@ -506,6 +506,11 @@ After the first cut, and the matching redesign
      - serious
      - That tail part of 85 fingers w=1u l=6u: 0.139-0.265 LSB.
      - zc_sigma_10 row (tt).
+   * - S-3
+     - Wake with the IBIAS source off, 10 MS/s: 501 ns at ss_cold, PD released 1 ns before an edge; EF1's tail fingers slowed VB's recharge.
+     - minor
+     - MODE=0 mirror feed 72 uA into 71 diode units.
+     - wake_time_off_10 row (every corner).
    * - F-1
      - Planted circuit fault: the interpolation weights of j = 6 typed as those of j = 2
        (``tests/faults/interp_weight_swap.patch``, cells/interp.sp regenerated): outputs 6 and 14 cross near

@@ -570,9 +570,15 @@ WAKE_CASES = [("40", "on", "40 MS/s", "on"), ("40", "off", "40 MS/s", "off with 
               ("10", "on", "10 MS/s", "on"), ("10", "off", "10 MS/s", "off with PD")]
 
 
-def power_down_section(folder, out):
+OFF10_ROW = "wake_time_off_10"     # the project's row of the source-off wake at the worst release phase (wake10off)
+
+
+def power_down_section(folder, out, off10, corners):
     """The power-down currents of both pins and the wake times with the IBIAS source left on and switched off together
-    with PD, from the wake_bias records (make wake-bias, tusfold/wake_bias.py), one corner a record."""
+    with PD, from the wake_bias records (make wake-bias, tusfold/wake_bias.py), one corner a record; then the
+    source-off wake at 10 MS/s at the worst release phase, one line a corner of the sign-off run, from off10 (the
+    Verdict of OFF10_ROW) at the row's corners (`corners`, the configuration's, where the row names none): a figure
+    over the row's limit is written as failing, a corner without one as not run."""
     paths = sorted(folder.glob("wake_bias_*.txt"))
     if not paths:
         raise DatasheetError(f"{folder}: no wake_bias record (make wake-bias) for the power-down currents and wake times")
@@ -593,6 +599,18 @@ def power_down_section(folder, out):
                 raise DatasheetError(f"{path}: a figure of {speed}, source {source}, is not a number") from None
             lines.append("| " + " | ".join([link, record.get("corner", "-"), speed, shown, f"{vdda:.3g}",
                                             f"{max(pin, 0.0):.3g}", f"{wake:.4g}", f"{wrong:.0f}"]) + " |")
+    if off10 is None:
+        raise DatasheetError(f"the configuration has no row {OFF10_ROW} for the source-off wake at the worst release")
+    row, found = off10.row, {value.corner: value.value for value in off10.values}
+    for corner in row.corners or corners:
+        if corner not in found:
+            wake = "not run"
+        elif row.max is not None and found[corner] > row.max:
+            wake = f"{found[corner]:.4g}: fails, over {row.max:g}"
+        else:
+            wake = f"{found[corner]:.4g}"
+        lines.append("| " + " | ".join([f"row {row.name} (sign-off run)", corner, "10 MS/s",
+                                        "off with PD, worst release phase", "-", "-", wake, "-"]) + " |")
     return lines
 
 
@@ -651,8 +669,8 @@ def modes_section(notes):
 - Wake: at MODE=1 the first code shows at the 6th rising edge after PD falls (137.5 ns after a release
   mid-period at 40 MS/s), at MODE=0 at the 4th (350 ns at 10 MS/s).{wake_text}
 - Mode change: MODE may change only in power-down or standby, with codes taken as valid from 500 ns after the
-  change (the bias settles the tails within 2% in 176-204 ns after a MODE change in standby, benches/blocks/bias.sp,
-  schematic). make mode-change (tusfold/mode_change.py, extracted core, tt, ss_cold and ff_hot, doc/records/mode_change_*.txt)
+  change (after a MODE change in standby from 0 to 1 the preamp tails of a 2500-unit load settle within 2% in
+  319-374 ns, benches/blocks/bias.sp, schematic). make mode-change (tusfold/mode_change.py, extracted core, tt, ss_cold and ff_hot, doc/records/mode_change_*.txt)
   changes MODE in standby (1 to 0 and 0 to 1) and in power-down (1 to 0) at x = 90.5 and resumes 93.75 ns later: every
   code after the resumption reads the ideal 90, apart from the encoder's held zeros after a power-down.
 - Power-up: bring VDDA up before REFT.
@@ -661,7 +679,11 @@ def modes_section(notes):
   diode), unless the source is switched off together with PD; the wake then starts with the bias voltage at 0 and
   takes longer. Both pins' currents in power-down and the wake in both cases, at both speeds (make wake-bias,
   tusfold/wake_bias.py, x = 90.5, the drawn core extracted, the other blocks schematic; the 40 MS/s run with the
-  source on is the wake bench's deck; IBIAS pin current: the source's 10 uA less what its 1 Mohm shunt takes):
+  source on is the wake bench's deck; IBIAS pin current: the source's 10 uA less what its 1 Mohm shunt takes).
+  With the source off the wake is longest when PD falls just before a rising edge, for then the sample taken about
+  300 ns after the release is the last before 500 ns; the last lines give that case at each corner, the row
+  {OFF10_ROW} of the sign-off run (bench wake10off: x = 5.5, the source rising to 10 uA in 2 ns as PD falls, PD
+  released 1 ns and 5 ns before a rising edge, the worse of the two):
 
 {chr(10).join(notes['power_down'])}
 
@@ -835,7 +857,8 @@ def build(args):
     notes = {}
     if t_wake:
         notes["t_wake"] = f"{t_wake[0]:.4g} ns at tt (worst of the releases; wake bench, tt, extracted core)"
-    notes["power_down"] = power_down_section(records_folder, out)
+    off10 = next((verdict for verdict in verdicts if verdict.row.config == MAIN and verdict.row.name == OFF10_ROW), None)
+    notes["power_down"] = power_down_section(records_folder, out, off10, list(main_config.corners))
     return write_datasheet(configs, verdicts, plots, args, records, notes)
 
 

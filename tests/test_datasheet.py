@@ -296,6 +296,36 @@ def test_power_down_table_gives_both_pins_and_both_wakes(tmp_path):
     assert next(line for line in text.splitlines() if "| 10 MS/s | off with PD |" in line).endswith("| 355 | 1 |")
 
 
+def test_power_down_table_gives_the_source_off_wake_of_each_corner_failing_where_it_fails(tmp_path):
+    root, out, argv, _ = make_runs(tmp_path)
+    assert ds.main(argv) == 0
+    lines = [line for line in (out / "datasheet.md").read_text().splitlines() if "off with PD, worst release phase |" in line]
+    assert [line.split(" | ")[1] for line in lines] == ["tt", "ss_cold", "ff_hot"]
+    assert [line.split(" | ")[6] for line in lines] == ["405", "501: fails, over 500", "305"]
+    assert all(line.startswith("| row wake_time_off_10 (sign-off run) |") for line in lines)
+
+
+def test_power_down_table_says_not_run_for_a_corner_without_the_source_off_wake(tmp_path):
+    root, out, argv, _ = make_runs(tmp_path)
+    values = root / "runs" / "tusfold" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("wake_time_off_10,ss_cold,501,ns,schematic\n", ""))
+    (root / "runs" / "tusfold" / "spec" / "table.md").unlink()             # its status line would no longer agree
+    assert ds.main(argv) == 0
+    lines = [line for line in (out / "datasheet.md").read_text().splitlines() if "off with PD, worst release phase |" in line]
+    assert [line.split(" | ")[6] for line in lines] == ["405", "not run", "305"]
+
+
+def test_power_down_table_fails_without_the_source_off_row(tmp_path, capsys):
+    root, out, argv, _ = make_runs(tmp_path)
+    config = root / "signoff" / "tusfold.toml"
+    config.write_text(config.read_text().split("\n[[spec]]\nname = \"wake_time_off_10\"")[0])
+    values = root / "runs" / "tusfold" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if "wake_time_off_10" not in line))
+    table = root / "runs" / "tusfold" / "spec" / "table.md"
+    table.write_text("\n".join(line for line in table.read_text().splitlines() if "worst release phase" not in line))
+    assert ds.main(argv) == 1 and "no row wake_time_off_10" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("edit", ["drop", "garble", "remove"])
 def test_power_down_table_fails_without_its_record(tmp_path, capsys, edit):
     root, out, argv, _ = make_runs(tmp_path)

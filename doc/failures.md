@@ -211,6 +211,19 @@ sample's sigma. The locked row wants every one of 30 samples at or under 0.3 LSB
   jump and push 51-80 mV onto VB, which the 5-unit diode behind 2.6 kohm took 0.70-1.65 us to restore
   (benches/blocks/bias.sp, all corners). Fix: a 47-unit VB diode (59 at MODE=0) fed 96 uA (60 uA) by a PMOS
   mirror that PD cuts, VB held on the reference diode in power-down.
+- **Wake with the IBIAS source off missed 500 ns at 10 MS/s.** With the source at 0 in power-down (VB discharged to
+  1 mV) and rising to 10 uA in 2 ns as PD falls, PD released 1 ns before a rising edge: 501 ns at ss_cold
+  (wake10off, x = 5.5, extracted core; 405 ns released 5 ns before, 405 ns at tt, 305 ns at ff_hot): the sample
+  taken 301 ns after the release read 8 for code 5. The same 501 ns at x = 2.5, 20.5, 120.5 and 126.5 and 401 ns at
+  x = 40.5, 60.5, 90.5, 100.5 and 110.5 (by hand, ss_cold); released 5 ns before, x = 2.5, 5.5, 120.5 and 126.5 woke
+  in 405 ns. Cause: EF1's long tail fingers (85 of w=1u l=6u in each of the four cells) put 1,700 um^2 more gate on
+  VB (9,700 in all); from 0 V the pin's 2 pF charges first (X at 88% of its level 150 ns after the release), then
+  the mirror's 60 uA at MODE=0 charges VB, which was 301 mV of its 382 at 300 ns (probe deck, ss_cold, x = 2.5). Fix
+  (attempt 1): two leg units at MODE=0 and 24 Doppler units in the VB diode, so the mirror feeds 72 uA into 71
+  units: VB 320 mV at 300 ns, the sample 300.2 ns after the release within 1 LSB at x = 2.5, 5.5, 12.5, 31.5, 47.5,
+  63.5, 79.5, 95.5, 116.5 and 126.5, the sample at 290 ns at x = 5.5 and 20.5, not the one at 280 ns (6 LSB off at
+  x = 2.5 and 126.5; by hand, ss_cold); wake10off 405 / 405 / 305 ns at tt / ss_cold / ff_hot (by hand). The bias
+  takes 14 uW more at MODE=0, the tails' unit 0.6% less current (bias bench, tt), power_10 2.473 mW (dc10, tt).
 - **Bias mirror leg copied high.** Without a cascode the leg's drain sat 0.2-0.3 V above the diode's
   and DIBL made it copy 5-18% high (worst at ff_hot, MODE=0). Fix: a cascode biased from the pin.
 

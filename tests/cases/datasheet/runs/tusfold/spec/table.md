@@ -9,3 +9,4 @@
 | worst \|model code - transistor code\| | at most 1 |  | LSB |  |  |  | not measured |
 | extracted core, 40 MS/s: wake-up time | at most 500 |  | ns |  |  |  | not measured |
 | front end without mismatch, MODE=1: rms of the crossing pattern | at most 0.2 | 0.148 | LSB | ss_cold | 0.087 | 0.148 | met on the schematic |
+| transistors, MODE=0 at 10 MS/s, the IBIAS source off in power-down: wake at the worst release phase | at most 500 | 501 | ns | ss_cold | 305 | 501 | missed on the schematic |
