@@ -190,30 +190,40 @@ def one(setting, case):
     return run_case(setting, f"wake_bias_{case}", mode, switched, plan(mode))
 
 
-def report(runs):
-    """Print each case's figures with its name, then the worst wake of the four; a ValueError naming every failure."""
-    if set(runs) != set(CASES):
-        raise ValueError(f"the cases run are {sorted(runs)}, not {sorted(CASES)}")
+def print_runs(runs, keys, suffix, label):
+    """Print each run's figures, their names ending in _suffix(key), then t_wake_ns, the worst; a ValueError naming every
+    failure by label(key), after the figures. runs: {key: (figures, failures)} for exactly `keys`."""
+    if set(runs) != set(keys):
+        raise ValueError(f"the runs are {sorted(runs)}, not {sorted(keys)}")
     failed = []
-    for case in CASES:
-        figures, messages = runs[case]
-        bench.figures(**{f"{name}_{case}": value for name, value in figures.items()})
-        failed += [f"{case}: {message}" for message in messages]
+    for key in keys:
+        figures, messages = runs[key]
+        bench.figures(**{f"{name}_{suffix(key)}": value for name, value in figures.items()})
+        failed += [f"{label(key)}: {message}" for message in messages]
     if failed:
         raise ValueError("; ".join(failed))
-    bench.figures(t_wake_ns=max(runs[case][0]["t_wake_ns"] for case in CASES))
+    bench.figures(t_wake_ns=max(runs[key][0]["t_wake_ns"] for key in keys))
+
+
+def run_all(function, keys, jobs):
+    """{key: function(key)}, `jobs` runs at a time; a run's error (sim.SimError, ValueError) becomes its failure."""
+    def guarded(key):
+        try:
+            return function(key)
+        except (sim.SimError, ValueError) as error:
+            return {}, [str(error)]
+
+    return dict(zip(keys, bench.side_by_side(guarded, list(keys), jobs)))
+
+
+def report(runs):
+    """The four cases' figures (suffix: the case's name), then the worst wake of the four."""
+    print_runs(runs, list(CASES), str, str)
 
 
 def wake_bias(setting, jobs=2):
     """The four cases, `jobs` runs at a time (the 40 MS/s runs, the longer, first)."""
-    def guarded(case):
-        try:
-            return one(setting, case)
-        except (sim.SimError, ValueError) as error:
-            return {}, [str(error)]
-
-    cases = list(CASES)
-    report(dict(zip(cases, bench.side_by_side(guarded, cases, jobs))))
+    report(run_all(lambda case: one(setting, case), list(CASES), jobs))
 
 
 def off10_one(setting, before):
@@ -232,30 +242,14 @@ def off10_one(setting, before):
 
 
 def off10_report(runs):
-    """Print each release's figures (suffix _bNN, NN ns before the edge), then t_wake_ns, the worst; a ValueError naming
-    every failure, after the figures."""
-    if sorted(runs) != sorted(OFF10_BEFORE):
-        raise ValueError(f"the releases run are {sorted(runs)}, not {sorted(OFF10_BEFORE)}")
-    failed = []
-    for before in OFF10_BEFORE:
-        figures, messages = runs[before]
-        tag = f"b{round(before * 1e9):02d}"
-        bench.figures(**{f"{name}_{tag}": value for name, value in figures.items()})
-        failed += [f"released {before * 1e9:g} ns before an edge: {message}" for message in messages]
-    if failed:
-        raise ValueError("; ".join(failed))
-    bench.figures(t_wake_ns=max(runs[before][0]["t_wake_ns"] for before in OFF10_BEFORE))
+    """Each release's figures (suffix _bNN, NN ns before the edge), then t_wake_ns, the worse of the two."""
+    print_runs(runs, list(OFF10_BEFORE), lambda before: f"b{round(before * 1e9):02d}",
+               lambda before: f"released {before * 1e9:g} ns before an edge")
 
 
 def wake10off(setting, jobs=2):
     """The releases of wake10off, `jobs` runs at a time."""
-    def guarded(before):
-        try:
-            return off10_one(setting, before)
-        except (sim.SimError, ValueError) as error:
-            return {}, [str(error)]
-
-    off10_report(dict(zip(OFF10_BEFORE, bench.side_by_side(guarded, list(OFF10_BEFORE), jobs))))
+    off10_report(run_all(lambda before: off10_one(setting, before), OFF10_BEFORE, jobs))
 
 
 def main(argv=None):
