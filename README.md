@@ -67,8 +67,8 @@ core" below means the drawn core extracted with the schematics of the other bloc
 | wake_time (500 ns; stretch 250 ns) | 145 / 136.25 / 136.25 ns (4 held samples; three releases at tt, one elsewhere) | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
 | pd_current (5 uA) | 0.038 / 0.006 / 0.77 uA | wake, tt / ss_cold / ff_hot, extracted core (sign-off) | met |
 | power_40 (7 mW) | 5.01 mW | dc40, tt, extracted core (sign-off) | met |
-| power_10 (2.5 mW) | 2.47 mW | dc10, tt, extracted core (sign-off) | met |
-| zc_sigma (0.3 LSB) | MODE=1: 0.141-0.256 LSB in 30 samples (mean 0.195); MODE=0 (the project's row zc_sigma_10): 0.139-0.265 LSB in 30 samples (mean 0.198); no crossing lost | zc (MODE=1) and zc10 (MODE=0), tt, 30 samples each, extracted core (sign-off) | met in both modes |
+| power_10 (2.5 mW) | 2.473 mW | dc10, tt, extracted core (sign-off) | met |
+| zc_sigma (0.3 LSB) | MODE=1: 0.141-0.256 LSB in 30 samples (mean 0.195); MODE=0 (the project's row zc_sigma_10): 0.140-0.265 LSB in 30 samples (mean 0.198); no crossing lost | zc (MODE=1) and zc10 (MODE=0), tt, 30 samples each, extracted core (sign-off) | met in both modes |
 | sndr (40 dB; stretch 42 dB) | 42.85 / 42.59 / 42.63 dB (coherent -0.5 dBFS 4.88 MHz sine, 1024 samples) | model, tt / ss_cold / ff_hot, fitted at the corner from block runs of the extracted core and the other blocks' schematics (sign-off) | met, stretch met |
 | model_agree_40 / _10 (1 LSB) | 0 LSB at every corner at both speeds | dc40, dc10, tt / ss_cold / ff_hot, model against the extracted core on the same 16 inputs (sign-off) | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | enc_tb, Icarus (sign-off) | met |
@@ -78,9 +78,11 @@ core" below means the drawn core extracted with the schematics of the other bloc
 | the core's layout (signoff/tusfold_core.toml) | 0 DRC errors, LVS match, 199,980 um^2, 15.7 pF of wiring; planted fault caught by LVS | drc, lvs, pex, faults (sign-off) | met |
 
 The project's own rows (signoff/tusfold.toml, not locked): the fine-crossing pattern after the best
-straight line, 0.091-0.131 LSB rms (limit 0.2) and 0.214-0.314 LSB peak (limit 0.35) at 40 MS/s, 0.079-0.144
-and 0.191-0.312 at 10 MS/s, with the ladder's gain error printed beside it (zcnom, each corner, extracted
-core, sign-off); wake_wrong_codes 0 at every corner (sign-off); sine_error_40 1 LSB (tt; sign-off);
+straight line, 0.091-0.131 LSB rms (limit 0.2) and 0.214-0.314 LSB peak (limit 0.35) at 40 MS/s, 0.080-0.145
+and 0.193-0.314 at 10 MS/s, with the ladder's gain error printed beside it (zcnom, each corner, extracted
+core, sign-off); wake_wrong_codes 0 at every corner (sign-off); wake_time_off_10, the wake_time row at 10 MS/s with
+the IBIAS source off in power-down and PD released 1 ns and 5 ns before a rising edge (500 ns): 405 / 405 / 305 ns
+(wake10off, tt / ss_cold / ff_hot, extracted core, sign-off); sine_error_40 1 LSB (tt; sign-off);
 dc_mismatch_40 1 / 0 / 0 LSB in its 3 samples (sign-off); zc_sigma_10, the zc_sigma row at MODE=0 (in the table
 above); sndr_transistors_40, the converter's SNDR on transistors (40 dB): 41.74 dB at tt (sndr40: a coherent -0.5 dBFS
 sine, 31 cycles in 256 samples, 4.84 MHz, extracted core, sign-off; the model fitted at tt 42.85 dB on the same
@@ -178,7 +180,7 @@ The tests of the project's own code (measurements, encoder):
     make test
 
 Other targets: `make layout` (the core's GDS in build/gds and `doc/core_layout.png`), `make extract` (Magic's
-extraction through `signoff extract` and its merge, `build/extracted/core.merged.spice`), `make dc40 dc10 wake zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
+extraction through `signoff extract` and its merge, `build/extracted/core.merged.spice`), `make dc40 dc10 wake wake10off zcnom CORNER=ss_cold`, `make zc SEED=3` (one mismatch sample of
 the fine crossings against its mismatch-free twin; `make zc10 SEED=3` the same at MODE=0), `make skew CORNER=all` (coarse/fine skew on a
 steady 4.9 MHz sine), `make mismatch-budget`, `make clatch-offset` (the coarse path's offset and memory band over 30 mismatch samples, a preamp into its latch, recorded), `make flatch-offset` (the fine latch's offset and memory band over 30 mismatch samples, driven as at MODE=1, recorded), `make blocks` (every block bench at every corner),
 `make crossed JOBS=4` (every block bench and the skew at the crossed corners, recorded in `doc/records/crossed_corners.txt`; a converter bench by hand at a crossed corner: `python3 -m tusfold.bench zcnom --corner ff_hot_rcwcs`), `make enc-tb`, `make enc-flow`, `make signoff`. Recorded runs, each writing its figures
