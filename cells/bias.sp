@@ -7,7 +7,7 @@
 * Wake (PD falls): VB is disturbed at every wake. In power-down every tail's series switch is open and its
 * drain falls to 0 V; at the release the drains jump up and the tails' gates (about 20 pF for 1400 units,
 * 35 pF for 2500) push 51-72 mV onto VB within the PDB edge, which the VB diode takes back. The tail currents
-* are within 2% of their final values 180-230 ns after the release with 1400 units and 293-350 ns with 2500
+* are within 2% of their final values 180-214 ns after the release with 1400 units and 293-351 ns with 2500
 * units, VB within 106-242 ns (tt, ss_cold, ff_hot, both modes; benches/blocks/bias.sp, schematic). The former
 * bias (the 5-unit diode alone, VB behind 2.6 kohm of rppd) took 0.70-1.65 us in the same bench.
 * Wake with the IBIAS source off in power-down: VB starts at 0 V and the pin's 2 pF must charge first (about

@@ -22,7 +22,8 @@ bias current; VB must be under VB_DISCHARGED_MV before the release), at x = OFF1
 and 5 ns) before a rising edge and the source rising to its value in OFF10_EDGE (2 ns) as PD falls, one run each:
 the phase at which the sample taken about 300 ns after the release decides the wake (the encoder holds the first
 two). Figures per release (suffix _b01, _b05: ns before the edge) and t_wake_ns, the worst; a wake over the limit is
-printed as its figure for the row to judge, and codes that do not settle or a source not as planned fail the bench.
+printed as its figure for the row to judge; codes that do not settle, a source not as planned or a VB not discharged
+fail the bench.
 
 Hazard: the MODE=1 source-on case is the wake bench's mid-period run with the pin's 0 V source added and the codes
 read up to HORIZON (1000 ns) after the release, not 500 ns; the signed-off wake figures remain the wake bench's
@@ -43,7 +44,7 @@ PHASE = bench.WAKE_PHASES_CORNER[0]   # PD released this share of a period befor
 # wake10off: the releases before a rising edge, the input, the source's rise, the codes' horizon, and how far VB may sit
 # above 0 V in power-down for the bias to count as discharged
 OFF10_BEFORE = (1e-9, 5e-9)
-OFF10_X = 5.5           # ideal code 5: off by 3 LSB at the sample 301 ns after the release at ss_cold (the fault shown)
+OFF10_X = 5.5           # ideal code 5: near the ends of the range the codes settle last (by hand, ss_cold)
 OFF10_EDGE = 2e-9
 OFF10_HORIZON = 700e-9  # a wake up to 700 ns is printed as its figure; the row's limit is 500 ns
 VB_DISCHARGED_MV = 5.0
@@ -64,10 +65,9 @@ NEEDED = ("i_pd_ua", "i_ibias_pd_ua", "v_ibias_pd_mv", "vb_pd_mv", "vb_end_mv", 
 
 def plan(mode, horizon=HORIZON, phase=PHASE):
     """The run's timeline at MODE = mode, PD released `phase` of a period before edge RELEASE_EDGES[mode]: period,
-    release (PD falls; the source switches on), edges (clock edges whose
-    codes are read; D shows sample k's code from edge k + 1, at shown_at[k], and is read at read_at[k]), hold_end
-    (the encoder's held zeros are shown before it), window (from, to: PD_PERIODS whole periods of power-down),
-    stop and tran (the .tran line)."""
+    release (PD falls; the source switches on), edges (clock edges whose codes are read; D shows sample k's code from
+    edge k + 1, at shown_at[k], and is read at read_at[k]), hold_end (the encoder's held zeros are shown before it),
+    window (from, to: PD_PERIODS whole periods of power-down), stop and tran (the .tran line)."""
     if mode not in RELEASE_EDGES:
         raise ValueError(f"no MODE {mode!r}: 1 (40 MS/s) or 0 (10 MS/s)")
     if not (isinstance(horizon, (int, float)) and math.isfinite(horizon) and horizon > 0):
