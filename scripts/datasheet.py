@@ -34,7 +34,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tusfold import bench, measure  # noqa: E402
+from tusfold import bench, measure, wake_bias  # noqa: E402
 
 CONFIGS = ["signoff/tusfold.toml", "signoff/tusfold_core.toml"]
 MAIN = "tusfold"                 # the configuration whose run folders hold the plots' inputs
@@ -682,8 +682,8 @@ def modes_section(notes):
   source on is the wake bench's deck; IBIAS pin current: the source's 10 uA less what its 1 Mohm shunt takes).
   With the source off the wake is longest when PD falls just before a rising edge, for then the sample taken about
   300 ns after the release is the last before 500 ns; the last lines give that case at each corner, the row
-  {OFF10_ROW} of the sign-off run (bench wake10off: x = 5.5, the source rising to 10 uA in 2 ns as PD falls, PD
-  released 1 ns and 5 ns before a rising edge, the worse of the two):
+  {OFF10_ROW} of the sign-off run (bench wake10off: x = {wake_bias.OFF10_X:g}, the source rising to 10 uA in {wake_bias.OFF10_EDGE * 1e9:g} ns as PD falls, PD
+  released {" ns and ".join(f"{before * 1e9:g}" for before in wake_bias.OFF10_BEFORE)} ns before a rising edge, the worse of the two):
 
 {chr(10).join(notes['power_down'])}
 

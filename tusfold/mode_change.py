@@ -76,8 +76,9 @@ def clock_pwl(edges, periods, high):
     return f"pwl({' '.join(points)})"
 
 
-def step_pwl(at, before, after):
-    return f"pwl(0 {before} {at:.6g} {before} {at + EDGE:.6g} {after})"
+def step_pwl(at, before, after, edge=EDGE):
+    """`before` until `at`, then `after`, reached in `edge` (100 ps unless given)."""
+    return f"pwl(0 {before} {at:.6g} {before} {at + edge:.6g} {after})"
 
 
 def pulse_pwl(down, up, level, other):

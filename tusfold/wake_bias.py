@@ -111,7 +111,7 @@ def bias_sources(body, release, switched, edge=mode_change.EDGE):
     dut = " ".join("ibias_pin" if node == "ibias" else node for node in duts[0].split())
     body = body.replace(duts[0], f"vibias ibias ibias_pin 0\n{dut}")
     if switched:
-        body = source.sub(lambda match: f"{match.group(1)} pwl(0 0 {release:.6g} 0 {release + edge:.6g} {value})", body)
+        body = source.sub(lambda match: f"{match.group(1)} {mode_change.step_pwl(release, 0, value, edge)}", body)
     return body
 
 
@@ -226,6 +226,11 @@ def wake_bias(setting, jobs=2):
     report(run_all(lambda case: one(setting, case), list(CASES), jobs))
 
 
+def off10_tag(before):
+    """A release's tag in wake10off's run folders and figures: bNN, NN ns before the edge."""
+    return f"b{round(before * 1e9):02d}"
+
+
 def off10_one(setting, before):
     """One release of wake10off, `before` (s) before the rising edge: (figures, failures); VB not discharged before
     the release is a failure. An input whose ideal code is under 3 is an error: the encoder's held zeros would count
@@ -233,18 +238,17 @@ def off10_one(setting, before):
     if int(measure.ideal_code([OFF10_X])[0]) < 3:
         raise ValueError(f"x = {OFF10_X}: the held zeros would lie within 1 LSB of the settled code")
     timeline = plan(0, OFF10_HORIZON, before / bench.PERIOD[0])
-    figures, failures = run_case(setting, f"wake10off_b{round(before * 1e9):02d}", 0, True, timeline, OFF10_X,
-                                 OFF10_EDGE, limit=None)
-    if figures.get("vb_pd_mv", math.inf) > VB_DISCHARGED_MV:
-        failures.append(f"VB sits at {figures.get('vb_pd_mv', math.nan):.4g} mV in power-down, not discharged "
+    figures, failures = run_case(setting, f"wake10off_{off10_tag(before)}", 0, True, timeline, OFF10_X, OFF10_EDGE,
+                                 limit=None)
+    if figures["vb_pd_mv"] > VB_DISCHARGED_MV:
+        failures.append(f"VB sits at {figures['vb_pd_mv']:.4g} mV in power-down, not discharged "
                         f"(at most {VB_DISCHARGED_MV:g} mV)")
     return figures, failures
 
 
 def off10_report(runs):
     """Each release's figures (suffix _bNN, NN ns before the edge), then t_wake_ns, the worse of the two."""
-    print_runs(runs, list(OFF10_BEFORE), lambda before: f"b{round(before * 1e9):02d}",
-               lambda before: f"released {before * 1e9:g} ns before an edge")
+    print_runs(runs, list(OFF10_BEFORE), off10_tag, lambda before: f"released {before * 1e9:g} ns before an edge")
 
 
 def wake10off(setting, jobs=2):
